@@ -1,0 +1,33 @@
+* Forcel bench harness (architecture section 3), included by every filter bench.
+* The deck supplies VDD (node vdd), S1 and S2 (nodes s1, s2) and .param sig_pk,
+* the peak of each input side's sine (0 for small-signal benches).
+.include spice/forcel_pole.spice
+.include spice/forcel.spice
+xf inip inin inqp inqn outip outin outqp outqn s1 s2 vcm vdd 0 forcel
+* ---- quadrature sources centred on VCM, 1 kOhm per side (a passive mixer's output;
+* noiseless, so the noise bench reads Forcel's own). AC: unit differential on I.
+* Transient: sig_pk per side, Q lagging I by 90 degrees (a positive-sequence tone).
+bcm cmsrc 0 v=v(vcm)
+vip sip cmsrc dc 0 ac 0.5 sin(0 {sig_pk} 1.75meg 0 0 0)
+vin cmsrc sin dc 0 ac 0.5 sin(0 {sig_pk} 1.75meg 0 0 0)
+vqp sqp cmsrc dc 0 ac 0 sin(0 {sig_pk} 1.75meg 0 0 -90)
+vqn cmsrc sqn dc 0 ac 0 sin(0 {sig_pk} 1.75meg 0 0 -90)
+rip sip inip 1k noisy=0
+rin sin inin 1k noisy=0
+rqp sqp inqp 1k noisy=0
+rqn sqn inqn 1k noisy=0
+* ---- the next stage on each output: a forcel_gm copy plus 50 fF a side, fed from
+* its own supply vdd_ns (DR10) and its own ideal bias references, outputs held at VCM
+vdd_ns vdd_ns 0 1.8
+ins_n vdd_ns vbn_ns 4.1667u
+xns_n vbn_ns vbn_ns 0 0 sky130_fd_pr__nfet_01v8 w=5.333 l=8
+ins_p vbp_ns 0 4.1667u
+xns_p vbp_ns vbp_ns vdd_ns vdd_ns sky130_fd_pr__pfet_01v8_lvt w=17.5 l=6
+bns_c vbc_ns 0 v=v(vcm)+0.25
+bns_o nsout 0 v=v(vcm)
+xnsi outip outin nsout nsout vbn_ns vbc_ns vbp_ns vdd_ns vdd_ns 0 forcel_gm
+xnsq outqp outqn nsout nsout vbn_ns vbc_ns vbp_ns vdd_ns vdd_ns 0 forcel_gm
+cnsip outip 0 50f
+cnsin outin 0 50f
+cnsqp outqp 0 50f
+cnsqn outqn 0 50f

@@ -1,0 +1,1 @@
+"""Forcel: product code of the complex gm-C channel filter (figures from simulations)."""

@@ -1,0 +1,267 @@
+"""Post steps of Forcel's benches: read what a deck wrote in $SIGNOFF_DIR and print
+its figures as `name = value` lines.
+
+Every step first checks the operating point the deck saved (DR6): the supply
+current within +/-25% of its design value and every node pair's common mode
+within 20 mV of VCM. When it is wrong the step prints why, prints no figure, and
+exits non-zero, so the row fails instead of passing on a dead circuit.
+
+    python3 -m forcel.post ac|drift|current|startup|thd|noise [DIR]
+"""
+from __future__ import annotations
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import raw, response
+
+# design supply current of the whole filter (architecture section 4):
+# 16 x 50 + 8 x 58.33 + 6 x 20 uA in the cells, about 40 uA in the bias
+IDD_DESIGN_A = 16 * 50e-6 + 8 * 58.33e-6 + 6 * 20e-6 + 40e-6
+IDD_TOL = 0.25
+CM_TOL_V = 0.020
+NODE_PAIRS = (("xf.i1p", "xf.i1n"), ("xf.q1p", "xf.q1n"), ("xf.i2p", "xf.i2n"),
+              ("xf.q2p", "xf.q2n"), ("outip", "outin"), ("outqp", "outqn"))
+MODES = (1, 2, 3)
+FO_NOMINAL_HZ = {1: 1.75e6, 2: 2.5e6, 3: 5.0e6}
+NOISE_BAND_HZ = (0.25e6, 3.25e6)
+THD_PERIODS = 4
+THD_HARMONICS = (2, 3, 4, 5)
+
+# res_high_po body temperature coefficients of the kit (models_resistors.spice),
+# for the drift bench's proof of its two states (DR7)
+RES_TC1 = 0.514e-3
+RES_TC2 = 0.122e-5
+RES_TNOM = 30.0
+
+
+class CheckError(RuntimeError):
+    """An operating-point or state check failed: no figure may be printed."""
+
+
+def _vec(plot: raw.Plot, node: str) -> np.ndarray:
+    for key in (node, f"v({node})"):
+        if key in plot:
+            return np.real(plot[key])
+    raise CheckError(f"node {node} was not saved in {plot.name!r}")
+
+
+def _idd(plot: raw.Plot, src: str = "vdd") -> np.ndarray:
+    for key in (f"i({src})", f"{src}#branch"):
+        if key in plot:
+            return -np.real(plot[key])
+    raise CheckError(f"the current of {src} was not saved in {plot.name!r}")
+
+
+def check_operating_point(plot: raw.Plot, index: int = -1, label: str = "") -> str:
+    """Raise CheckError unless the filter is alive; return a one-line summary."""
+    idd = float(_idd(plot)[index])
+    vcm = float(_vec(plot, "vcm")[index])
+    bad = []
+    if abs(idd / IDD_DESIGN_A - 1) > IDD_TOL:
+        bad.append(f"supply current {idd * 1e3:.3f} mA against {IDD_DESIGN_A * 1e3:.3f} mA +/-25%")
+    worst = 0.0
+    for p, n in NODE_PAIRS:
+        cm = (float(_vec(plot, p)[index]) + float(_vec(plot, n)[index])) / 2
+        err = cm - vcm
+        worst = max(worst, abs(err))
+        if abs(err) > CM_TOL_V:
+            bad.append(f"common mode of {p}/{n} is {err * 1e3:+.1f} mV off VCM")
+    where = f" ({label})" if label else ""
+    if bad:
+        raise CheckError("operating point wrong" + where + ": " + "; ".join(bad))
+    return (f"operating point{where}: idd {idd * 1e3:.3f} mA, VCM {vcm:.3f} V, "
+            f"worst node common mode {worst * 1e3:.1f} mV off VCM")
+
+
+def _sequences(d: Path, stem: str) -> response.Sequences:
+    a = raw.read_one(d / f"{stem}_a.raw")
+    b = raw.read_one(d / f"{stem}_b.raw")
+    f = np.real(a.scale)
+    if len(f) != len(b.scale) or not np.allclose(f, np.real(b.scale)):
+        raise CheckError(f"{stem}: the two AC runs have different frequency grids")
+
+    def diff(pl, p, n):
+        return _vec_c(pl, p) - _vec_c(pl, n)
+
+    return response.sequences_from_unit_runs(
+        f, diff(a, "outip", "outin"), diff(a, "outqp", "outqn"),
+        diff(b, "outip", "outin"), diff(b, "outqp", "outqn"))
+
+
+def _vec_c(plot: raw.Plot, node: str) -> np.ndarray:
+    for key in (node, f"v({node})"):
+        if key in plot:
+            return np.asarray(plot[key], dtype=complex)
+    raise CheckError(f"node {node} was not saved in {plot.name!r}")
+
+
+def _mode_figures(d: Path, stem: str):
+    out = {}
+    for m in MODES:
+        seq = _sequences(d, f"{stem}_m{m}")
+        fo, fc = response.fo_fc(seq.f, seq.hp)
+        out[m] = (fo, fc, response.image_rejection_db(seq, fo))
+    return out
+
+
+def post_ac(d: Path) -> list[str]:
+    lines = [check_operating_point(raw.read_one(d / "op.raw"))]
+    figs = _mode_figures(d, "ac")
+    for m, (fo, fc, irr) in figs.items():
+        lines.append(f"mode {m}:")
+        lines.append(f"fo_mhz = {fo / 1e6:.5f}")
+        lines.append(f"fc_mhz = {fc / 1e6:.5f}")
+        lines.append(f"irr_db = {irr:.3f}")
+        lines.append(f"fo_abs_err_pct = {100 * (fo / FO_NOMINAL_HZ[m] - 1):.3f}")
+    lines.append(f"fo2_over_fo1 = {figs[2][0] / figs[1][0]:.5f}")
+    lines.append(f"fo3_over_fo1 = {figs[3][0] / figs[1][0]:.5f}")
+    return lines
+
+
+def expected_res_ratio(t: float, t_ref: float) -> float:
+    def body(x):
+        return 1 + RES_TC1 * (x - RES_TNOM) + RES_TC2 * (x - RES_TNOM) ** 2
+    return body(t) / body(t_ref)
+
+
+def post_drift(d: Path, temp: float, vdd: float) -> list[str]:
+    """fo at the corner's state against fo at 27 C and 1.8 V, each mode, with both
+    states proved by a lone res_high_po and a supply read-back (DR7)."""
+    st = raw.read_one(d / "drift_s_op.raw")
+    rf = raw.read_one(d / "drift_r_op.raw")
+    lines = [check_operating_point(st, label="corner state"),
+             check_operating_point(rf, label="27 C, 1.8 V")]
+    vs, vr = float(_vec(st, "vdd")[-1]), float(_vec(rf, "vdd")[-1])
+    if abs(vs - vdd) > 1e-3 or abs(vr - 1.8) > 1e-3:
+        raise CheckError(f"supply read-back {vs:.4f} V and {vr:.4f} V, "
+                         f"expected {vdd:.4f} V and 1.8000 V")
+    ratio = float(_vec(st, "rlone")[-1]) / float(_vec(rf, "rlone")[-1])
+    want = expected_res_ratio(temp, 27.0)
+    # the head resistance (about 1%, no temperature coefficient) and the
+    # drop's tiny self-heating-free error stay far inside 10% of the shift
+    tol = 0.1 * abs(want - 1) + 2e-4
+    if abs(ratio - want) > tol:
+        raise CheckError(f"lone resistor ratio {ratio:.5f} does not match {temp:g} C "
+                         f"against 27 C (expected {want:.5f} +/- {tol:.5f})")
+    lines.append(f"states proved: supply {vs:.3f} V and {vr:.3f} V; lone resistor ratio "
+                 f"{ratio:.5f} (expected {want:.5f} for {temp:g} C against 27 C)")
+    fs, fr = _mode_figures(d, "drift_s"), _mode_figures(d, "drift_r")
+    for m in MODES:
+        lines.append(f"mode {m}: fo {fs[m][0] / 1e6:.4f} MHz against {fr[m][0] / 1e6:.4f} MHz")
+        lines.append(f"fo_drift_pct = {100 * (fs[m][0] / fr[m][0] - 1):.3f}")
+    return lines
+
+
+def _idle_current(plot: raw.Plot, t_from: float) -> float:
+    t = np.real(plot.scale)
+    sel = t >= t_from
+    if sel.sum() < 2:
+        raise CheckError("the transient is shorter than its settling time")
+    i = _idd(plot)
+    tt, ii = t[sel], i[sel]
+    return float(np.sum((ii[1:] + ii[:-1]) * np.diff(tt)) / 2 / (tt[-1] - tt[0]))
+
+
+SETTLED_FROM_S = 130e-6
+
+
+def post_current(d: Path) -> list[str]:
+    lines, idd = [], {}
+    for m in MODES:
+        pl = raw.read_one(d / f"cur_m{m}.raw")
+        lines.append(check_operating_point(pl, label=f"mode {m}, end of the transient"))
+        idd[m] = _idle_current(pl, SETTLED_FROM_S)
+        lines.append(f"idd_ma = {idd[m] * 1e3:.5f}")
+    vals = np.array(list(idd.values()))
+    lines.append(f"idd_mode_delta_pct = {100 * (vals.max() - vals.min()) / vals.mean():.4f}")
+    return lines
+
+
+def post_startup(d: Path) -> list[str]:
+    pl = raw.read_one(d / "startup.raw")
+    lines = [check_operating_point(pl, label="end of the VDD ramp")]
+    lines.append(f"startup_idd_ma = {_idle_current(pl, STARTUP_SETTLED_FROM_S) * 1e3:.5f}")
+    return lines
+
+
+STARTUP_SETTLED_FROM_S = 70e-6
+
+
+def thd_dbc(t, v, f0: float, periods: int = THD_PERIODS, harmonics=THD_HARMONICS) -> float:
+    """THD of v over the last whole periods of the record, from harmonics 2 to 5.
+    The record is resampled on a uniform grid of 64 points a period."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    span = periods / f0
+    if t[-1] - t[0] < span:
+        raise CheckError("the transient is shorter than the analysed periods")
+    n = 64 * periods
+    grid = t[-1] - span + np.arange(n) * (span / n)
+    y = np.interp(grid, t, v)
+    spec = np.abs(np.fft.rfft(y - y.mean())) ** 2
+    fund = spec[periods]
+    if fund <= 0:
+        raise CheckError("no fundamental in the output")
+    harm = sum(spec[h * periods] for h in harmonics)
+    return float(10 * np.log10(harm / fund))
+
+
+def post_thd(d: Path) -> list[str]:
+    pl = raw.read_one(d / "thd.raw")
+    t = np.real(pl.scale)
+    lines = [check_operating_point(pl, index=0, label="start of the transient")]
+    for side, (p, n) in (("I", ("outip", "outin")), ("Q", ("outqp", "outqn"))):
+        v = _vec(pl, p) - _vec(pl, n)
+        lines.append(f"output {side}:")
+        lines.append(f"thd_dbc = {thd_dbc(t, v, FO_NOMINAL_HZ[1]):.3f}")
+    return lines
+
+
+def post_noise(d: Path) -> list[str]:
+    lines = [check_operating_point(raw.read_one(d / "op.raw"))]
+    nz = raw.read_one(d / "noise.raw")
+    f = np.real(nz.scale)
+    s_out = np.abs(nz["onoise_spectrum"]) ** 2
+    seq = _sequences(d, "noise_h")
+    if len(seq.f) != len(f) or not np.allclose(seq.f, f):
+        raise CheckError("the noise and AC sweeps have different frequency grids")
+    vn = response.input_referred_noise_vrms(f, s_out, seq.hp, seq.hn, *NOISE_BAND_HZ)
+    lines.append(f"vn_in_uvrms = {vn * 1e6:.3f}")
+    return lines
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) not in (2, 3):
+        print(__doc__.strip().splitlines()[-1].strip(), file=sys.stderr)
+        return 2
+    bench = argv[1]
+    d = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        if bench == "ac":
+            lines = post_ac(d)
+        elif bench == "drift":
+            lines = post_drift(d, float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+        elif bench == "current":
+            lines = post_current(d)
+        elif bench == "startup":
+            lines = post_startup(d)
+        elif bench == "thd":
+            lines = post_thd(d)
+        elif bench == "noise":
+            lines = post_noise(d)
+        else:
+            print(f"forcel.post: unknown bench {bench!r}", file=sys.stderr)
+            return 2
+    except (CheckError, raw.RawFileError, response.ResponseError, KeyError) as e:
+        print(f"forcel.post {bench}: no figure: {e}")
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,63 @@
+* forcel: the complex third-order Butterworth gm-C leapfrog I/Q filter (the top).
+* Needs forcel_pole (spice/forcel_pole.spice) and the leaf cells.
+* Node equations, I path (Q path the same with +Gc*VI terms; architecture section 1):
+*   C1 dVI1/dt = 2G*VinI - G*VI1 - G*VI2 - Gc1*VQ1
+*   C2 dVI2/dt =   G*VI1 - G*VI3          - Gc2*VQ2
+*   C3 dVI3/dt =   G*VI2 - G*VI3          - Gc3*VQ3
+* node 1 = pole P1 (one G of the 2G input) + G (second input unit) + G (termination)
+*          + G (from V2); node 2 = poles P2a (from V1) and P2b (from -V3) in parallel;
+* node 3 = pole P3 (from V2) + G (termination). C2 = 2C and Gc2 = 2Gx come from the
+* two poles of node 2. One forcel_cmfb on each of the six node pairs.
+* Mode: S1 S2 = 11 mode 1 (1.75 MHz), 10 mode 2 (2.5 MHz), 00 mode 3 (5 MHz).
+.subckt forcel INIP ININ INQP INQN OUTIP OUTIN OUTQP OUTQN S1 S2 VCM VDD VSS
+* ---- bias and mode decode
+XBIAS VBN VBC VBP VCM VDD VSS forcel_bias
+XCTRL S1 S2 EN_B EN_BB EN_C EN_CB VDD VSS forcel_ctrl
+* ---- node 1
+XP1  INIP ININ INQP INQN I1P I1N Q1P Q1N CFI1 CFQ1 VBN VBC VBP EN_B EN_BB EN_C EN_CB VDD VSS forcel_pole
+XG1I INIP ININ I1P I1N VBN VBC VBP CFI1 VDD VSS forcel_gm
+XG1Q INQP INQN Q1P Q1N VBN VBC VBP CFQ1 VDD VSS forcel_gm
+XT1I I1N I1P I1P I1N VBN VBC VBP CFI1 VDD VSS forcel_gm
+XT1Q Q1N Q1P Q1P Q1N VBN VBC VBP CFQ1 VDD VSS forcel_gm
+XF2I I2N I2P I1P I1N VBN VBC VBP CFI1 VDD VSS forcel_gm
+XF2Q Q2N Q2P Q1P Q1N VBN VBC VBP CFQ1 VDD VSS forcel_gm
+* ---- node 2
+XP2A I1P I1N Q1P Q1N I2P I2N Q2P Q2N CFI2 CFQ2 VBN VBC VBP EN_B EN_BB EN_C EN_CB VDD VSS forcel_pole
+XP2B OUTIN OUTIP OUTQN OUTQP I2P I2N Q2P Q2N CFI2 CFQ2 VBN VBC VBP EN_B EN_BB EN_C EN_CB VDD VSS forcel_pole
+* ---- node 3 (the output)
+XP3  I2P I2N Q2P Q2N OUTIP OUTIN OUTQP OUTQN CFI3 CFQ3 VBN VBC VBP EN_B EN_BB EN_C EN_CB VDD VSS forcel_pole
+XT3I OUTIN OUTIP OUTIP OUTIN VBN VBC VBP CFI3 VDD VSS forcel_gm
+XT3Q OUTQN OUTQP OUTQP OUTQN VBN VBC VBP CFQ3 VDD VSS forcel_gm
+* ---- common-mode feedback, one loop on each node pair
+XC1I I1P I1N VCM CFI1 VBN VDD VSS forcel_cmfb
+XC1Q Q1P Q1N VCM CFQ1 VBN VDD VSS forcel_cmfb
+XC2I I2P I2N VCM CFI2 VBN VDD VSS forcel_cmfb
+XC2Q Q2P Q2N VCM CFQ2 VBN VDD VSS forcel_cmfb
+XC3I OUTIP OUTIN VCM CFI3 VBN VDD VSS forcel_cmfb
+XC3Q OUTQP OUTQN VCM CFQ3 VBN VDD VSS forcel_cmfb
+* ---- trim capacitors (DR9): make each node's fixed parasitic, per pole, equal to
+* node 1's (five cell outputs), so the three node totals keep 1 : 2 : 1 in every mode.
+* Values from the parasitic read-out of benches/blocks/forcel_nodes.sp (see docs).
+XTR2IP I2P VSS sky130_fd_pr__cap_mim_m3_1 w=TRIM2W l=TRIM2W
+XTR2IN I2N VSS sky130_fd_pr__cap_mim_m3_1 w=TRIM2W l=TRIM2W
+XTR2QP Q2P VSS sky130_fd_pr__cap_mim_m3_1 w=TRIM2W l=TRIM2W
+XTR2QN Q2N VSS sky130_fd_pr__cap_mim_m3_1 w=TRIM2W l=TRIM2W
+XTR3IP OUTIP VSS sky130_fd_pr__cap_mim_m3_1 w=TRIM3W l=TRIM3W
+XTR3IN OUTIN VSS sky130_fd_pr__cap_mim_m3_1 w=TRIM3W l=TRIM3W
+XTR3QP OUTQP VSS sky130_fd_pr__cap_mim_m3_1 w=TRIM3W l=TRIM3W
+XTR3QN OUTQN VSS sky130_fd_pr__cap_mim_m3_1 w=TRIM3W l=TRIM3W
+* ---- estimated wire loads (ESTIMATES, pre-layout: about 0.2 fF/um of routing on
+* metal 2 to 4; node 1 and node 2 run between poles, about 150 um; node 3 about 80 um)
+CW1IP I1P VSS 30f
+CW1IN I1N VSS 30f
+CW1QP Q1P VSS 30f
+CW1QN Q1N VSS 30f
+CW2IP I2P VSS 30f
+CW2IN I2N VSS 30f
+CW2QP Q2P VSS 30f
+CW2QN Q2N VSS 30f
+CW3IP OUTIP VSS 16f
+CW3IN OUTIN VSS 16f
+CW3QP OUTQP VSS 16f
+CW3QN OUTQN VSS 16f
+.ends forcel
