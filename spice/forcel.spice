@@ -37,15 +37,15 @@ XC3I OUTIP OUTIN VCM CFI3 VBN VDD VSS forcel_cmfb
 XC3Q OUTQP OUTQN VCM CFQ3 VBN VDD VSS forcel_cmfb
 * ---- trim capacitors (DR9): make each node's fixed parasitic, per pole, equal to
 * node 1's (five cell outputs), so the three node totals keep 1 : 2 : 1 in every mode.
-* Values from the parasitic read-out of benches/blocks/forcel_nodes.sp (see docs).
-XTR2IP I2P VSS sky130_fd_pr__cap_mim_m3_1 w=TRIM2W l=TRIM2W
-XTR2IN I2N VSS sky130_fd_pr__cap_mim_m3_1 w=TRIM2W l=TRIM2W
-XTR2QP Q2P VSS sky130_fd_pr__cap_mim_m3_1 w=TRIM2W l=TRIM2W
-XTR2QN Q2N VSS sky130_fd_pr__cap_mim_m3_1 w=TRIM2W l=TRIM2W
-XTR3IP OUTIP VSS sky130_fd_pr__cap_mim_m3_1 w=TRIM3W l=TRIM3W
-XTR3IN OUTIN VSS sky130_fd_pr__cap_mim_m3_1 w=TRIM3W l=TRIM3W
-XTR3QP OUTQP VSS sky130_fd_pr__cap_mim_m3_1 w=TRIM3W l=TRIM3W
-XTR3QN OUTQN VSS sky130_fd_pr__cap_mim_m3_1 w=TRIM3W l=TRIM3W
+* First estimates (50 and 72 fF a side); not yet set from a parasitic read-out.
+XTR2IP I2P VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XTR2IN I2N VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XTR2QP Q2P VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XTR2QN Q2N VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XTR3IP OUTIP VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XTR3IN OUTIN VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XTR3QP OUTQP VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XTR3QN OUTQN VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * ---- estimated wire loads (ESTIMATES, pre-layout: about 0.2 fF/um of routing on
 * metal 2 to 4; node 1 and node 2 run between poles, about 150 um; node 3 about 80 um)
 CW1IP I1P VSS 30f
