@@ -6,7 +6,6 @@ CONFIG := signoff/forcel.toml
 CORNERS := tt_1v80_27 ss_1v62_m40 ff_1v98_125
 MODE ?= 1
 CORNER ?= tt_1v80_27
-SIMDIR = build/signoff/forcel.sim
 
 .PHONY: help sim test pytest signoff pending blocks layout model datasheet clean
 
@@ -39,7 +38,7 @@ pending:
 	@cat signoff/pending
 
 blocks:
-	@for c in $(CORNERS); do for b in blk_gm blk_cmfb blk_bias blk_bank blk_ctrl; do \
+	@set -o pipefail; for c in $(CORNERS); do for b in blk_gm blk_cmfb blk_bias blk_bank blk_ctrl; do \
 	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c --schematic | head -1 || exit 1; done; done
 
 layout model datasheet:
