@@ -9,7 +9,7 @@
 * Gx/G = 7/6 by construction. Bias references held by forcel_bias, per slice:
 *   VBN   gate of an nfet_01v8 W=5.333 L=8 diode carrying I_U = 4.167 uA
 *   VBP   gate of a pfet_01v8_lvt W=17.5 L=6 diode carrying I_U
-*   VBC   cascode gate; VCMFB from the node's forcel_cmfb (master W=6 L=1.25 at 10 uA)
+*   VBC   cascode gate; VCMFB from the node's forcel_cmfb (master W=3 L=1.25 at 5.7 uA)
 * so each side carries 6 I_U = 25 uA: 20 uA in the fixed load, 5 uA steered.
 * G = 1/(R + 2/gm) with R = 8.0 kOhm and gm ~ 0.7 mS.
 * Junction areas are single-finger estimates (0.29 um of diffusion a side); the
