@@ -16,13 +16,7 @@ help:
 	@echo "make layout | model | datasheet   not built yet"
 
 sim:
-	@case "$(MODE)" in 1|2|3) ;; *) echo "make sim: MODE must be 1, 2 or 3 (got '$(MODE)')" >&2; exit 2;; esac
-	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make sim: CORNER must be one of $(CORNERS) (got '$(CORNER)')" >&2; exit 2;; esac
-	@mkdir -p build
-	@for b in ac thd current; do \
-	  $(SIGNOFF) sim $(CONFIG) $$b --corner $(CORNER) > build/sim_$$b.log 2>&1 || { cat build/sim_$$b.log; exit 1; }; \
-	done
-	@$(PYTHON) -m forcel.simreport $(MODE) $(CORNER) build/signoff
+	@$(PYTHON) -m forcel.simreport "$(MODE)" "$(CORNER)" build/sim
 
 test: pytest
 	@rc=0; $(SIGNOFF) run $(CONFIG) || rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
@@ -38,8 +32,9 @@ pending:
 	@cat signoff/pending
 
 blocks:
-	@set -o pipefail; for c in $(CORNERS); do for b in blk_gm blk_cmfb blk_bias blk_bank blk_ctrl; do \
-	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c --schematic | head -1 || exit 1; done; done
+	@for c in $(CORNERS); do for b in blk_gm blk_cmfb blk_bias blk_bank blk_ctrl; do \
+	  out=$$($(SIGNOFF) sim $(CONFIG) $$b --corner $$c --schematic --out build/blocks/$$b.$$c 2>&1) || { echo "$$out"; exit 1; }; \
+	  echo "$$out" | head -1; done; done
 
 layout model datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1

@@ -16,7 +16,7 @@ xrl rlone 0 0 sky130_fd_pr__res_high_po w=1.41 l=100
 set num_threads=1
 * ---- state 1: the corner's temperature and supply
 op
-write drift_s_op.raw i(vdd) vdd vcm rlone xf.i1p xf.i1n xf.q1p xf.q1n xf.i2p xf.i2n xf.q2p xf.q2n outip outin outqp outqn
+write drift_s_op.raw i(vdd) vdd vcm rlone xf.xbias.sr0 rlu xf.i1p xf.i1n xf.q1p xf.q1n xf.i2p xf.i2n xf.q2p xf.q2n outip outin outqp outqn
 ac dec 80 20k 40meg
 write drift_s_m1_a.raw outip outin outqp outqn
 alter vip ac = 0
@@ -44,7 +44,7 @@ write drift_s_m2_a.raw outip outin outqp outqn
 alter vdd dc = 1.8
 option temp = 27
 op
-write drift_r_op.raw i(vdd) vdd vcm rlone xf.i1p xf.i1n xf.q1p xf.q1n xf.i2p xf.i2n xf.q2p xf.q2n outip outin outqp outqn
+write drift_r_op.raw i(vdd) vdd vcm rlone xf.xbias.sr0 rlu xf.i1p xf.i1n xf.q1p xf.q1n xf.i2p xf.i2n xf.q2p xf.q2n outip outin outqp outqn
 ac dec 80 20k 40meg
 write drift_r_m2_a.raw outip outin outqp outqn
 alter es2 gain = 1

@@ -16,6 +16,12 @@ rip sip inip 1k noisy=0
 rin sin inin 1k noisy=0
 rqp sqp inqp 1k noisy=0
 rqn sqn inqn 1k noisy=0
+* ---- a lone copy of forcel_bias's resistor string, fed a known 4.1667 uA: the post
+* reads the bias unit current of this run as I_U = V(xf.xbias.sr0) / (V(rlu) / 4.1667 uA)
+* and judges the filter alive by its supply current against I_U (review FC1)
+.include benches/bias_string.sp
+ilu 0 rlu 4.1667u
+xlu rlu 0 bias_string_copy
 * ---- the next stage on each output: a forcel_gm copy plus 50 fF a side, fed from
 * its own supply vdd_ns (DR10) and its own ideal bias references, outputs held at VCM
 vdd_ns vdd_ns 0 1.8

@@ -10,7 +10,7 @@ es2 s2 0 vdd 0 1
 .control
 set num_threads=1
 op
-write op.raw i(vdd) vcm xf.i1p xf.i1n xf.q1p xf.q1n xf.i2p xf.i2n xf.q2p xf.q2n outip outin outqp outqn
+write op.raw i(vdd) vcm xf.xbias.sr0 rlu xf.i1p xf.i1n xf.q1p xf.q1n xf.i2p xf.i2n xf.q2p xf.q2n outip outin outqp outqn
 noise v(outip,outin) vip dec 80 100k 10meg
 setplot previous
 write noise.raw onoise_spectrum

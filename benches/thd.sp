@@ -1,15 +1,20 @@
 * Forcel THD bench: mode 1, 100 mV peak differential on I and on Q in quadrature
 * (50 mV a side) at 1.75 MHz; forcel.post thd takes harmonics 2 to 5 of each output
-* over the last 4 whole periods, after 6 us of settling.
+* over the last 4 whole periods, after 6 us of settling. Steps of at most 2 ns: 1 ns
+* gave the same THD within 0.001 dB at tt_1v80_27 (signoff sim thd, 2026-12-22).
 .param sig_pk=0.05
 .include benches/harness.sp
 vdd vdd 0 {vdd}
 es1 s1 0 vdd 0 1
 es2 s2 0 vdd 0 1
-.save i(vdd) vcm xf.i1p xf.i1n xf.q1p xf.q1n xf.i2p xf.i2n xf.q2p xf.q2n outip outin outqp outqn
+.save i(vdd) vcm xf.xbias.sr0 rlu xf.i1p xf.i1n xf.q1p xf.q1n xf.i2p xf.i2n xf.q2p xf.q2n outip outin outqp outqn
 .control
 set num_threads=1
-tran 1n 8.2857143u 0 1n
+* the idle operating point (sources at their DC value 0) for the check: the
+* transient's own start has the Q tone's -50 mV a side at t = 0
+op
+write op.raw i(vdd) vcm xf.xbias.sr0 rlu xf.i1p xf.i1n xf.q1p xf.q1n xf.i2p xf.i2n xf.q2p xf.q2n outip outin outqp outqn
+tran 2n 8.2857143u 0 2n
 write thd.raw
 .endc
 .end

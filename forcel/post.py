@@ -2,9 +2,18 @@
 its figures as `name = value` lines.
 
 Every step first checks the operating point the deck saved (DR6): the supply
-current within +/-25% of its design value and every node pair's common mode
-within 20 mV of VCM. When it is wrong the step prints why, prints no figure, and
-exits non-zero, so the row fails instead of passing on a dead circuit.
+current against the bias unit current I_U of the same run, and every node
+pair's common mode within 20 mV of VCM. When it is wrong the step prints why,
+prints no figure, and exits non-zero, so the row fails instead of passing on a
+dead circuit.
+
+The supply current is judged as a ratio to I_U, not against a fixed window
+(review FC1): a constant-gm bias moves its own current by about -30% and +45%
+between the slow-cold and fast-hot corners, so a fixed window judges the corner,
+not the circuit. I_U is read from the drop across the bias's resistor string
+over the resistance of a lone copy of that string in the harness, fed a known
+current. The ratio is set by the mirror ratios of the design; a dead bias, a
+half-started one or one whose start-up stays on is tens of percent off.
 
     python3 -m forcel.post ac|drift|current|startup|thd|noise [DIR]
 """
@@ -18,10 +27,16 @@ import numpy as np
 
 from . import raw, response
 
-# design supply current of the whole filter (architecture section 4):
-# 16 x 50 + 8 x 58.33 + 6 x 20 uA in the cells, about 40 uA in the bias
-IDD_DESIGN_A = 16 * 50e-6 + 8 * 58.33e-6 + 6 * 20e-6 + 40e-6
-IDD_TOL = 0.25
+# supply current over the bias unit current I_U (review FC1). Set from
+# signoff sim ac --samples 30 at tt_1v80_27, ss_1v62_m40 and ff_1v98_125
+# (2026-12-22; 37 runs a corner: nominal, the 6 supply and temperature points and
+# 30 mismatch samples): mean 341.2 / 339.6 / 341.9, sigma 3.2 / 4.5 / 2.6, range
+# 326.9 to 347.9. The window holds 5 sigma on each side of every corner; the
+# startup row in signoff/forcel.toml uses the same window.
+IDD_OVER_IU = 339.6
+IDD_OVER_IU_TOL = 0.066
+# the lone copy of the bias string in the harness is fed this current
+LONE_STRING_A = 4.1667e-6
 CM_TOL_V = 0.020
 NODE_PAIRS = (("xf.i1p", "xf.i1n"), ("xf.q1p", "xf.q1n"), ("xf.i2p", "xf.i2n"),
               ("xf.q2p", "xf.q2n"), ("outip", "outin"), ("outqp", "outqn"))
@@ -56,13 +71,26 @@ def _idd(plot: raw.Plot, src: str = "vdd") -> np.ndarray:
     raise CheckError(f"the current of {src} was not saved in {plot.name!r}")
 
 
+def unit_current(plot: raw.Plot, index: int = -1) -> float:
+    """The bias unit current I_U of this run: the drop across forcel_bias's
+    resistor string over the resistance of the harness's lone copy of it."""
+    v_str = float(_vec(plot, "xf.xbias.sr0")[index])
+    r_str = float(_vec(plot, "rlu")[index]) / LONE_STRING_A
+    if r_str <= 0:
+        raise CheckError(f"the lone bias string reads {r_str:g} Ohm")
+    return v_str / r_str
+
+
 def check_operating_point(plot: raw.Plot, index: int = -1, label: str = "") -> str:
     """Raise CheckError unless the filter is alive; return a one-line summary."""
     idd = float(_idd(plot)[index])
+    iu = unit_current(plot, index)
     vcm = float(_vec(plot, "vcm")[index])
     bad = []
-    if abs(idd / IDD_DESIGN_A - 1) > IDD_TOL:
-        bad.append(f"supply current {idd * 1e3:.3f} mA against {IDD_DESIGN_A * 1e3:.3f} mA +/-25%")
+    ratio = idd / iu if iu > 0 else float("inf")
+    if iu <= 0 or abs(ratio / IDD_OVER_IU - 1) > IDD_OVER_IU_TOL:
+        bad.append(f"supply current {idd * 1e3:.4f} mA is {ratio:.1f} times I_U = {iu * 1e6:.4f} uA, "
+                   f"against {IDD_OVER_IU:g} +/-{100 * IDD_OVER_IU_TOL:g}%")
     worst = 0.0
     for p, n in NODE_PAIRS:
         cm = (float(_vec(plot, p)[index]) + float(_vec(plot, n)[index])) / 2
@@ -73,8 +101,9 @@ def check_operating_point(plot: raw.Plot, index: int = -1, label: str = "") -> s
     where = f" ({label})" if label else ""
     if bad:
         raise CheckError("operating point wrong" + where + ": " + "; ".join(bad))
-    return (f"operating point{where}: idd {idd * 1e3:.3f} mA, VCM {vcm:.3f} V, "
-            f"worst node common mode {worst * 1e3:.1f} mV off VCM")
+    return (f"operating point{where}: idd {idd * 1e3:.4f} mA = {ratio:.2f} I_U "
+            f"(I_U {iu * 1e6:.4f} uA), VCM {vcm:.4f} V, "
+            f"worst node common mode {worst * 1e3:.2f} mV off VCM")
 
 
 def _sequences(d: Path, stem: str) -> response.Sequences:
@@ -182,9 +211,38 @@ def post_current(d: Path) -> list[str]:
 
 
 def post_startup(d: Path) -> list[str]:
+    """The start-up bench's figures are the working state itself (DR6), so they
+    print whatever the state: the settled supply current over I_U, and the worst
+    node common mode off VCM. A dead bias (no unit current at all) prints a ratio
+    of 0, a half-started or stuck one a ratio far from the design's; both fail the
+    startup rows. The inrush figures (FC5) follow only for a working state."""
     pl = raw.read_one(d / "startup.raw")
-    lines = [check_operating_point(pl, label="end of the VDD ramp")]
-    lines.append(f"startup_idd_ma = {_idle_current(pl, STARTUP_SETTLED_FROM_S) * 1e3:.5f}")
+    idd = _idle_current(pl, STARTUP_SETTLED_FROM_S)
+    iu = unit_current(pl)
+    vcm = float(_vec(pl, "vcm")[-1])
+    cm_worst = max(abs((float(_vec(pl, p)[-1]) + float(_vec(pl, n)[-1])) / 2 - vcm)
+                   for p, n in NODE_PAIRS)
+    lines = []
+    try:
+        lines.append(check_operating_point(pl, label="end of the VDD ramp"))
+        alive = True
+    except CheckError as e:
+        lines.append(f"no working state: {e}")
+        alive = False
+    lines.append(f"startup_idd_ma = {idd * 1e3:.5f}")
+    lines.append(f"startup_idd_over_iu = {idd / iu if iu > 0 else 0.0:.3f}")
+    lines.append(f"startup_cm_worst_mv = {cm_worst * 1e3:.3f}")
+    if not alive:
+        return lines
+    # inrush (review FC5): the peak supply current of the ramp against the settled
+    # one, and the time from the start of the ramp after which it stays within 1%
+    t, i = np.real(pl.scale), _idd(pl)
+    lines.append(f"startup_peak_over_idle = {float(np.max(i)) / idd:.4f}")
+    outside = np.nonzero(np.abs(i / idd - 1) > 0.01)[0]
+    if len(outside) and outside[-1] + 1 >= len(t):
+        raise CheckError("the supply current is still outside 1% of its settled value at the end")
+    settle = t[outside[-1] + 1] if len(outside) else t[0]
+    lines.append(f"startup_settle_us = {settle * 1e6:.3f}")
     return lines
 
 
@@ -213,7 +271,7 @@ def thd_dbc(t, v, f0: float, periods: int = THD_PERIODS, harmonics=THD_HARMONICS
 def post_thd(d: Path) -> list[str]:
     pl = raw.read_one(d / "thd.raw")
     t = np.real(pl.scale)
-    lines = [check_operating_point(pl, index=0, label="start of the transient")]
+    lines = [check_operating_point(raw.read_one(d / "op.raw"), label="idle, before the tone")]
     for side, (p, n) in (("I", ("outip", "outin")), ("Q", ("outqp", "outqn"))):
         v = _vec(pl, p) - _vec(pl, n)
         lines.append(f"output {side}:")
@@ -260,6 +318,12 @@ def main(argv: list[str]) -> int:
         print(f"forcel.post {bench}: no figure: {e}")
         return 1
     print("\n".join(lines))
+    # `make sim` names a folder for the figures of its one nominal run a bench, so
+    # that its report never depends on signoff's own run folders
+    keep = os.environ.get("FORCEL_FIGURES")
+    if keep:
+        Path(keep).mkdir(parents=True, exist_ok=True)
+        (Path(keep) / f"{bench}.txt").write_text("\n".join(lines) + "\n")
     return 0
 
 

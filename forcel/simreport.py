@@ -1,47 +1,108 @@
-"""`make sim`: the figures of one mode at one corner, from the run folders that
-`signoff sim` left for the ac, thd and current benches.
+"""`make sim`: one nominal run a bench (ac, thd, current) of the whole filter at
+one corner, and its figures for one mode in a short table (review FC4).
 
-    python3 -m forcel.simreport MODE CORNER BUILD_DIR
+    python3 -m forcel.simreport MODE CORNER [OUT]
+
+It runs `signoff sim` once for the three benches, with no mismatch samples and
+no supply or temperature grid (the corner's own supply and temperature, given
+explicitly), in its own output folder. The benches' post steps write their
+figures into OUT/figures (FORCEL_FIGURES), so this report never reads
+signoff's own run folders. It exits 0 whenever the figures print.
 """
 from __future__ import annotations
 
+import os
+import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
-from . import post
+CONFIG = "signoff/forcel.toml"
+LIMITS = "signoff/forcel.limits.toml"
+BENCHES = ("ac", "thd", "current")
+# the specification's centres and prototype cutoffs, mode by mode
+FO_FC_NOMINAL_MHZ = {1: (1.75, 1.5), 2: (2.5, 2.14), 3: (5.0, 4.28)}
 
 
-def _run_dir(build: Path, bench: str, corner: str) -> Path:
-    d = build / f"forcel.sim.{bench}" / "spec" / bench / corner
-    if not d.is_dir():
-        raise SystemExit(f"simreport: no run folder {d}")
-    return d
+def corners() -> dict[str, dict]:
+    with open(LIMITS, "rb") as fh:
+        return {c["name"]: c for c in tomllib.load(fh)["corner"]}
+
+
+def _value(line: str) -> str:
+    return line.split("=", 1)[1].strip()
+
+
+def _figures(path: Path) -> list[str]:
+    if not path.is_file():
+        raise SystemExit(f"simreport: the bench printed no figures ({path} is missing); "
+                         f"see the log above")
+    return path.read_text().splitlines()
+
+
+def netlists(out: Path) -> str:
+    """Which netlist each cell ran on, from signoff's values.csv ('netlist' column)."""
+    kinds = set()
+    for csv in out.glob("spec/values.csv"):
+        rows = csv.read_text().splitlines()
+        if rows and "netlist" in rows[0].split(","):
+            col = rows[0].split(",").index("netlist")
+            kinds |= {r.split(",")[col] for r in rows[1:] if r}
+    return ", ".join(sorted(kinds)) or "not stated"
 
 
 def main(argv: list[str]) -> int:
-    if len(argv) != 4:
+    if len(argv) not in (3, 4):
         print(__doc__.strip().splitlines()[-1].strip(), file=sys.stderr)
         return 2
-    mode, corner, build = int(argv[1]), argv[2], Path(argv[3])
-    print(f"Forcel, mode {mode}, corner {corner} (transistor level, schematic with estimated wiring)")
+    mode, corner = argv[1], argv[2]
+    out = Path(argv[3] if len(argv) == 4 else "build/sim")
+    table = corners()
+    if mode not in ("1", "2", "3"):
+        print(f"make sim: MODE must be 1, 2 or 3 (got '{mode}')", file=sys.stderr)
+        return 2
+    if corner not in table:
+        print(f"make sim: CORNER must be one of {', '.join(table)} (got '{corner}')", file=sys.stderr)
+        return 2
+    c = table[corner]
+    vdd, temp = c["vdd"], c["temp"]
+    fig = out / "figures"
+    for f in fig.glob("*.txt"):
+        f.unlink()
+    cmd = ["signoff", "sim", CONFIG, *BENCHES, "--corner", corner, "--samples", "0",
+           "--at", f"vdd={vdd}", "--at", f"temp={temp}", "-j", "3", "--out", str(out)]
+    env = dict(os.environ, FORCEL_FIGURES=str(fig.resolve()))
+    run = subprocess.run(cmd, env=env, capture_output=True, text=True)
+    (out / "sim.log").write_text(run.stdout + run.stderr)
+    m = int(mode)
     try:
-        ac = post.post_ac(_run_dir(build, "ac", corner))
-        thd = post.post_thd(_run_dir(build, "thd", corner))
-        cur = post.post_current(_run_dir(build, "current", corner))
-    except (post.CheckError, post.raw.RawFileError, post.response.ResponseError) as e:
-        print(f"no figures: {e}")
+        ac, thd, cur = (_figures(fig / f"{b}.txt") for b in BENCHES)
+    except SystemExit as e:
+        print(run.stdout + run.stderr)
+        print(e)
         return 1
-    print(ac[0])
-    i = ac.index(f"mode {mode}:")
-    for line in ac[i + 1:i + 4]:
-        print("  " + line)
-    if mode == 1:
-        print("  THD, 100 mV peak differential at 1.75 MHz: " + ", ".join(
-            f"{side} {l.split('=')[1].strip()} dBc" for side, l in zip("IQ", [x for x in thd if x.startswith("thd_dbc")])))
-    else:
-        print("  THD: specified and simulated in mode 1 only (make sim MODE=1)")
-    cur_lines = [x for x in cur if x.startswith("idd_ma")]
-    print(f"  supply current: {cur_lines[mode - 1].split('=')[1].strip()} mA")
+    i = ac.index(f"mode {m}:")
+    fo, fc, irr = (_value(x) for x in ac[i + 1:i + 4])
+    idd = [_value(x) for x in cur if x.startswith("idd_ma")]
+    delta = [_value(x) for x in cur if x.startswith("idd_mode_delta_pct")][0]
+    thd_iq = [_value(x) for x in thd if x.startswith("thd_dbc")]
+    print(f"Forcel, mode {m}, corner {corner}: {c.get('process', '?')} process, "
+          f"VDD {vdd} V, {temp} C; nominal, no mismatch")
+    print(f"netlist: {netlists(out)} (signoff values.csv)")
+    print(f"  {'figure':34s} {'value':>18s}   specification")
+    rows = [
+        ("fo", f"{fo} MHz", f"{FO_FC_NOMINAL_MHZ[m][0]} MHz nominal; ratios and drift bound it"),
+        ("fc", f"{fc} MHz", f"{FO_FC_NOMINAL_MHZ[m][1]} MHz nominal"),
+        ("image rejection at -fo", f"{irr} dB", ">= 18 dB"),
+        ("THD, 100 mV peak at 1.75 MHz, I/Q" if m == 1 else "THD (mode 1 only)",
+         f"{thd_iq[0]} / {thd_iq[1]} dBc" if m == 1 else "see MODE=1",
+         "<= -34 dBc" if m == 1 else ""),
+        ("supply current", f"{idd[m - 1]} mA", "<= 2 mA (tt, 1.8 V)"),
+        ("current, mode 1 to 3 spread", f"{delta} %", "<= 2 %"),
+    ]
+    for name, val, spec in rows:
+        print(f"  {name:34s} {val:>18s}   {spec}")
+    print(f"  {ac[0]}")
     return 0
 
 
