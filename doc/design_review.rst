@@ -1,12 +1,155 @@
-Second design review
+Forcel design review
 ====================
 
-Case 1: headroom budgeted only at -40 C
----------------------------------------
-The case holds for the plan. At 1.62 V and 125 C, constant-gm bias roughly doubles
-the load's Vdsat while VCM stays high, so image rejection could fail even though
-every locked row passes. The project now keeps its own row,
-``image_rejection_supply_temp``, over the fo_drift grid of supply and temperature
-at each process corner. At tt_1v80_27 it gives 21.40 to 21.92 dB (signoff sim ac,
-2026-12-22). The ss and ff process corners have not been run yet and stay on
-``signoff/pending``.
+Every finding of every review of Forcel, with the test or run that answers it
+and where it stands. The findings themselves are in the project's design review
+(the review of the plan, DR1 to DR11; the review of the first cut, FC1 to FC7;
+the review of the plan for the drawn core, the model and the datasheet) and in
+the second review's cases (issue "Cases from a second review of the plan").
+
+Unless a line says otherwise, "signoff run" below is
+``signoff run signoff/forcel.toml`` of 2026-12-22 on the working tree of the
+commit that adds this table, on the schematic with estimated wiring (no layout
+yet), all three corners: SIGNOFF OPEN, every locked row met except
+``model_agreement`` (not built). Block-bench figures name their bench and
+corner.
+
+Review of the plan (DR1 to DR11)
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - finding
+     - answered by
+     - state
+   * - DR1 bottom-plate switches
+     - ``forcel_bank`` block bench (mode totals within 0.39% of 1 : 2 : 2.857 at
+       three corners, first cut); rows ``fo_ratio_mode2`` (1.4169 to 1.4224) and
+       ``fo_ratio_mode3`` (2.7738 to 2.8147), signoff run
+     - met; fo3/fo1 at ff_1v98_125 is only 0.1% inside its limit (see FC3)
+   * - DR2 excess phase
+     - ``forcel_gm`` block bench: net delay -0.02 to +0.04 ns at the three
+       corners, -0.08 to +0.04 ns at 1.62 V and 125 C (stand-in bias)
+     - shown on the block
+   * - DR3 noise referral
+     - pytest ``test_white_source_at_both_inputs_comes_back_as_itself``; the
+       ``noise`` bench uses ``forcel.response``; row ``noise`` 134.99 to
+       152.06 uVrms, signoff run
+     - met (stretch 150 missed at ss_1v62_m40, listed)
+   * - DR4 NEF <= 5
+     - ``forcel_gm`` block bench: NEF 4.6 to 5.2 at 1 MHz, 11 to 12 at 100 kHz
+       (1.62 V, 125 C, stand-in bias); row ``noise`` met at every corner
+     - budget missed at low frequency: listed in ``signoff/pending``
+   * - DR5 CM loops
+     - ``forcel_cmfb`` block bench at three corners (``make blocks``,
+       2026-12-22): DC loop gain 64.5 dB or more, phase margin 63.4 degrees or
+       more in every mode and node, CM kicks -55.3 dB or better and DM kicks
+       -101 dB or better after 2 us
+     - met on the block (stand-in bias)
+   * - DR6 operating point
+     - every post step checks the supply current against I_U and every node
+       pair's CM (pytest ``test_dead_or_shifted_circuit_fails``); the
+       ``startup`` bench from a 1 us ramp with rows ``startup`` (339.78 to
+       342.75 I_U) and ``startup_common_mode`` (0.04 to 0.20 mV); the planted
+       fault ``no_startup`` (the start-up branch removed) is caught by signoff
+       run; ``forcel_bias`` block bench: DC VDD sweep up and down and ramps of
+       1 us to 1 ms at three corners, each landing on the working state
+     - met
+   * - DR7 drift states
+     - ``drift`` bench: the lone resistor's ratio and the supply read-back are
+       checked in ``forcel.post`` before ``fo_drift_pct`` prints; row
+       ``fo_drift`` -5.57 to +2.93%, signoff run
+     - met
+   * - DR8 headroom
+     - ``forcel_bias`` block bench with real cells at the swing's corner:
+       Vds - Vdsat at ss_1v62_m40 input 0.182, cascode 0.316, tail 0.150,
+       load 0.282 V
+     - met at ss_1v62_m40; the tail is under 0.1 V hot (second review, case 1)
+   * - DR9 trims
+     - trim capacitor pairs in the top
+     - values are estimates: listed (FC3)
+   * - DR10 next-stage supply
+     - harness: the next-stage copies run from ``vdd_ns``
+     - done
+   * - DR11 budget sum
+     - the architecture's revised budget
+     - no test needed
+
+Review of the first cut (FC1 to FC7)
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - finding
+     - answered by
+     - state
+   * - FC1 alive check judged the corner
+     - ``forcel.post`` judges the supply current over the bias unit current
+       I_U of the same run, I_U read from the bias string over a lone copy of
+       it in the harness; window 339.6 +/-6.6%, 5 sigma of the ratio's spread
+       on each side at every corner (ac with 30 samples at each corner, 37
+       runs a corner: mean 341.2 / 339.6 / 341.9, sigma 3.2 / 4.5 / 2.6);
+       every row gives figures at ss_1v62_m40 and ff_1v98_125 in signoff run;
+       pytest ``test_live_operating_point_passes_at_any_unit_current``
+     - fixed
+   * - FC2 CM error 10 to 30 mV
+     - ``forcel_cmfb`` with an integrating path: 64.5 to 73 dB; worst node CM
+       over 30 samples 3.6 / 3.7 / 3.7 mV at tt / ss / ff (ac with 30
+       samples, CMFB's helper run); all 90 image-rejection samples give
+       figures in signoff run (21.64 dB worst)
+     - fixed
+   * - FC3 mode ratios lean on estimates
+     - not yet: fo3/fo1 2.7738 at ff_1v98_125 (limit 2.771), signoff run
+     - open, listed (next issue)
+   * - FC4 ``make sim`` ran every sample
+     - ``forcel.simreport``: one ``signoff sim`` of ac, thd and current with no
+       samples at the corner's own supply and temperature, its own folder,
+       figures handed over in a folder it names; about 25 s
+     - fixed
+   * - FC5 start-up inrush 8.5 mA
+     - ``forcel_bias`` start-up acts on a core-only node and the lines follow
+       the core: the ``startup`` bench prints ``startup_peak_over_idle`` 1.18 /
+       1.30 / 1.07 and ``startup_settle_us`` 10.5 / 13.4 / 8.3 us at tt / ss /
+       ff (signoff sim startup, 2026-12-22)
+     - inrush fixed; rows and the whole filter's 1 ms ramp not built: listed
+   * - FC6 headroom at 1.62 V and 125 C
+     - see the second review, case 1
+     - partly open, listed
+   * - FC7 noise at ss_1v62_m40
+     - row ``noise_stretch``: 152.06 uVrms at ss_1v62_m40, signoff run
+     - open, listed
+
+Second review of the plan
+-------------------------
+
+Case 1: headroom budgeted only at -40 C.
+  The case held for the plan: a constant-gm bias raises the current hot, so the
+  loads and tails need more headroom at 1.62 V and 125 C than at -40 C, and only
+  ``fo_drift`` ran there. The project keeps its own row,
+  ``image_rejection_supply_temp``, over the fo_drift grid of supply and
+  temperature at each process corner: 21.33 dB worst (ff_1v98_125, 125 C,
+  1.62 V), 54 values from 21.33 to 22.02 dB, signoff run. The bias now makes
+  VCM and VBC from matched V_GS multipliers, so VCM stays at 1.06 to 1.10 V
+  hot and cold. At 1.62 V and 125 C the ``forcel_bias`` block bench
+  (real cells at the swing's corner) reads Vds - Vdsat: input 0.152 / 0.130 /
+  0.164, cascode 0.171 / 0.200 / 0.153, load 0.169 / 0.197 / 0.126, tail
+  0.065 / 0.074 / 0.054 V at tt / ss / ff process (signoff sim blk_bias
+  --at vdd=1.62 --at temp=125, 2026-12-22); the ``forcel_gm`` block bench
+  reads A0 89 / 85 / 89 there (stand-in bias). The tail headroom and A0 miss
+  their budgets there, although image rejection holds: both are listed.
+
+Review of the plan for the drawn core, the model and the datasheet
+------------------------------------------------------------------
+
+- Mismatch would void runs under a tight alive window: answered with FC1 (the
+  window from the measured spread, 5 sigma; the startup row judged by the
+  same ratio).
+- The model-agreement row could not fail: not built yet (the model bench with
+  known I/Q errors applied to both model and transistors).
+- The model bench would not simulate the extracted pole: not built yet.
+- No GDS in a clean clone: not built yet (``make layout`` and the
+  dependency of the simulating targets on it).

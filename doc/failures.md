@@ -1,0 +1,22 @@
+# Design failures met, with cause and fix
+
+- **forcel_gm excess phase 0.17 to 0.28 ns (budget +/-0.1 ns, DR2).** Cause: the input pair's Cgs/gm (W=48, L=0.5) lags the drain current. Fix: input L=0.25, with the long tails' drain capacitance as a small lead. The net delay is now -0.02 to +0.04 ns over the three corners (forcel_gm block bench, stand-in bias, 2026-12-22).
+- **forcel_gm G/g_out only 34 at ss_1v62_m40 (budget 100).** Cause: the PMOS loads, W=38.4 L=4, sat within 0.17 V of Vdsat at 1.62 V, where their gds rises quickly. Fix: a lower VCM (wider input in weak inversion), and loads of W=84 L=6. The gain is now 76 at ss, 134 at tt and 144 at ff. That is still under 100 at ss, so it stays open in the budget.
+- **forcel_gm NEF 8 to 12, with flicker noise dominant below 1 MHz (budget 5, DR4).** Cause: the tails (W=8, L=2) put flicker and thermal noise through R. Fix: tails of W=32 L=8, and an input of W=48. NEF is now 4.7 to 6.5 at 1 MHz, still above 5 at tt and ss.
+- **forcel_bank ratio error -0.57% at ff_1v98_125 (limit 0.5%, DR1).** Cause: the switches' off-state capacitance (61 fF) and the node allowance do not follow the MIM corner. Fix: narrower switches (29.4 and 25.2 um, 35 fF) and the typical trim centred; the error is now within +/-0.39% (reported by the bank's helper, bank block bench).
+- **First full-filter run died in ngspice.** Cause: the trim capacitors still had placeholder sizes, so every formula failed. Fix: first estimates in place of the placeholders; the trims still have to be set from a parasitic read-out (DR9).
+- **9 of 30 mismatch samples at tt miss the 20 mV common-mode check by 3 to 8 mV.** Cause: the CMFB's offset under mismatch. Open: more DDA gain or larger DDA devices.
+- **The alive check voided every run at ss_1v62_m40 and ff_1v98_125 (review FC1).** Cause: it judged the supply current against a fixed 1.427 mA +/-25%, while a constant-gm bias moves its own current with 1/(mu R^2): 0.99 mA at ss_1v62_m40, 2.04 mA at ff_1v98_125. Fix: the supply current is judged against the bias unit current I_U of the same run, read from the bias string's drop over a lone copy of the string in the harness; the ratio read 343 to 353 over the three corners with the first-cut bias (signoff sim ac, nominal, 2026-12-22).
+- **`make sim` took every sample and the grid and failed on one voided sample (review FC4).** Cause: it ran the benches' whole row sets and read signoff's own run folders. Fix: one `signoff sim` of ac, thd and current with no samples and the corner's own supply and temperature, into its own folder; the post steps write the figures into a folder that `make sim` names. THD steps of 2 ns in place of 1 ns (same THD within 0.001 dB at tt_1v80_27) bring the run to about 25 s.
+- **The THD bench checked its operating point with the Q tone's -50 mV a side applied.** Cause: the check read the transient's first point, where the quadrature source sits at its t = 0 value. Fix: an `op` with the sources at their DC value before the transient, checked instead.
+- **The bias's first draft start-up never let go at ss_1v62_m40, -40 C, 1.98 V** (node X at 0.95 V, I_U 12% high; scratch DC sweep by the bias's helper, 2026-12-22). Cause: the always-on pull-up grew with VDD while the weak sink on the NMOS diode did not keep up cold. Fix: the sink is 1.5 copies of MN1 and the pull-up's gate is on VCM; the start-up branch's residual is 0.15 nA at tt (forcel_bias block bench).
+- **No operating point at ss, 125 C, 1.62 V with an nfet_01v8 of W=0.42 L=20.** Cause: the kit's model at that size reads 3.2 mA at Vgs = Vds = 1.62 V there. Fix: the start-up's long device is W=0.5 L=20 (1.7 uA).
+- **The inherited VCM/VBC replica (VBC = VCM + I_U R) could not hold the headroom.** Input headroom 0.09 V at ss with no swing, VCM 1.145 V at ff_1v98_125 (forcel_bias block bench, first-cut bias). Cause: I_U R is PTAT, rising about 33% hot and falling 24% cold, while the window for VBC - VCM is about +/-45 mV hot. Fix: VCM and VBC from matched V_GS multipliers: VCM 1.06 to 1.10 V and VBC - VCM 0.39 to 0.43 V over corners, supply and temperature.
+- **VBC sagged 30 to 50 mV at 1.62 V and 125 C.** Cause: the PMOS feeding VBC went into triode with 0.16 V across it. Fix: a weak-inversion LVT feeder mirrored from a tail slice.
+- **The VBC regulator's impedance peaked 2.6 times near 1.8 MHz.** Cause: the divider's pole at its gate node. Fix: 0.8 pF MIM across the upper resistor.
+- **Start-up inrush of 8.5 mA, six times idle, for about 10 us (review FC5).** Cause: the start-up pulled down VBP, which was both the core's diode and the 150 pF load line, while the 80 pF tail line was still low. Fix: the start-up acts on a core-only node; VBN and VBP follow the core through mirrors at set currents, VBP pulled down by a device on VBN, so the loads come on with the tails. The whole filter now peaks at 1.67 mA (1.16 times idle) and settles to 1% in 11.5 us at tt (startup bench raw file, read by the bias's helper, 2026-12-22).
+- **The CM loop's DC gain was 33.7 dB (review FC2).** The diode-loaded DDA's gain is the pair's gm times the mirror ratio times the node's CM resistance: -9.9 mV of CM error at tt, -22 mV at ss_1v62_m40 and 21 to 28 mV under mismatch at tt. Fix: an integrating path (a small DDA charging 0.81 pF, turned into a current taken from the master diode) in parallel with the fast one: 64.5 to 73 dB DC loop gain, and the worst node common mode over 30 samples is 3.6 / 3.7 / 3.7 mV at tt / ss / ff (forcel_cmfb block bench; ac bench with 30 samples at each corner, run by the CMFB's helper, 2026-12-22).
+- **The integrating path first rang on the heaviest loop.** With 1 pF and a 58 uS fast pair, node 2 in mode 1 (unity gain 0.9 MHz at ff) settled only -40.4 dB in 2 us after a kick. Cause: the crossover sat at 0.3 of the loop's unity gain with more phase lag than the simple model, an underdamped pole pair. Fix: a faster fast pair (W=10 L=0.5 in weak inversion) and the crossover near a quarter of the slowest unity gain: worst kick -55.3 dB (block bench, ff).
+- **The CM loop's DC gain at ss_1v62_m40 was 57.6 dB with the first integrator.** Cause: the node's own CM resistance halves at 1.62 V and -40 C. Fix: XM19's gm and the capacitor both doubled, keeping the crossover: 64.5 dB.
+- **A systematic CM offset of -2.1 mV at ff from unequal drain voltages in the integrating DDA.** Fix: its mirror's current density matched to XM19's: below 0.5 mV over the 18 process, supply and temperature points.
+- **The start-up fault was not caught: signoff counted the dead filter as "not measured", not as a failing figure.** Cause: the startup bench printed no figure on a wrong operating point, as the other benches do. Fix: the start-up bench's figures are the working state itself, so it prints them whatever the state (the supply current over I_U, 0 for a dead bias, and the worst node common mode) and its two rows fail on a dead or stuck bias; the other benches keep printing nothing on a wrong operating point.
