@@ -81,6 +81,13 @@ def unit_current(plot: raw.Plot, index: int = -1) -> float:
     return v_str / r_str
 
 
+def common_mode_errors(plot: raw.Plot, index: int = -1) -> dict[str, float]:
+    """Each node pair's common mode less VCM, in volts, keyed 'p/n'."""
+    vcm = float(_vec(plot, "vcm")[index])
+    return {f"{p}/{n}": (float(_vec(plot, p)[index]) + float(_vec(plot, n)[index])) / 2 - vcm
+            for p, n in NODE_PAIRS}
+
+
 def check_operating_point(plot: raw.Plot, index: int = -1, label: str = "") -> str:
     """Raise CheckError unless the filter is alive; return a one-line summary."""
     idd = float(_idd(plot)[index])
@@ -91,13 +98,10 @@ def check_operating_point(plot: raw.Plot, index: int = -1, label: str = "") -> s
     if iu <= 0 or abs(ratio / IDD_OVER_IU - 1) > IDD_OVER_IU_TOL:
         bad.append(f"supply current {idd * 1e3:.4f} mA is {ratio:.1f} times I_U = {iu * 1e6:.4f} uA, "
                    f"against {IDD_OVER_IU:g} +/-{100 * IDD_OVER_IU_TOL:g}%")
-    worst = 0.0
-    for p, n in NODE_PAIRS:
-        cm = (float(_vec(plot, p)[index]) + float(_vec(plot, n)[index])) / 2
-        err = cm - vcm
-        worst = max(worst, abs(err))
-        if abs(err) > CM_TOL_V:
-            bad.append(f"common mode of {p}/{n} is {err * 1e3:+.1f} mV off VCM")
+    errs = common_mode_errors(plot, index)
+    worst = max(abs(e) for e in errs.values())
+    bad += [f"common mode of {pair} is {e * 1e3:+.1f} mV off VCM"
+            for pair, e in errs.items() if abs(e) > CM_TOL_V]
     where = f" ({label})" if label else ""
     if bad:
         raise CheckError("operating point wrong" + where + ": " + "; ".join(bad))
@@ -219,9 +223,7 @@ def post_startup(d: Path) -> list[str]:
     pl = raw.read_one(d / "startup.raw")
     idd = _idle_current(pl, STARTUP_SETTLED_FROM_S)
     iu = unit_current(pl)
-    vcm = float(_vec(pl, "vcm")[-1])
-    cm_worst = max(abs((float(_vec(pl, p)[-1]) + float(_vec(pl, n)[-1])) / 2 - vcm)
-                   for p, n in NODE_PAIRS)
+    cm_worst = max(abs(e) for e in common_mode_errors(pl).values())
     lines = []
     try:
         lines.append(check_operating_point(pl, label="end of the VDD ramp"))

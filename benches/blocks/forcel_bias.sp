@@ -74,8 +74,7 @@ let dv_op = v(vbc)-v(vcm)
 let vbn_op = v(vbn)
 let vcm_op = v(vcm)
 let vbc_op = v(vbc)
-* start-up branch current (stays 0 if a fault removed the branch)
-let isu_op = 0
+* start-up branch current
 let isu_op = abs(@m.xb.xms1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xb.xms3.msky130_fd_pr__nfet_01v8[id])
 let rb_op = ib_op/iu_op
 * the check: I_U present, the bias's current in its design ratio to I_U (12.1 at tt),
