@@ -15,7 +15,7 @@ over the resistance of a lone copy of that string in the harness, fed a known
 current. The ratio is set by the mirror ratios of the design; a dead bias, a
 half-started one or one whose start-up stays on is tens of percent off.
 
-    python3 -m forcel.post ac|drift|current|startup|thd|noise [DIR]
+    python3 -m forcel.post ac|drift|current|startup|thd|noise|nodecap [DIR]
 """
 from __future__ import annotations
 
@@ -294,6 +294,59 @@ def post_noise(d: Path) -> list[str]:
     return lines
 
 
+# the node-capacitance bench (review FC3): its drives, in the order of NODE_PAIRS,
+# and the number of poles on each node pair (node 2 is two poles in parallel)
+NODECAP_DRIVES = ("id1i", "id1q", "id2i", "id2q", "id3i", "id3q")
+NODECAP_POLES = (1, 1, 2, 2, 1, 1)
+# the mode totals' design ratios (architecture section 2): 20 : 14 : 7 units
+CAP_RATIO_21 = 20 / 14
+CAP_RATIO_31 = 20 / 7
+
+
+def node_capacitances(z: np.ndarray, w: float) -> np.ndarray:
+    """Each node pair's capacitance per side from the differential impedance matrix
+    z (z[k, j]: pair k's voltage for a unit current into pair j): the pair's own
+    admittance with every other pair at AC ground is the diagonal of z's inverse,
+    and one side is twice the differential capacitance."""
+    y = np.linalg.inv(z)
+    return 2 * np.imag(np.diag(y)) / w
+
+
+def post_nodecap(d: Path) -> list[str]:
+    lines = [check_operating_point(raw.read_one(d / "op.raw"))]
+    per_pole, bank = {}, {}
+    for m in MODES:
+        w = 2 * np.pi * FO_NOMINAL_HZ[m]
+        z = np.zeros((len(NODE_PAIRS), len(NODE_PAIRS)), dtype=complex)
+        for j, drv in enumerate(NODECAP_DRIVES):
+            pl = raw.read_one(d / f"nodecap_m{m}_{drv}.raw")
+            f = float(np.real(pl.scale)[0])
+            if abs(f / FO_NOMINAL_HZ[m] - 1) > 1e-6:
+                raise CheckError(f"nodecap mode {m}: ran at {f:g} Hz, not at fo")
+            for k, (p, n) in enumerate(NODE_PAIRS):
+                z[k, j] = _vec_c(pl, p)[0] - _vec_c(pl, n)[0]
+            if j == 0:
+                vb = _vec_c(pl, "lbp")[0] - _vec_c(pl, "lbn")[0]
+                bank[m] = 2 * float(np.imag(1 / vb)) / w
+        per_pole[m] = node_capacitances(z, w) / np.array(NODECAP_POLES)
+        lines.append(f"mode {m}: per pole and side, pF: "
+                     + ", ".join(f"{p.split('.')[-1]} {c * 1e12:.4f}"
+                                 for (p, _), c in zip(NODE_PAIRS, per_pole[m]))
+                     + f"; the lone bank {bank[m] * 1e12:.4f}")
+        for k, node in enumerate(("n1", "n2", "n3")):
+            fixed = per_pole[m][2 * k:2 * k + 2] - bank[m]
+            lines.append(f"fixed_{node}_ff = {1e15 * fixed.mean():.2f}")
+        spread = np.abs(per_pole[m] / per_pole[m].mean() - 1).max()
+        lines.append(f"node_cap_spread_pct = {100 * spread:.3f}")
+    t = {m: per_pole[m].mean() for m in MODES}
+    lines.append(f"cap_ratio_21 = {t[1] / t[2]:.5f}")
+    lines.append(f"cap_ratio_31 = {t[1] / t[3]:.5f}")
+    lines.append(f"cap_ratio_21_err_pct = {100 * (t[1] / t[2] / CAP_RATIO_21 - 1):.3f}")
+    lines.append(f"cap_ratio_31_err_pct = {100 * (t[1] / t[3] / CAP_RATIO_31 - 1):.3f}")
+    lines.append(f"bank alone: ratios {bank[1] / bank[2]:.5f} and {bank[1] / bank[3]:.5f}")
+    return lines
+
+
 def main(argv: list[str]) -> int:
     if len(argv) not in (2, 3):
         print(__doc__.strip().splitlines()[-1].strip(), file=sys.stderr)
@@ -313,10 +366,13 @@ def main(argv: list[str]) -> int:
             lines = post_thd(d)
         elif bench == "noise":
             lines = post_noise(d)
+        elif bench == "nodecap":
+            lines = post_nodecap(d)
         else:
             print(f"forcel.post: unknown bench {bench!r}", file=sys.stderr)
             return 2
-    except (CheckError, raw.RawFileError, response.ResponseError, KeyError) as e:
+    except (CheckError, raw.RawFileError, response.ResponseError, KeyError,
+            np.linalg.LinAlgError) as e:
         print(f"forcel.post {bench}: no figure: {e}")
         return 1
     print("\n".join(lines))

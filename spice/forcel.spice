@@ -35,17 +35,20 @@ XC2I I2P I2N VCM CFI2 VBN VDD VSS forcel_cmfb
 XC2Q Q2P Q2N VCM CFQ2 VBN VDD VSS forcel_cmfb
 XC3I OUTIP OUTIN VCM CFI3 VBN VDD VSS forcel_cmfb
 XC3Q OUTQP OUTQN VCM CFQ3 VBN VDD VSS forcel_cmfb
-* ---- trim capacitors (DR9): make each node's fixed parasitic, per pole, equal to
-* node 1's (five cell outputs), so the three node totals keep 1 : 2 : 1 in every mode.
-* First estimates (50 and 72 fF a side); not yet set from a parasitic read-out.
-XTR2IP I2P VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XTR2IN I2N VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XTR2QP Q2P VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XTR2QN Q2N VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XTR3IP OUTIP VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XTR3IN OUTIN VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XTR3QP OUTQP VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XTR3QN OUTQN VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* ---- trim capacitors (DR9, review FC3): make each node's fixed capacitance, per
+* pole, equal to node 1's (five cell outputs), so the three node totals keep 1 : 2 : 1
+* in every mode. Set from the nodecap bench at tt (2026-12-22): without trims node 1
+* reads 489 fF a side per pole, node 2 251 (its two poles share four cell inputs),
+* node 3 473 (the next stage's input and 50 fF included), so node 2 takes 476 fF a
+* side (238 per pole) and node 3 16 fF; nodecap then reads the three within 0.02%.
+XTR2IP I2P VSS sky130_fd_pr__cap_mim_m3_1 w=15.28 l=15.28
+XTR2IN I2N VSS sky130_fd_pr__cap_mim_m3_1 w=15.28 l=15.28
+XTR2QP Q2P VSS sky130_fd_pr__cap_mim_m3_1 w=15.28 l=15.28
+XTR2QN Q2N VSS sky130_fd_pr__cap_mim_m3_1 w=15.28 l=15.28
+XTR3IP OUTIP VSS sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
+XTR3IN OUTIN VSS sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
+XTR3QP OUTQP VSS sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
+XTR3QN OUTQN VSS sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
 * ---- estimated wire loads (ESTIMATES, pre-layout: about 0.2 fF/um of routing on
 * metal 2 to 4; node 1 and node 2 run between poles, about 150 um; node 3 about 80 um)
 CW1IP I1P VSS 30f

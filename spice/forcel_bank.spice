@@ -10,24 +10,30 @@
 *   2 fF/um2 * (19.81 + 0.15)^2 = 0.7968 pF  (= 5.578 pF / 7).
 * Shares per side Ca : Cb : Cc = 7 : 7 : 6 units, so that the node totals are
 *   mode 3 = 7 U, mode 2 = 14 U, mode 1 = 20 U  (1 : 2 : 2.857),
-* each including the node allowance X that the rest of the node adds.
+* each including the fixed capacitance X that the rest of the node adds.
 * Each of Ca, Cb, Cc is (n - 1) full units plus one trimmed unit:
 *   Cb last unit = U + Coff_b  (its switch, open, adds Coff_b in mode 3,
 *                  so the mode 2 - mode 3 step is exactly 7 U)
 *   Cc last unit = U + Coff_c  (likewise for the mode 1 - mode 2 step, 6 U)
-*   Ca last unit = U - X - Coff_b - Coff_c - 6.2 fF
+*   Ca last unit = U - X - Coff_b - Coff_c - D
 * Coff = open-switch capacitance (NMOS drain junction and overlap, PMOS drain
 * junction) in series with the MIM: 18.9 fF (Cb) and 16.0 fF (Cc) at tt,
 * read from the block bench (16.9/14.5 at ss_1v62_m40, 22.9/19.6 at
 * ff_1v98_125).
-* The last 6.2 fF centres the corners: X and Coff are not MIM and do not
-* follow the MIM's +12.6% (cap high, ss) and -11.9% (cap low, ff), and they
-* weigh most in mode 3, so the ratios move +0.31% / -0.46% (r31) between the
-* corners; trimming tt to +0.07% (r31) and +0.06% (r21) splits that evenly.
+* X = the node's fixed capacitance per pole and side, read from the assembled
+* filter by the nodecap bench (review FC3): 489 fF at tt (485 ff_1v98_125, 502
+* ss_1v62_m40) once the top's trims make the three nodes equal, far above the
+* first estimate of 150 fF: five cell outputs with their long load drains, four
+* cell inputs and a CMFB input per node.
+* D = 94 fF: the cells' excess phase lifts fo3/fo1 about 1% above the capacitance
+* ratio (nodecap and ac benches, 2026-12-22), so the mode 3 total is trimmed
+* 1% high to centre fo3/fo1; X and Coff are not MIM and do not follow the MIM's
+* +12.6% (cap high, ss) and -11.9% (cap low, ff), so fo3/fo1 still moves by
+* about +/-0.9% over corners, supply and temperature (2.8308 to 2.8836).
 *
-* >>> NODE ALLOWANCE X = 0.15 pF per side, taken off Ca only: it is in the
-* >>> XCA7P / XCA7N unit below (w = l = 17.25 um = 0.6056 pF). To change X
-* >>> by dX, set that unit's area 2 fF/um2 * (w + 0.15)^2 lower by dX.
+* >>> TRIM: the XCA7P / XCA7N unit below, w = l = 11.485 um = 0.2708 pF,
+* >>> holds U - X - Coff_b - Coff_c - D. To move the mode 3 total by dC, set
+* >>> that unit's area 2 fF/um2 * (w + 0.15)^2 by dC.
 *
 * Switch NMOS: the admittance's phase off 90 degrees is about
 * omega * Ron * Cb^2 / Ctotal: in mode 2 at fo + fc = 4.64 MHz, 0.2 degree
@@ -54,7 +60,7 @@
 * ---------------- TP side ----------------
 * Ca: 6 full units + 1 unit trimmed by X, Coff_b, Coff_c and the centring
 XCA1P TP  VSS sky130_fd_pr__cap_mim_m3_1 w=19.81 l=19.81 mult=6 m=6
-XCA7P TP  VSS sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25 mult=1 m=1
+XCA7P TP  VSS sky130_fd_pr__cap_mim_m3_1 w=11.485 l=11.485 mult=1 m=1
 * Cb: 6 full units + 1 unit enlarged by Coff_b (0.8157 pF); bottom plate BBP
 XCB1P TP  BBP sky130_fd_pr__cap_mim_m3_1 w=19.81 l=19.81 mult=6 m=6
 XCB7P TP  BBP sky130_fd_pr__cap_mim_m3_1 w=20.045 l=20.045 mult=1 m=1
@@ -75,7 +81,7 @@ XMPCP BCP EN_CB VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 
 * ---------------- TN side: the same, separate devices ----------------
 XCA1N TN  VSS sky130_fd_pr__cap_mim_m3_1 w=19.81 l=19.81 mult=6 m=6
-XCA7N TN  VSS sky130_fd_pr__cap_mim_m3_1 w=17.25 l=17.25 mult=1 m=1
+XCA7N TN  VSS sky130_fd_pr__cap_mim_m3_1 w=11.485 l=11.485 mult=1 m=1
 XCB1N TN  BBN sky130_fd_pr__cap_mim_m3_1 w=19.81 l=19.81 mult=6 m=6
 XCB7N TN  BBN sky130_fd_pr__cap_mim_m3_1 w=20.045 l=20.045 mult=1 m=1
 XCC1N TN  BCN sky130_fd_pr__cap_mim_m3_1 w=19.81 l=19.81 mult=5 m=5
