@@ -15,7 +15,7 @@ over the resistance of a lone copy of that string in the harness, fed a known
 current. The ratio is set by the mirror ratios of the design; a dead bias, a
 half-started one or one whose start-up stays on is tens of percent off.
 
-    python3 -m forcel.post ac|drift|current|startup|thd|noise|nodecap [DIR]
+    python3 -m forcel.post ac|drift|current|startup|thd|noise|nodecap|pole [DIR]
 """
 from __future__ import annotations
 
@@ -347,6 +347,47 @@ def post_nodecap(d: Path) -> list[str]:
     return lines
 
 
+# the pole bench (signoff/forcel_pole.toml): Gx/G = 7/6 by construction (seven
+# unit slices against six, architecture section 2)
+GX_OVER_G = 7 / 6
+
+
+def pole_figures(h: np.ndarray, f: float) -> tuple[float, float, float]:
+    """From the pole's 2 x 2 transfer h (h[k, j]: node pair k for a unit input on
+    j, I then Q) at frequency f: H^-1 = Y/G, so Gx/G of the cross pair into the I
+    node is +H^-1[0, 1], that into the Q node -H^-1[1, 0], and the pole frequency
+    Gx/(2 pi C) is f * (Gx/G) / Im(Y_kk/G), averaged over the two nodes."""
+    m = np.linalg.inv(h)
+    gx_i, gx_q = float(np.real(m[0, 1])), float(-np.real(m[1, 0]))
+    wc_over_g = float(np.imag(m[0, 0] + m[1, 1])) / 2
+    if wc_over_g <= 0:
+        raise CheckError(f"the pole's nodes read no capacitance ({wc_over_g:g})")
+    return gx_i, gx_q, f * (gx_i + gx_q) / 2 / wc_over_g
+
+
+def post_pole(d: Path) -> list[str]:
+    op = raw.read_one(d / "pole_op.raw")
+    vcm = float(_vec(op, "vcm")[-1])
+    pairs = (("oip", "oin"), ("oqp", "oqn"))
+    cm = {f"{p}/{n}": (float(_vec(op, p)[-1]) + float(_vec(op, n)[-1])) / 2 - vcm for p, n in pairs}
+    bad = [f"common mode of {k} is {e * 1e3:+.1f} mV off VCM" for k, e in cm.items() if abs(e) > CM_TOL_V]
+    if bad:
+        raise CheckError("operating point wrong: " + "; ".join(bad))
+    lines = [f"operating point: VCM {vcm:.4f} V, worst node common mode "
+             f"{max(abs(e) for e in cm.values()) * 1e3:.2f} mV off VCM"]
+    for m in MODES:
+        runs = [raw.read_one(d / f"pole_m{m}_{x}.raw") for x in "ab"]
+        f = float(np.real(runs[0].scale)[0])
+        h = np.array([[_vec_c(r, p)[0] - _vec_c(r, n)[0] for r in runs] for p, n in pairs])
+        gx_i, gx_q, fo = pole_figures(h, f)
+        lines.append(f"mode {m}: Gx/G {gx_i:.5f} (I node) and {gx_q:.5f} (Q node); "
+                     f"pole frequency Gx/(2 pi C) {fo / 1e6:.4f} MHz")
+        lines.append(f"pole_gx_over_g = {gx_i:.5f}")
+        lines.append(f"pole_gx_over_g = {gx_q:.5f}")
+        lines.append(f"pole_fo_mhz = {fo / 1e6:.5f}")
+    return lines
+
+
 def main(argv: list[str]) -> int:
     if len(argv) not in (2, 3):
         print(__doc__.strip().splitlines()[-1].strip(), file=sys.stderr)
@@ -368,6 +409,8 @@ def main(argv: list[str]) -> int:
             lines = post_noise(d)
         elif bench == "nodecap":
             lines = post_nodecap(d)
+        elif bench == "pole":
+            lines = post_pole(d)
         else:
             print(f"forcel.post: unknown bench {bench!r}", file=sys.stderr)
             return 2

@@ -24,3 +24,15 @@ def test_node_capacitances_from_a_coupled_network():
 def test_a_singular_matrix_is_no_figure():
     with pytest.raises(np.linalg.LinAlgError):
         post.node_capacitances(np.zeros((6, 6), dtype=complex), 1.0)
+
+
+def test_pole_figures_from_its_two_by_two_transfer():
+    # the pole's own equations with known G, Gx, C and g; H = Y^-1 * G
+    g_unit, gx, c, gl, f = 75e-6, 87.5e-6, 7.958e-12, 19e-6, 1.75e6
+    w = 2 * np.pi * f
+    y = np.array([[1j * w * c + gl, gx], [-gx, 1j * w * c + gl]])
+    h = np.linalg.inv(y) * g_unit
+    gx_i, gx_q, fo = post.pole_figures(h, f)
+    assert gx_i == pytest.approx(7 / 6, rel=1e-9)
+    assert gx_q == pytest.approx(7 / 6, rel=1e-9)
+    assert fo == pytest.approx(gx / (2 * np.pi * c), rel=1e-9)

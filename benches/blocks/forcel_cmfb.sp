@@ -14,8 +14,7 @@ forcel_cmfb block bench: CM error, CM loop gain and phase per node and mode, CM 
 * value per mode (15.94, 11.16, 5.58 pF; node 2 twice that); node 3's next stage,
 * trim and wiring (about 0.15 pF a side in the filter) are left out, which makes
 * its loop slightly faster than in the filter.
-* Stand-in bias (as in forcel_gm.sp): ideal I_U into the reference diodes that
-* forcel_bias holds; VCM from an input-slice replica; VBC = VCM + 0.3 V.
+* Bias: the real forcel_bias makes VBN, VBC, VBP and VCM, as in the filter.
 * Loop gain: Middlebrook's general method (Tian's two runs) at the break between
 * the CMFB's output VCMFB (its master diode, where both of its paths meet) and
 * the loads' gate line: a series voltage injection, then a shunt current
@@ -27,17 +26,15 @@ forcel_cmfb block bench: CM error, CM loop gain and phase per node and mode, CM 
 * Kicks: a 10 ns current pulse of charge C*dV into each side; CM: +50 mV on
 * both sides, DM: +/-100 mV. Figure: the largest per-side deviation from the
 * operating point over 2.0 to 2.5 us after the kick, against its peak, in dB.
-.param iu=4.1667u vtail=0.40 cn=15.94p
+.param cn=15.94p
 .param dvc=0.05 dvd=0.1 tk=10n
 vdd vdd 0 {vdd}
-iun vdd vbn {iu}
-xrn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=5.3333 l=8 ad=1.55 as=1.55 pd=11.25 ps=11.25
-iup vbp 0 {iu}
-xrp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.5 l=6 ad=5.08 as=5.08 pd=35.58 ps=35.58
-icm vdd vcm {iu}
-xrc vcm vcm vts 0 sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-vts vts 0 {vtail}
-bvbc vbc 0 v=v(vcm)+0.3
+xb vbn vbc vbp vcm vdd 0 forcel_bias
+* a lone copy of the bias string fed a known current: I_U = V(xb.sr0) / R of this run,
+* so the CMFB's quiescent current is judged against the bias, not a fixed window (FC1)
+.include benches/bias_string.sp
+ilu 0 rlu 4.1667u
+xlu rlu 0 bias_string_copy
 
 * kick currents: CM at 0.2 us, DM at 3.2 us; c the node's capacitance a side
 .func kcm(c) {c*dvc/tk}
@@ -92,7 +89,7 @@ iz3 0 f3 dc 0 ac 0
 set num_threads=1
 set numdgt=5
 option noinit
-save v(n1p) v(n1n) v(n2p) v(n2n) v(n3p) v(n3n) v(vcm) v(f1) v(g1) v(f2) v(g2) v(f3) v(g3) i(vq1) i(vz1) i(vz2) i(vz3)
+save v(xb.sr0) v(rlu) v(n1p) v(n1n) v(n2p) v(n2n) v(n3p) v(n3n) v(vcm) v(f1) v(g1) v(f2) v(g2) v(f3) v(g3) i(vq1) i(vz1) i(vz2) i(vz3)
 
 * ---- operating point: the check before any figure ----
 op
@@ -100,9 +97,12 @@ let cm_err_mv = 1000*((v(n1p) + v(n1n))/2 - v(vcm))
 let cm2_err_mv = 1000*((v(n2p) + v(n2n))/2 - v(vcm))
 let cm3_err_mv = 1000*((v(n3p) + v(n3n))/2 - v(vcm))
 let cmfb_iq_ua = 1e6*i(vq1)
+let iu_ua = 1e6*v(xb.sr0)/(v(rlu)/4.1667u)
+* the loop's design current is 17.8 uA at I_U = 4.1667 uA (4.27 I_U): +/-25%
+let cmfb_iq_over_iu = cmfb_iq_ua/iu_ua
 let ok = (abs(cm_err_mv) lt 20) and (abs(cm2_err_mv) lt 20) and (abs(cm3_err_mv) lt 20)
-let ok = ok and (cmfb_iq_ua gt 15) and (cmfb_iq_ua lt 25)
-print cm_err_mv cm2_err_mv cm3_err_mv cmfb_iq_ua
+let ok = ok and (cmfb_iq_over_iu gt 3.2) and (cmfb_iq_over_iu lt 5.34)
+print cm_err_mv cm2_err_mv cm3_err_mv cmfb_iq_ua cmfb_iq_over_iu
 if ok = 0
   echo "operating point wrong: no loop figures"
   quit

@@ -1,17 +1,11 @@
 * forcel_gm block bench: G, g_out, A0, excess phase, NEF, HD3 and the Vds - Vdsat table
 * Run with --schematic (the table probes device parameters by name).
-* Stand-in bias: ideal I_U into the reference diodes that forcel_bias holds; VCM from
-* an input-slice replica on a fixed tail voltage; outputs held at VCM.
-.param iu=4.1667u vtail=0.40 vid_pk=0.1
+* Bias: the real forcel_bias makes VBN, VBC, VBP and VCM, as in the filter. The CMFB's
+* output is a stand-in: a diode at the steered loads' design current (the node's
+* forcel_cmfb sets it in the filter); inputs and outputs are held at VCM.
+.param vid_pk=0.1
 vdd vdd 0 {vdd}
-iun vdd vbn {iu}
-xrn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=5.3333 l=8
-iup vbp 0 {iu}
-xrp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.5 l=6
-icm vdd vcm {iu}
-xrc vcm vcm vts 0 sky130_fd_pr__nfet_01v8 w=8 l=0.25
-vts vts 0 {vtail}
-bvbc vbc 0 v=v(vcm)+0.3
+xb vbn vbc vbp vcm vdd 0 forcel_bias
 icf vcmfb 0 10u
 xrf vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1.25
 bip inp_dc 0 v=v(vcm)
