@@ -15,7 +15,7 @@ over the resistance of a lone copy of that string in the harness, fed a known
 current. The ratio is set by the mirror ratios of the design; a dead bias, a
 half-started one or one whose start-up stays on is tens of percent off.
 
-    python3 -m forcel.post ac|drift|current|startup|thd|noise|nodecap|pole [DIR]
+    python3 -m forcel.post ac|drift|current|startup|startup_slow|thd|noise|nodecap|pole [DIR]
 """
 from __future__ import annotations
 
@@ -214,14 +214,48 @@ def post_current(d: Path) -> list[str]:
     return lines
 
 
-def post_startup(d: Path) -> list[str]:
-    """The start-up bench's figures are the working state itself (DR6), so they
+# the start-up benches' settled supply current is its mean over the last 20 us of
+# the run; each bench runs on for 90 us after its VDD ramp ends
+STARTUP_IDLE_WINDOW_S = 20e-6
+# the inrush figures (review FC5): settled within this fraction of the idle current
+STARTUP_SETTLE_TOL = 0.01
+# the raw file each start-up bench writes: startup (1 us ramp), startup_slow (1 ms)
+STARTUP_RAWS = {"startup": "startup.raw", "startup_slow": "startup_slow.raw"}
+
+
+def startup_inrush(t: np.ndarray, i: np.ndarray, idle: float) -> tuple[float, float]:
+    """The peak supply current over the settled one, and the time from the start
+    of the ramp after which the current stays within STARTUP_SETTLE_TOL of it.
+    Raises CheckError when the current has not settled before the window over
+    which the settled current is averaged."""
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(i, dtype=float)
+    if not idle > 0:
+        raise CheckError(f"settled supply current {idle:g} A: no inrush figure")
+    outside = np.nonzero(np.abs(i / idle - 1) > STARTUP_SETTLE_TOL)[0]
+    if len(outside) and outside[-1] + 1 >= len(t):
+        raise CheckError("the supply current is still outside 1% of its settled value at the end")
+    settle = float(t[outside[-1] + 1]) if len(outside) else float(t[0])
+    if settle > t[-1] - STARTUP_IDLE_WINDOW_S:
+        raise CheckError(f"the supply current settles only at {settle * 1e6:.3f} us, inside the "
+                         f"last {STARTUP_IDLE_WINDOW_S * 1e6:g} us over which its settled value is taken")
+    return float(np.max(i)) / idle, settle
+
+
+def post_startup(d: Path, bench: str = "startup") -> list[str]:
+    """The start-up benches' figures are the working state itself (DR6), so they
     print whatever the state: the settled supply current over I_U, and the worst
-    node common mode off VCM. A dead bias (no unit current at all) prints a ratio
-    of 0, a half-started or stuck one a ratio far from the design's; both fail the
-    startup rows. The inrush figures (FC5) follow only for a working state."""
-    pl = raw.read_one(d / "startup.raw")
-    idd = _idle_current(pl, STARTUP_SETTLED_FROM_S)
+    node common mode off VCM. A dead bias prints a ratio far outside the alive
+    window (0 with no unit current at all; with the start-up removed the leakage
+    currents read about 125 at tt_1v80_27 and 6060 at ss_1v62_m40), a half-started or
+    stuck one a ratio far from the design's; both fail the startup rows. The
+    inrush figures (FC5) follow only for a working state: the peak supply current
+    over the settled one, and the time from the start of the ramp after which the
+    current stays within 1% of it. `bench` is startup (the
+    1 us ramp) or startup_slow (the 1 ms ramp); both print the same figure names."""
+    pl = raw.read_one(d / STARTUP_RAWS[bench])
+    t_end = float(np.real(pl.scale)[-1])
+    idd = _idle_current(pl, t_end - STARTUP_IDLE_WINDOW_S)
     iu = unit_current(pl)
     cm_worst = max(abs(e) for e in common_mode_errors(pl).values())
     lines = []
@@ -236,19 +270,10 @@ def post_startup(d: Path) -> list[str]:
     lines.append(f"startup_cm_worst_mv = {cm_worst * 1e3:.3f}")
     if not alive:
         return lines
-    # inrush (review FC5): the peak supply current of the ramp against the settled
-    # one, and the time from the start of the ramp after which it stays within 1%
-    t, i = np.real(pl.scale), _idd(pl)
-    lines.append(f"startup_peak_over_idle = {float(np.max(i)) / idd:.4f}")
-    outside = np.nonzero(np.abs(i / idd - 1) > 0.01)[0]
-    if len(outside) and outside[-1] + 1 >= len(t):
-        raise CheckError("the supply current is still outside 1% of its settled value at the end")
-    settle = t[outside[-1] + 1] if len(outside) else t[0]
+    peak, settle = startup_inrush(np.real(pl.scale), _idd(pl), idd)
+    lines.append(f"startup_peak_over_idle = {peak:.4f}")
     lines.append(f"startup_settle_us = {settle * 1e6:.3f}")
     return lines
-
-
-STARTUP_SETTLED_FROM_S = 70e-6
 
 
 def thd_dbc(t, v, f0: float, periods: int = THD_PERIODS, harmonics=THD_HARMONICS) -> float:
@@ -401,8 +426,8 @@ def main(argv: list[str]) -> int:
             lines = post_drift(d, float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
         elif bench == "current":
             lines = post_current(d)
-        elif bench == "startup":
-            lines = post_startup(d)
+        elif bench in STARTUP_RAWS:
+            lines = post_startup(d, bench)
         elif bench == "thd":
             lines = post_thd(d)
         elif bench == "noise":

@@ -5,6 +5,9 @@
 *   C dVI/dt = G*(AIP-AIN) - Gx*VQ        C dVQ/dt = G*(AQP-AQN) + Gx*VI
 * so the pole sits at +j*Gx/C: a positive-sequence signal (Q lagging I) lands at +fo.
 * I and Q are separate instances, so they mismatch independently.
+.include forcel_gm.spice
+.include forcel_gmx.spice
+.include forcel_bank.spice
 .subckt forcel_pole AIP AIN AQP AQN OIP OIN OQP OQN VCMFBI VCMFBQ
 + VBN VBC VBP EN_B EN_BB EN_C EN_CB VDD VSS
 * integrating transconductors
