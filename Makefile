@@ -6,20 +6,51 @@ CONFIG := signoff/forcel.toml
 CORNERS := tt_1v80_27 ss_1v62_m40 ff_1v98_125
 MODE ?= 1
 CORNER ?= tt_1v80_27
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# the drawn pole: its GDS is built here, never committed
+POLE_GDS := build/layout/forcel_pole.gds
+POLE_NET := build/extracted/forcel_pole.spice
+LAYOUT_SRC := layout/forcel_pole.tcl layout/forcel_pole_gm.tcl layout/forcel_pole_bank.tcl
+POLE_SCH := spice/forcel_pole.spice spice/forcel_gm.spice spice/forcel_gmx.spice spice/forcel_bank.spice
 
 .PHONY: help sim test pytest signoff pending blocks layout model datasheet clean
 
 help:
 	@echo "make sim MODE=1|2|3 CORNER=$(subst $() ,|,$(CORNERS))  the whole I/Q filter on transistors: fo, fc, image rejection, THD, current"
-	@echo "make test     pytest, then signoff run $(CONFIG), then signoff/pending"
+	@echo "make test     pytest, then signoff run of signoff/forcel_pole.toml and $(CONFIG), then signoff/pending"
+	@echo "make layout   draw the pole (Magic), its drawn checks (drc, lvs, pex) and its extraction"
 	@echo "make blocks   the block benches at the three corners (the design's own evidence)"
-	@echo "make layout | model | datasheet   not built yet"
+	@echo "make model | datasheet   not built yet"
 
-sim:
+sim: layout
 	@$(PYTHON) -m forcel.simreport "$(MODE)" "$(CORNER)" build/sim
 
-test: pytest
-	@rc=0; $(SIGNOFF) run $(CONFIG) || rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
+test: pytest layout
+	@rc=0; $(SIGNOFF) run signoff/forcel_pole.toml || rc=$$?; \
+	  $(SIGNOFF) run $(CONFIG) || rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
+
+# ---- the drawn pole (built once, then reused while its sources are unchanged)
+layout: $(POLE_NET)
+
+$(POLE_GDS): $(LAYOUT_SRC)
+	@rm -f $@; mkdir -p build/layout
+	@echo "make layout: drawing forcel_pole (Magic, the kit's device generators)"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/forcel_pole.tcl </dev/null >build/layout/magic.log 2>&1; \
+	  grep '^forcel_pole:' build/layout/magic.log; \
+	  [ -s $@ ] || { tail -20 build/layout/magic.log; echo "make layout: Magic wrote no GDS" >&2; exit 1; }
+	@$(PYTHON_EXE) layout/render_png.py $@ doc/forcel_pole_layout.png
+
+$(POLE_NET): $(POLE_GDS) $(POLE_SCH) signoff/forcel_pole.toml
+	@rm -f $@
+	@out=$$($(SIGNOFF) run signoff/forcel_pole.toml --only drc,lvs,pex --out build/layout/checks 2>&1); \
+	  echo "$$out" | grep -E '^(PASS|FAIL|ERROR) +(drc|lvs|pex)'; \
+	  for c in drc lvs pex; do echo "$$out" | grep -qE "^PASS +$$c " || { echo "$$out"; echo "make layout: $$c did not pass" >&2; exit 1; }; done
+	@$(PYTHON) -c 'import json; f = json.load(open("build/layout/checks/report.json"))["figures"]; \
+	  print("forcel_pole: area %.0f um2, wiring %.0f fF (signoff drc, lvs, pex)" % (f["forcel_pole.area_um2"], f["forcel_pole.wiring_fF"]))' 
+	@$(SIGNOFF) extract signoff/forcel_pole.toml forcel_pole >build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	@[ -s $@ ] || { echo "make layout: signoff extract wrote no $@" >&2; exit 1; }
+	@echo "make layout: $@ (C-only extraction; every filter bench simulates it)"
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -36,7 +67,7 @@ blocks:
 	  out=$$($(SIGNOFF) sim $(CONFIG) $$b --corner $$c --schematic --out build/blocks/$$b.$$c 2>&1) || { echo "$$out"; exit 1; }; \
 	  echo "$$out" | head -1; done; done
 
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
 
 clean:

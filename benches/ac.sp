@@ -2,6 +2,9 @@
 * For each mode two AC runs, the I input alone and the Q input alone; the product's
 * Python (forcel.post ac) forms H+, H- and M by superposition and prints fo, fc and
 * the image rejection per mode and the fo ratios, after checking the operating point.
+* The sweep, 100 kHz to 20 MHz at 80 points a decade, holds every mode's band at
+* every corner (0.2 to 11.5 MHz); 20 kHz to 40 MHz gave fo within 0.01% (tt_1v80_27,
+* signoff sim ac --schematic, 2026-12-22) at 44% more points.
 .param sig_pk=0
 .include benches/harness.sp
 vdd vdd 0 {vdd}
@@ -12,33 +15,33 @@ set num_threads=1
 op
 write op.raw i(vdd) vcm xf.xbias.sr0 rlu xf.i1p xf.i1n xf.q1p xf.q1n xf.i2p xf.i2n xf.q2p xf.q2n outip outin outqp outqn
 * mode 1: S1 S2 = 11
-ac dec 80 20k 40meg
+ac dec 80 100k 20meg
 write ac_m1_a.raw outip outin outqp outqn
 alter vip ac = 0
 alter vin ac = 0
 alter vqp ac = 0.5
 alter vqn ac = 0.5
-ac dec 80 20k 40meg
+ac dec 80 100k 20meg
 write ac_m1_b.raw outip outin outqp outqn
 * mode 2: S1 S2 = 10
 alter es2 gain = 0
-ac dec 80 20k 40meg
+ac dec 80 100k 20meg
 write ac_m2_b.raw outip outin outqp outqn
 alter vip ac = 0.5
 alter vin ac = 0.5
 alter vqp ac = 0
 alter vqn ac = 0
-ac dec 80 20k 40meg
+ac dec 80 100k 20meg
 write ac_m2_a.raw outip outin outqp outqn
 * mode 3: S1 S2 = 00
 alter es1 gain = 0
-ac dec 80 20k 40meg
+ac dec 80 100k 20meg
 write ac_m3_a.raw outip outin outqp outqn
 alter vip ac = 0
 alter vin ac = 0
 alter vqp ac = 0.5
 alter vqn ac = 0.5
-ac dec 80 20k 40meg
+ac dec 80 100k 20meg
 write ac_m3_b.raw outip outin outqp outqn
 .endc
 .end

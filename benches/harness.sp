@@ -1,7 +1,7 @@
 * Forcel bench harness (architecture section 3), included by every filter bench.
 * The deck supplies VDD (node vdd), S1 and S2 (nodes s1, s2) and .param sig_pk,
 * the peak of each input side's sine (0 for small-signal benches).
-.include spice/forcel_pole.spice
+* forcel_pole comes from signoff (its extraction; with --schematic, its cells)
 .include spice/forcel.spice
 xf inip inin inqp inqn outip outin outqp outqn s1 s2 vcm vdd 0 forcel
 * ---- quadrature sources centred on VCM, 1 kOhm per side (a passive mixer's output;

@@ -189,9 +189,10 @@ def post_drift(d: Path, temp: float, vdd: float) -> list[str]:
     return lines
 
 
-def _idle_current(plot: raw.Plot, t_from: float) -> float:
+def _idle_current(plot: raw.Plot, t_from: float, t_to: float = np.inf) -> float:
+    """The mean supply current from t_from to t_to (the end of the run by default)."""
     t = np.real(plot.scale)
-    sel = t >= t_from
+    sel = (t >= t_from) & (t <= t_to)
     if sel.sum() < 2:
         raise CheckError("the transient is shorter than its settling time")
     i = _idd(plot)
@@ -199,15 +200,23 @@ def _idle_current(plot: raw.Plot, t_from: float) -> float:
     return float(np.sum((ii[1:] + ii[:-1]) * np.diff(tt)) / 2 / (tt[-1] - tt[0]))
 
 
-SETTLED_FROM_S = 130e-6
+# the current bench's modes, one after another in one transient: each mode's
+# idle current is the mean over its last 10 us (benches/current.sp)
+CURRENT_WINDOWS_S = {1: (40e-6, 50e-6), 2: (60e-6, 70e-6), 3: (80e-6, 90e-6)}
 
 
 def post_current(d: Path) -> list[str]:
+    pl = raw.read_one(d / "cur.raw")
+    t = np.real(pl.scale)
     lines, idd = [], {}
     for m in MODES:
-        pl = raw.read_one(d / f"cur_m{m}.raw")
-        lines.append(check_operating_point(pl, label=f"mode {m}, end of the transient"))
-        idd[m] = _idle_current(pl, SETTLED_FROM_S)
+        t0, t1 = CURRENT_WINDOWS_S[m]
+        if t[-1] < t1 * (1 - 1e-6):
+            raise CheckError(f"the transient ends at {t[-1] * 1e6:.1f} us, before mode {m}'s window")
+        # the operating point at the last time step of the mode
+        last = int(np.searchsorted(t, t1 * (1 + 1e-6), side="right")) - 1
+        lines.append(check_operating_point(pl, index=last, label=f"mode {m}, at {t[last] * 1e6:.1f} us"))
+        idd[m] = _idle_current(pl, t0, t1)
         lines.append(f"idd_ma = {idd[m] * 1e3:.5f}")
     vals = np.array(list(idd.values()))
     lines.append(f"idd_mode_delta_pct = {100 * (vals.max() - vals.min()) / vals.mean():.4f}")

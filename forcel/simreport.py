@@ -40,15 +40,20 @@ def _figures(path: Path) -> list[str]:
     return path.read_text().splitlines()
 
 
-def netlists(out: Path) -> str:
-    """Which netlist each cell ran on, from signoff's values.csv ('netlist' column)."""
+def netlists(out: Path, log: str) -> str:
+    """Which netlist the figures ran on: the 'netlist' column of signoff's
+    values.csv ('layout' only when every cell is extracted), and signoff's own
+    line naming the cells it simulated from their schematics."""
     kinds = set()
     for csv in out.glob("spec/values.csv"):
         rows = csv.read_text().splitlines()
         if rows and "netlist" in rows[0].split(","):
             col = rows[0].split(",").index("netlist")
             kinds |= {r.split(",")[col] for r in rows[1:] if r}
-    return ", ".join(sorted(kinds)) or "not stated"
+    said = [ln.split("Not a sign-off.", 1)[1].split("; runs in")[0].strip()
+            for ln in log.splitlines() if ln.startswith("Not a sign-off.")]
+    return (f"{', '.join(sorted(kinds)) or 'not stated'} (values.csv); "
+            f"{said[-1] if said else 'signoff named no netlists'}")
 
 
 def main(argv: list[str]) -> int:
@@ -88,7 +93,7 @@ def main(argv: list[str]) -> int:
     thd_iq = [_value(x) for x in thd if x.startswith("thd_dbc")]
     print(f"Forcel, mode {m}, corner {corner}: {c.get('process', '?')} process, "
           f"VDD {vdd} V, {temp} C; nominal, no mismatch")
-    print(f"netlist: {netlists(out)} (signoff values.csv)")
+    print(f"netlist: {netlists(out, run.stdout + run.stderr)}")
     print(f"  {'figure':34s} {'value':>18s}   specification")
     rows = [
         ("fo", f"{fo} MHz", f"{FO_FC_NOMINAL_MHZ[m][0]} MHz nominal; ratios and drift bound it"),

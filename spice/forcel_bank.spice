@@ -31,7 +31,7 @@
 * +12.6% (cap high, ss) and -11.9% (cap low, ff), so fo3/fo1 still moves by
 * about +/-0.9% over corners, supply and temperature (2.8308 to 2.8836).
 *
-* >>> TRIM: the XCA7P / XCA7N unit below, w = l = 11.485 um = 0.2708 pF,
+* >>> TRIM: the XCA7P / XCA7N unit below, w = l = 11.49 um = 0.2710 pF,
 * >>> holds U - X - Coff_b - Coff_c - D. To move the mode 3 total by dC, set
 * >>> that unit's area 2 fF/um2 * (w + 0.15)^2 by dC.
 *
@@ -59,11 +59,11 @@
 
 * ---------------- TP side ----------------
 * Ca: 6 full units + 1 unit trimmed by X, Coff_b, Coff_c and the centring
-XCA1P TP  VSS sky130_fd_pr__cap_mim_m3_1 w=19.81 l=19.81 mult=6 m=6
-XCA7P TP  VSS sky130_fd_pr__cap_mim_m3_1 w=11.485 l=11.485 mult=1 m=1
+XCA1P TP  VSS sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5 mult=6 m=6
+XCA7P TP  VSS sky130_fd_pr__cap_mim_m3_1 w=11.49 l=11.49 mult=1 m=1
 * Cb: 6 full units + 1 unit enlarged by Coff_b (0.8157 pF); bottom plate BBP
 XCB1P TP  BBP sky130_fd_pr__cap_mim_m3_1 w=19.81 l=19.81 mult=6 m=6
-XCB7P TP  BBP sky130_fd_pr__cap_mim_m3_1 w=20.045 l=20.045 mult=1 m=1
+XCB7P TP  BBP sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05 mult=1 m=1
 * Cc: 5 full units + 1 unit enlarged by Coff_c (0.8128 pF); bottom plate BCP
 XCC1P TP  BCP sky130_fd_pr__cap_mim_m3_1 w=19.81 l=19.81 mult=5 m=5
 XCC6P TP  BCP sky130_fd_pr__cap_mim_m3_1 w=20.01 l=20.01 mult=1 m=1
@@ -80,10 +80,10 @@ XMPCP BCP EN_CB VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 
 * ---------------- TN side: the same, separate devices ----------------
-XCA1N TN  VSS sky130_fd_pr__cap_mim_m3_1 w=19.81 l=19.81 mult=6 m=6
-XCA7N TN  VSS sky130_fd_pr__cap_mim_m3_1 w=11.485 l=11.485 mult=1 m=1
+XCA1N TN  VSS sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5 mult=6 m=6
+XCA7N TN  VSS sky130_fd_pr__cap_mim_m3_1 w=11.49 l=11.49 mult=1 m=1
 XCB1N TN  BBN sky130_fd_pr__cap_mim_m3_1 w=19.81 l=19.81 mult=6 m=6
-XCB7N TN  BBN sky130_fd_pr__cap_mim_m3_1 w=20.045 l=20.045 mult=1 m=1
+XCB7N TN  BBN sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05 mult=1 m=1
 XCC1N TN  BCN sky130_fd_pr__cap_mim_m3_1 w=19.81 l=19.81 mult=5 m=5
 XCC6N TN  BCN sky130_fd_pr__cap_mim_m3_1 w=20.01 l=20.01 mult=1 m=1
 XMNBN BBN EN_B  VSS VSS sky130_fd_pr__nfet_01v8 w=29.4 l=0.15 nf=14

@@ -20,3 +20,11 @@
 - **The CM loop's DC gain at ss_1v62_m40 was 57.6 dB with the first integrator.** Cause: the node's own CM resistance halves at 1.62 V and -40 C. Fix: XM19's gm and the capacitor both doubled, keeping the crossover: 64.5 dB.
 - **A systematic CM offset of -2.1 mV at ff from unequal drain voltages in the integrating DDA.** Fix: its mirror's current density matched to XM19's: below 0.5 mV over the 18 process, supply and temperature points.
 - **The start-up fault was not caught: signoff counted the dead filter as "not measured", not as a failing figure.** Cause: the startup bench printed no figure on a wrong operating point, as the other benches do. Fix: the start-up bench's figures are the working state itself, so it prints them whatever the state (the supply current over I_U, 0 for a dead bias, and the worst node common mode) and its two rows fail on a dead or stuck bias; the other benches keep printing nothing on a wrong operating point.
+- **fo3/fo1 leaned 2 to 3% low: the trims and the bank's node allowance were guesses (review FC3).** Cause: the bank took 150 fF a side off Ca for the rest of the node, and the top's trims (53 fF at node 2, 76 fF at node 3) were to bring nodes 2 and 3 up to node 1; the nodecap bench (each node's Im(Y)/w at fo from the assembled filter, the other node pairs at AC ground) read 489 fF a side per pole at node 1, 251 at node 2 and 473 at node 3 without trims, node 3 carrying the next stage's input and 50 fF (tt, 2026-12-22). Fix: trims of 476 fF a side at node 2 and 16 fF at node 3, which make the three nodes equal within 0.02% at tt (0.31% ss, 0.44% ff); Ca's trimmed unit 0.335 pF smaller, which also absorbs the cells' excess phase (fo3/fo1 about 1% above the capacitance ratio). fo3/fo1 now 2.8308 to 2.8836 and fo2/fo1 1.4233 to 1.4307 over every process corner, supply and temperature (ac bench, 2026-12-22).
+- **The CMFB block bench voided its ss_1v62_m40 and ff_1v98_125 runs once it ran on the real bias.** Cause: it judged the loop's quiescent current against a fixed 15 to 25 uA, while it follows I_U (12.2 uA at ss, 25.9 uA at ff). Fix: the current over I_U (read as in the filter's harness) within 25% of its design ratio 4.27; it reads 4.10 to 4.24 (blk_cmfb, 2026-12-22).
+- **The start-up bench read the inrush peak low.** Cause: its time step was bounded at 200 ns, which read the ss_1v62_m40 peak as 1.299 of idle against 1.319 at 10 ns. Fix: a 50 ns bound, 1.3189 (start-up helper's ngspice run on a copy of the signoff deck, 2026-12-22).
+- **A false comment: "a dead bias prints 0".** Cause: with the start-up removed, leakage leaves a small I_U, and the start-up ratio reads about 125 at tt and 6060 at ss. It still fails the row. Fix: the post's docstring and the rows' texts give the real values (fault runs by the start-up helper, 2026-12-22).
+- **Drawn transconductors: metal1 under its minimum area on the gate pads.** Cause: with L under 0.26 um the kit's generator alternates gate contacts top and bottom, leaving lone 0.29 x 0.23 um pads. Fix: the bottom pads joined by a metal1 bar, the top fingers by poly and metal1 bars (transconductor layout helper's signoff runs, 2026-12-22).
+- **Drawn transconductors: LVS found 26 nfets against 24.** Cause: the VBC track and the node gate tracks ended short of the outermost gate stubs. Fix: both tracks extended past the outermost columns, equally for all four nodes (same runs).
+- **Drawn transconductors: I and Q node coupling unequal.** Cause: neighbouring node buses and gate tracks: OQP-OQN 19.6 fF against OIP-OIN 7.3 fF, about 0.4% of I/Q mismatch in mode 3. Fix: a VSS shield each side of every node bus and node gate track: node-to-node coupling 1.3 fF or less, the four node totals within 1.3 fF of each other (extraction by the helper, 2026-12-22).
+- **A layout check ran on a stale GDS.** Cause: a Tcl error stopped the drawing before the GDS was written, and the check read the previous one. Fix: the GDS is deleted before every drawing (`make layout`).
