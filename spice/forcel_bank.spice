@@ -11,29 +11,33 @@
 * Shares per side Ca : Cb : Cc = 7 : 7 : 6 units, so that the node totals are
 *   mode 3 = 7 U, mode 2 = 14 U, mode 1 = 20 U  (1 : 2 : 2.857),
 * each including the fixed capacitance X that the rest of the node adds.
-* Each of Ca, Cb, Cc is (n - 1) full units plus one trimmed unit:
+* Cb and Cc are (n - 1) full units plus one trimmed unit:
 *   Cb last unit = U + Coff_b  (its switch, open, adds Coff_b in mode 3,
 *                  so the mode 2 - mode 3 step is exactly 7 U)
 *   Cc last unit = U + Coff_c  (likewise for the mode 1 - mode 2 step, 6 U)
-*   Ca last unit = U - X - Coff_b - Coff_c - D
 * Coff = open-switch capacitance (NMOS drain junction and overlap, PMOS drain
 * junction) in series with the MIM: 18.9 fF (Cb) and 16.0 fF (Cc) at tt,
 * read from the block bench (16.9/14.5 at ss_1v62_m40, 22.9/19.6 at
 * ff_1v98_125).
-* X = the node's fixed capacitance per pole and side, read from the assembled
-* filter by the nodecap bench (review FC3): 489 fF at tt (485 ff_1v98_125, 502
-* ss_1v62_m40) once the top's trims make the three nodes equal, far above the
-* first estimate of 150 fF: five cell outputs with their long load drains, four
-* cell inputs and a CMFB input per node.
-* D = 94 fF: the cells' excess phase lifts fo3/fo1 about 1% above the capacitance
-* ratio (nodecap and ac benches, 2026-12-22), so the mode 3 total is trimmed
-* 1% high to centre fo3/fo1; X and Coff are not MIM and do not follow the MIM's
-* +12.6% (cap high, ss) and -11.9% (cap low, ff), so fo3/fo1 still moves by
-* about +/-0.9% over corners, supply and temperature (2.8308 to 2.8836).
+* Ca is the trim (review FC3): it is what is left of 7 U once the rest of the
+* node, X, is counted, so it is set from the nodecap bench (each node's
+* Im(Y)/w at fo from the assembled filter) on the filter that is signed off,
+* with the drawn pole's extraction. There X is about 1.23 pF a side per pole in
+* mode 3 at tt (cell junctions and gates 0.49 pF; the drawn pole's wiring, node
+* shields and the plate-to-plate capacitance that Magic extracts over each MIM
+* unit, about 35 fF a unit), so Ca is 6 units of 18.5 um and one of 11.49 um,
+* which centre fo3/fo1 over the corners (2.8127 at ff_1v98_125, 125 C, 1.62 V
+* to 2.9068 at ss_1v62_m40; ac bench on the extracted pole, 2026-12-22). X is
+* not MIM and does not follow the MIM's +12.6% (cap high, ss) and -11.9% (cap
+* low, ff), so fo3/fo1 moves by about +/-1.6% over corners, supply and
+* temperature; on the schematic alone, with the smaller X, this Ca leaves
+* fo3/fo1 about 8% high.
+* The drawn Ca units are smaller than Cb's and Cc's; the MIM's corner edge
+* (dw 0.15 +/- 0.095 um) moves their area ratio by 0.05% at most.
 *
-* >>> TRIM: the XCA7P / XCA7N unit below, w = l = 11.49 um = 0.2710 pF,
-* >>> holds U - X - Coff_b - Coff_c - D. To move the mode 3 total by dC, set
-* >>> that unit's area 2 fF/um2 * (w + 0.15)^2 by dC.
+* >>> TRIM: XCA1 (6 units) and XCA7 (one unit) below. To move the mode 3
+* >>> total by dC, change their area, 2 fF/um2 * (w + 0.15)^2 a unit, by dC,
+* >>> and draw the same sizes in layout/forcel_pole_bank.tcl (LVS checks it).
 *
 * Switch NMOS: the admittance's phase off 90 degrees is about
 * omega * Ron * Cb^2 / Ctotal: in mode 2 at fo + fc = 4.64 MHz, 0.2 degree
@@ -58,7 +62,7 @@
 .subckt forcel_bank TP TN EN_B EN_BB EN_C EN_CB VDD VSS
 
 * ---------------- TP side ----------------
-* Ca: 6 full units + 1 unit trimmed by X, Coff_b, Coff_c and the centring
+* Ca, the trim: 6 units of 18.5 um + 1 of 11.49 um (see above)
 XCA1P TP  VSS sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5 mult=6 m=6
 XCA7P TP  VSS sky130_fd_pr__cap_mim_m3_1 w=11.49 l=11.49 mult=1 m=1
 * Cb: 6 full units + 1 unit enlarged by Coff_b (0.8157 pF); bottom plate BBP
