@@ -42,10 +42,10 @@ XC3Q OUTQP OUTQN VCM CFQ3 VBN VDD VSS forcel_cmfb
 * node 3 473 (the next stage's input and 50 fF included), so node 2 takes 476 fF a
 * side (238 per pole) and node 3 16 fF; nodecap then reads the three within 0.02%,
 * and within 0.32% on the extracted pole at tt (2026-12-22).
-XTR2IP I2P VSS sky130_fd_pr__cap_mim_m3_1 w=15.28 l=15.28
-XTR2IN I2N VSS sky130_fd_pr__cap_mim_m3_1 w=15.28 l=15.28
-XTR2QP Q2P VSS sky130_fd_pr__cap_mim_m3_1 w=15.28 l=15.28
-XTR2QN Q2N VSS sky130_fd_pr__cap_mim_m3_1 w=15.28 l=15.28
+XTR2IP I2P VSS sky130_fd_pr__cap_mim_m3_1 w=16.13 l=16.13
+XTR2IN I2N VSS sky130_fd_pr__cap_mim_m3_1 w=16.13 l=16.13
+XTR2QP Q2P VSS sky130_fd_pr__cap_mim_m3_1 w=16.13 l=16.13
+XTR2QN Q2N VSS sky130_fd_pr__cap_mim_m3_1 w=16.13 l=16.13
 XTR3IP OUTIP VSS sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
 XTR3IN OUTIN VSS sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
 XTR3QP OUTQP VSS sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
