@@ -7,12 +7,14 @@ and where it stands. The findings themselves are in the project's design review
 the review of the plan for the drawn core, the model and the datasheet) and in
 the second review's cases (issue "Cases from a second review of the plan").
 
-Unless a line says otherwise, "signoff run" below is
-``signoff run signoff/forcel.toml`` of 2026-12-22 on the working tree of the
-commit that adds this table, on the schematic with estimated wiring (no layout
-yet), all three corners: SIGNOFF OPEN, every locked row met except
-``model_agreement`` (not built). Block-bench figures name their bench and
-corner.
+Two whole runs are named below. "signoff run" with "on the extracted pole" is
+``signoff run signoff/forcel.toml`` of 2026-12-22 with the drawn pole's C-only
+extraction in every filter bench (the other cells on their schematics), all
+three corners, on the working tree of the commit that lands the drawn pole
+(its figures are also in the README). Lines without it name the earlier run of
+the same day on the schematic with estimated wiring: SIGNOFF OPEN, every
+locked row met except ``model_agreement`` (not built). Block-bench figures
+name their bench and corner.
 
 Review of the plan (DR1 to DR11)
 --------------------------------
@@ -68,8 +70,11 @@ Review of the plan (DR1 to DR11)
        load 0.282 V
      - met at ss_1v62_m40; the tail is under 0.1 V hot (second review, case 1)
    * - DR9 trims
-     - trim capacitor pairs in the top
-     - values are estimates: listed (FC3)
+     - ``nodecap`` bench (each node pair's Im(Y)/w at fo from the assembled
+       filter, the other pairs at AC ground); trims and the bank's Ca set from
+       it on the extracted pole; row ``node_cap_match`` 0.029 to 0.462 %
+       (signoff run on the extracted pole)
+     - set on the extraction (see FC3)
    * - DR10 next-stage supply
      - harness: the next-stage copies run from ``vdd_ns``
      - done
@@ -103,8 +108,19 @@ Review of the first cut (FC1 to FC7)
        figures in signoff run (21.64 dB worst)
      - fixed
    * - FC3 mode ratios lean on estimates
-     - not yet: fo3/fo1 2.7738 at ff_1v98_125 (limit 2.771), signoff run
-     - open, listed (next issue)
+     - ``nodecap`` bench: the fixed capacitance per pole and side read 489 fF
+       at node 1, 251 at node 2 and 473 at node 3 on the schematic (the
+       allowance was 150 fF); trims of 476 and 16 fF and a smaller Ca made the
+       nodes equal within 0.02% and fo3/fo1 2.8308 to 2.8836 over corners,
+       supply and temperature. On the extracted pole the node carries about
+       1.23 pF a side in mode 3; Ca set again (6 units of 18.5 um and one of
+       11.49), node 2's trim re-centred: locked rows fo2/fo1 1.4188 to 1.4291
+       and fo3/fo1 2.8104 to 2.8993; own grid rows fo2/fo1 1.4175 to 1.4307
+       (met), fo3/fo1 2.8074 to 2.9007 (missed, +/-1% asked: the non-MIM
+       share), ``node_cap_match`` 0.029 to 0.462 %; signoff run on the
+       extracted pole
+     - fixed for the locked rows; own fo3/fo1 grid row listed with its
+       attempts
    * - FC4 ``make sim`` ran every sample
      - ``forcel.simreport``: one ``signoff sim`` of ac, thd and current with no
        samples at the corner's own supply and temperature, its own folder,
@@ -115,13 +131,26 @@ Review of the first cut (FC1 to FC7)
        the core: the ``startup`` bench prints ``startup_peak_over_idle`` 1.18 /
        1.30 / 1.07 and ``startup_settle_us`` 10.5 / 13.4 / 8.3 us at tt / ss /
        ff (signoff sim startup, 2026-12-22)
-     - inrush fixed; rows and the whole filter's 1 ms ramp not built: listed
+     - inrush fixed; own rows ``startup_peak`` (1.10 to 1.18 of idle),
+       ``startup_settle`` (9.5 to 14.0 us), and for a 1 ms ramp
+       ``startup_slow_peak`` (1.00) and ``startup_slow_settle`` (931 to
+       959 us) at the three corners, signoff run on the extracted pole
    * - FC6 headroom at 1.62 V and 125 C
-     - see the second review, case 1
-     - partly open, listed
+     - ``image_rejection_supply_temp`` gives figures at every process corner:
+       21.20 dB worst (ff, 125 C, 1.62 V), signoff run on the extracted pole;
+       the ``forcel_gm`` block bench, now on the real ``forcel_bias``, prints
+       Vds - Vdsat of every device and A0 at 1.62 V and 125 C at each process
+       corner: A0 82 / 77 / 66 there, 106 at ss_1v62_m40; three recorded
+       attempts of a helper's study (schematic) reach A0 102 to 111 and tail
+       headroom 0.113 V, at a CM phase margin of 46.9 degrees
+     - printed; A0 and tail headroom hot listed with the attempts
    * - FC7 noise at ss_1v62_m40
-     - row ``noise_stretch``: 152.06 uVrms at ss_1v62_m40, signoff run
-     - open, listed
+     - row ``noise_stretch``: 156.58 uVrms at ss_1v62_m40 (136.61 tt, 144.33
+       ff), signoff run on the extracted pole; on the schematic 143.32 /
+       133.96 / 145.64 at ss / tt / ff (``signoff sim ... noise --schematic``,
+       2026-12-22); the helper's three attempts reach 143.2 to 145.3 at ss on
+       the schematic
+     - stretch missed, listed with the attempts
 
 Second review of the plan
 -------------------------
@@ -151,5 +180,13 @@ Review of the plan for the drawn core, the model and the datasheet
 - The model-agreement row could not fail: not built yet (the model bench with
   known I/Q errors applied to both model and transistors).
 - The model bench would not simulate the extracted pole: not built yet.
-- No GDS in a clean clone: not built yet (``make layout`` and the
-  dependency of the simulating targets on it).
+- No GDS in a clean clone: ``make layout`` draws the pole from
+  ``layout/forcel_pole.tcl``, runs signoff's drc, lvs and pex and its
+  extraction; ``make sim`` and ``make test`` depend on it, and ``.ci/run``
+  checks for Magic, Netgen, KLayout and the kit's set-up. The filter's
+  benches simulate the extraction through the pole's ``layout`` key in
+  ``signoff/forcel.toml`` (no ``.include`` of its schematic in the harness).
+- The drawn pole: ``signoff run signoff/forcel_pole.toml`` passes drc
+  (KLayout and Magic), lvs and pex, and its row ``pole_gx_over_g`` (Gx/G of
+  the drawn pole, 1.1669 to 1.1676 over the three corners and both cross
+  pairs) on the extraction.

@@ -420,18 +420,7 @@ proc fpg::pairwire {cx cy w nf pitch l xD xS xG} {
     set bp {}
     for {set j 0} {$j < $nf} {incr j 2} { lappend bp [expr {$f0+$j*$pitch}] }
     R metal1 [expr {[lindex $bp 0]-0.145}] [expr {$cy-$hw-0.39}] [expr {[lindex $bp end]+0.145}] [expr {$cy-$hw-0.16}]
-    set s0 [expr {$cx-$nf*$pitch/2.}]
-    set dl {}; set sl {}
-    for {set i 0} {$i <= $nf} {incr i} {
-        set x [expr {$s0+$i*$pitch}]
-        if {$i % 2 == 0} { V1 $x [expr {$cy+0.9}]; lappend dl $x } else { V1 $x [expr {$cy-0.9}]; lappend sl $x }
-    }
-    set da [expr {min([lindex $dl 0],$xD)-0.23}]; set db [expr {max([lindex $dl end],$xD)+0.23}]
-    R metal2 $da [expr {$cy+0.67}] $db [expr {$cy+1.13}]
-    set sa [expr {min([lindex $sl 0],$xS)-0.23}]; set sb [expr {max([lindex $sl end],$xS)+0.23}]
-    R metal2 $sa [expr {$cy-1.13}] $sb [expr {$cy-0.67}]
-    V2 $xD [expr {$cy+0.9}]
-    V2 $xS [expr {$cy-0.9}]
+    straps [expr {$cx-$nf*$pitch/2.}] $pitch $nf $cy 0.9 $xD $xS
 }
 
 # cascode wiring (nf 3, pitch 0.48): node strap (even stripes) at +0.45 reaches
@@ -444,17 +433,24 @@ proc fpg::cascwire {cx cy w xN xD xG} {
     V1 $xG [expr {$cy+$hw+0.34}]
     # bottom pads (fingers 0 and 2) joined: a lone pad is under the met1 minimum area
     R metal1 [expr {$cx-0.625}] [expr {$cy-$hw-0.39}] [expr {$cx+0.625}] [expr {$cy-$hw-0.16}]
-    set dl {}; set sl {}
-    for {set i 0} {$i <= 3} {incr i} {
-        set x [expr {$cx-0.72+$i*0.48}]
-        if {$i % 2 == 0} { V1 $x [expr {$cy+0.45}]; lappend dl $x } else { V1 $x [expr {$cy-0.45}]; lappend sl $x }
+    straps [expr {$cx-0.72}] 0.48 3 $cy 0.45 $xN $xD
+}
+
+# the diffusion stripes of an nf-finger device from x0 at the pitch: the even
+# stripes up (via1 at cy+dy) onto a met2 strap reaching xU, the odd ones down
+# (cy-dy) onto a strap reaching xL; each strap drops to met3 at its end (via2)
+proc fpg::straps {x0 pitch nf cy dy xU xL} {
+    set ul {}; set ll {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [expr {$x0+$i*$pitch}]
+        if {$i % 2 == 0} { V1 $x [expr {$cy+$dy}]; lappend ul $x } else { V1 $x [expr {$cy-$dy}]; lappend ll $x }
     }
-    set da [expr {min([lindex $dl 0],$xN)-0.23}]; set db [expr {max([lindex $dl end],$xN)+0.23}]
-    R metal2 $da [expr {$cy+0.22}] $db [expr {$cy+0.68}]
-    set sa [expr {min([lindex $sl 0],$xD)-0.23}]; set sb [expr {max([lindex $sl end],$xD)+0.23}]
-    R metal2 $sa [expr {$cy-0.68}] $sb [expr {$cy-0.22}]
-    V2 $xN [expr {$cy+0.45}]
-    V2 $xD [expr {$cy-0.45}]
+    set a [expr {min([lindex $ul 0],$xU)-0.23}]; set b [expr {max([lindex $ul end],$xU)+0.23}]
+    R metal2 $a [expr {$cy+$dy-0.23}] $b [expr {$cy+$dy+0.23}]
+    set a [expr {min([lindex $ll 0],$xL)-0.23}]; set b [expr {max([lindex $ll end],$xL)+0.23}]
+    R metal2 $a [expr {$cy-$dy-0.23}] $b [expr {$cy-$dy+0.23}]
+    V2 $xU [expr {$cy+$dy}]
+    V2 $xL [expr {$cy-$dy}]
 }
 
 # one resistor row: nx segments (first and last are dummies tied to VSS);

@@ -26,8 +26,8 @@
 * mode 3 at tt (cell junctions and gates 0.49 pF; the drawn pole's wiring, node
 * shields and the plate-to-plate capacitance that Magic extracts over each MIM
 * unit, about 35 fF a unit), so Ca is 6 units of 18.5 um and one of 11.49 um,
-* which centre fo3/fo1 over the corners (2.8127 at ff_1v98_125, 125 C, 1.62 V
-* to 2.9068 at ss_1v62_m40; ac bench on the extracted pole, 2026-12-22). X is
+* which centre fo3/fo1 over the corners (2.8074 at ff_1v98_125, 125 C, 1.62 V
+* to 2.9007 at ss_1v62_m40; signoff run on the extracted pole, 2026-12-22). X is
 * not MIM and does not follow the MIM's +12.6% (cap high, ss) and -11.9% (cap
 * low, ff), so fo3/fo1 moves by about +/-1.6% over corners, supply and
 * temperature; on the schematic alone, with the smaller X, this Ca leaves

@@ -28,3 +28,8 @@
 - **Drawn transconductors: LVS found 26 nfets against 24.** Cause: the VBC track and the node gate tracks ended short of the outermost gate stubs. Fix: both tracks extended past the outermost columns, equally for all four nodes (same runs).
 - **Drawn transconductors: I and Q node coupling unequal.** Cause: neighbouring node buses and gate tracks: OQP-OQN 19.6 fF against OIP-OIN 7.3 fF, about 0.4% of I/Q mismatch in mode 3. Fix: a VSS shield each side of every node bus and node gate track: node-to-node coupling 1.3 fF or less, the four node totals within 1.3 fF of each other (extraction by the helper, 2026-12-22).
 - **A layout check ran on a stale GDS.** Cause: a Tcl error stopped the drawing before the GDS was written, and the check read the previous one. Fix: the GDS is deleted before every drawing (`make layout`).
+- **Drawn bank: the smaller trimmed Ca unit fell out of its column.** Cause: the bank's bottom-plate merges and top-plate straps reach 8.6 and 8.0 um from a unit's centre, sized for 17 to 20 um units; the 11.49 um trim unit's plates stop short of both, so its top plate and the column's lower units made a net of their own, and LVS found 24 capacitors against 12. Fix: a met3 sheet from the trim unit to the next merge, and the column's met4 strap continued across it (signoff run signoff/forcel_pole.toml, 2026-12-22: lvs passes).
+- **fo3/fo1 fell to 2.678 once the filter simulated the drawn pole.** Cause: the extraction adds about 0.74 pF a side per pole to each node that the schematic lacks (the bank's wiring and shields, the transconductors' wiring, and the plate-to-plate capacitance Magic extracts over each MIM unit: 35 fF at full top-plate contact cover, 9 fF at 20%, on a lone unit), most of it in every mode alike. Fix: Ca set again on the extraction (6 units of 18.5 um and one of 11.49 um): fo3/fo1 2.8127 to 2.9069, centred (the first whole signoff run on the extraction); its own 1% grid row stays open (signoff/pending).
+- **node_cap_match 0.77% at ff_1v98_125 on the extraction.** Cause: node 2's trim had been set on the schematic, where node 2 had less wiring than on the drawn pole (0.45% low at tt), and it is MIM, so it moves with the MIM corner. Fix: node 2's trim re-centred from the extracted nodecap at tt (530 fF a side): 0.029 / 0.405 / 0.462% at tt / ss / ff (nodecap bench, 2026-12-22).
+- **`make sim` took 2 min 13 s on the extracted pole.** Cause: the extraction has each finger as its own device (328 MOSFETs a pole against 48), and the three benches in parallel on this machine run two to three times slower each. Fix: the current bench runs its three modes in one transient (mode switched at 50 and 70 us), the THD bench settles 2.5 us instead of 6 (THD within 0.01 dB at tt) at 4 ns steps (within 0.015 dB of 2 ns), and the AC sweeps run 100 kHz to 20 MHz (fo within 0.01%): about 50 s.
+- **Transconductor study (schematic, a helper's three attempts, not taken): A0 88 to 92 at 1.62 V and 125 C even with W/L 21 fixed loads.** Cause: the steered loads alone have 0.76 to 0.92 uS of g_out hot, more than half of the 2G/100 budget. With the steered loads at L=1.8: 102 to 111; at L=2.5 the CM phase margin fell to 34.5 degrees at ff_1v98_125. A wider input pair (W=96) raised each node's fixed capacitance from 489 to about 740 fF and took fo3/fo1 out of its grid row until the trims were set again.
