@@ -52,8 +52,16 @@ def netlists(out: Path, log: str) -> str:
             kinds |= {r.split(",")[col] for r in rows[1:] if r}
     said = [ln.split("Not a sign-off.", 1)[1].split("; runs in")[0].strip()
             for ln in log.splitlines() if ln.startswith("Not a sign-off.")]
-    return (f"{', '.join(sorted(kinds)) or 'not stated'} (values.csv); "
-            f"{said[-1] if said else 'signoff named no netlists'}")
+    if not said:
+        return f"{', '.join(sorted(kinds)) or 'not stated'} (values.csv); signoff named no netlists"
+    # the drawn cells (a layout key in the configuration) that signoff did not
+    # name among the schematics ran on their extraction
+    with open(CONFIG, "rb") as fh:
+        drawn = [c["name"] for c in tomllib.load(fh).get("cell", []) if c.get("layout")]
+    schematic = said[-1].split("Schematic of", 1)[1] if "Schematic of" in said[-1] else ""
+    extracted = [c for c in drawn if c not in schematic.replace(",", " ").split()]
+    return (f"{', '.join(sorted(kinds)) or 'not stated'} (values.csv); signoff: {said[-1]}"
+            + (f"; extracted (C-only, from the layout): {', '.join(extracted)}" if extracted else ""))
 
 
 def main(argv: list[str]) -> int:
