@@ -7,8 +7,8 @@
 * idd_ma per mode and idd_mode_delta_pct. The start-up settles within 1% in about
 * 21 us from a 10 us ramp (start-up helper's runs); a mode's capacitors switching
 * disturbs only the common-mode loops, which settle 40 dB in 2 us (forcel_cmfb
-* block bench). Three 150 us runs gave the same 1.4245 mA at tt_1v80_27 (signoff
-* sim current --schematic, 2026-12-22).
+* block bench). This run and the three 150 us runs it replaces both read 1.4245 mA
+* in every mode at tt_1v80_27 (signoff sim current --schematic, 2026-12-22).
 .param sig_pk=0
 .include benches/harness.sp
 vdd vdd 0 pwl(0 0 10u {vdd})

@@ -1,9 +1,11 @@
 * Forcel THD bench: mode 1, 100 mV peak differential on I and on Q in quadrature
 * (50 mV a side) at 1.75 MHz; forcel.post thd takes harmonics 2 to 5 of each output
-* over the last 4 whole periods, after 6 us of settling. Steps of at most 4 ns: 2 ns
-* gave the same THD within 0.015 dB at tt_1v80_27 (-66.002 against -66.015 dBc,
-* signoff sim thd --schematic, 2026-12-22); the extracted pole's many fingers make
-* each step about four times as long as on the schematic.
+* over the last 4 whole periods, after 2.5 us of settling (the slowest of the
+* prototype's poles decays with 0.21 us in mode 1). At tt_1v80_27 (signoff sim thd
+* --schematic, 2026-12-22) 6 us of settling gave -66.015 dBc against -66.021, and
+* steps of 2 ns -66.002 against the 4 ns here (-66.015 dBc, both after 6 us); the
+* extracted pole's many fingers make each step about four times as long as on the
+* schematic.
 .param sig_pk=0.05
 .include benches/harness.sp
 vdd vdd 0 {vdd}

@@ -10,7 +10,7 @@ the second review's cases (issue "Cases from a second review of the plan").
 Two whole runs are named below. "signoff run" with "on the extracted pole" is
 ``signoff run signoff/forcel.toml`` of 2026-12-22 with the drawn pole's C-only
 extraction in every filter bench (the other cells on their schematics), all
-three corners, on the working tree of the commit that lands the drawn pole
+three corners, on commit 4aed768 (the run of ``make test`` that the README names)
 (its figures are also in the README). Lines without it name the earlier run of
 the same day on the schematic with estimated wiring: SIGNOFF OPEN, every
 locked row met except ``model_agreement`` (not built). Block-bench figures

@@ -81,11 +81,12 @@ def unit_current(plot: raw.Plot, index: int = -1) -> float:
     return v_str / r_str
 
 
-def common_mode_errors(plot: raw.Plot, index: int = -1) -> dict[str, float]:
-    """Each node pair's common mode less VCM, in volts, keyed 'p/n'."""
+def common_mode_errors(plot: raw.Plot, index: int = -1, pairs=NODE_PAIRS) -> dict[str, float]:
+    """Each node pair's common mode less VCM, in volts, keyed 'p/n' (the filter's
+    six node pairs unless other pairs are given)."""
     vcm = float(_vec(plot, "vcm")[index])
     return {f"{p}/{n}": (float(_vec(plot, p)[index]) + float(_vec(plot, n)[index])) / 2 - vcm
-            for p, n in NODE_PAIRS}
+            for p, n in pairs}
 
 
 def check_operating_point(plot: raw.Plot, index: int = -1, label: str = "") -> str:
@@ -381,11 +382,6 @@ def post_nodecap(d: Path) -> list[str]:
     return lines
 
 
-# the pole bench (signoff/forcel_pole.toml): Gx/G = 7/6 by construction (seven
-# unit slices against six, architecture section 2)
-GX_OVER_G = 7 / 6
-
-
 def pole_figures(h: np.ndarray, f: float) -> tuple[float, float, float]:
     """From the pole's 2 x 2 transfer h (h[k, j]: node pair k for a unit input on
     j, I then Q) at frequency f: H^-1 = Y/G, so Gx/G of the cross pair into the I
@@ -400,10 +396,12 @@ def pole_figures(h: np.ndarray, f: float) -> tuple[float, float, float]:
 
 
 def post_pole(d: Path) -> list[str]:
+    """The pole bench (signoff/forcel_pole.toml): its two node pairs' common mode,
+    then Gx/G of each cross pair and the pole frequency in each mode."""
     op = raw.read_one(d / "pole_op.raw")
     vcm = float(_vec(op, "vcm")[-1])
     pairs = (("oip", "oin"), ("oqp", "oqn"))
-    cm = {f"{p}/{n}": (float(_vec(op, p)[-1]) + float(_vec(op, n)[-1])) / 2 - vcm for p, n in pairs}
+    cm = common_mode_errors(op, pairs=pairs)
     bad = [f"common mode of {k} is {e * 1e3:+.1f} mV off VCM" for k, e in cm.items() if abs(e) > CM_TOL_V]
     if bad:
         raise CheckError("operating point wrong: " + "; ".join(bad))

@@ -17,11 +17,13 @@ import sys
 import tomllib
 from pathlib import Path
 
+from .post import FO_NOMINAL_HZ
+
 CONFIG = "signoff/forcel.toml"
 LIMITS = "signoff/forcel.limits.toml"
 BENCHES = ("ac", "thd", "current")
-# the specification's centres and prototype cutoffs, mode by mode
-FO_FC_NOMINAL_MHZ = {1: (1.75, 1.5), 2: (2.5, 2.14), 3: (5.0, 4.28)}
+# the prototype's cutoffs, mode by mode (fo's centres are forcel.post's)
+FC_NOMINAL_MHZ = {1: 1.5, 2: 2.14, 3: 4.28}
 
 
 def corners() -> dict[str, dict]:
@@ -104,8 +106,8 @@ def main(argv: list[str]) -> int:
     print(f"netlist: {netlists(out, run.stdout + run.stderr)}")
     print(f"  {'figure':34s} {'value':>18s}   specification")
     rows = [
-        ("fo", f"{fo} MHz", f"{FO_FC_NOMINAL_MHZ[m][0]} MHz nominal; ratios and drift bound it"),
-        ("fc", f"{fc} MHz", f"{FO_FC_NOMINAL_MHZ[m][1]} MHz nominal"),
+        ("fo", f"{fo} MHz", f"{FO_NOMINAL_HZ[m] / 1e6:g} MHz nominal; ratios and drift bound it"),
+        ("fc", f"{fc} MHz", f"{FC_NOMINAL_MHZ[m]} MHz nominal"),
         ("image rejection at -fo", f"{irr} dB", ">= 18 dB"),
         ("THD, 100 mV peak at 1.75 MHz, I/Q" if m == 1 else "THD (mode 1 only)",
          f"{thd_iq[0]} / {thd_iq[1]} dBc" if m == 1 else "see MODE=1",

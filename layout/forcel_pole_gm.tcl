@@ -254,24 +254,21 @@ proc draw_forcel_pole_gm {} {
     R metal1 [expr {$X-2.0}] 35.2 [expr {$X+4.0}] 35.7
 
     # ---- channels ----
-    set i 0
-    foreach c {GI GQ XI XQ} {
-        foreach n {S1 S2} {
-            set y [expr {$ySch+$i}]
-            track ${c}_$n $y
-            foreach x [dict get $taps ${c}_$n] { V2 $x $y }
-            # resistor terminal: met3 from its track up to the pad
-            foreach t [dict get $rterm ${c}_$n] { L3 [lindex $t 0] [expr {$y-0.3}] [lindex $t 1] }
-            incr i
-        }
-    }
-    set i 0
-    foreach c {GI GQ XI XQ} {
-        foreach n {D1 D2} {
-            set y [expr {$yDch+$i}]
-            track ${c}_$n $y
-            foreach x [dict get $taps ${c}_$n] { V2 $x $y }
-            incr i
+    # the S channel (tails' drains and resistor ends) and the D channel (pairs'
+    # drains), one track a net in the same order
+    foreach {y0 nets} [list $ySch {S1 S2} $yDch {D1 D2}] {
+        set i 0
+        foreach c {GI GQ XI XQ} {
+            foreach n $nets {
+                set y [expr {$y0+$i}]
+                track ${c}_$n $y
+                foreach x [dict get $taps ${c}_$n] { V2 $x $y }
+                # a resistor terminal (S nets only): met3 from its track up to the pad
+                if {[dict exists $rterm ${c}_$n]} {
+                    foreach t [dict get $rterm ${c}_$n] { L3 [lindex $t 0] [expr {$y-0.3}] [lindex $t 1] }
+                }
+                incr i
+            }
         }
     }
     # gate channel: the four inputs, then the four nodes (equal length for all four)

@@ -12,7 +12,7 @@ The cells are under `spice/`, one a file: `forcel_gm` (G = 75 uS), `forcel_gmx` 
 
 ## Results
 
-Every figure below comes from `make test` (`signoff run signoff/forcel_pole.toml`, then `signoff run signoff/forcel.toml`) of 2026-12-22, on the working tree of the commit that adds this table, at the three corners `tt_1v80_27`, `ss_1v62_m40` and `ff_1v98_125`.
+Every figure below comes from `make test` (`signoff run signoff/forcel_pole.toml`, then `signoff run signoff/forcel.toml`) of 2026-12-22 on commit 4aed768 (the circuit, benches and configurations as they stand here; later commits changed only docs, comments, `make sim`'s report, the post steps' code without changing a figure, and the layout script without changing its extraction), at the three corners `tt_1v80_27`, `ss_1v62_m40` and `ff_1v98_125`.
 
 **Which netlist.** The pole, `forcel_pole`, is drawn (`make layout`), and every filter bench simulates its C-only extraction through its `layout` key in `signoff/forcel.toml`; the other cells (`forcel_gm` outside the poles, `forcel_cmfb`, `forcel_bias`, `forcel_ctrl`) run on their schematics, with estimated wiring between the poles. signoff's `values.csv` writes `schematic` in its `netlist` column for such a mixed run (it writes `layout` only when every cell is extracted), and its note names the cells simulated from their SPICE netlists: `forcel_gm, forcel_bank, forcel_bias, forcel_ctrl, forcel_cmfb`. So every figure of the filter below ran on the extracted pole; only the noise line also gives the schematic figure, from `signoff sim signoff/forcel.toml noise --schematic`.
 
