@@ -21,7 +21,8 @@ help:
 	@echo "make test     pytest, then signoff run of signoff/forcel_pole.toml and $(CONFIG), then signoff/pending"
 	@echo "make layout   draw the pole (Magic), its drawn checks (drc, lvs, pex) and its extraction"
 	@echo "make blocks   the block benches at the three corners (the design's own evidence)"
-	@echo "make model | datasheet   not built yet"
+	@echo "make model CORNER=...   the behavioural model's fit at one corner, beside the transistors"
+	@echo "make datasheet   not built yet"
 
 sim: layout
 	@$(PYTHON) -m forcel.simreport "$(MODE)" "$(CORNER)" build/sim
@@ -67,7 +68,15 @@ blocks:
 	  out=$$($(SIGNOFF) sim $(CONFIG) $$b --corner $$c --schematic --out build/blocks/$$b.$$c 2>&1) || { echo "$$out"; exit 1; }; \
 	  echo "$$out" | head -1; done; done
 
-model datasheet:
+# the behavioural model at one corner: signoff runs the model bench (block decks, the
+# fit and the whole filter, forcel.modelbench), then its table and parameter file
+model: layout
+	@rm -rf build/model/$(CORNER)
+	@out=$$($(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model/$(CORNER) 2>&1) \
+	  || { echo "$$out"; exit 1; }; echo "$$out" | sed -n '1,2p' | cut -c1-400
+	@$(PYTHON) -m forcel.modelbench --report build/model/$(CORNER) $(CORNER)
+
+datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
 
 clean:

@@ -198,8 +198,9 @@ class Params:
     sigma_gx: float         # relative, each output side of each forcel_gmx
     sigma_c: float          # relative, each bank side
     provenance: dict = field(default_factory=dict)
-    # replacements of one instance's parameters by name (e.g. "XP1.XGI"); a fitted
-    # corner leaves this empty; tests use it to isolate a cell
+    # replacements of one instance's parameters by name (e.g. "XP1.XGI"): the model
+    # bench gives the cells inside the drawn poles their extracted G and delay; the
+    # tests use it to isolate a cell
     instances: dict = field(default_factory=dict)
 
     def cell(self, c: Cell) -> Transconductor:

@@ -1,0 +1,32 @@
+* Model bench, the whole filter in mode 1 with a known I/Q error (forcel.modelbench).
+* The error is a bench fixture around the product, never in its netlist; the bench
+* sets one of these parameters per run (all zero for the plain filter and for its
+* mismatch samples) and gives the behavioural model the same element:
+*   fx_c1p, fx_c1n  a capacitor from I node 1's P and N side to ground
+*   fx_g1           a transconductance from Q node 1 into I node 1, beside pole P1's
+*                   cross pair (g*(VQ1P - VQ1N) into I1P and out of I1N)
+* Two AC runs, the I input alone and the Q input alone, as in the ac bench.
+.param sig_pk=0
+.param fx_c1p=0 fx_c1n=0 fx_g1=0
+.include benches/harness.sp
+vdd vdd 0 {vdd}
+es1 s1 0 vdd 0 1
+es2 s2 0 vdd 0 1
+cfx1p xf.i1p 0 {fx_c1p+1e-18}
+cfx1n xf.i1n 0 {fx_c1n+1e-18}
+gfx1p 0 xf.i1p xf.q1p xf.q1n {fx_g1}
+gfx1n xf.i1n 0 xf.q1p xf.q1n {fx_g1}
+.control
+set num_threads=1
+op
+write op.raw i(vdd) vcm xf.xbias.sr0 rlu xf.i1p xf.i1n xf.q1p xf.q1n xf.i2p xf.i2n xf.q2p xf.q2n outip outin outqp outqn
+ac dec 80 100k 10meg
+write fx_a.raw outip outin outqp outqn
+alter vip ac = 0
+alter vin ac = 0
+alter vqp ac = 0.5
+alter vqn ac = 0.5
+ac dec 80 100k 10meg
+write fx_b.raw outip outin outqp outqn
+.endc
+.end

@@ -1,0 +1,658 @@
+"""The model bench (architecture section 5, `model`; the issue's item 2): fits the
+behavioural model's parameters from block simulations at the run's corner, runs
+the whole filter on transistors, and prints the model against the transistors.
+
+signoff runs it as a `command` bench once per corner (signoff/forcel.toml, bench
+`model`). Every deck includes the run's header ($SIGNOFF_HEADER: models, corner,
+temperature, supply) and netlist ($SIGNOFF_NETLIST: every listed cell, the drawn
+forcel_pole as its extraction), so the filter it simulates is the one signed off.
+Nothing is read from another bench's results and nothing is cached: each run
+simulates all it uses, in its own folder under $SIGNOFF_DIR.
+
+Decks (benches/model/ and the filter's own benches):
+  cells.sp      forcel_gm and forcel_gmx alone: G per side, excess delay, output
+                conductance and capacitance, input capacitance, noise, the cubic
+  pole.sp       the drawn pole alone: each node pair's capacitance per mode,
+                Im(Y)/w, and the CMFB's hold on the common mode
+  bank.sp       the bank alone: its switches' on-resistance
+  mismatch.sp   8 of each cell and 8 banks with the kit's mismatch on, a few seeds:
+                the spread of each side's G and capacitance
+  ac.sp         the filter, modes 1 to 3 (the ac bench's deck): fo, fc, image rejection
+  nodecap.sp    the filter's node capacitances (the nodecap bench's deck): the
+                fixed capacitance of each node that the cells and banks leave
+  noise.sp      the filter's .noise in mode 1 (the noise bench's deck)
+  thd.sp        the filter's THD transient in mode 1 (the thd bench's deck)
+  fixtures.sp   the filter in mode 1 with a known I/Q error added by the bench
+                (FIXTURES), and with the kit's mismatch on (a few seeds)
+
+Figures (stdout, `name = value`): irr_error_db, the model's mode-1 image rejection
+minus the transistors', once for the plain filter and once for each fixture (the
+locked model_agreement row); fo_error_pct per mode; noise_error_pct; irr_sigma_ratio
+(the model's spread over the transistors' samples); and the figures of both beside
+each other. Every other line goes to stderr.
+
+    python3 -m forcel.modelbench            (under signoff, with its environment)
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from datetime import datetime, timezone
+from pathlib import Path
+
+import numpy as np
+
+from . import model, post, raw, response
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+
+# the mode-1 fo at which the pole and bank decks read capacitance (post.FO_NOMINAL_HZ)
+FO = post.FO_NOMINAL_HZ
+# mismatch: fixed seeds, by count; each seed a separate ngspice run
+CELL_SEEDS = (11, 12, 13)          # 3 x 8 cells x 2 sides = 48 sides of each kind
+FILTER_SEEDS = (21, 22, 23, 24, 25, 26)   # whole-filter mode-1 samples
+YIELD_DRAWS = 1000
+YIELD_SEED = 20261222
+WORKERS = 2
+# the cubic is fitted over the input's swing (architecture section 4: 0.1 V a side,
+# 0.2 V differential, at the input cells at full scale); an odd fifth-order fit
+A3_SPAN_V = 0.1
+# the noise density's white and flicker parts are fitted over the filter's band
+NOISE_FIT_HZ = (1e4, 3.25e6)
+# the excess delay is fitted from the phase of G over the modes' bands
+TAU_FIT_HZ = (1e6, 10e6)
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or gave no usable result: no figure is printed."""
+
+
+def say(*a):
+    print(*a, file=sys.stderr)
+
+
+# ---- bench fixtures: known I/Q errors, the same element in the deck and in the model
+@dataclass(frozen=True)
+class Fixture:
+    name: str
+    about: str
+    deck: dict            # fixtures.sp parameters
+    elements: tuple       # the model's fixtures
+    bites: bool           # large enough to move the rejection by more than the row's 2 dB
+
+
+# the mode-1 pole node is about 16 pF a side (pole.sp), its bank about 14.8 pF a
+# side; Gx is 87.5 uS (architecture section 2). The two large ones take an ideal
+# filter from 22.1 dB to about 18.5 and 16.7 dB (the model's own figures), so a
+# model that ignores them misses by more than the row's 2 dB; the small one is the
+# review's 3% capacitor on one side, which moves the rejection by a few mdB only
+# (its mirror term M comes to about -48 dB at fo)
+FIXTURES = (
+    Fixture("cap_i1", "6.4 pF (40% of a mode-1 pole node) on each side of I node 1",
+            {"fx_c1p": 6.4e-12, "fx_c1n": 6.4e-12},
+            (model.CapFixture("I", 1, "p", 6.4e-12), model.CapFixture("I", 1, "n", 6.4e-12)), True),
+    Fixture("gx_p1", "35 uS from Q node 1 into I node 1, cancelling 40% of pole P1's cross pair",
+            {"fx_g1": 35e-6},
+            (model.GmFixture("Q", 1, "I", 1, 35e-6),), True),
+    Fixture("cap_i1p_small", "0.445 pF (3% of a mode-1 bank side) on I node 1's P side alone",
+            {"fx_c1p": 0.445e-12},
+            (model.CapFixture("I", 1, "p", 0.445e-12),), False),
+)
+
+
+# ---- decks
+def _inline(path: Path, seen=()) -> list[str]:
+    """The deck's lines with each `.include` of a project file put in place (paths
+    from the project's root), as signoff does for its own decks."""
+    out = []
+    for line in path.read_text().splitlines():
+        m = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if m and not Path(m.group(1)).is_absolute():
+            inc = ROOT / m.group(1)
+            if inc in seen:
+                raise BenchError(f"{path}: {inc} includes itself")
+            out += [f"* ---- {m.group(1)}"] + _inline(inc, seen + (inc,))
+        else:
+            out.append(line)
+    return out
+
+
+def header_text(header: Path, mismatch_seed: int | None = None) -> str:
+    """The run's header; with a seed, the kit's mismatch switched on and that seed."""
+    text = header.read_text()
+    if mismatch_seed is None:
+        return text
+    text, n1 = re.subn(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", ".param MC_MM_SWITCH=1", text)
+    text, n2 = re.subn(r"(?im)^\.option\s+seed\s*=\s*\S*\s*$", f".option seed={mismatch_seed}", text)
+    if n1 != 1 or n2 != 1:
+        raise BenchError("the header has no single MC_MM_SWITCH=0 and seed line to set mismatch on")
+    return text
+
+
+def write_deck(deck: Path, folder: Path, env: dict, params: dict | None = None,
+               mismatch_seed: int | None = None) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"* model bench: {deck.relative_to(ROOT)}"
+             + (f", mismatch seed {mismatch_seed}" if mismatch_seed is not None else "")]
+    lines += header_text(env["header"], mismatch_seed).splitlines()
+    lines.append(f".include {env['netlist']}")
+    body = _inline(deck)[1:]     # its title line is replaced by ours
+    for k, v in (params or {}).items():
+        body.append(f".param {k}={v:.6g}")
+    lines += body
+    out = folder / "run.sp"
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def run_deck(deck: Path, folder: Path, env: dict, params: dict | None = None,
+             mismatch_seed: int | None = None, expect=()) -> Path:
+    """Write and run one deck in its own folder; raise unless ngspice ran clean and
+    wrote every file in expect."""
+    sp = write_deck(deck, folder, env, params, mismatch_seed)
+    for f in expect:
+        (folder / f).unlink(missing_ok=True)
+    r = subprocess.run(["ngspice", "-b", sp.name, "-o", "run.log"], cwd=folder,
+                       stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
+                       stderr=subprocess.PIPE, text=True)
+    log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
+    bad = [ln for ln in log.splitlines() if re.search(r"\berror\b|fatal|aborted|not found", ln, re.I)
+           and "no error" not in ln.lower()]
+    if r.returncode != 0 or bad:
+        raise BenchError(f"{folder.name}: ngspice exit {r.returncode}: "
+                         + "; ".join((bad or [r.stderr.strip()])[:3]))
+    missing = [f for f in expect if not (folder / f).exists()]
+    if missing:
+        raise BenchError(f"{folder.name}: ngspice wrote no {', '.join(missing)}")
+    return folder
+
+
+# ---- fits from the block decks
+def _cplx(pl, key):
+    return np.asarray(pl[key], dtype=complex)
+
+
+def fit_cells(d: Path) -> dict:
+    """forcel_gm and forcel_gmx: the model's Transconductor fields of each."""
+    g = raw.read_one(d / "cells_g.raw")
+    f = np.real(g.scale)
+    w = 2 * np.pi * f
+    yo = raw.read_one(d / "cells_yout.raw")
+    yi = raw.read_one(d / "cells_yin.raw")
+    i_lf = int(np.argmin(np.abs(f - 100e3)))
+    band = (f >= TAU_FIT_HZ[0]) & (f <= TAU_FIT_HZ[1])
+    out = {}
+    for kind, s in (("gm", "g"), ("gmx", "x")):
+        # the cell pushes i(v_op) out of its P output and takes i(v_on) into its N
+        # output for a unit differential input: g_p = i(v_op), g_n = -i(v_on)
+        gp = _cplx(g, f"i(v{s}op)")
+        gn = -_cplx(g, f"i(v{s}on)")
+        gd = (gp + gn) / 2
+        g0 = float(np.real(gd[i_lf]))
+        if not g0 > 0:
+            raise BenchError(f"{kind}: G reads {g0:g} S")
+        # excess delay: the phase of G against w over the bands, least squares
+        ph = np.unwrap(np.angle(gd / gd[i_lf]))
+        tau = float(-np.sum(ph[band] * w[band]) / np.sum(w[band] ** 2))
+        # outputs driven +0.5 / -0.5 V: the current into each output pin over its voltage
+        y_p = -_cplx(yo, f"i(v{s}op)") / 0.5
+        y_n = -_cplx(yo, f"i(v{s}on)") / -0.5
+        y_side = (y_p + y_n) / 2
+        gout = float(np.real(y_side[i_lf])) / 2          # two sides in series
+        k_fo = int(np.argmin(np.abs(f - FO[1])))
+        cout = float(np.imag(y_side[k_fo]) / w[k_fo])
+        # inputs driven +0.5 / -0.5 V
+        src_n = "egin" if s == "g" else "exin"
+        yin_p = -_cplx(yi, f"i(v{s}ip)") / 0.5
+        yin_n = _cplx(yi, f"i({src_n})") / 0.5
+        cin = float(np.imag((yin_p + yin_n)[k_fo] / 2) / w[k_fo])
+        # noise: the output current's density over G, against a + b/f
+        nz = raw.read_one(d / f"cells_noise_{kind}.raw")
+        fn = np.real(nz.scale)
+        s_out = np.abs(np.asarray(nz["onoise_spectrum"])) ** 2
+        gmag = np.interp(fn, f, np.abs(gd))
+        sv = s_out / gmag ** 2
+        sel = (fn >= NOISE_FIT_HZ[0]) & (fn <= NOISE_FIT_HZ[1])
+        a = np.vstack([np.ones(sel.sum()), 1 / fn[sel]]).T
+        # weighted so each point counts by its relative error
+        wt = 1 / sv[sel]
+        (white, flick), *_ = np.linalg.lstsq(a * wt[:, None], sv[sel] * wt, rcond=None)
+        if not white > 0:
+            raise BenchError(f"{kind}: the white noise density fits {white:g} V^2/Hz")
+        # the cubic: i = c1 v + c3 v^3 + c5 v^5 over the swing
+        dc = raw.read_one(d / f"cells_dc_{kind}.raw")
+        vd = np.real(dc[f"v({s}ip)"] - dc[f"v({s}in)"])
+        idc = (np.real(dc[f"i(v{s}op)"]) - np.real(dc[f"i(v{s}on)"])) / 2
+        idc = idc - np.interp(0.0, vd, idc)
+        sel = np.abs(vd) <= A3_SPAN_V + 1e-9
+        a = np.vstack([vd[sel], vd[sel] ** 3, vd[sel] ** 5]).T
+        (c1, c3, _c5), *_ = np.linalg.lstsq(a, idc[sel], rcond=None)
+        if not c1 > 0:
+            raise BenchError(f"{kind}: the DC sweep gives a slope of {c1:g} S")
+        out[kind] = dict(g=g0, gout=gout, tau=tau, cin=cin, cout=cout, a3=float(-c3 / c1),
+                         sv_white=float(white), f_corner=float(max(flick, 0.0) / white))
+        bad = [k for k, v in out[kind].items() if not np.isfinite(v)]
+        if bad:
+            raise BenchError(f"{kind}: no finite fit of {', '.join(bad)}")
+        say(f"model bench: {kind}: G {g0 * 1e6:.3f} uS (P {np.real(gp[i_lf]) * 1e6:.3f}, "
+            f"N {np.real(gn[i_lf]) * 1e6:.3f}), gout {gout * 1e6:.4f} uS, tau {tau * 1e9:.4f} ns, "
+            f"cin {cin * 1e15:.2f} fF, cout {cout * 1e15:.2f} fF a side, a3 {-c3 / c1:.3f} /V2, "
+            f"noise {np.sqrt(white) * 1e9:.2f} nV/rtHz white, flicker corner {max(flick, 0) / white / 1e3:.1f} kHz")
+    return out
+
+
+def _z_matrix(d: Path, stem: str, drives, pairs) -> tuple[np.ndarray, float]:
+    z = np.zeros((len(pairs), len(drives)), dtype=complex)
+    f = None
+    for j, drv in enumerate(drives):
+        pl = raw.read_one(d / f"{stem}_{drv}.raw")
+        f = float(np.real(pl.scale)[0])
+        for k, (p, n) in enumerate(pairs):
+            z[k, j] = post._vec_c(pl, p)[0] - post._vec_c(pl, n)[0]
+    return z, f
+
+
+def fit_pole_and_bank(pole_dir: Path, bank_dir: Path, cells: dict) -> tuple[dict, float, dict]:
+    """The bank's fields from the drawn pole's node capacitance in each mode, less
+    the pole's own cells (forcel_gm's output, forcel_gmx's output and input), and
+    the switches' on-resistance from the lone bank; and the CMFB's conductance."""
+    op = raw.read_one(pole_dir / "pole_op.raw")
+    pairs = (("oip", "oin"), ("oqp", "oqn"))
+    cm = post.common_mode_errors(op, pairs=pairs)
+    if max(abs(e) for e in cm.values()) > post.CM_TOL_V:
+        raise BenchError(f"the pole's operating point is wrong: common mode off VCM by {cm}")
+    node = {}
+    for m in post.MODES:
+        z, f = _z_matrix(pole_dir, f"pole_m{m}", ("idi", "idq"), pairs)
+        node[m] = float(np.mean(post.node_capacitances(z, 2 * np.pi * f)))
+    cells_c = cells["gm"]["cout"] + cells["gmx"]["cout"] + cells["gmx"]["cin"]
+    # switch resistance: the increment each enable adds, Y = jwC/(1 + jwCR)
+    w1 = 2 * np.pi * FO[1]
+    y = {}
+    for st in ("00", "10", "11", "01"):
+        pl = raw.read_one(bank_dir / f"bank_{st}.raw")
+        y[st] = complex(np.mean([-_cplx(pl, "i(vtp)")[0], -_cplx(pl, "i(vtn)")[0]]))
+    zb = 1 / (y["10"] - y["00"])
+    zc = 1 / (y["11"] - y["10"])
+    rb, rc = float(np.real(zb)), float(np.real(zc))
+    if not (rb > 0 and rc > 0):
+        raise BenchError(f"the bank's switches read {rb:g} and {rc:g} Ohm")
+    # the bank in the model: ca the mode-3 part (the switched capacitors' off-state
+    # share included, so cb_off = cc_off = 0), cb and cc what each enable adds
+    b = {m: node[m] - cells_c for m in post.MODES}
+    ca = b[3]
+    cb = (b[2] - ca)
+    cc = (b[1] - b[2])
+    # the on-resistance lowers Im(Y)/w by 1/(1 + (wCR)^2): undo it (a few ppm)
+    cb *= 1 + (2 * np.pi * FO[2] * cb * rb) ** 2
+    cc *= 1 + (w1 * cc * rc) ** 2
+    bank = dict(ca=ca, cb=cb, cc=cc, rb=rb, rc=rc, cb_off=0.0, cc_off=0.0)
+    # the CMFB: common-mode current into both sides of the I pair over its common mode
+    pl = raw.read_one(pole_dir / "pole_cm.raw")
+    vcm_ac = (post._vec_c(pl, "oip")[0] + post._vec_c(pl, "oin")[0]) / 2
+    g_cm = float(np.real(1 / vcm_ac))
+    say("model bench: pole node a side, pF: " + ", ".join(f"mode {m} {node[m] * 1e12:.4f}" for m in node)
+        + f"; bank ca {ca * 1e12:.4f}, cb {cb * 1e12:.4f}, cc {cc * 1e12:.4f} pF, "
+        f"rb {rb:.2f}, rc {rc:.2f} Ohm; CMFB {g_cm * 1e6:.1f} uS")
+    return bank, g_cm, node
+
+
+def fit_pole_cells(pole_dir: Path) -> dict:
+    """The drawn pole's own cells: with Y the pole's node admittance (Z^-1) and H its
+    transfer from the inputs, Y H = diag(G_I, G_Q) e^(-jw tau), and Y's off-diagonal
+    terms are +Gx (XXI, into the I node) and -Gx (XXQ); each averaged over I and Q
+    and the three modes. Their excess phase is read at each mode's fo."""
+    pairs = (("oip", "oin"), ("oqp", "oqn"))
+    g, gx, ph_g, ph_x, w = [], [], [], [], []
+    for m in post.MODES:
+        z, f = _z_matrix(pole_dir, f"pole_m{m}", ("idi", "idq"), pairs)
+        h, _ = _z_matrix(pole_dir, f"pole_m{m}", ("a", "b"), pairs)
+        yy = np.linalg.inv(z)
+        gh = yy @ h
+        g += [gh[0, 0], gh[1, 1]]
+        gx += [yy[0, 1], -yy[1, 0]]
+        w += [2 * np.pi * f] * 2
+    g, gx, w = np.array(g), np.array(gx), np.array(w)
+    out = {"g": float(np.mean(np.real(g))), "gx": float(np.mean(np.real(gx))),
+           "tau_g": float(np.mean(-np.angle(g) / w)), "tau_gx": float(np.mean(-np.angle(gx) / w))}
+    if not (out["g"] > 0 and out["gx"] > 0):
+        raise BenchError(f"the drawn pole's cells read G {out['g']:g} and Gx {out['gx']:g} S")
+    say(f"model bench: the drawn pole's cells: G {out['g'] * 1e6:.3f} uS, Gx {out['gx'] * 1e6:.3f} uS "
+        f"(Gx/G {out['gx'] / out['g']:.5f}), excess delay {out['tau_g'] * 1e9:.4f} and {out['tau_gx'] * 1e9:.4f} ns")
+    return out
+
+
+def fit_mismatch(dirs: list[Path]) -> dict:
+    """Each side's relative spread about its own run's mean (the local mismatch; a
+    shift common to the run, the bias's own mismatch, moves every cell alike)."""
+    dev = {"gm": [], "gmx": [], "bank": []}
+    for d in dirs:
+        pl = raw.read_one(d / "mm_g.raw")
+        for kind, s in (("gm", "g"), ("gmx", "x")):
+            sides = [np.real(_cplx(pl, f"i(v{s}p{k})")[0]) for k in range(1, 9)] + \
+                    [-np.real(_cplx(pl, f"i(v{s}n{k})")[0]) for k in range(1, 9)]
+            v = np.array(sides)
+            dev[kind] += list(v / v.mean() - 1)
+        pl = raw.read_one(d / "mm_bank.raw")
+        v = np.array([np.imag(-_cplx(pl, f"i(vb{s}{k})")[0]) for k in range(1, 9) for s in "pn"])
+        dev["bank"] += list(v / v.mean() - 1)
+    out = {}
+    for kind, key in (("gm", "sigma_g"), ("gmx", "sigma_gx"), ("bank", "sigma_c")):
+        x = np.array(dev[kind])
+        # about its own mean, with n - 1 for the mean taken in each run
+        n_runs = len(dirs)
+        s = float(np.sqrt(np.sum(x ** 2) / (len(x) - n_runs)))
+        if not s > 0:
+            raise BenchError(f"the {kind} spread over {len(x)} sides is {s:g}: mismatch did not act")
+        out[key] = s
+        say(f"model bench: mismatch {kind}: sigma {100 * s:.4f}% a side over {len(x)} sides, {n_runs} seeds")
+    return out
+
+
+# ---- the whole filter on transistors
+def filter_sequences(d: Path, stem: str) -> response.Sequences:
+    return post._sequences(d, stem)
+
+
+def transistor_mode(d: Path, stem: str) -> tuple[float, float, float]:
+    seq = filter_sequences(d, stem)
+    fo, fc = response.fo_fc(seq.f, seq.hp)
+    return fo, fc, response.image_rejection_db(seq, fo)
+
+
+def transistor_noise(d: Path) -> float:
+    nz = raw.read_one(d / "noise.raw")
+    f = np.real(nz.scale)
+    s_out = np.abs(nz["onoise_spectrum"]) ** 2
+    seq = post._sequences(d, "noise_h")
+    return response.input_referred_noise_vrms(f, s_out, seq.hp, seq.hn, *post.NOISE_BAND_HZ)
+
+
+def transistor_thd(d: Path) -> float:
+    pl = raw.read_one(d / "thd.raw")
+    t = np.real(pl.scale)
+    v = post._vec(pl, "outip") - post._vec(pl, "outin")
+    return post.thd_dbc(t, v, FO[1])
+
+
+def measured_node_caps(d: Path) -> dict:
+    """The filter's node capacitance a side (whole node, both poles of node 2) of
+    each of the six pairs in each mode, as the nodecap bench reads it."""
+    out = {}
+    for m in post.MODES:
+        z, f = _z_matrix(d, f"nodecap_m{m}", post.NODECAP_DRIVES, post.NODE_PAIRS)
+        if abs(f / FO[m] - 1) > 1e-6:
+            raise BenchError(f"nodecap mode {m} ran at {f:g} Hz")
+        out[m] = post.node_capacitances(z, 2 * np.pi * f)
+    return out
+
+
+# ---- the model's own node capacitance, read as the nodecap bench reads the filter's
+NODECAP_ORDER = (("I", 1), ("Q", 1), ("I", 2), ("Q", 2), ("I", 3), ("Q", 3))   # post.NODE_PAIRS
+
+
+def model_node_caps(params: model.Params, mode: int) -> np.ndarray:
+    """Each node pair's capacitance a side in the model, with the other pairs at AC
+    ground: a differential current into each pair in turn, the 6 x 6 impedance
+    matrix, its inverse's diagonal (post.node_capacitances)."""
+    f = FO[mode]
+    y, _ = model._network(params, mode, np.array([f]), model.nominal_draw())
+    t = np.zeros((model.N_NODES, len(NODECAP_ORDER)))
+    for k, (path, node) in enumerate(NODECAP_ORDER):
+        t[model.node_index(path, node, "p"), k] = 1.0
+        t[model.node_index(path, node, "n"), k] = -1.0
+    z = t.T @ np.linalg.solve(y[0, 0], t)
+    return post.node_capacitances(z, 2 * np.pi * f)
+
+
+def fit_fixed(params: model.Params, measured: dict) -> tuple[tuple, float]:
+    """Each node's fixed capacitance a side (wiring, trims, CMFB inputs, the next
+    stage's load): what the filter's node holds beyond the model's banks and cells,
+    averaged over I and Q and the three modes; and the worst residual after it."""
+    resid = {m: measured[m] - model_node_caps(params, m) for m in post.MODES}
+    fixed = tuple(float(np.mean([resid[m][[2 * k, 2 * k + 1]] for m in post.MODES])) for k in range(3))
+    p2 = model.Params(**{**params.__dict__, "c_fixed": fixed})
+    worst = max(float(np.max(np.abs(model_node_caps(p2, m) / measured[m] - 1))) for m in post.MODES)
+    return fixed, worst
+
+
+# ---- the run
+def _env() -> dict:
+    need = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+    missing = [k for k in need if not os.environ.get(k)]
+    if missing:
+        raise BenchError("not run under signoff: " + ", ".join(missing) + " unset")
+    env = {"header": Path(os.environ["SIGNOFF_HEADER"]), "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+           "dir": Path(os.environ["SIGNOFF_DIR"]), "corner": os.environ["SIGNOFF_CORNER"]}
+    for k in ("header", "netlist"):
+        if not env[k].is_file():
+            raise BenchError(f"{env[k]} is missing")
+    return env
+
+
+def pole_netlist_kind(netlist: Path) -> str:
+    """Whether the run's forcel_pole is the schematic (it instantiates the project's
+    cells) or a flat extraction (only kit devices)."""
+    body, inside = [], False
+    for line in netlist.read_text().splitlines():
+        if re.match(r"\s*\.subckt\s+forcel_pole\b", line, re.I):
+            inside = True
+        elif inside and re.match(r"\s*\.ends", line, re.I):
+            break
+        elif inside:
+            body.append(line)
+    if not body:
+        raise BenchError(f"{netlist} has no forcel_pole")
+    hier = any(re.search(r"\bforcel_(gm|gmx|bank)\s*$", ln.split("$")[0].strip(), re.I) for ln in body)
+    return "schematic" if hier else "extracted (flat)"
+
+
+def _git_commit() -> str:
+    try:
+        r = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+        d = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True)
+        return r.stdout.strip() + (" with uncommitted changes" if d.stdout.strip() else "")
+    except OSError:
+        return "unknown (no git)"
+
+
+def simulate_all(env: dict) -> dict:
+    """Every deck of the run, two at a time; returns each run's folder."""
+    d = env["dir"]
+    jobs = {
+        "cells": (BENCHES / "model/cells.sp", {}, None,
+                  ["cells_g.raw", "cells_yout.raw", "cells_yin.raw", "cells_noise_gm.raw",
+                   "cells_noise_gmx.raw", "cells_dc_gm.raw", "cells_dc_gmx.raw"]),
+        "pole": (BENCHES / "model/pole.sp", {}, None,
+                 ["pole_op.raw", "pole_cm.raw"]
+                 + [f"pole_m{m}_{x}.raw" for m in post.MODES for x in ("idi", "idq", "a", "b")]),
+        "bank": (BENCHES / "model/bank.sp", {}, None, [f"bank_{s}.raw" for s in ("00", "10", "11", "01")]),
+        "ac": (BENCHES / "ac.sp", {}, None, ["op.raw"] + [f"ac_m{m}_{x}.raw" for m in post.MODES for x in "ab"]),
+        "nodecap": (BENCHES / "nodecap.sp", {}, None,
+                    ["op.raw"] + [f"nodecap_m{m}_{x}.raw" for m in post.MODES for x in post.NODECAP_DRIVES]),
+        "noise": (BENCHES / "noise.sp", {}, None, ["op.raw", "noise.raw", "noise_h_a.raw", "noise_h_b.raw"]),
+        "thd": (BENCHES / "thd.sp", {}, None, ["op.raw", "thd.raw"]),
+    }
+    for s in CELL_SEEDS:
+        jobs[f"mismatch_{s}"] = (BENCHES / "model/mismatch.sp", {}, s, ["mm_g.raw", "mm_bank.raw"])
+    for fx in FIXTURES:
+        jobs[f"fixture_{fx.name}"] = (BENCHES / "model/fixtures.sp", fx.deck, None, ["op.raw", "fx_a.raw", "fx_b.raw"])
+    for s in FILTER_SEEDS:
+        jobs[f"sample_{s}"] = (BENCHES / "model/fixtures.sp", {}, s, ["op.raw", "fx_a.raw", "fx_b.raw"])
+    # the longest first
+    order = ["thd", "ac"] + [k for k in jobs if k not in ("thd", "ac")]
+    with ThreadPoolExecutor(WORKERS) as ex:
+        futs = {k: ex.submit(run_deck, jobs[k][0], d / k, env, jobs[k][1], jobs[k][2], jobs[k][3]) for k in order}
+        return {k: fut.result() for k, fut in futs.items()}
+
+
+def report(out: Path, corner: str) -> int:
+    """make model: the figures of a model run (signoff sim ... model --out OUT) as a
+    table of the model beside the transistors, and its parameter file."""
+    d = out / "spec" / "model" / corner
+    try:
+        s = json.loads((d / "model_figures.json").read_text())
+        params = model.Params.load(d / "model_params.json")
+    except (OSError, ValueError, KeyError) as e:
+        print(f"make model: the run left no figures in {d}: {e}", file=sys.stderr)
+        return 1
+    pv = params.provenance
+    rows = [("", "model", "transistors")]
+    for m, v in s["modes"].items():
+        for k, unit in (("fo_mhz", "MHz"), ("fc_mhz", "MHz"), ("irr_db", "dB")):
+            rows.append((f"mode {m} {k.split('_')[0]} ({unit})", f"{v['model'][k]:.4f}", f"{v['transistors'][k]:.4f}"))
+    for k, v in s["fixtures"].items():
+        rows.append((f"mode 1 image rejection, fixture {k} (dB)", f"{v['model']:.3f}", f"{v['transistors']:.3f}"))
+    y = s["yield"]
+    rows.append((f"mismatch: image rejection mean (dB)", f"{y['model_mean_db']:.3f}",
+                 f"{np.mean(y['transistor_samples_db']):.3f}"))
+    rows.append((f"mismatch: sigma (dB)", f"{y['model_sigma_db']:.4f}", f"{y['transistor_sigma_db']:.4f}"))
+    rows.append((f"yield at 18 dB, {y['draws']} draws (%)", f"{100 * y['share']:.2f}", "-"))
+    rows.append((f"0.1% quantile (dB)", f"{y['q001_db']:.3f}", "-"))
+    rows.append(("THD, mode 1, 100 mV peak (dBc)", f"{s['thd_dbc']['model']:.2f}", f"{s['thd_dbc']['transistors']:.2f}"))
+    rows.append(("IM3, two tones of 50 mV peak (dBc)", f"{s['im3_dbc']['model']:.2f}", "not run"))
+    rows.append(("noise, 0.25 to 3.25 MHz (uVrms)", f"{s['noise_uvrms']['model']:.2f}", f"{s['noise_uvrms']['transistors']:.2f}"))
+    w0 = max(len(r[0]) for r in rows)
+    print(f"make model: {corner}, run of {pv.get('date_utc', '?')} UTC on commit {pv.get('commit', '?')}; "
+          f"forcel_pole {pv.get('forcel_pole', '?')}")
+    for r in rows:
+        print(f"  {r[0]:<{w0}}  {r[1]:>10}  {r[2]:>12}")
+    dest = out.parent / f"forcel_model_{corner}.json"
+    dest.write_text(params.to_json() + "\n")
+    print(f"make model: the fitted parameters: {dest} (generated by forcel.modelbench; its provenance names the run)")
+    return 0
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["--report"]:
+        return report(Path(argv[1]), argv[2])
+    try:
+        env = _env()
+        dirs = simulate_all(env)
+        # every filter run alive first (DR6): no figure from a dead circuit
+        for k, d in dirs.items():
+            if (d / "op.raw").exists():
+                say(f"model bench: {k}: " + post.check_operating_point(raw.read_one(d / "op.raw"), label=k))
+        cells = fit_cells(dirs["cells"])
+        bank, g_cm, pole_nodes = fit_pole_and_bank(dirs["pole"], dirs["bank"], cells)
+        pole = fit_pole_cells(dirs["pole"])
+        # the pole's cells are drawn: their G and delay are the extraction's, the rest
+        # (output conductance, capacitances, cubic, noise) the schematic cell's
+        drawn = {"gm": model.Transconductor(**{**cells["gm"], "g": pole["g"], "tau": pole["tau_g"]}),
+                 "gmx": model.Transconductor(**{**cells["gmx"], "g": pole["gx"], "tau": pole["tau_gx"]})}
+        instances = {c.name: drawn[c.kind] for c in model.CELLS if c.name.startswith("XP")}
+        sig = fit_mismatch([dirs[f"mismatch_{s}"] for s in CELL_SEEDS])
+        params = model.Params(
+            gm=model.Transconductor(**cells["gm"]), gmx=model.Transconductor(**cells["gmx"]),
+            bank=model.Bank(**bank), c_fixed=(0.0, 0.0, 0.0), g_cm=g_cm, **sig, instances=instances,
+            provenance={
+                "made_by": "forcel.modelbench (signoff/forcel.toml, bench model)",
+                "corner": env["corner"],
+                "temp_c": os.environ.get("SIGNOFF_TEMP", ""), "vdd_v": os.environ.get("SIGNOFF_VDD", ""),
+                "netlist": str(env["netlist"]),
+                "forcel_pole": pole_netlist_kind(env["netlist"]),
+                "commit": _git_commit(),
+                "date_utc": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M"),
+                "instances": "the 16 cells inside the drawn poles (XP*): G and excess delay from "
+                             "the extracted pole (pole.sp), the rest from the schematic cell (cells.sp)",
+                "bank": "ca holds the mode-3 node share of the drawn pole's bank (the switched "
+                        "capacitors' off-state share included, so cb_off = cc_off = 0); cb and cc "
+                        "what EN_B and EN_C add; rb and rc from the lone bank",
+            })
+        measured = measured_node_caps(dirs["nodecap"])
+        fixed, resid = fit_fixed(params, measured)
+        params = model.Params(**{**params.__dict__, "c_fixed": fixed})
+        say("model bench: fixed node capacitance a side, fF: "
+            + ", ".join(f"node {k + 1} {c * 1e15:.1f}" for k, c in enumerate(fixed))
+            + f"; node capacitances then within {100 * resid:.3f}% of the filter's")
+        params.save(env["dir"] / "model_params.json")
+        lines, summary = compare(params, dirs, resid)
+    except (BenchError, post.CheckError, raw.RawFileError, response.ResponseError,
+            OSError, KeyError, ValueError, np.linalg.LinAlgError) as e:
+        say(f"model bench: no figure: {type(e).__name__}: {e}")
+        return 1
+    (env["dir"] / "model_figures.json").write_text(json.dumps(summary, indent=1) + "\n")
+    print("\n".join(lines))
+    return 0
+
+
+def compare(params: model.Params, dirs: dict, node_resid: float) -> tuple[list[str], dict]:
+    """The model against the transistors: the figure lines and a summary."""
+    lines, s = [], {"corner": params.provenance.get("corner"), "modes": {}, "fixtures": {}}
+    tran = post._mode_figures(dirs["ac"], "ac")
+    for m in post.MODES:
+        fig = model.figures(params, m)
+        fo_t, fc_t, irr_t = tran[m]
+        s["modes"][m] = {"model": fig, "transistors": {"fo_mhz": fo_t / 1e6, "fc_mhz": fc_t / 1e6, "irr_db": irr_t}}
+        lines.append(f"mode {m}: model fo {fig['fo_mhz']:.4f} MHz fc {fig['fc_mhz']:.4f} MHz image "
+                     f"rejection {fig['irr_db']:.2f} dB; transistors {fo_t / 1e6:.4f}, {fc_t / 1e6:.4f}, {irr_t:.2f}")
+        lines.append(f"fo_error_pct = {100 * (fig['fo_mhz'] * 1e6 / fo_t - 1):.4f}")
+        lines.append(f"fc_error_pct = {100 * (fig['fc_mhz'] * 1e6 / fc_t - 1):.4f}")
+    # the locked row: mode-1 image rejection, the plain filter and each fixture
+    m1 = s["modes"][1]
+    err = m1["model"]["irr_db"] - m1["transistors"]["irr_db"]
+    s["fixtures"]["none"] = {"model": m1["model"]["irr_db"], "transistors": m1["transistors"]["irr_db"]}
+    lines.append("plain filter, mode 1:")
+    lines.append(f"irr_error_db = {err:.3f}")
+    for fx in FIXTURES:
+        fo_t, fc_t, irr_t = transistor_mode(dirs[f"fixture_{fx.name}"], "fx")
+        fig = model.figures(params, 1, fixtures=fx.elements)
+        s["fixtures"][fx.name] = {"about": fx.about, "model": fig["irr_db"], "transistors": irr_t,
+                                  "model_fo_mhz": fig["fo_mhz"], "transistors_fo_mhz": fo_t / 1e6}
+        lines.append(f"fixture {fx.name} ({fx.about}): model {fig['irr_db']:.2f} dB, transistors {irr_t:.2f} dB")
+        lines.append(f"irr_error_db = {fig['irr_db'] - irr_t:.3f}")
+        if fx.bites:
+            # the fixture must move the transistors' rejection well past the row's
+            # 2 dB, or a model that ignores errors would pass
+            lines.append(f"fixture_drop_db = {m1['transistors']['irr_db'] - irr_t:.3f}")
+    # noise, mode 1
+    vn_m = model.input_noise_uvrms(params, 1)
+    vn_t = transistor_noise(dirs["noise"]) * 1e6
+    s["noise_uvrms"] = {"model": vn_m, "transistors": vn_t}
+    lines.append(f"noise, mode 1: model {vn_m:.2f} uVrms, transistors {vn_t:.2f} uVrms")
+    lines.append(f"noise_error_pct = {100 * (vn_m / vn_t - 1):.3f}")
+    # mismatch: the model's image-rejection spread against the transistors' samples
+    y = model.irr_yield(params, 1, n=YIELD_DRAWS, seed=YIELD_SEED)
+    ok = np.isfinite(y.irr_db)
+    sd_m = float(np.std(y.irr_db[ok], ddof=1))
+    samples = np.array([transistor_mode(dirs[f"sample_{k}"], "fx")[2] for k in FILTER_SEEDS])
+    sd_t = float(np.std(samples, ddof=1))
+    if not sd_t > 0:
+        raise BenchError(f"the transistors' {len(samples)} mismatch samples read one image rejection: mismatch did not act")
+    s["yield"] = {"draws": YIELD_DRAWS, "seed": YIELD_SEED, "share": y.share, "q001_db": y.q001_db,
+                  "undefined": y.undefined, "model_sigma_db": sd_m, "model_mean_db": float(np.mean(y.irr_db[ok])),
+                  "transistor_samples_db": samples.tolist(), "transistor_sigma_db": sd_t}
+    lines.append(f"mismatch, mode 1: model over {YIELD_DRAWS} draws (seed {YIELD_SEED}) mean "
+                 f"{np.mean(y.irr_db[ok]):.3f} dB, sigma {sd_m:.4f} dB; transistors over {len(samples)} "
+                 f"samples mean {samples.mean():.3f} dB, sigma {sd_t:.4f} dB")
+    lines.append(f"irr_yield_pct = {100 * y.share:.2f}")
+    lines.append(f"irr_q001_db = {y.q001_db:.3f}")
+    lines.append(f"irr_sigma_ratio = {sd_m / sd_t:.3f}")
+    # nonlinearity, mode 1
+    thd_m = model.thd_dbc(params, 1)
+    thd_t = transistor_thd(dirs["thd"])
+    im3_m = model.im3_dbc(params, 1)
+    s["thd_dbc"] = {"model": thd_m, "transistors": thd_t}
+    s["im3_dbc"] = {"model": im3_m}
+    lines.append(f"THD, mode 1, 100 mV peak: model {thd_m:.2f} dBc, transistors {thd_t:.2f} dBc (I output); "
+                 f"model IM3 {im3_m:.2f} dBc (two tones of 50 mV peak, 2^16 samples)")
+    lines.append(f"model_thd_dbc = {thd_m:.2f}")
+    lines.append(f"tran_thd_dbc = {thd_t:.2f}")
+    lines.append(f"model_im3_dbc = {im3_m:.2f}")
+    lines.append(f"node_cap_residual_pct = {100 * node_resid:.4f}")
+    lines.append(f"sigma_g_pct = {100 * params.sigma_g:.4f}")
+    lines.append(f"sigma_gx_pct = {100 * params.sigma_gx:.4f}")
+    lines.append(f"sigma_c_pct = {100 * params.sigma_c:.5f}")
+    return lines, s
+
+
+if __name__ == "__main__":
+    sys.exit(main())
