@@ -67,8 +67,13 @@ blocks:
 	  out=$$($(SIGNOFF) sim $(CONFIG) $$b --corner $$c --schematic --out build/blocks/$$b.$$c 2>&1) || { echo "$$out"; exit 1; }; \
 	  echo "$$out" | head -1; done; done
 
-model datasheet:
+model:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
+
+# doc/datasheet.md, its plots and the README's results table, from the last
+# signoff run of both configurations (make test); it runs no simulation
+datasheet:
+	@$(PYTHON) -m forcel.datasheet --runs build/signoff --out doc --readme README.md
 
 clean:
 	rm -rf build
