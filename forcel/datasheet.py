@@ -31,6 +31,7 @@ import json
 import os
 import subprocess
 import sys
+import tempfile
 import tomllib
 from dataclasses import dataclass, field
 from datetime import datetime, timezone
@@ -328,10 +329,14 @@ def _git(root: Path, *args: str, binary: bool = False):
 
 def provenance(inputs: dict[str, str], root: Path) -> tuple[str, str]:
     """Which commit the run's recorded input hashes match, short and in full.
-    HEAD when its files match every hash; otherwise the inputs that differ at
-    HEAD, and the newest commit (of the last COMMITS_SEARCHED) whose files
-    match them all. Inputs that no commit holds (build products such as the
-    drawn GDS) are compared with the file on disk."""
+
+    Along the main line (first parents, the last COMMITS_SEARCHED commits) the
+    newest stretch of commits whose files match every recorded hash; the run's
+    commit is its first (the commit at which the inputs took that state), so
+    the name stays the same while later commits leave the inputs alone. The
+    full form says whether HEAD's files match, and names each input that
+    differs at HEAD. An input that HEAD does not hold (a build product such as
+    the drawn GDS) is compared with the file on disk."""
     head = _git(root, "rev-parse", "HEAD")
     tracked = set(_git(root, "ls-tree", "-r", "--name-only", "HEAD").splitlines())
     cache: dict[str, str] = {}
@@ -347,39 +352,46 @@ def provenance(inputs: dict[str, str], root: Path) -> tuple[str, str]:
             out[path] = cache[blob]
         return out
 
+    def matches(commit: str) -> bool:
+        h = blob_hashes(commit, in_git)
+        return all(h.get(p) == inputs[p] for p in in_git)
+
     in_git = sorted(p for p in inputs if p in tracked)
     built = sorted(p for p in inputs if p not in tracked)
     notes = []
     for p in built:
         f = root / p
         if not f.is_file():
-            notes.append(f"`{p}` (not in the repository) is not on disk here to compare")
+            notes.append(f"`{p}` (not in HEAD's tree) is not on disk here to compare")
         elif hashlib.sha256(f.read_bytes()).hexdigest() == inputs[p]:
-            notes.append(f"`{p}` (not in the repository) matches the file on disk")
+            notes.append(f"`{p}` (not in HEAD's tree) matches the file on disk")
         else:
-            notes.append(f"`{p}` (not in the repository) differs from the file on disk")
+            notes.append(f"`{p}` (not in HEAD's tree) differs from the file on disk")
     at_head = blob_hashes("HEAD", in_git) if in_git else {}
     differ = [p for p in in_git if at_head.get(p) != inputs[p]]
-    short = head[:7]
-    if not differ:
-        said = f"inputs as at commit {short} (HEAD: its files match all {len(in_git)} recorded hashes)"
-        brief = f"inputs of HEAD, {short}"
+    first = last = None
+    for c in _git(root, "rev-list", "--first-parent", f"--max-count={COMMITS_SEARCHED}", "HEAD").splitlines():
+        if matches(c):
+            first = c[:7]
+            last = last or c[:7]
+        elif last:
+            break
+    n = len(differ)
+    if first is None:
+        said = f"no commit of the last {COMMITS_SEARCHED} on the main line holds files that match all " \
+               f"{len(in_git)} recorded hashes"
+        brief = "inputs of no commit found"
     else:
-        match = None
-        for c in _git(root, "rev-list", f"--max-count={COMMITS_SEARCHED}", "HEAD").splitlines()[1:]:
-            h = blob_hashes(c, in_git)
-            if all(h.get(p) == inputs[p] for p in in_git):
-                match = c[:7]
-                break
-        said = (f"not on HEAD's files: at HEAD ({short}) {len(differ)} of the {len(in_git)} recorded "
-                f"inputs {'differs' if len(differ) == 1 else 'differ'} "
-                f"({', '.join('`' + p + '`' for p in differ)}); ")
-        said += (f"they all match commit {match}" if match else
-                 f"no commit of the last {COMMITS_SEARCHED} matches them all")
-        brief = (f"inputs of commit {match}, not of HEAD ({short}: {len(differ)} "
-                 f"{'differs' if len(differ) == 1 else 'differ'})" if match else
-                 f"inputs of no commit found (HEAD {short}: {len(differ)} "
-                 f"{'differs' if len(differ) == 1 else 'differ'})")
+        said = f"inputs as at commit {first}" + (f" (unchanged through {last})" if last != first else "") \
+               + f": its files match the recorded hashes of all {len(in_git)} inputs that the repository holds"
+        brief = f"inputs of commit {first}"
+    if n:
+        said += (f"; at HEAD ({head[:7]}) {n} of them {'differs' if n == 1 else 'differ'}: "
+                 + ", ".join(f"`{p}`" for p in differ))
+        brief += f"; HEAD's files differ in {n}"
+    else:
+        said += f"; HEAD ({head[:7]}) holds the same files"
+        brief += ", as at HEAD"
     if notes:
         said += "; " + "; ".join(notes)
     return brief, said
@@ -718,7 +730,9 @@ def _by_run(run: Run) -> str:
     return f"*Run: {run.tag} (see The runs).*"
 
 
-def datasheet(flt: Run, pole: Run, out: Path, root: Path) -> tuple[str, list[Path]]:
+def datasheet(flt: Run, pole: Run, out: Path, root: Path, doc: Path | None = None) -> tuple[str, list[Path]]:
+    """The datasheet's text and its plots, written into out; doc is the folder
+    the datasheet will stand in (out by default), for the layout's link."""
     made: list[Path] = []
     head = _git(root, "rev-parse", "HEAD")
     resp_png, measured = plot_responses(flt, out)
@@ -748,9 +762,11 @@ def datasheet(flt: Run, pole: Run, out: Path, root: Path) -> tuple[str, list[Pat
          "",
          "A figure or table below names its run by configuration, date and commit.",
          "",
-         "The commit is the one whose files match the sha256 hashes that each run recorded in "
-         "report.json for its inputs (the decks, the cells' netlists, the drawn GDS); the "
-         "configuration and the product's Python are not among those inputs.",
+         "A run's commit is the one whose files match the sha256 hashes that the run recorded in "
+         "its report.json for its inputs (the decks, the cells' netlists, the drawn GDS): of the "
+         "newest stretch of such commits on the main line, the first, where the inputs took that "
+         "state. The GDS is a build product, in no commit. The configuration and the product's "
+         "Python (the benches' post steps) are not among the recorded inputs.",
          "",
          "## What Forcel is",
          "",
@@ -802,7 +818,7 @@ def datasheet(flt: Run, pole: Run, out: Path, root: Path) -> tuple[str, list[Pat
           f"ac_m*_{{a,b}}.raw, fo by forcel.response.fo_fc), not from values.csv; the `fo_drift` row "
           f"judges the drift bench's fo against 27 C and 1.8 V at the same process corner. "
           f"{_by_run(flt)}", ""]
-    L += pole_section(pole, layout, out)
+    L += pole_section(pole, layout, doc or out)
     return "\n".join(L) + "\n", made
 
 
@@ -952,9 +968,15 @@ def main(argv: list[str]) -> int:
             return 0
         out = Path(a.out)
         out.mkdir(parents=True, exist_ok=True)
-        text, made = datasheet(flt, pole, out, root)
-        (out / "datasheet.md").write_text(text)
-        made.insert(0, out / "datasheet.md")
+        # everything is made in a scratch folder first, so that a failure
+        # leaves no mix of new and old plots in out
+        with tempfile.TemporaryDirectory(dir=out, prefix=".datasheet.") as tmp:
+            text, plots = datasheet(flt, pole, Path(tmp), root, doc=out)
+            (Path(tmp) / "datasheet.md").write_text(text)
+            made = []
+            for p in [Path(tmp) / "datasheet.md", *plots]:
+                os.replace(p, out / p.name)
+                made.append(out / p.name)
         if a.readme:
             write_readme(Path(a.readme), table)
             made.append(Path(a.readme))

@@ -193,13 +193,19 @@ def test_the_commit_is_named_only_where_the_hashes_match(tmp_path):
     first = subprocess.run(["git", "-C", str(root), "rev-parse", "--short=7", "HEAD"],
                            capture_output=True, text=True, check=True).stdout.strip()
     run = ds.read_run(run_dir, root)
-    assert run.commit == f"inputs of HEAD, {first}"
-    # a later commit changes the deck: HEAD is no longer the run's commit
+    assert run.commit == f"inputs of commit {first}, as at HEAD"
+    # a commit that leaves the inputs alone does not move the run's commit
+    (root / "README.md").write_text("words\n")
+    _git(root, "add", "README.md")
+    _git(root, "commit", "-q", "-m", "docs")
+    assert ds.read_run(run_dir, root).commit == f"inputs of commit {first}, as at HEAD"
+    # a later commit changes the deck: HEAD's files no longer match, and the
+    # datasheet says which input differs
     (root / "benches" / "ac.sp").write_text("* ac, changed\n")
     _git(root, "commit", "-q", "-am", "second")
     run = ds.read_run(run_dir, root)
-    assert run.commit.startswith(f"inputs of commit {first}, not of HEAD")
-    assert "`benches/ac.sp`" in run.provenance
+    assert run.commit == f"inputs of commit {first}; HEAD's files differ in 1"
+    assert "differs: `benches/ac.sp`" in run.provenance
     # a hash that no commit holds names no commit
     rep = json.loads((run_dir / "report.json").read_text())
     rep["inputs"]["benches/ac.sp"] = "0" * 64
