@@ -22,7 +22,7 @@ help:
 	@echo "make layout   draw the pole (Magic), its drawn checks (drc, lvs, pex) and its extraction"
 	@echo "make blocks   the block benches at the three corners (the design's own evidence)"
 	@echo "make model CORNER=...   the behavioural model's fit at one corner, beside the transistors"
-	@echo "make datasheet   not built yet"
+	@echo "make datasheet   doc/datasheet.md, its plots and the README's results table from the last make test"
 
 sim: layout
 	@$(PYTHON) -m forcel.simreport "$(MODE)" "$(CORNER)" build/sim
@@ -76,8 +76,10 @@ model: layout
 	  || { echo "$$out"; exit 1; }; echo "$$out" | sed -n '1,2p' | cut -c1-400
 	@$(PYTHON) -m forcel.modelbench --report build/model/$(CORNER) $(CORNER)
 
+# doc/datasheet.md, its plots and the README's results table, from the last
+# signoff run of both configurations (make test); it runs no simulation
 datasheet:
-	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
+	@$(PYTHON) -m forcel.datasheet --runs build/signoff --out doc --readme README.md
 
 clean:
 	rm -rf build
