@@ -177,9 +177,26 @@ Review of the plan for the drawn core, the model and the datasheet
 - Mismatch would void runs under a tight alive window: answered with FC1 (the
   window from the measured spread, 5 sigma; the startup row judged by the
   same ratio).
-- The model-agreement row could not fail: not built yet (the model bench with
-  known I/Q errors applied to both model and transistors).
-- The model bench would not simulate the extracted pole: not built yet.
+- The model-agreement row could not fail: the model bench (``forcel.modelbench``,
+  bench ``model``) adds three known I/Q errors around the product as bench
+  fixtures (``benches/model/fixtures.sp``), the same elements in the model:
+  6.4 pF on each side of I node 1, a 35 uS transconductance from Q node 1
+  into I node 1 against pole P1's cross pair, and the review's 0.445 pF (3% of
+  a bank side) on one side. The first two take the transistors' mode-1 image
+  rejection from 21.63 to 21.68 dB down to 15.86 to 18.91 dB; the own row
+  ``model_fixture_drop`` (at least 2.5 dB) reads 2.72 to 5.77 dB, so a model
+  that ignored the errors would miss ``model_agreement``'s 2 dB; the fitted
+  model reads within 0.005 to 0.097 dB of the transistors on all four
+  (``make model`` at tt_1v80_27, ss_1v62_m40 and ff_1v98_125, 2026-12-22;
+  the third fixture moves the rejection by a few mdB only, its mirror term
+  being about -48 dB). The model's spread against the bench's own six
+  transistor mismatch samples: ``model_irr_spread``, 0.77 to 0.86.
+- The model bench would not simulate the extracted pole: its ``cell`` lists
+  every cell with ``forcel_pole``, and every deck includes ``$SIGNOFF_NETLIST``
+  (the pole's extraction); the fitted parameters' provenance records
+  ``forcel_pole: extracted (flat)`` from the netlist itself, and the drawn
+  pole's own G and Gx (0.5 to 0.6% below the schematic cells', pole deck)
+  are what the model gives the 16 cells inside the poles.
 - No GDS in a clean clone: ``make layout`` draws the pole from
   ``layout/forcel_pole.tcl``, runs signoff's drc, lvs and pex and its
   extraction; ``make sim`` and ``make test`` depend on it, and ``.ci/run``
