@@ -83,3 +83,11 @@ datasheet:
 
 clean:
 	rm -rf build
+
+# ---- the mode decode's logic: its RTL bench, then its flow on sky130hd, the
+# flow's figures and its netlist compared with spice/forcel_ctrl.spice
+# (make ctrl CTRL_WRITE=1 writes that file from the run)
+.PHONY: ctrl
+ctrl:
+	@rtl/run_tb.sh build/rtl
+	@flow/run_flow.sh $(if $(CTRL_WRITE),--write) build/flow
