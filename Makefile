@@ -14,7 +14,7 @@ POLE_NET := build/extracted/forcel_pole.spice
 LAYOUT_SRC := layout/forcel_pole.tcl layout/forcel_pole_gm.tcl layout/forcel_pole_bank.tcl
 POLE_SCH := spice/forcel_pole.spice spice/forcel_gm.spice spice/forcel_gmx.spice spice/forcel_bank.spice
 
-.PHONY: help sim test pytest signoff pending blocks layout model datasheet clean
+.PHONY: help sim test pytest signoff pending blocks layout model datasheet ctrl clean
 
 help:
 	@echo "make sim MODE=1|2|3 CORNER=$(subst $() ,|,$(CORNERS))  the whole I/Q filter on transistors: fo, fc, image rejection, THD, current"
@@ -22,6 +22,7 @@ help:
 	@echo "make layout   draw the pole (Magic), its drawn checks (drc, lvs, pex) and its extraction"
 	@echo "make blocks   the block benches at the three corners (the design's own evidence)"
 	@echo "make model CORNER=...   the behavioural model's fit at one corner, beside the transistors"
+	@echo "make ctrl     the mode decode: its RTL bench, its OpenROAD flow on sky130hd, its netlist checked (CTRL_WRITE=1 writes it)"
 	@echo "make datasheet   doc/datasheet.md, its plots and the README's results table from the last make test"
 
 sim: layout
@@ -81,13 +82,12 @@ model: layout
 datasheet:
 	@$(PYTHON) -m forcel.datasheet --runs build/signoff --out doc --readme README.md
 
-clean:
-	rm -rf build
-
 # ---- the mode decode's logic: its RTL bench, then its flow on sky130hd, the
 # flow's figures and its netlist compared with spice/forcel_ctrl.spice
 # (make ctrl CTRL_WRITE=1 writes that file from the run)
-.PHONY: ctrl
 ctrl:
 	@rtl/run_tb.sh build/rtl
 	@flow/run_flow.sh $(if $(CTRL_WRITE),--write) build/flow
+
+clean:
+	rm -rf build

@@ -185,12 +185,13 @@ Review of the plan for the drawn core, the model and the datasheet
   a bank side) on one side. The first two take the transistors' mode-1 image
   rejection from 21.63 to 21.68 dB down to 15.86 to 18.91 dB; the own row
   ``model_fixture_drop`` (at least 2.5 dB) reads 2.72 to 5.77 dB, so a model
-  that ignored the errors would miss ``model_agreement``'s 2 dB; the fitted
-  model reads within 0.005 to 0.097 dB of the transistors on all four
-  (``make model`` at tt_1v80_27, ss_1v62_m40 and ff_1v98_125, 2026-12-22;
-  the third fixture moves the rejection by a few mdB only, its mirror term
-  being about -48 dB). The model's spread against the bench's own six
-  transistor mismatch samples: ``model_irr_spread``, 0.77 to 0.86.
+  that ignored the errors would miss ``model_agreement``'s 2 dB. The fitted
+  model reads within 0.005 to 0.033 dB of the transistors on the plain filter
+  and all three fixtures (the third moves the rejection by a few mdB only, its
+  mirror term being about -48 dB). The model's spread against the bench's own
+  six transistor mismatch samples: ``model_irr_spread`` 0.65 to 0.70; its fo
+  within 0.15% (``model_fo``), its noise within 1.9% (``model_noise``). All
+  from make test's signoff run of 2026-12-22 (commit 598aa99), three corners.
 - The model bench would not simulate the extracted pole: its ``cell`` lists
   every cell with ``forcel_pole``, and every deck includes ``$SIGNOFF_NETLIST``
   (the pole's extraction); the fitted parameters' provenance records
@@ -207,3 +208,12 @@ Review of the plan for the drawn core, the model and the datasheet
   (KLayout and Magic), lvs and pex, and its row ``pole_gx_over_g`` (Gx/G of
   the drawn pole, 1.1669 to 1.1676 over the three corners and both cross
   pairs) on the extraction.
+- The decode (the plan review's "checked and not a fault": every code maps to
+  a mode) is now synthesised logic: ``rtl/forcel_ctrl.sv`` through the stock
+  OpenROAD flow on sky130hd, its gate netlist written as
+  ``spice/forcel_ctrl.spice`` and simulated in every deck. The rows
+  ``ctrl_rtl_failures`` and ``ctrl_rtl_netlist_failures`` read 0 (every code in
+  Icarus and Verilator, and on the gate netlist in ngspice, against the mode
+  table written in the bench), setup and hold slack 0.29 and 2.26 ns, no DRC
+  or antenna violation, and the committed netlist equals the one generated
+  from the run (make test's signoff run, 2026-12-22).

@@ -792,6 +792,7 @@ def datasheet(flt: Run, pole: Run, out: Path, root: Path, doc: Path | None = Non
          "",
          ]
     L += results_section(flt, sample_pngs)
+    L += model_section(flt)
     L += ["## Curves", "",
           f"![|H+| and |H-| in each mode at the three corners]({resp_png.name})", "",
           f"|H+| (solid) and |H-| (dashed; the image's response at -f) of each mode at "
@@ -820,6 +821,64 @@ def datasheet(flt: Run, pole: Run, out: Path, root: Path, doc: Path | None = Non
           f"{_by_run(flt)}", ""]
     L += pole_section(pole, layout, doc or out)
     return "\n".join(L) + "\n", made
+
+
+def model_section(run: Run) -> list[str]:
+    """The behavioural model beside the transistors at each corner: the model
+    bench's own summary of each corner's run (spec/model/CORNER/model_figures.json,
+    written by forcel.modelbench in the run's folder)."""
+    if "model_agreement" not in run.config.specs:
+        return []
+    figs = {}
+    for c in run.corners:
+        path = run.path / "spec" / "model" / c / "model_figures.json"
+        try:
+            figs[c] = json.loads(_text(path))
+        except json.JSONDecodeError as e:
+            raise DatasheetError(f"{path}: {e}") from e
+    cs = list(figs)
+
+    def pair(get, fmt):
+        out = []
+        for c in cs:
+            try:
+                m, t = get(figs[c])
+            except KeyError as e:
+                raise DatasheetError(f"{run.path}/spec/model/{c}/model_figures.json: no {e}") from e
+            out.append(f"{fmt.format(m)} / {t if isinstance(t, str) else fmt.format(t)}")
+        return out
+
+    f0 = figs[cs[0]]
+    rows = [["", *cs]]
+    for m in ("1", "2", "3"):
+        rows.append([f"mode {m}: fo (MHz)", *pair(lambda s, m=m: (s["modes"][m]["model"]["fo_mhz"],
+                                                                   s["modes"][m]["transistors"]["fo_mhz"]), "{:.4f}")])
+        rows.append([f"mode {m}: image rejection (dB)", *pair(lambda s, m=m: (s["modes"][m]["model"]["irr_db"],
+                                                                           s["modes"][m]["transistors"]["irr_db"]), "{:.2f}")])
+    for k in f0["fixtures"]:
+        about = f0["fixtures"][k].get("about", "no fixture: the filter as built")
+        rows.append([f"mode 1 image rejection with {about} (dB)",
+                     *pair(lambda s, k=k: (s["fixtures"][k]["model"], s["fixtures"][k]["transistors"]), "{:.2f}")])
+    rows.append(["mode 1 image rejection under mismatch: sigma (dB), model's draws / transistors' samples",
+                 *pair(lambda s: (s["yield"]["model_sigma_db"], s["yield"]["transistor_sigma_db"]), "{:.4f}")])
+    rows.append(["noise, 0.25 to 3.25 MHz, mode 1 (uVrms)",
+                 *pair(lambda s: (s["noise_uvrms"]["model"], s["noise_uvrms"]["transistors"]), "{:.1f}")])
+    rows.append(["THD, mode 1, 100 mV peak (dBc)",
+                 *pair(lambda s: (s["thd_dbc"]["model"], s["thd_dbc"]["transistors"]), "{:.2f}")])
+    rows.append(["IM3, two tones of 50 mV peak inside the band (dBc)",
+                 *pair(lambda s: (s["im3_dbc"]["model"], "not run"), "{:.2f}")])
+    y = {c: figs[c]["yield"] for c in cs}
+    return ["## The behavioural model", "",
+            "forcel/model.py, fitted at each corner by the `model` bench (forcel.modelbench: the "
+            "cells, the drawn pole and the bank simulated alone, mismatch from the bench's own "
+            "transistor samples), against the whole filter on transistors in the same run. Each "
+            "cell is model / transistors.", "",
+            *_md(rows), "",
+            "The model's image-rejection yield in mode 1 over its mismatch draws (fixed seed): "
+            + "; ".join(f"{c}: {100 * y[c]['share']:.2f}% of {y[c]['draws']} draws at or above 18 dB, "
+                        f"0.1% quantile {y[c]['q001_db']:.2f} dB" for c in cs) + ". "
+            "Read from the model bench's summary in each corner's folder "
+            "(spec/model/CORNER/model_figures.json). " + _by_run(run), ""]
 
 
 def pin_table(root: Path) -> list[str]:
