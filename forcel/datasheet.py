@@ -827,7 +827,7 @@ def model_section(run: Run) -> list[str]:
     """The behavioural model beside the transistors at each corner: the model
     bench's own summary of each corner's run (spec/model/CORNER/model_figures.json,
     written by forcel.modelbench in the run's folder)."""
-    if "model_agreement" not in run.config.specs:
+    if not any(str(sp.get("figure", "")).startswith("model.") for sp in run.config.specs.values()):
         return []
     figs = {}
     for c in run.corners:

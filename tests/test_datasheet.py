@@ -251,3 +251,30 @@ def test_the_thd_spectrum_is_the_one_thd_dbc_takes():
     assert freq[k] == pytest.approx(f0)
     assert db[3 * k] == pytest.approx(-40.0, abs=0.05)
     assert db[3 * k] == pytest.approx(post.thd_dbc(t, v, f0), abs=0.01)
+
+
+def _model_figures(corner):
+    m = {"fo_mhz": 1.70, "fc_mhz": 1.45, "irr_db": 21.7}
+    t = {"fo_mhz": 1.69, "fc_mhz": 1.44, "irr_db": 21.6}
+    return {"corner": corner, "modes": {k: {"model": m, "transistors": t} for k in ("1", "2", "3")},
+            "fixtures": {"none": {"model": 21.7, "transistors": 21.6},
+                         "cap": {"about": "a capacitor", "model": 18.5, "transistors": 18.4}},
+            "noise_uvrms": {"model": 137.0, "transistors": 136.0},
+            "yield": {"draws": 1000, "share": 1.0, "q001_db": 21.5, "model_sigma_db": 0.036,
+                      "transistor_sigma_db": 0.05},
+            "thd_dbc": {"model": -68.0, "transistors": -68.1}, "im3_dbc": {"model": -47.0}}
+
+
+def test_the_model_section_reads_each_corners_summary(tmp_path):
+    root, run_dir = _project(tmp_path)
+    run = ds.read_run(run_dir, root)
+    for c in ("tt_1v80_27", "ss_1v62_m40"):
+        d = run_dir / "spec" / "model" / c
+        d.mkdir(parents=True)
+        (d / "model_figures.json").write_text(json.dumps(_model_figures(c)))
+    text = "\n".join(ds.model_section(run))
+    assert "| mode 1: fo (MHz) | 1.7000 / 1.6900 | 1.7000 / 1.6900 |" in text
+    assert "a capacitor" in text and "-47.00 / not run" in text
+    (run_dir / "spec" / "model" / "ss_1v62_m40" / "model_figures.json").unlink()
+    with pytest.raises(ds.DatasheetError, match="model_figures.json"):
+        ds.model_section(run)
