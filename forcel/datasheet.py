@@ -543,17 +543,11 @@ def thd_spectrum(t, v, f0: float, periods: int = post.THD_PERIODS) -> tuple[np.n
     """The output's spectrum as forcel.post.thd_dbc takes it (the last whole
     periods on a uniform grid of 64 points a period), in dB against the
     fundamental, and each bin's frequency; bin k * periods is harmonic k."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
+    try:
+        spec = post.thd_power_spectrum(t, v, f0, periods)
+    except post.CheckError as e:
+        raise DatasheetError(f"the THD run's output: {e}") from e
     span = periods / f0
-    if t[-1] - t[0] < span:
-        raise DatasheetError("the THD transient is shorter than the analysed periods")
-    n = 64 * periods
-    grid = t[-1] - span + np.arange(n) * (span / n)
-    y = np.interp(grid, t, v)
-    spec = np.abs(np.fft.rfft(y - y.mean())) ** 2
-    if spec[periods] <= 0:
-        raise DatasheetError("no fundamental in the THD run's output")
     freq = np.arange(len(spec)) / span
     return freq, 10 * np.log10(np.maximum(spec / spec[periods], 1e-30))
 

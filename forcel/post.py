@@ -286,9 +286,10 @@ def post_startup(d: Path, bench: str = "startup") -> list[str]:
     return lines
 
 
-def thd_dbc(t, v, f0: float, periods: int = THD_PERIODS, harmonics=THD_HARMONICS) -> float:
-    """THD of v over the last whole periods of the record, from harmonics 2 to 5.
-    The record is resampled on a uniform grid of 64 points a period."""
+def thd_power_spectrum(t, v, f0: float, periods: int = THD_PERIODS) -> np.ndarray:
+    """The power spectrum of v over the last whole periods of the record,
+    resampled on a uniform grid of 64 points a period: bin k * periods is
+    harmonic k of f0."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     span = periods / f0
@@ -298,11 +299,17 @@ def thd_dbc(t, v, f0: float, periods: int = THD_PERIODS, harmonics=THD_HARMONICS
     grid = t[-1] - span + np.arange(n) * (span / n)
     y = np.interp(grid, t, v)
     spec = np.abs(np.fft.rfft(y - y.mean())) ** 2
-    fund = spec[periods]
-    if fund <= 0:
+    if spec[periods] <= 0:
         raise CheckError("no fundamental in the output")
+    return spec
+
+
+def thd_dbc(t, v, f0: float, periods: int = THD_PERIODS, harmonics=THD_HARMONICS) -> float:
+    """THD of v over the last whole periods of the record, from harmonics 2 to 5
+    (thd_power_spectrum)."""
+    spec = thd_power_spectrum(t, v, f0, periods)
     harm = sum(spec[h * periods] for h in harmonics)
-    return float(10 * np.log10(harm / fund))
+    return float(10 * np.log10(harm / spec[periods]))
 
 
 def post_thd(d: Path) -> list[str]:
