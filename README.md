@@ -12,7 +12,7 @@ The cells are under `spice/`, one a file: `forcel_gm` (G = 75 uS), `forcel_gmx` 
 
 ## Results
 
-Every figure below comes from `make test` (`signoff run signoff/forcel_pole.toml`, then `signoff run signoff/forcel.toml`) of 2026-12-22, on the circuit, benches and configurations of commit 598aa99 (later commits change only the datasheet's generator, docs and this README), at the three corners `tt_1v80_27`, `ss_1v62_m40` and `ff_1v98_125`. The table between the markers is generated from that run by `make datasheet`, which also writes `doc/datasheet.md` (pins, modes, every row at every corner, the mismatch samples, the behavioural model beside the transistors, and the curves).
+Every figure below comes from `make test` (`signoff run signoff/forcel_pole.toml`, then `signoff run signoff/forcel.toml`) of 2026-12-22, on the circuit, benches and configurations of commit 598aa99 (later commits change only the datasheet's generator, the THD post's code without changing its arithmetic, docs and this README), at the three corners `tt_1v80_27`, `ss_1v62_m40` and `ff_1v98_125`. The table between the markers is generated from that run by `make datasheet`, which also writes `doc/datasheet.md` (pins, modes, every row at every corner, the mismatch samples, the behavioural model beside the transistors, and the curves).
 
 **Which netlist.** The pole, `forcel_pole`, is drawn (`make layout`), and every filter bench simulates its C-only extraction through its `layout` key in `signoff/forcel.toml`; the other cells (`forcel_gm` outside the poles, `forcel_cmfb`, `forcel_bias`, and `forcel_ctrl` as the flow's gate netlist) run on their SPICE netlists, with estimated wiring between the poles. signoff's `values.csv` writes `schematic` in its `netlist` column for such a mixed run (it writes `layout` only when every cell is extracted), and the tables repeat it ("met on the schematic"); its notes name the cells simulated from their SPICE netlists. So every figure of the filter below ran on the extracted pole. On the schematic alone the noise reads 133.96 / 143.32 / 145.64 uVrms at tt / ss / ff (`signoff sim signoff/forcel.toml noise --schematic`, 2026-12-22, an earlier commit with the same cells).
 
