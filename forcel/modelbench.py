@@ -13,7 +13,8 @@ Decks (benches/model/ and the filter's own benches):
   cells.sp      forcel_gm and forcel_gmx alone: G per side, excess delay, output
                 conductance and capacitance, input capacitance, noise, the cubic
   pole.sp       the drawn pole alone: each node pair's capacitance per mode,
-                Im(Y)/w, and the CMFB's hold on the common mode
+                Im(Y)/w, the drawn cells' own G and Gx, and the CMFB's hold on
+                the common mode
   bank.sp       the bank alone: its switches' on-resistance
   mismatch.sp   8 of each cell and 8 banks with the kit's mismatch on, a few seeds:
                 the spread of each side's G and capacitance
@@ -28,10 +29,13 @@ Decks (benches/model/ and the filter's own benches):
 Figures (stdout, `name = value`): irr_error_db, the model's mode-1 image rejection
 minus the transistors', once for the plain filter and once for each fixture (the
 locked model_agreement row); fo_error_pct per mode; noise_error_pct; irr_sigma_ratio
-(the model's spread over the transistors' samples); and the figures of both beside
-each other. Every other line goes to stderr.
+(the model's spread over the transistors' samples); fixture_drop_db; and the
+figures of both beside each other. Lines without `=` on stdout say what each
+figure is; the fit's details go to stderr. The run also leaves its fitted
+parameters (model_params.json) and a summary (model_figures.json) in $SIGNOFF_DIR.
 
-    python3 -m forcel.modelbench            (under signoff, with its environment)
+    python3 -m forcel.modelbench                      (under signoff, with its environment)
+    python3 -m forcel.modelbench --report OUT CORNER  (make model: the table of a run)
 """
 from __future__ import annotations
 
@@ -52,7 +56,7 @@ from . import model, post, raw, response
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 
-# the mode-1 fo at which the pole and bank decks read capacitance (post.FO_NOMINAL_HZ)
+# each mode's nominal fo, at which the decks read capacitance (post.FO_NOMINAL_HZ)
 FO = post.FO_NOMINAL_HZ
 # mismatch: fixed seeds, by count; each seed a separate ngspice run
 CELL_SEEDS = (11, 12, 13)          # 3 x 8 cells x 2 sides = 48 sides of each kind
@@ -309,7 +313,7 @@ def fit_pole_cells(pole_dir: Path) -> dict:
     terms are +Gx (XXI, into the I node) and -Gx (XXQ); each averaged over I and Q
     and the three modes. Their excess phase is read at each mode's fo."""
     pairs = (("oip", "oin"), ("oqp", "oqn"))
-    g, gx, ph_g, ph_x, w = [], [], [], [], []
+    g, gx, w = [], [], []
     for m in post.MODES:
         z, f = _z_matrix(pole_dir, f"pole_m{m}", ("idi", "idq"), pairs)
         h, _ = _z_matrix(pole_dir, f"pole_m{m}", ("a", "b"), pairs)
