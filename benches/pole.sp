@@ -6,6 +6,10 @@
 * transfer H = V/A at the mode's fo; forcel.post pole inverts it: H^-1 = Y/G, whose
 * off-diagonal terms are +Gx/G (XXI, into the I node) and -Gx/G (XXQ), and whose
 * diagonal's imaginary part is wC/G, so the pole frequency Gx/(2 pi C) follows.
+* Two more a mode, a differential AC current into one node pair at a time (into P,
+* out of N), give the impedance matrix Z = Y^-1 itself, and a common-mode current
+* into the I pair the CMFB's hold on the node: the model bench (forcel.modelbench)
+* reads the node capacitance Im(Y)/w, the drawn cells' own G (Y H) and Gx from them.
 * Enables are ideal sources here: the mode decode is not part of the pole. The
 * pole (its extraction, or with --schematic its cells) comes from signoff.
 .include spice/forcel_bias.spice
@@ -22,8 +26,8 @@ venc enc 0 {vdd}
 eencb encb 0 vdd enc 1
 * inputs centred on VCM; AC: a unit differential on I, then on Q
 bcm cmsrc 0 v=v(vcm)
-vaip aip cmsrc dc 0 ac 0.5
-vain cmsrc ain dc 0 ac 0.5
+vaip aip cmsrc dc 0 ac 0
+vain cmsrc ain dc 0 ac 0
 vaqp aqp cmsrc dc 0 ac 0
 vaqn cmsrc aqn dc 0 ac 0
 * a DC load on each node: the pole alone integrates, so 26.7 kOhm a side to VCM (a
@@ -32,6 +36,11 @@ rtip oip vcm 26.7k
 rtin oin vcm 26.7k
 rtqp oqp vcm 26.7k
 rtqn oqn vcm 26.7k
+* node drives (off until their run): differential into each pair, common mode into I
+idi oin oip dc 0 ac 0
+idq oqn oqp dc 0 ac 0
+icm 0 oip dc 0 ac 0
+icn 0 oin dc 0 ac 0
 .control
 set num_threads=1
 op
@@ -50,8 +59,6 @@ foreach m 1 2 3
   end
   alter vaip acmag = 0.5
   alter vain acmag = 0.5
-  alter vaqp acmag = 0
-  alter vaqn acmag = 0
   ac lin 1 $fm $fm
   write pole_m{$m}_a.raw oip oin oqp oqn
   alter vaip acmag = 0
@@ -60,6 +67,19 @@ foreach m 1 2 3
   alter vaqn acmag = 0.5
   ac lin 1 $fm $fm
   write pole_m{$m}_b.raw oip oin oqp oqn
+  alter vaqp acmag = 0
+  alter vaqn acmag = 0
+  foreach d idi idq
+    alter $d acmag = 1
+    ac lin 1 $fm $fm
+    write pole_m{$m}_{$d}.raw oip oin oqp oqn
+    alter $d acmag = 0
+  end
 end
+* common mode: 0.5 A into each side of the I pair, mode 3, at 1.75 MHz
+alter icm acmag = 0.5
+alter icn acmag = 0.5
+ac lin 1 1.75meg 1.75meg
+write pole_cm.raw oip oin
 .endc
 .end

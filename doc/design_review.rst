@@ -197,7 +197,8 @@ Review of the plan for the drawn core, the model and the datasheet
   every cell with ``forcel_pole``, and every deck includes ``$SIGNOFF_NETLIST``
   (the pole's extraction); the fitted parameters' provenance records
   ``forcel_pole: extracted (flat)`` from the netlist itself, and the drawn
-  pole's own G and Gx (0.5 to 0.6% below the schematic cells', pole deck)
+  pole's own G and Gx (0.5 to 0.6% below the schematic cells', from the pole
+  bench's deck, which the model bench runs)
   are what the model gives the 16 cells inside the poles.
 - No GDS in a clean clone: ``make layout`` draws the pole from
   ``layout/forcel_pole.tcl``, runs signoff's drc, lvs and pex and its

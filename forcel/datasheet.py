@@ -527,16 +527,13 @@ def mode_responses(run: Run, where: str, bench: str = "ac", stem: str = "ac") ->
 
 def noise_density(d: Path) -> tuple[np.ndarray, np.ndarray, float]:
     """The input-referred noise density (V/sqrt(Hz)) that the noise post
-    integrates, and its integral over the band (Vrms)."""
-    nz = raw.read_one(_need(d / "noise.raw"))
-    f = np.real(nz.scale)
-    s_out = np.abs(nz["onoise_spectrum"]) ** 2
-    seq = _sequences(d, "noise_h")
-    if len(seq.f) != len(f) or not np.allclose(seq.f, f):
-        raise DatasheetError(f"{d}: the noise and AC sweeps have different frequency grids")
-    dens = 2 * s_out / (np.abs(seq.hp) ** 2 + np.abs(seq.hn) ** 2)
-    vn = response.input_referred_noise_vrms(f, s_out, seq.hp, seq.hn, *post.NOISE_BAND_HZ)
-    return f, np.sqrt(dens), vn
+    integrates, and its integral over the band (Vrms): forcel.post's own."""
+    for name in ("noise.raw", "noise_h_a.raw", "noise_h_b.raw"):
+        _need(d / name)
+    try:
+        return post.input_noise(d)
+    except post.CheckError as e:
+        raise DatasheetError(f"{d}: {e}") from e
 
 
 def thd_spectrum(t, v, f0: float, periods: int = post.THD_PERIODS) -> tuple[np.ndarray, np.ndarray]:
@@ -642,14 +639,12 @@ def plot_noise(run: Run, out: Path) -> tuple[Path, dict]:
 def plot_thd(run: Run, out: Path) -> tuple[Path, dict]:
     plt = _plt()
     d = _folder(run, "thd", run.typical)
-    pl = raw.read_one(_need(d / "thd.raw"))
-    t = np.real(pl.scale)
+    _need(d / "thd.raw")
     f0 = post.FO_NOMINAL_HZ[1]
     fig, ax = plt.subplots(figsize=(5, 3))
     thd = {}
-    for side, (p, n), colour, dx in (("I", ("outip", "outin"), "tab:blue", -0.08),
-                                     ("Q", ("outqp", "outqn"), "tab:orange", 0.08)):
-        v = post._vec(pl, p) - post._vec(pl, n)
+    for side, colour, dx in (("I", "tab:blue", -0.08), ("Q", "tab:orange", 0.08)):
+        t, v = post.thd_output(d, side)
         freq, db = thd_spectrum(t, v, f0)
         thd[side] = post.thd_dbc(t, v, f0)
         keep = freq <= 12.5 * f0

@@ -12,9 +12,9 @@ simulates all it uses, in its own folder under $SIGNOFF_DIR.
 Decks (benches/model/ and the filter's own benches):
   cells.sp      forcel_gm and forcel_gmx alone: G per side, excess delay, output
                 conductance and capacitance, input capacitance, noise, the cubic
-  pole.sp       the drawn pole alone: each node pair's capacitance per mode,
-                Im(Y)/w, the drawn cells' own G and Gx, and the CMFB's hold on
-                the common mode
+  pole.sp       the drawn pole alone (the pole bench's deck): each node pair's
+                capacitance per mode, Im(Y)/w, the drawn cells' own G and Gx,
+                and the CMFB's hold on the common mode
   bank.sp       the bank alone: its switches' on-resistance
   mismatch.sp   8 of each cell and 8 banks with the kit's mismatch on, a few seeds:
                 the spread of each side's G and capacitance
@@ -111,17 +111,26 @@ FIXTURES = (
 
 
 # ---- decks
-def _inline(path: Path, seen=()) -> list[str]:
+def subckts(netlist: Path) -> set[str]:
+    """The subcircuits a netlist defines, lower case."""
+    return {m.group(1).lower() for m in re.finditer(r"(?im)^\s*\.subckt\s+(\S+)", netlist.read_text())}
+
+
+def _inline(path: Path, cells: set[str], seen=()) -> list[str]:
     """The deck's lines with each `.include` of a project file put in place (paths
-    from the project's root), as signoff does for its own decks."""
+    from the project's root), and, as signoff does with its own decks, the deck's
+    own copy of a cell that the run's netlist holds (spice/CELL.spice) dropped."""
     out = []
     for line in path.read_text().splitlines():
         m = re.match(r"\s*\.include\s+(\S+)", line, re.I)
         if m and not Path(m.group(1)).is_absolute():
             inc = ROOT / m.group(1)
+            if inc.parent == ROOT / "spice" and inc.stem.lower() in cells:
+                out.append(f"* ---- {m.group(1)}: the run's netlist holds {inc.stem}")
+                continue
             if inc in seen:
                 raise BenchError(f"{path}: {inc} includes itself")
-            out += [f"* ---- {m.group(1)}"] + _inline(inc, seen + (inc,))
+            out += [f"* ---- {m.group(1)}"] + _inline(inc, cells, seen + (inc,))
         else:
             out.append(line)
     return out
@@ -146,9 +155,13 @@ def write_deck(deck: Path, folder: Path, env: dict, params: dict | None = None,
              + (f", mismatch seed {mismatch_seed}" if mismatch_seed is not None else "")]
     lines += header_text(env["header"], mismatch_seed).splitlines()
     lines.append(f".include {env['netlist']}")
-    body = _inline(deck)[1:]     # its title line is replaced by ours
+    body = _inline(deck, subckts(env["netlist"]))[1:]     # its title line is replaced by ours
+    # a fixture's value in place of the deck's own default (.param NAME=0)
     for k, v in (params or {}).items():
-        body.append(f".param {k}={v:.6g}")
+        hits = [i for i, ln in enumerate(body) if re.match(r"(?i)\s*\.param\b.*\b" + k + r"=0\b", ln)]
+        if len(hits) != 1:
+            raise BenchError(f"{deck.name}: no single default .param {k}=0 to set")
+        body[hits[0]] = re.sub(r"\b" + k + r"=0\b", f"{k}={v:.6g}", body[hits[0]])
     lines += body
     out = folder / "run.sp"
     out.write_text("\n".join(lines) + "\n")
@@ -251,30 +264,18 @@ def fit_cells(d: Path) -> dict:
     return out
 
 
-def _z_matrix(d: Path, stem: str, drives, pairs) -> tuple[np.ndarray, float]:
-    z = np.zeros((len(pairs), len(drives)), dtype=complex)
-    f = None
-    for j, drv in enumerate(drives):
-        pl = raw.read_one(d / f"{stem}_{drv}.raw")
-        f = float(np.real(pl.scale)[0])
-        for k, (p, n) in enumerate(pairs):
-            z[k, j] = post._vec_c(pl, p)[0] - post._vec_c(pl, n)[0]
-    return z, f
-
-
 def fit_pole_and_bank(pole_dir: Path, bank_dir: Path, cells: dict) -> tuple[dict, float, dict]:
     """The bank's fields from the drawn pole's node capacitance in each mode, less
     the pole's own cells (forcel_gm's output, forcel_gmx's output and input), and
     the switches' on-resistance from the lone bank; and the CMFB's conductance."""
     op = raw.read_one(pole_dir / "pole_op.raw")
-    pairs = (("oip", "oin"), ("oqp", "oqn"))
-    cm = post.common_mode_errors(op, pairs=pairs)
+    cm = post.common_mode_errors(op, pairs=post.POLE_PAIRS)
     if max(abs(e) for e in cm.values()) > post.CM_TOL_V:
         raise BenchError(f"the pole's operating point is wrong: common mode off VCM by {cm}")
     node = {}
     for m in post.MODES:
-        z, f = _z_matrix(pole_dir, f"pole_m{m}", ("idi", "idq"), pairs)
-        node[m] = float(np.mean(post.node_capacitances(z, 2 * np.pi * f)))
+        z = post.z_matrix(pole_dir, f"pole_m{m}", ("idi", "idq"), post.POLE_PAIRS, FO[m])
+        node[m] = float(np.mean(post.node_capacitances(z, 2 * np.pi * FO[m])))
     cells_c = cells["gm"]["cout"] + cells["gmx"]["cout"] + cells["gmx"]["cin"]
     # switch resistance: the increment each enable adds, Y = jwC/(1 + jwCR)
     w1 = 2 * np.pi * FO[1]
@@ -312,16 +313,15 @@ def fit_pole_cells(pole_dir: Path) -> dict:
     transfer from the inputs, Y H = diag(G_I, G_Q) e^(-jw tau), and Y's off-diagonal
     terms are +Gx (XXI, into the I node) and -Gx (XXQ); each averaged over I and Q
     and the three modes. Their excess phase is read at each mode's fo."""
-    pairs = (("oip", "oin"), ("oqp", "oqn"))
     g, gx, w = [], [], []
     for m in post.MODES:
-        z, f = _z_matrix(pole_dir, f"pole_m{m}", ("idi", "idq"), pairs)
-        h, _ = _z_matrix(pole_dir, f"pole_m{m}", ("a", "b"), pairs)
+        z = post.z_matrix(pole_dir, f"pole_m{m}", ("idi", "idq"), post.POLE_PAIRS, FO[m])
+        h = post.z_matrix(pole_dir, f"pole_m{m}", ("a", "b"), post.POLE_PAIRS, FO[m])
         yy = np.linalg.inv(z)
         gh = yy @ h
         g += [gh[0, 0], gh[1, 1]]
         gx += [yy[0, 1], -yy[1, 0]]
-        w += [2 * np.pi * f] * 2
+        w += [2 * np.pi * FO[m]] * 2
     g, gx, w = np.array(g), np.array(gx), np.array(w)
     out = {"g": float(np.mean(np.real(g))), "gx": float(np.mean(np.real(gx))),
            "tau_g": float(np.mean(-np.angle(g) / w)), "tau_gx": float(np.mean(-np.angle(gx) / w))}
@@ -359,42 +359,11 @@ def fit_mismatch(dirs: list[Path]) -> dict:
     return out
 
 
-# ---- the whole filter on transistors
-def filter_sequences(d: Path, stem: str) -> response.Sequences:
-    return post._sequences(d, stem)
-
-
-def transistor_mode(d: Path, stem: str) -> tuple[float, float, float]:
-    seq = filter_sequences(d, stem)
-    fo, fc = response.fo_fc(seq.f, seq.hp)
-    return fo, fc, response.image_rejection_db(seq, fo)
-
-
-def transistor_noise(d: Path) -> float:
-    nz = raw.read_one(d / "noise.raw")
-    f = np.real(nz.scale)
-    s_out = np.abs(nz["onoise_spectrum"]) ** 2
-    seq = post._sequences(d, "noise_h")
-    return response.input_referred_noise_vrms(f, s_out, seq.hp, seq.hn, *post.NOISE_BAND_HZ)
-
-
-def transistor_thd(d: Path) -> float:
-    pl = raw.read_one(d / "thd.raw")
-    t = np.real(pl.scale)
-    v = post._vec(pl, "outip") - post._vec(pl, "outin")
-    return post.thd_dbc(t, v, FO[1])
-
-
+# ---- the whole filter on transistors: read by the filter benches' own posts
 def measured_node_caps(d: Path) -> dict:
     """The filter's node capacitance a side (whole node, both poles of node 2) of
     each of the six pairs in each mode, as the nodecap bench reads it."""
-    out = {}
-    for m in post.MODES:
-        z, f = _z_matrix(d, f"nodecap_m{m}", post.NODECAP_DRIVES, post.NODE_PAIRS)
-        if abs(f / FO[m] - 1) > 1e-6:
-            raise BenchError(f"nodecap mode {m} ran at {f:g} Hz")
-        out[m] = post.node_capacitances(z, 2 * np.pi * f)
-    return out
+    return {m: post.filter_node_caps(d, m) for m in post.MODES}
 
 
 # ---- the model's own node capacitance, read as the nodecap bench reads the filter's
@@ -474,7 +443,7 @@ def simulate_all(env: dict) -> dict:
         "cells": (BENCHES / "model/cells.sp", {}, None,
                   ["cells_g.raw", "cells_yout.raw", "cells_yin.raw", "cells_noise_gm.raw",
                    "cells_noise_gmx.raw", "cells_dc_gm.raw", "cells_dc_gmx.raw"]),
-        "pole": (BENCHES / "model/pole.sp", {}, None,
+        "pole": (BENCHES / "pole.sp", {}, None,
                  ["pole_op.raw", "pole_cm.raw"]
                  + [f"pole_m{m}_{x}.raw" for m in post.MODES for x in ("idi", "idq", "a", "b")]),
         "bank": (BENCHES / "model/bank.sp", {}, None, [f"bank_{s}.raw" for s in ("00", "10", "11", "01")]),
@@ -591,7 +560,7 @@ def main(argv=None) -> int:
 def compare(params: model.Params, dirs: dict, node_resid: float) -> tuple[list[str], dict]:
     """The model against the transistors: the figure lines and a summary."""
     lines, s = [], {"corner": params.provenance.get("corner"), "modes": {}, "fixtures": {}}
-    tran = post._mode_figures(dirs["ac"], "ac")
+    tran = post.all_mode_figures(dirs["ac"], "ac")
     for m in post.MODES:
         fig = model.figures(params, m)
         fo_t, fc_t, irr_t = tran[m]
@@ -607,7 +576,7 @@ def compare(params: model.Params, dirs: dict, node_resid: float) -> tuple[list[s
     lines.append("plain filter, mode 1:")
     lines.append(f"irr_error_db = {err:.3f}")
     for fx in FIXTURES:
-        fo_t, fc_t, irr_t = transistor_mode(dirs[f"fixture_{fx.name}"], "fx")
+        fo_t, fc_t, irr_t = post.mode_figures(dirs[f"fixture_{fx.name}"], "fx")
         fig = model.figures(params, 1, fixtures=fx.elements)
         s["fixtures"][fx.name] = {"about": fx.about, "model": fig["irr_db"], "transistors": irr_t,
                                   "model_fo_mhz": fig["fo_mhz"], "transistors_fo_mhz": fo_t / 1e6}
@@ -619,7 +588,7 @@ def compare(params: model.Params, dirs: dict, node_resid: float) -> tuple[list[s
             lines.append(f"fixture_drop_db = {m1['transistors']['irr_db'] - irr_t:.3f}")
     # noise, mode 1
     vn_m = model.input_noise_uvrms(params, 1)
-    vn_t = transistor_noise(dirs["noise"]) * 1e6
+    vn_t = post.input_noise(dirs["noise"])[2] * 1e6
     s["noise_uvrms"] = {"model": vn_m, "transistors": vn_t}
     lines.append(f"noise, mode 1: model {vn_m:.2f} uVrms, transistors {vn_t:.2f} uVrms")
     lines.append(f"noise_error_pct = {100 * (vn_m / vn_t - 1):.3f}")
@@ -627,7 +596,7 @@ def compare(params: model.Params, dirs: dict, node_resid: float) -> tuple[list[s
     y = model.irr_yield(params, 1, n=YIELD_DRAWS, seed=YIELD_SEED)
     ok = np.isfinite(y.irr_db)
     sd_m = float(np.std(y.irr_db[ok], ddof=1))
-    samples = np.array([transistor_mode(dirs[f"sample_{k}"], "fx")[2] for k in FILTER_SEEDS])
+    samples = np.array([post.mode_figures(dirs[f"sample_{k}"], "fx")[2] for k in FILTER_SEEDS])
     sd_t = float(np.std(samples, ddof=1))
     if not sd_t > 0:
         raise BenchError(f"the transistors' {len(samples)} mismatch samples read one image rejection: mismatch did not act")
@@ -642,7 +611,7 @@ def compare(params: model.Params, dirs: dict, node_resid: float) -> tuple[list[s
     lines.append(f"irr_sigma_ratio = {sd_m / sd_t:.3f}")
     # nonlinearity, mode 1
     thd_m = model.thd_dbc(params, 1)
-    thd_t = transistor_thd(dirs["thd"])
+    thd_t = post.thd_dbc(*post.thd_output(dirs["thd"], "I"), FO[1])
     im3_m = model.im3_dbc(params, 1)
     s["thd_dbc"] = {"model": thd_m, "transistors": thd_t}
     s["im3_dbc"] = {"model": im3_m}

@@ -133,18 +133,21 @@ def _vec_c(plot: raw.Plot, node: str) -> np.ndarray:
     raise CheckError(f"node {node} was not saved in {plot.name!r}")
 
 
-def _mode_figures(d: Path, stem: str):
-    out = {}
-    for m in MODES:
-        seq = _sequences(d, f"{stem}_m{m}")
-        fo, fc = response.fo_fc(seq.f, seq.hp)
-        out[m] = (fo, fc, response.image_rejection_db(seq, fo))
-    return out
+def mode_figures(d: Path, stem: str) -> tuple[float, float, float]:
+    """fo, fc (Hz) and the image rejection (dB) of one pair of unit AC runs,
+    STEM_a.raw and STEM_b.raw."""
+    seq = _sequences(d, stem)
+    fo, fc = response.fo_fc(seq.f, seq.hp)
+    return fo, fc, response.image_rejection_db(seq, fo)
+
+
+def all_mode_figures(d: Path, stem: str) -> dict:
+    return {m: mode_figures(d, f"{stem}_m{m}") for m in MODES}
 
 
 def post_ac(d: Path) -> list[str]:
     lines = [check_operating_point(raw.read_one(d / "op.raw"))]
-    figs = _mode_figures(d, "ac")
+    figs = all_mode_figures(d, "ac")
     for m, (fo, fc, irr) in figs.items():
         lines.append(f"mode {m}:")
         lines.append(f"fo_mhz = {fo / 1e6:.5f}")
@@ -183,7 +186,7 @@ def post_drift(d: Path, temp: float, vdd: float) -> list[str]:
                          f"against 27 C (expected {want:.5f} +/- {tol:.5f})")
     lines.append(f"states proved: supply {vs:.3f} V and {vr:.3f} V; lone resistor ratio "
                  f"{ratio:.5f} (expected {want:.5f} for {temp:g} C against 27 C)")
-    fs, fr = _mode_figures(d, "drift_s"), _mode_figures(d, "drift_r")
+    fs, fr = all_mode_figures(d, "drift_s"), all_mode_figures(d, "drift_r")
     for m in MODES:
         lines.append(f"mode {m}: fo {fs[m][0] / 1e6:.4f} MHz against {fr[m][0] / 1e6:.4f} MHz")
         lines.append(f"fo_drift_pct = {100 * (fs[m][0] / fr[m][0] - 1):.3f}")
@@ -312,27 +315,41 @@ def thd_dbc(t, v, f0: float, periods: int = THD_PERIODS, harmonics=THD_HARMONICS
     return float(10 * np.log10(harm / spec[periods]))
 
 
-def post_thd(d: Path) -> list[str]:
+OUTPUTS = {"I": ("outip", "outin"), "Q": ("outqp", "outqn")}
+
+
+def thd_output(d: Path, side: str) -> tuple[np.ndarray, np.ndarray]:
+    """The thd bench's record of one output (I or Q), differential: time and voltage."""
     pl = raw.read_one(d / "thd.raw")
-    t = np.real(pl.scale)
+    p, n = OUTPUTS[side]
+    return np.real(pl.scale), _vec(pl, p) - _vec(pl, n)
+
+
+def post_thd(d: Path) -> list[str]:
     lines = [check_operating_point(raw.read_one(d / "op.raw"), label="idle, before the tone")]
-    for side, (p, n) in (("I", ("outip", "outin")), ("Q", ("outqp", "outqn"))):
-        v = _vec(pl, p) - _vec(pl, n)
+    for side in OUTPUTS:
         lines.append(f"output {side}:")
-        lines.append(f"thd_dbc = {thd_dbc(t, v, FO_NOMINAL_HZ[1]):.3f}")
+        lines.append(f"thd_dbc = {thd_dbc(*thd_output(d, side), FO_NOMINAL_HZ[1]):.3f}")
     return lines
 
 
-def post_noise(d: Path) -> list[str]:
-    lines = [check_operating_point(raw.read_one(d / "op.raw"))]
+def input_noise(d: Path) -> tuple[np.ndarray, np.ndarray, float]:
+    """The noise bench's input-referred noise: the grid, the density (V/sqrt(Hz))
+    sqrt(2 S_out,I / (|H+|^2 + |H-|^2)), and its integral over the band (Vrms)."""
     nz = raw.read_one(d / "noise.raw")
     f = np.real(nz.scale)
     s_out = np.abs(nz["onoise_spectrum"]) ** 2
     seq = _sequences(d, "noise_h")
     if len(seq.f) != len(f) or not np.allclose(seq.f, f):
         raise CheckError("the noise and AC sweeps have different frequency grids")
+    dens = 2 * s_out / (np.abs(seq.hp) ** 2 + np.abs(seq.hn) ** 2)
     vn = response.input_referred_noise_vrms(f, s_out, seq.hp, seq.hn, *NOISE_BAND_HZ)
-    lines.append(f"vn_in_uvrms = {vn * 1e6:.3f}")
+    return f, np.sqrt(dens), vn
+
+
+def post_noise(d: Path) -> list[str]:
+    lines = [check_operating_point(raw.read_one(d / "op.raw"))]
+    lines.append(f"vn_in_uvrms = {input_noise(d)[2] * 1e6:.3f}")
     return lines
 
 
@@ -354,23 +371,37 @@ def node_capacitances(z: np.ndarray, w: float) -> np.ndarray:
     return 2 * np.imag(np.diag(y)) / w
 
 
+def z_matrix(d: Path, stem: str, drives, pairs, f_want: float | None = None) -> np.ndarray:
+    """The differential transfer matrix of single-point AC runs STEM_DRIVE.raw, one
+    a drive: z[k, j] is pair k's differential voltage for drive j; each run must
+    be at f_want when it is given."""
+    z = np.zeros((len(pairs), len(drives)), dtype=complex)
+    for j, drv in enumerate(drives):
+        pl = raw.read_one(d / f"{stem}_{drv}.raw")
+        f = float(np.real(pl.scale)[0])
+        if f_want is not None and abs(f / f_want - 1) > 1e-6:
+            raise CheckError(f"{stem}_{drv}: ran at {f:g} Hz, not at {f_want:g} Hz")
+        for k, (p, n) in enumerate(pairs):
+            z[k, j] = _vec_c(pl, p)[0] - _vec_c(pl, n)[0]
+    return z
+
+
+def filter_node_caps(d: Path, m: int) -> np.ndarray:
+    """The nodecap bench's six node pairs' capacitance a side in mode m, whole
+    nodes (node 2's two poles together)."""
+    w = 2 * np.pi * FO_NOMINAL_HZ[m]
+    return node_capacitances(z_matrix(d, f"nodecap_m{m}", NODECAP_DRIVES, NODE_PAIRS, FO_NOMINAL_HZ[m]), w)
+
+
 def post_nodecap(d: Path) -> list[str]:
     lines = [check_operating_point(raw.read_one(d / "op.raw"))]
     per_pole, bank = {}, {}
     for m in MODES:
         w = 2 * np.pi * FO_NOMINAL_HZ[m]
-        z = np.zeros((len(NODE_PAIRS), len(NODE_PAIRS)), dtype=complex)
-        for j, drv in enumerate(NODECAP_DRIVES):
-            pl = raw.read_one(d / f"nodecap_m{m}_{drv}.raw")
-            f = float(np.real(pl.scale)[0])
-            if abs(f / FO_NOMINAL_HZ[m] - 1) > 1e-6:
-                raise CheckError(f"nodecap mode {m}: ran at {f:g} Hz, not at fo")
-            for k, (p, n) in enumerate(NODE_PAIRS):
-                z[k, j] = _vec_c(pl, p)[0] - _vec_c(pl, n)[0]
-            if j == 0:
-                vb = _vec_c(pl, "lbp")[0] - _vec_c(pl, "lbn")[0]
-                bank[m] = 2 * float(np.imag(1 / vb)) / w
-        per_pole[m] = node_capacitances(z, w) / np.array(NODECAP_POLES)
+        pl = raw.read_one(d / f"nodecap_m{m}_{NODECAP_DRIVES[0]}.raw")
+        vb = _vec_c(pl, "lbp")[0] - _vec_c(pl, "lbn")[0]
+        bank[m] = 2 * float(np.imag(1 / vb)) / w
+        per_pole[m] = filter_node_caps(d, m) / np.array(NODECAP_POLES)
         lines.append(f"mode {m}: per pole and side, pF: "
                      + ", ".join(f"{p.split('.')[-1]} {c * 1e12:.4f}"
                                  for (p, _), c in zip(NODE_PAIRS, per_pole[m]))
@@ -402,12 +433,16 @@ def pole_figures(h: np.ndarray, f: float) -> tuple[float, float, float]:
     return gx_i, gx_q, f * (gx_i + gx_q) / 2 / wc_over_g
 
 
+# the pole bench's node pairs, I then Q
+POLE_PAIRS = (("oip", "oin"), ("oqp", "oqn"))
+
+
 def post_pole(d: Path) -> list[str]:
     """The pole bench (signoff/forcel_pole.toml): its two node pairs' common mode,
     then Gx/G of each cross pair and the pole frequency in each mode."""
     op = raw.read_one(d / "pole_op.raw")
     vcm = float(_vec(op, "vcm")[-1])
-    pairs = (("oip", "oin"), ("oqp", "oqn"))
+    pairs = POLE_PAIRS
     cm = common_mode_errors(op, pairs=pairs)
     bad = [f"common mode of {k} is {e * 1e3:+.1f} mV off VCM" for k, e in cm.items() if abs(e) > CM_TOL_V]
     if bad:
@@ -415,10 +450,8 @@ def post_pole(d: Path) -> list[str]:
     lines = [f"operating point: VCM {vcm:.4f} V, worst node common mode "
              f"{max(abs(e) for e in cm.values()) * 1e3:.2f} mV off VCM"]
     for m in MODES:
-        runs = [raw.read_one(d / f"pole_m{m}_{x}.raw") for x in "ab"]
-        f = float(np.real(runs[0].scale)[0])
-        h = np.array([[_vec_c(r, p)[0] - _vec_c(r, n)[0] for r in runs] for p, n in pairs])
-        gx_i, gx_q, fo = pole_figures(h, f)
+        f = FO_NOMINAL_HZ[m]
+        gx_i, gx_q, fo = pole_figures(z_matrix(d, f"pole_m{m}", "ab", pairs, f), f)
         lines.append(f"mode {m}: Gx/G {gx_i:.5f} (I node) and {gx_q:.5f} (Q node); "
                      f"pole frequency Gx/(2 pi C) {fo / 1e6:.4f} MHz")
         lines.append(f"pole_gx_over_g = {gx_i:.5f}")

@@ -39,9 +39,11 @@ XC3Q OUTQP OUTQN VCM CFQ3 VBN VDD VSS forcel_cmfb
 * pole, equal to node 1's (five cell outputs), so the three node totals keep 1 : 2 : 1
 * in every mode. Set from the nodecap bench at tt (2026-12-22): without trims node 1
 * reads 489 fF a side per pole, node 2 251 (its two poles share four cell inputs),
-* node 3 473 (the next stage's input and 50 fF included), so node 2 takes 476 fF a
-* side (238 per pole) and node 3 16 fF; nodecap then reads the three within 0.02%,
-* and within 0.32% on the extracted pole at tt (2026-12-22).
+* node 3 473 (the next stage's input and 50 fF included), so node 2 took 476 fF a
+* side (238 per pole) and node 3 16 fF: the three within 0.02% on the schematic. On
+* the extracted pole node 2 has less wiring than nodes 1 and 3, so its trim was set
+* again from the extracted nodecap at tt: about 530 fF a side (w = l = 16.13 um);
+* node match 0.029 / 0.405 / 0.462% at tt / ss / ff (signoff run, 2026-12-22).
 XTR2IP I2P VSS sky130_fd_pr__cap_mim_m3_1 w=16.13 l=16.13
 XTR2IN I2N VSS sky130_fd_pr__cap_mim_m3_1 w=16.13 l=16.13
 XTR2QP Q2P VSS sky130_fd_pr__cap_mim_m3_1 w=16.13 l=16.13

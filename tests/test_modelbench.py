@@ -61,3 +61,26 @@ def test_fit_fixed_returns_what_was_added():
     fixed, worst = modelbench.fit_fixed(p, measured)
     assert np.allclose(fixed, add, rtol=1e-9, atol=1e-20)
     assert worst < 1e-9
+
+
+def test_deck_drops_the_netlists_cells_and_sets_a_fixture(tmp_path, monkeypatch):
+    root = tmp_path
+    (root / "spice").mkdir()
+    (root / "benches").mkdir()
+    (root / "spice" / "forcel_bias.spice").write_text(".subckt forcel_bias A\n.ends\n")
+    (root / "benches" / "part.sp").write_text("r1 a 0 1k\n")
+    deck = root / "benches" / "deck.sp"
+    deck.write_text("* title\n.param fx_a=0 fx_b=0\n.include spice/forcel_bias.spice\n"
+                    ".include benches/part.sp\n.end\n")
+    header = root / "header.spice"
+    header.write_text(HEADER)
+    netlist = root / "cells.spice"
+    netlist.write_text(".subckt forcel_bias A\n.ends\n")
+    monkeypatch.setattr(modelbench, "ROOT", root)
+    env = {"header": header, "netlist": netlist}
+    text = modelbench.write_deck(deck, root / "run", env, {"fx_b": 35e-6}).read_text()
+    assert ".param fx_a=0 fx_b=3.5e-05" in text
+    assert "r1 a 0 1k" in text
+    assert text.count(".subckt forcel_bias") == 0 and f".include {netlist}" in text
+    with pytest.raises(modelbench.BenchError):
+        modelbench.write_deck(deck, root / "run", env, {"fx_c": 1.0})

@@ -33,6 +33,6 @@
 - **node_cap_match 0.77% at ff_1v98_125 on the extraction.** Cause: node 2's trim had been set on the schematic, where node 2 had less wiring than on the drawn pole (0.45% low at tt), and it is MIM, so it moves with the MIM corner. Fix: node 2's trim re-centred from the extracted nodecap at tt (530 fF a side): 0.029 / 0.405 / 0.462% at tt / ss / ff (nodecap bench, 2026-12-22).
 - **`make sim` took 2 min 13 s on the extracted pole.** Cause: the extraction has each finger as its own device (328 MOSFETs a pole against 48), and the three benches in parallel on this machine run two to three times slower each. Fix: the current bench runs its three modes in one transient (mode switched at 50 and 70 us), the THD bench settles 2.5 us instead of 6 (THD within 0.01 dB at tt) at 4 ns steps (within 0.015 dB of 2 ns), and the AC sweeps run 100 kHz to 20 MHz (fo within 0.01%): about 50 s.
 - **Transconductor study (schematic, a helper's three attempts, not taken): A0 88 to 92 at 1.62 V and 125 C even with W/L 21 fixed loads.** Cause: the steered loads alone have 0.76 to 0.92 uS of g_out hot, more than half of the 2G/100 budget. With the steered loads at L=1.8: 102 to 111; at L=2.5 the CM phase margin fell to 34.5 degrees at ff_1v98_125. A wider input pair (W=96) raised each node's fixed capacitance from 489 to about 740 fF and took fo3/fo1 out of its grid row until the trims were set again.
-- **The behavioural model's first fit read fo 0.7 to 0.8% high in every mode (model bench, tt_1v80_27, 2026-12-22).** Cause: G and Gx came from the schematic cells alone, while 16 of the filter's 24 cells sit in the drawn pole, whose extracted cells read G 75.23 against 75.65 uS and Gx 87.80 against 88.26 uS. Fix: the pole deck also drives the pole's inputs, and Y H (Y the pole's node admittance, H its transfer) gives the drawn cells' own G and Gx, which the model takes for the cells inside the poles: fo within 0.05% and image rejection within 0.03 dB of the transistors at tt.
+- **The behavioural model's first fit read fo 0.7 to 0.8% high in every mode (model bench, tt_1v80_27, 2026-12-22).** Cause: G and Gx came from the schematic cells alone, while 16 of the filter's 24 cells sit in the drawn pole, whose extracted cells read G 75.23 against 75.65 uS and Gx 87.80 against 88.26 uS. Fix: the pole bench's deck (benches/pole.sp, which the model bench runs too) also drives each node pair, and Y H (Y the pole's node admittance, H its transfer) gives the drawn cells' own G and Gx, which the model takes for the cells inside the poles: fo within 0.05% and image rejection within 0.03 dB of the transistors at tt.
 - **The model's THD and IM3 read nan at the first run.** Cause: the cells deck's DC sweep moved only forcel_gm's input, so forcel_gmx's cubic fitted 0/0. Fix: a sweep for each cell, and the bench fails on any parameter that is not finite.
 - **The decode's flow missed setup by 0.04 ns at the slow corner.** Cause: its first SDC budget, 2.0 ns from S to EN (about the 1.77 ns of the hand-drawn decode at ss_1v62_m40), left too little for a lone buf_16 into 0.8 pF at the kit's ss, -40 C, 1.60 V Liberty view (1.34 ns). Fix: a 2.5 ns budget (the levels are static, so no rate binds): setup slack 0.29 ns slow, 1.80 ns fast; the generated netlist's enables settle in 0.69 / 1.18 / 0.53 ns at tt / ss / ff into the banks (blk_ctrl, logic helper's runs, 2026-12-22), against 1.08 / 1.77 / 0.99 ns for the hand-drawn cell.
