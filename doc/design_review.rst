@@ -192,7 +192,7 @@ Review of the plan for the drawn core, the model and the datasheet
   six transistor mismatch samples: ``model_irr_spread`` 0.65 to 0.70; its fo
   within 0.15% (``model_fo``), its noise within 1.9% (``model_noise``). All
   from make test's signoff run of 2026-12-22 (commit 598aa99), three corners,
-  and the same figures from .ci/run on a clean clone of c33aebe.
+  and the same figures from .ci/run on clean clones of c33aebe and e6f571b.
 - The model bench would not simulate the extracted pole: its ``cell`` lists
   every cell with ``forcel_pole``, and every deck includes ``$SIGNOFF_NETLIST``
   (the pole's extraction); the fitted parameters' provenance records
