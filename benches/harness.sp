@@ -3,7 +3,16 @@
 * the peak of each input side's sine (0 for small-signal benches).
 * forcel_pole comes from signoff (its extraction; with --schematic, its cells)
 .include spice/forcel.spice
-xf inip inin inqp inqn outip outin outqp outqn s1 s2 vcm vdd 0 forcel
+xf inip inin inqp inqn outip outin outqp outqn s1 s2
++ trim5 trim4 trim3 trim2 trim1 trim0 vcm vdd 0 forcel
+* ---- trim code: .param trim (29 untrimmed), one bit a source, at VDD
+.param trim=29
+et0 trim0 0 vdd 0 {floor(trim/1)-2*floor(trim/2)}
+et1 trim1 0 vdd 0 {floor(trim/2)-2*floor(trim/4)}
+et2 trim2 0 vdd 0 {floor(trim/4)-2*floor(trim/8)}
+et3 trim3 0 vdd 0 {floor(trim/8)-2*floor(trim/16)}
+et4 trim4 0 vdd 0 {floor(trim/16)-2*floor(trim/32)}
+et5 trim5 0 vdd 0 {floor(trim/32)-2*floor(trim/64)}
 * ---- quadrature sources centred on VCM, 1 kOhm per side (a passive mixer's output;
 * noiseless, so the noise bench reads Forcel's own). AC: unit differential on I.
 * Transient: sig_pk per side, Q lagging I by 90 degrees (a positive-sequence tone).

@@ -9,12 +9,19 @@
 * node 3 = pole P3 (from V2) + G (termination). C2 = 2C and Gc2 = 2Gx come from the
 * two poles of node 2. One forcel_cmfb on each of the six node pairs.
 * Mode: S1 S2 = 11 mode 1 (1.75 MHz), 10 mode 2 (2.5 MHz), 00 mode 3 (5 MHz).
-.subckt forcel INIP ININ INQP INQN OUTIP OUTIN OUTQP OUTQN S1 S2 VCM VDD VSS
+.subckt forcel INIP ININ INQP INQN OUTIP OUTIN OUTQP OUTQN S1 S2
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCM VDD VSS
 * ---- bias and mode decode
 XBIAS VBN VBC VBP VCM VDD VSS forcel_bias
-XCTRL S1 S2 EN_B EN_BB EN_C EN_CB VDD VSS forcel_ctrl
+XCTRL S1 S2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 EN_B EN_BB EN_C EN_CB
++ TA0 TA1 TA2 TA3 TA4 TA5 TAB0 TAB1 TAB2 TAB3 TAB4 TAB5
++ TB0 TB1 TB2 TB3 TB4 TB5 TBB0 TBB1 TBB2 TBB3 TBB4 TBB5
++ TC0 TC1 TC2 TC3 TC4 TC5 TCB0 TCB1 TCB2 TCB3 TCB4 TCB5 VDD VSS forcel_ctrl
 * ---- node 1
-XP1  INIP ININ INQP INQN I1P I1N Q1P Q1N CFI1 CFQ1 VBN VBC VBP EN_B EN_BB EN_C EN_CB VDD VSS forcel_pole
+XP1  INIP ININ INQP INQN I1P I1N Q1P Q1N CFI1 CFQ1 VBN VBC VBP EN_B EN_BB EN_C EN_CB
++ TA0 TA1 TA2 TA3 TA4 TA5 TAB0 TAB1 TAB2 TAB3 TAB4 TAB5
++ TB0 TB1 TB2 TB3 TB4 TB5 TBB0 TBB1 TBB2 TBB3 TBB4 TBB5
++ TC0 TC1 TC2 TC3 TC4 TC5 TCB0 TCB1 TCB2 TCB3 TCB4 TCB5 VDD VSS forcel_pole
 XG1I INIP ININ I1P I1N VBN VBC VBP CFI1 VDD VSS forcel_gm
 XG1Q INQP INQN Q1P Q1N VBN VBC VBP CFQ1 VDD VSS forcel_gm
 XT1I I1N I1P I1P I1N VBN VBC VBP CFI1 VDD VSS forcel_gm
@@ -22,10 +29,19 @@ XT1Q Q1N Q1P Q1P Q1N VBN VBC VBP CFQ1 VDD VSS forcel_gm
 XF2I I2N I2P I1P I1N VBN VBC VBP CFI1 VDD VSS forcel_gm
 XF2Q Q2N Q2P Q1P Q1N VBN VBC VBP CFQ1 VDD VSS forcel_gm
 * ---- node 2
-XP2A I1P I1N Q1P Q1N I2P I2N Q2P Q2N CFI2 CFQ2 VBN VBC VBP EN_B EN_BB EN_C EN_CB VDD VSS forcel_pole
-XP2B OUTIN OUTIP OUTQN OUTQP I2P I2N Q2P Q2N CFI2 CFQ2 VBN VBC VBP EN_B EN_BB EN_C EN_CB VDD VSS forcel_pole
+XP2A I1P I1N Q1P Q1N I2P I2N Q2P Q2N CFI2 CFQ2 VBN VBC VBP EN_B EN_BB EN_C EN_CB
++ TA0 TA1 TA2 TA3 TA4 TA5 TAB0 TAB1 TAB2 TAB3 TAB4 TAB5
++ TB0 TB1 TB2 TB3 TB4 TB5 TBB0 TBB1 TBB2 TBB3 TBB4 TBB5
++ TC0 TC1 TC2 TC3 TC4 TC5 TCB0 TCB1 TCB2 TCB3 TCB4 TCB5 VDD VSS forcel_pole
+XP2B OUTIN OUTIP OUTQN OUTQP I2P I2N Q2P Q2N CFI2 CFQ2 VBN VBC VBP EN_B EN_BB EN_C EN_CB
++ TA0 TA1 TA2 TA3 TA4 TA5 TAB0 TAB1 TAB2 TAB3 TAB4 TAB5
++ TB0 TB1 TB2 TB3 TB4 TB5 TBB0 TBB1 TBB2 TBB3 TBB4 TBB5
++ TC0 TC1 TC2 TC3 TC4 TC5 TCB0 TCB1 TCB2 TCB3 TCB4 TCB5 VDD VSS forcel_pole
 * ---- node 3 (the output)
-XP3  I2P I2N Q2P Q2N OUTIP OUTIN OUTQP OUTQN CFI3 CFQ3 VBN VBC VBP EN_B EN_BB EN_C EN_CB VDD VSS forcel_pole
+XP3  I2P I2N Q2P Q2N OUTIP OUTIN OUTQP OUTQN CFI3 CFQ3 VBN VBC VBP EN_B EN_BB EN_C EN_CB
++ TA0 TA1 TA2 TA3 TA4 TA5 TAB0 TAB1 TAB2 TAB3 TAB4 TAB5
++ TB0 TB1 TB2 TB3 TB4 TB5 TBB0 TBB1 TBB2 TBB3 TBB4 TBB5
++ TC0 TC1 TC2 TC3 TC4 TC5 TCB0 TCB1 TCB2 TCB3 TCB4 TCB5 VDD VSS forcel_pole
 XT3I OUTIN OUTIP OUTIP OUTIN VBN VBC VBP CFI3 VDD VSS forcel_gm
 XT3Q OUTQN OUTQP OUTQP OUTQN VBN VBC VBP CFQ3 VDD VSS forcel_gm
 * ---- common-mode feedback, one loop on each node pair

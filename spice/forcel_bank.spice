@@ -1,102 +1,135 @@
-* forcel_bank: one node pair's capacitor bank, as two grounded halves (DR1).
-*
-* Per side (TP to VSS, and separately TN to VSS, so the sides mismatch
-* independently): Ca fixed, Cb switched in by EN_B, Cc by EN_C.
-* Top plates (c0) on the node, bottom plates (c1) to VSS; Cb and Cc are
-* switched at their bottom plates by a transmission gate whose far side is
-* VSS, so the NMOS has the full supply as gate drive.
-*
-* Unit U = sky130_fd_pr__cap_mim_m3_1, w = l = 19.81 um:
-*   2 fF/um2 * (19.81 + 0.15)^2 = 0.7968 pF  (= 5.578 pF / 7).
-* Shares per side Ca : Cb : Cc = 7 : 7 : 6 units, so that the node totals are
-*   mode 3 = 7 U, mode 2 = 14 U, mode 1 = 20 U  (1 : 2 : 2.857),
-* each including the fixed capacitance X that the rest of the node adds.
-* Cb and Cc are (n - 1) full units plus one trimmed unit:
-*   Cb last unit = U + Coff_b  (its switch, open, adds Coff_b in mode 3,
-*                  so the mode 2 - mode 3 step is exactly 7 U)
-*   Cc last unit = U + Coff_c  (likewise for the mode 1 - mode 2 step, 6 U)
-* Coff = open-switch capacitance (NMOS drain junction and overlap, PMOS drain
-* junction) in series with the MIM: 18.9 fF (Cb) and 16.0 fF (Cc) at tt,
-* read from the block bench (16.9/14.5 at ss_1v62_m40, 22.9/19.6 at
-* ff_1v98_125).
-* Ca is the trim (review FC3): it is what is left of 7 U once the rest of the
-* node, X, is counted, so it is set from the nodecap bench (each node's
-* Im(Y)/w at fo from the assembled filter) on the filter that is signed off,
-* with the drawn pole's extraction. There X is about 1.23 pF a side per pole in
-* mode 3 at tt (cell junctions and gates 0.49 pF; the drawn pole's wiring, node
-* shields and the plate-to-plate capacitance that Magic extracts over each MIM
-* unit, about 35 fF a unit), so Ca is 6 units of 18.5 um and one of 11.49 um,
-* which centre fo3/fo1 over the corners (2.8074 at ff_1v98_125, 125 C, 1.62 V
-* to 2.9007 at ss_1v62_m40; signoff run on the extracted pole, 2026-12-22). X is
-* not MIM and does not follow the MIM's +12.6% (cap high, ss) and -11.9% (cap
-* low, ff), so fo3/fo1 moves by about +/-1.6% over corners, supply and
-* temperature; on the schematic alone, with the smaller X, this Ca leaves
-* fo3/fo1 about 8% high.
-* The drawn Ca units are smaller than Cb's and Cc's; the MIM's corner edge
-* (dw 0.15 +/- 0.095 um) moves their area ratio by 0.05% at most.
-*
-* >>> TRIM: XCA1 (6 units) and XCA7 (one unit) below. To move the mode 3
-* >>> total by dC, change their area, 2 fF/um2 * (w + 0.15)^2 a unit, by dC,
-* >>> and draw the same sizes in layout/forcel_pole_bank.tcl (LVS checks it).
-*
-* Switch NMOS: the admittance's phase off 90 degrees is about
-* omega * Ron * Cb^2 / Ctotal: in mode 2 at fo + fc = 4.64 MHz, 0.2 degree
-* allows Ron <= 42 Ohm. 29.4 um / 0.15 um gives about 27 Ohm (0.12 degree at
-* tt, 0.14 at ss_1v62_m40): wide enough for 30% margin, no wider, because
-* Coff grows with W and, being fixed against the MIM's corners, moves the
-* ratios (49 um gave r31 -0.57% at ff). The Cc switch is 6/7 of it (25.2 um)
-* for the same Ron * C: 2.1 um fingers, two per MIM unit. Even finger count:
-* the bottom plate is on the interior drains (nf/2 regions), the smaller side.
-* Switch PMOS: at VSS its V_GS is about 0 when on, so it carries almost
-* nothing; it is the specification's transmission gate, at the minimum
-* 0.42 um so its n-well junction adds little to Coff.
-* An open switch leaves its bottom plate floating: the NMOS and PMOS drain
-* junctions and off channels give it a DC path, and it settles where their
-* leakages balance (about 1 mV ff_1v98_125, 0.2 V tt, 0.8 V ss_1v62_m40).
-* Anywhere from 0 to 0.8 V moves the ratios by at most 0.17%, and the
-* corners' own levels are the adverse ends.
-*
-* Junction areas: 0.29 um contacted diffusion per region; drains interior
-* (nf/2 regions), sources nf/2 + 1 regions; perimeters include the gate edge.
-
-.subckt forcel_bank TP TN EN_B EN_BB EN_C EN_CB VDD VSS
-
-* ---------------- TP side ----------------
-* Ca, the trim: 6 units of 18.5 um + 1 of 11.49 um (see above)
-XCA1P TP  VSS sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5 mult=6 m=6
-XCA7P TP  VSS sky130_fd_pr__cap_mim_m3_1 w=11.49 l=11.49 mult=1 m=1
-* Cb: 6 full units + 1 unit enlarged by Coff_b (0.8157 pF); bottom plate BBP
-XCB1P TP  BBP sky130_fd_pr__cap_mim_m3_1 w=19.81 l=19.81 mult=6 m=6
-XCB7P TP  BBP sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05 mult=1 m=1
-* Cc: 5 full units + 1 unit enlarged by Coff_c (0.8128 pF); bottom plate BCP
-XCC1P TP  BCP sky130_fd_pr__cap_mim_m3_1 w=19.81 l=19.81 mult=5 m=5
-XCC6P TP  BCP sky130_fd_pr__cap_mim_m3_1 w=20.01 l=20.01 mult=1 m=1
-* Cb switch: 14 x 2.1 um = 29.4 um, Ron about 27 Ohm; drain = 7 interior regions
-XMNBP BBP EN_B  VSS VSS sky130_fd_pr__nfet_01v8 w=29.4 l=0.15 nf=14
-+ ad=4.263 pd=33.46 as=4.872 ps=38.24
-* transmission-gate PMOS, minimum width (no drive at VSS)
-XMPBP BBP EN_BB VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.1218 pd=1.42 as=0.1218 ps=1.42
-* Cc switch: 12 x 2.1 um = 25.2 um, 6/7 of the Cb switch (same Ron * C)
-XMNCP BCP EN_C  VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=0.15 nf=12
-+ ad=3.654 pd=28.68 as=4.263 ps=33.46
-XMPCP BCP EN_CB VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.1218 pd=1.42 as=0.1218 ps=1.42
-
-* ---------------- TN side: the same, separate devices ----------------
-XCA1N TN  VSS sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5 mult=6 m=6
-XCA7N TN  VSS sky130_fd_pr__cap_mim_m3_1 w=11.49 l=11.49 mult=1 m=1
-XCB1N TN  BBN sky130_fd_pr__cap_mim_m3_1 w=19.81 l=19.81 mult=6 m=6
-XCB7N TN  BBN sky130_fd_pr__cap_mim_m3_1 w=20.05 l=20.05 mult=1 m=1
-XCC1N TN  BCN sky130_fd_pr__cap_mim_m3_1 w=19.81 l=19.81 mult=5 m=5
-XCC6N TN  BCN sky130_fd_pr__cap_mim_m3_1 w=20.01 l=20.01 mult=1 m=1
-XMNBN BBN EN_B  VSS VSS sky130_fd_pr__nfet_01v8 w=29.4 l=0.15 nf=14
-+ ad=4.263 pd=33.46 as=4.872 ps=38.24
-XMPBN BBN EN_BB VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.1218 pd=1.42 as=0.1218 ps=1.42
-XMNCN BCN EN_C  VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=0.15 nf=12
-+ ad=3.654 pd=28.68 as=4.263 ps=33.46
-XMPCN BCN EN_CB VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.1218 pd=1.42 as=0.1218 ps=1.42
-
+* forcel_bank: one node pair's grounded capacitor bank with its six-bit trim array
+.subckt forcel_bank TP TN EN_B EN_BB EN_C EN_CB
++ TA0 TA1 TA2 TA3 TA4 TA5 TAB0 TAB1 TAB2 TAB3 TAB4 TAB5
++ TB0 TB1 TB2 TB3 TB4 TB5 TBB0 TBB1 TBB2 TBB3 TBB4 TBB5
++ TC0 TC1 TC2 TC3 TC4 TC5 TCB0 TCB1 TCB2 TCB3 TCB4 TCB5 VDD VSS
+* two sides, separate devices: they mismatch alone
+XSP TP EN_B EN_BB EN_C EN_CB
++ TA0 TA1 TA2 TA3 TA4 TA5 TAB0 TAB1 TAB2 TAB3 TAB4 TAB5
++ TB0 TB1 TB2 TB3 TB4 TB5 TBB0 TBB1 TBB2 TBB3 TBB4 TBB5
++ TC0 TC1 TC2 TC3 TC4 TC5 TCB0 TCB1 TCB2 TCB3 TCB4 TCB5 VDD VSS forcel_bank_side
+XSN TN EN_B EN_BB EN_C EN_CB
++ TA0 TA1 TA2 TA3 TA4 TA5 TAB0 TAB1 TAB2 TAB3 TAB4 TAB5
++ TB0 TB1 TB2 TB3 TB4 TB5 TBB0 TBB1 TBB2 TBB3 TBB4 TBB5
++ TC0 TC1 TC2 TC3 TC4 TC5 TCB0 TCB1 TCB2 TCB3 TCB4 TCB5 VDD VSS forcel_bank_side
 .ends forcel_bank
+
+* one side, node T to VSS; MIM 2 fF/um2 on (w + 0.15)^2
+.subckt forcel_bank_side T EN_B EN_BB EN_C EN_CB
++ TA0 TA1 TA2 TA3 TA4 TA5 TAB0 TAB1 TAB2 TAB3 TAB4 TAB5
++ TB0 TB1 TB2 TB3 TB4 TB5 TBB0 TBB1 TBB2 TBB3 TBB4 TBB5
++ TC0 TC1 TC2 TC3 TC4 TC5 TCB0 TCB1 TCB2 TCB3 TCB4 TCB5 VDD VSS
+* ---- base shares, 0.626 of the untrimmed MIM
+* Ca base 2.782 pF, always in
+XCA T VSS sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5 mult=4 m=4
+* Cb base 3.503 pF on EN_B
+XCB T BB sky130_fd_pr__cap_mim_m3_1 w=18.57 l=18.57 mult=5 m=5
+* Cc base 3.002 pF on EN_C
+XCC T BC sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22 mult=4 m=4
+* Ron*C of the old Cb switch: 5.25 um a pF
+XMNB BB EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=18.4 l=0.15 nf=8
++ ad=2.668 pd=20.72 as=3.335 ps=25.9
+* transmission-gate PMOS, minimum: no drive at VSS
+XMPB BB EN_BB VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+XMNC BC EN_C VSS VSS sky130_fd_pr__nfet_01v8 w=15.76 l=0.15 nf=8
++ ad=2.285 pd=18.08 as=2.857 ps=22.6
+XMPC BC EN_CB VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+* ---- trim: bit k is 2^k least parts, 1.29% of each share's untrimmed MIM
+* A 57.3 fF, B 72.2 fF, C 61.9 fF least parts; bits 3 to 5 in unit copies
+* A switches twice the Ron*C width: first to switch in mode 3
+* A parts, in on T_k
+XCA0 T BA0 sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 mult=1 m=1
+XNA0 BA0 TA0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1
++ ad=0.174 pd=1.78 as=0.174 ps=1.78
+XPA0 BA0 TAB0 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+XCA1 T BA1 sky130_fd_pr__cap_mim_m3_1 w=7.42 l=7.42 mult=1 m=1
+XNA1 BA1 TA1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1
++ ad=0.348 pd=2.98 as=0.348 ps=2.98
+XPA1 BA1 TAB1 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+XCA2 T BA2 sky130_fd_pr__cap_mim_m3_1 w=10.56 l=10.56 mult=1 m=1
+XNA2 BA2 TA2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=2
++ ad=0.348 pd=2.98 as=0.696 ps=5.96
+XPA2 BA2 TAB2 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+XCA3 T BA3 sky130_fd_pr__cap_mim_m3_1 w=14.99 l=14.99 mult=1 m=1
+XNA3 BA3 TA3 VSS VSS sky130_fd_pr__nfet_01v8 w=4.82 l=0.15 nf=2
++ ad=0.6989 pd=5.4 as=1.398 ps=10.8
+XPA3 BA3 TAB3 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+XCA4 T BA4 sky130_fd_pr__cap_mim_m3_1 w=14.99 l=14.99 mult=2 m=2
+XNA4 BA4 TA4 VSS VSS sky130_fd_pr__nfet_01v8 w=9.64 l=0.15 nf=4
++ ad=1.398 pd=10.8 as=2.097 ps=16.2
+XPA4 BA4 TAB4 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+XCA5 T BA5 sky130_fd_pr__cap_mim_m3_1 w=14.99 l=14.99 mult=4 m=4
+XNA5 BA5 TA5 VSS VSS sky130_fd_pr__nfet_01v8 w=19.28 l=0.15 nf=8
++ ad=2.796 pd=21.6 as=3.494 ps=27
+XPA5 BA5 TAB5 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+* B parts, in on T_k and EN_B
+XCB0 T BB0 sky130_fd_pr__cap_mim_m3_1 w=5.86 l=5.86 mult=1 m=1
+XNB0 BB0 TB0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+XPB0 BB0 TBB0 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+XCB1 T BB1 sky130_fd_pr__cap_mim_m3_1 w=8.35 l=8.35 mult=1 m=1
+XNB1 BB1 TB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 nf=1
++ ad=0.2204 pd=2.1 as=0.2204 ps=2.1
+XPB1 BB1 TBB1 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+XCB2 T BB2 sky130_fd_pr__cap_mim_m3_1 w=11.87 l=11.87 mult=1 m=1
+XNB2 BB2 TB2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.52 l=0.15 nf=1
++ ad=0.4408 pd=3.62 as=0.4408 ps=3.62
+XPB2 BB2 TBB2 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+XCB3 T BB3 sky130_fd_pr__cap_mim_m3_1 w=16.84 l=16.84 mult=1 m=1
+XNB3 BB3 TB3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.04 l=0.15 nf=2
++ ad=0.4408 pd=3.62 as=0.8816 ps=7.24
+XPB3 BB3 TBB3 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+XCB4 T BB4 sky130_fd_pr__cap_mim_m3_1 w=16.84 l=16.84 mult=2 m=2
+XNB4 BB4 TB4 VSS VSS sky130_fd_pr__nfet_01v8 w=6.08 l=0.15 nf=4
++ ad=0.8816 pd=7.24 as=1.322 ps=10.86
+XPB4 BB4 TBB4 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+XCB5 T BB5 sky130_fd_pr__cap_mim_m3_1 w=16.84 l=16.84 mult=4 m=4
+XNB5 BB5 TB5 VSS VSS sky130_fd_pr__nfet_01v8 w=12.14 l=0.15 nf=6
++ ad=1.76 pd=13.88 as=2.347 ps=18.51
+XPB5 BB5 TBB5 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+* C parts, in on T_k and EN_C
+XCC0 T BC0 sky130_fd_pr__cap_mim_m3_1 w=5.41 l=5.41 mult=1 m=1
+XNC0 BC0 TC0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+XPC0 BC0 TCB0 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+XCC1 T BC1 sky130_fd_pr__cap_mim_m3_1 w=7.72 l=7.72 mult=1 m=1
+XNC1 BC1 TC1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1
++ ad=0.1885 pd=1.88 as=0.1885 ps=1.88
+XPC1 BC1 TCB1 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+XCC2 T BC2 sky130_fd_pr__cap_mim_m3_1 w=10.97 l=10.97 mult=1 m=1
+XNC2 BC2 TC2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1
++ ad=0.377 pd=3.18 as=0.377 ps=3.18
+XPC2 BC2 TCB2 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+XCC3 T BC3 sky130_fd_pr__cap_mim_m3_1 w=15.58 l=15.58 mult=1 m=1
+XNC3 BC3 TC3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=2
++ ad=0.377 pd=3.18 as=0.754 ps=6.36
+XPC3 BC3 TCB3 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+XCC4 T BC4 sky130_fd_pr__cap_mim_m3_1 w=15.58 l=15.58 mult=2 m=2
+XNC4 BC4 TC4 VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2
++ ad=0.754 pd=5.78 as=1.508 ps=11.56
+XPC4 BC4 TCB4 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+XCC5 T BC5 sky130_fd_pr__cap_mim_m3_1 w=15.58 l=15.58 mult=4 m=4
+XNC5 BC5 TC5 VSS VSS sky130_fd_pr__nfet_01v8 w=10.4 l=0.15 nf=6
++ ad=1.508 pd=12.14 as=2.011 ps=16.19
+XPC5 BC5 TCB5 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+.ends forcel_bank_side

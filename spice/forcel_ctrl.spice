@@ -1,41 +1,47 @@
-* forcel_ctrl: Forcel's mode decode, the gate netlist of its OpenROAD flow as SPICE of kit cells.
-* GENERATED FILE, do not edit: written by flow/netlist_to_spice.py (make ctrl, or
-* flow/run_flow.sh --write) from the flow's 6_final.v, that is from the stock
-* OpenROAD-flow-scripts flow on sky130hd run by flow/run_flow.sh on these sources:
-*   rtl/forcel_ctrl.sv  sha256 b32fcf2b24e5ff15
-*   flow/config.mk  sha256 24f9d760103db117
-*   flow/constraint.sdc  sha256 d99e3122cc91e3f5
-*   flow/corner_slack.tcl  sha256 d0558b0aa3330f0d
-* tools: Yosys 0.69+post; OpenROAD 26Q2; OpenROAD-flow-scripts ($FLOW_HOME)
-* Decode (rtl/forcel_ctrl.sv): EN_B = S1 | S2, EN_BB = !EN_B, EN_C = S2, EN_CB = !EN_C;
-* the unspecified code 01 maps to mode 1. The drivers were sized by the flow's
-* resizer for the loads in flow/constraint.sdc (0.8 pF on EN_B and EN_C, 30 fF
-* on EN_BB and EN_CB: the banks' switch gates).
-* logic cells: 10 (4 buf_1, 2 buf_16, 1 buf_4, 1 inv_1, 1 nor2_1, 1 or2_4).
-* Physical-only cells (tap, fill, decap) are left out: the flow writes 6_final.v
-* without them, and any found there are dropped (found: none); the flow's fill
-* list holds no decap, so none is placed. Supplies as the flow's grid ties them:
-* VGND, VNB -> VSS; VPWR, VPB -> VDD. Pin order: the kit's SPICE subcircuits.
-
-.subckt forcel_ctrl S1 S2 EN_B EN_BB EN_C EN_CB VDD VSS
-* _0_: inv_1, drives net5
-x_0_ net10 VSS VSS VDD VDD net5 sky130_fd_sc_hd__inv_1
-* _1_: or2_4, drives net3
-x_1_ net2 net1 VSS VSS VDD VDD net3 sky130_fd_sc_hd__or2_4
-* _2_: nor2_1, drives net4
-x_2_ net10 net1 VSS VSS VDD VDD net4 sky130_fd_sc_hd__nor2_1
-* input1: buf_1, drives net1
-xinput1 S1 VSS VSS VDD VDD net1 sky130_fd_sc_hd__buf_1
-* input2: buf_1, drives net2
-xinput2 S2 VSS VSS VDD VDD net2 sky130_fd_sc_hd__buf_1
-* output4: buf_1, drives EN_BB
-xoutput4 net4 VSS VSS VDD VDD EN_BB sky130_fd_sc_hd__buf_1
-* output6: buf_1, drives EN_CB
-xoutput6 net5 VSS VSS VDD VDD EN_CB sky130_fd_sc_hd__buf_1
-* place10: buf_16, drives EN_C
-xplace10 net10 VSS VSS VDD VDD EN_C sky130_fd_sc_hd__buf_16
-* place11: buf_4, drives net10
-xplace11 net2 VSS VSS VDD VDD net10 sky130_fd_sc_hd__buf_4
-* place9: buf_16, drives EN_B
-xplace9 net3 VSS VSS VDD VDD EN_B sky130_fd_sc_hd__buf_16
+* forcel_ctrl: STAND-IN decode by hand until the flow's netlist is written again
+.subckt forcel_ctrl S1 S2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 EN_B EN_BB EN_C EN_CB
++ TA0 TA1 TA2 TA3 TA4 TA5 TAB0 TAB1 TAB2 TAB3 TAB4 TAB5
++ TB0 TB1 TB2 TB3 TB4 TB5 TBB0 TBB1 TBB2 TBB3 TBB4 TBB5
++ TC0 TC1 TC2 TC3 TC4 TC5 TCB0 TCB1 TCB2 TCB3 TCB4 TCB5 VDD VSS
+xob S1 S2 VSS VSS VDD VDD nb sky130_fd_sc_hd__or2_1
+xbb nb VSS VSS VDD VDD EN_B sky130_fd_sc_hd__buf_16
+xib nb VSS VSS VDD VDD EN_BB sky130_fd_sc_hd__inv_1
+xbc S2 VSS VSS VDD VDD EN_C sky130_fd_sc_hd__buf_16
+xic S2 VSS VSS VDD VDD EN_CB sky130_fd_sc_hd__inv_1
+xa0 TRIM0 VSS VSS VDD VDD TA0 sky130_fd_sc_hd__buf_4
+xab0 TRIM0 VSS VSS VDD VDD TAB0 sky130_fd_sc_hd__inv_1
+xnb0 TRIM0 nb VSS VSS VDD VDD TBB0 sky130_fd_sc_hd__nand2_1
+xb0 TBB0 VSS VSS VDD VDD TB0 sky130_fd_sc_hd__inv_4
+xnc0 TRIM0 S2 VSS VSS VDD VDD TCB0 sky130_fd_sc_hd__nand2_1
+xc0 TCB0 VSS VSS VDD VDD TC0 sky130_fd_sc_hd__inv_4
+xa1 TRIM1 VSS VSS VDD VDD TA1 sky130_fd_sc_hd__buf_4
+xab1 TRIM1 VSS VSS VDD VDD TAB1 sky130_fd_sc_hd__inv_1
+xnb1 TRIM1 nb VSS VSS VDD VDD TBB1 sky130_fd_sc_hd__nand2_1
+xb1 TBB1 VSS VSS VDD VDD TB1 sky130_fd_sc_hd__inv_4
+xnc1 TRIM1 S2 VSS VSS VDD VDD TCB1 sky130_fd_sc_hd__nand2_1
+xc1 TCB1 VSS VSS VDD VDD TC1 sky130_fd_sc_hd__inv_4
+xa2 TRIM2 VSS VSS VDD VDD TA2 sky130_fd_sc_hd__buf_4
+xab2 TRIM2 VSS VSS VDD VDD TAB2 sky130_fd_sc_hd__inv_1
+xnb2 TRIM2 nb VSS VSS VDD VDD TBB2 sky130_fd_sc_hd__nand2_1
+xb2 TBB2 VSS VSS VDD VDD TB2 sky130_fd_sc_hd__inv_4
+xnc2 TRIM2 S2 VSS VSS VDD VDD TCB2 sky130_fd_sc_hd__nand2_1
+xc2 TCB2 VSS VSS VDD VDD TC2 sky130_fd_sc_hd__inv_4
+xa3 TRIM3 VSS VSS VDD VDD TA3 sky130_fd_sc_hd__buf_4
+xab3 TRIM3 VSS VSS VDD VDD TAB3 sky130_fd_sc_hd__inv_1
+xnb3 TRIM3 nb VSS VSS VDD VDD TBB3 sky130_fd_sc_hd__nand2_1
+xb3 TBB3 VSS VSS VDD VDD TB3 sky130_fd_sc_hd__inv_4
+xnc3 TRIM3 S2 VSS VSS VDD VDD TCB3 sky130_fd_sc_hd__nand2_1
+xc3 TCB3 VSS VSS VDD VDD TC3 sky130_fd_sc_hd__inv_4
+xa4 TRIM4 VSS VSS VDD VDD TA4 sky130_fd_sc_hd__buf_4
+xab4 TRIM4 VSS VSS VDD VDD TAB4 sky130_fd_sc_hd__inv_1
+xnb4 TRIM4 nb VSS VSS VDD VDD TBB4 sky130_fd_sc_hd__nand2_1
+xb4 TBB4 VSS VSS VDD VDD TB4 sky130_fd_sc_hd__inv_4
+xnc4 TRIM4 S2 VSS VSS VDD VDD TCB4 sky130_fd_sc_hd__nand2_1
+xc4 TCB4 VSS VSS VDD VDD TC4 sky130_fd_sc_hd__inv_4
+xa5 TRIM5 VSS VSS VDD VDD TA5 sky130_fd_sc_hd__buf_4
+xab5 TRIM5 VSS VSS VDD VDD TAB5 sky130_fd_sc_hd__inv_1
+xnb5 TRIM5 nb VSS VSS VDD VDD TBB5 sky130_fd_sc_hd__nand2_1
+xb5 TBB5 VSS VSS VDD VDD TB5 sky130_fd_sc_hd__inv_4
+xnc5 TRIM5 S2 VSS VSS VDD VDD TCB5 sky130_fd_sc_hd__nand2_1
+xc5 TCB5 VSS VSS VDD VDD TC5 sky130_fd_sc_hd__inv_4
 .ends forcel_ctrl
