@@ -22,7 +22,9 @@ id3q outqn outqp dc 0 ac 0
 * the lone bank: enables follow S1 and S2 as forcel_ctrl decodes them in the three
 * modes (EN_B = S1 | S2 = S1 here, EN_C = S2); top plates held at VCM through 1 GOhm
 * (80 kOhm at fo against the bank's 10 kOhm would be 0.01%: 1 GOhm is far below that)
-xlb lbp lbn lenb lenbb lenc lencb vdd 0 forcel_bank
+xlb lbp lbn lenb lenbb lenc lencb
++ xf.ta0 xf.ta1 xf.ta2 xf.ta3 xf.ta4 xf.ta5 xf.tab0 xf.tab1 xf.tab2 xf.tab3 xf.tab4 xf.tab5 xf.tb0 xf.tb1 xf.tb2 xf.tb3 xf.tb4 xf.tb5 xf.tbb0 xf.tbb1 xf.tbb2 xf.tbb3 xf.tbb4 xf.tbb5 xf.tc0 xf.tc1 xf.tc2
++  xf.tc3 xf.tc4 xf.tc5 xf.tcb0 xf.tcb1 xf.tcb2 xf.tcb3 xf.tcb4 xf.tcb5 vdd 0 forcel_bank
 elenb lenb 0 s1 0 1
 elenbb lenbb 0 vdd s1 1
 elenc lenc 0 s2 0 1

@@ -14,6 +14,7 @@ eenb enb 0 vdd 0 1
 eenbb enbb 0 vdd enb 1
 eenc enc 0 vdd 0 1
 eencb encb 0 vdd enc 1
+.include benches/trim_lines.sp
 * cell pair 1
 vgp1 gp1 cm dc 0
 vgn1 gn1 cm dc 0
@@ -25,7 +26,10 @@ xx1 ip in xp1 xn1 vbn vbc vbp xf1 vdd 0 forcel_gmx
 xxc1 xp1 xn1 vcm xf1 vbn vdd 0 forcel_cmfb
 vbp1 bp1 cm dc 0 ac 1
 vbn1 bn1 cm dc 0 ac 1
-xbk1 bp1 bn1 enb enbb enc encb vdd 0 forcel_bank
+xbk1 bp1 bn1 enb enbb enc encb
++ ta0 ta1 ta2 ta3 ta4 ta5 tab0 tab1 tab2 tab3 tab4 tab5
++ tb0 tb1 tb2 tb3 tb4 tb5 tbb0 tbb1 tbb2 tbb3 tbb4 tbb5
++ tc0 tc1 tc2 tc3 tc4 tc5 tcb0 tcb1 tcb2 tcb3 tcb4 tcb5 vdd 0 forcel_bank
 * cell pair 2
 vgp2 gp2 cm dc 0
 vgn2 gn2 cm dc 0
@@ -37,7 +41,10 @@ xx2 ip in xp2 xn2 vbn vbc vbp xf2 vdd 0 forcel_gmx
 xxc2 xp2 xn2 vcm xf2 vbn vdd 0 forcel_cmfb
 vbp2 bp2 cm dc 0 ac 1
 vbn2 bn2 cm dc 0 ac 1
-xbk2 bp2 bn2 enb enbb enc encb vdd 0 forcel_bank
+xbk2 bp2 bn2 enb enbb enc encb
++ ta0 ta1 ta2 ta3 ta4 ta5 tab0 tab1 tab2 tab3 tab4 tab5
++ tb0 tb1 tb2 tb3 tb4 tb5 tbb0 tbb1 tbb2 tbb3 tbb4 tbb5
++ tc0 tc1 tc2 tc3 tc4 tc5 tcb0 tcb1 tcb2 tcb3 tcb4 tcb5 vdd 0 forcel_bank
 * cell pair 3
 vgp3 gp3 cm dc 0
 vgn3 gn3 cm dc 0
@@ -49,7 +56,10 @@ xx3 ip in xp3 xn3 vbn vbc vbp xf3 vdd 0 forcel_gmx
 xxc3 xp3 xn3 vcm xf3 vbn vdd 0 forcel_cmfb
 vbp3 bp3 cm dc 0 ac 1
 vbn3 bn3 cm dc 0 ac 1
-xbk3 bp3 bn3 enb enbb enc encb vdd 0 forcel_bank
+xbk3 bp3 bn3 enb enbb enc encb
++ ta0 ta1 ta2 ta3 ta4 ta5 tab0 tab1 tab2 tab3 tab4 tab5
++ tb0 tb1 tb2 tb3 tb4 tb5 tbb0 tbb1 tbb2 tbb3 tbb4 tbb5
++ tc0 tc1 tc2 tc3 tc4 tc5 tcb0 tcb1 tcb2 tcb3 tcb4 tcb5 vdd 0 forcel_bank
 * cell pair 4
 vgp4 gp4 cm dc 0
 vgn4 gn4 cm dc 0
@@ -61,7 +71,10 @@ xx4 ip in xp4 xn4 vbn vbc vbp xf4 vdd 0 forcel_gmx
 xxc4 xp4 xn4 vcm xf4 vbn vdd 0 forcel_cmfb
 vbp4 bp4 cm dc 0 ac 1
 vbn4 bn4 cm dc 0 ac 1
-xbk4 bp4 bn4 enb enbb enc encb vdd 0 forcel_bank
+xbk4 bp4 bn4 enb enbb enc encb
++ ta0 ta1 ta2 ta3 ta4 ta5 tab0 tab1 tab2 tab3 tab4 tab5
++ tb0 tb1 tb2 tb3 tb4 tb5 tbb0 tbb1 tbb2 tbb3 tbb4 tbb5
++ tc0 tc1 tc2 tc3 tc4 tc5 tcb0 tcb1 tcb2 tcb3 tcb4 tcb5 vdd 0 forcel_bank
 * cell pair 5
 vgp5 gp5 cm dc 0
 vgn5 gn5 cm dc 0
@@ -73,7 +86,10 @@ xx5 ip in xp5 xn5 vbn vbc vbp xf5 vdd 0 forcel_gmx
 xxc5 xp5 xn5 vcm xf5 vbn vdd 0 forcel_cmfb
 vbp5 bp5 cm dc 0 ac 1
 vbn5 bn5 cm dc 0 ac 1
-xbk5 bp5 bn5 enb enbb enc encb vdd 0 forcel_bank
+xbk5 bp5 bn5 enb enbb enc encb
++ ta0 ta1 ta2 ta3 ta4 ta5 tab0 tab1 tab2 tab3 tab4 tab5
++ tb0 tb1 tb2 tb3 tb4 tb5 tbb0 tbb1 tbb2 tbb3 tbb4 tbb5
++ tc0 tc1 tc2 tc3 tc4 tc5 tcb0 tcb1 tcb2 tcb3 tcb4 tcb5 vdd 0 forcel_bank
 * cell pair 6
 vgp6 gp6 cm dc 0
 vgn6 gn6 cm dc 0
@@ -85,7 +101,10 @@ xx6 ip in xp6 xn6 vbn vbc vbp xf6 vdd 0 forcel_gmx
 xxc6 xp6 xn6 vcm xf6 vbn vdd 0 forcel_cmfb
 vbp6 bp6 cm dc 0 ac 1
 vbn6 bn6 cm dc 0 ac 1
-xbk6 bp6 bn6 enb enbb enc encb vdd 0 forcel_bank
+xbk6 bp6 bn6 enb enbb enc encb
++ ta0 ta1 ta2 ta3 ta4 ta5 tab0 tab1 tab2 tab3 tab4 tab5
++ tb0 tb1 tb2 tb3 tb4 tb5 tbb0 tbb1 tbb2 tbb3 tbb4 tbb5
++ tc0 tc1 tc2 tc3 tc4 tc5 tcb0 tcb1 tcb2 tcb3 tcb4 tcb5 vdd 0 forcel_bank
 * cell pair 7
 vgp7 gp7 cm dc 0
 vgn7 gn7 cm dc 0
@@ -97,7 +116,10 @@ xx7 ip in xp7 xn7 vbn vbc vbp xf7 vdd 0 forcel_gmx
 xxc7 xp7 xn7 vcm xf7 vbn vdd 0 forcel_cmfb
 vbp7 bp7 cm dc 0 ac 1
 vbn7 bn7 cm dc 0 ac 1
-xbk7 bp7 bn7 enb enbb enc encb vdd 0 forcel_bank
+xbk7 bp7 bn7 enb enbb enc encb
++ ta0 ta1 ta2 ta3 ta4 ta5 tab0 tab1 tab2 tab3 tab4 tab5
++ tb0 tb1 tb2 tb3 tb4 tb5 tbb0 tbb1 tbb2 tbb3 tbb4 tbb5
++ tc0 tc1 tc2 tc3 tc4 tc5 tcb0 tcb1 tcb2 tcb3 tcb4 tcb5 vdd 0 forcel_bank
 * cell pair 8
 vgp8 gp8 cm dc 0
 vgn8 gn8 cm dc 0
@@ -109,7 +131,10 @@ xx8 ip in xp8 xn8 vbn vbc vbp xf8 vdd 0 forcel_gmx
 xxc8 xp8 xn8 vcm xf8 vbn vdd 0 forcel_cmfb
 vbp8 bp8 cm dc 0 ac 1
 vbn8 bn8 cm dc 0 ac 1
-xbk8 bp8 bn8 enb enbb enc encb vdd 0 forcel_bank
+xbk8 bp8 bn8 enb enbb enc encb
++ ta0 ta1 ta2 ta3 ta4 ta5 tab0 tab1 tab2 tab3 tab4 tab5
++ tb0 tb1 tb2 tb3 tb4 tb5 tbb0 tbb1 tbb2 tbb3 tbb4 tbb5
++ tc0 tc1 tc2 tc3 tc4 tc5 tcb0 tcb1 tcb2 tcb3 tcb4 tcb5 vdd 0 forcel_bank
 .control
 set num_threads=1
 op
