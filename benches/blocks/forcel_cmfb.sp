@@ -1,32 +1,49 @@
-forcel_cmfb block bench: CM error, CM loop gain and phase per node and mode, CM and DM kicks
+forcel_cmfb block bench: CM phase margin per node, mode and trim code, CM error, CM and DM kicks
 * The three node pairs of the I path, each with its own forcel_cmfb, at once:
 *   node 1: four forcel_gm and one forcel_gmx outputs (steered 15.5 um of the
 *           loads' W=0.5 L=1.25 slices a side), one forcel_gm wired as the
 *           node's -G termination (inputs from the node, crossed), as in the
 *           filter, so that a differential kick has its restoring conductance;
+*           one forcel_bank;
 *   node 2: two forcel_gm and two forcel_gmx (the two poles in parallel, 13 um
-*           steered a side) on twice the bank, the heaviest loop; it has no
-*           conductance of its own to restore a differential charge (in the
-*           filter V1 and V3 do), so it takes the CM kick only;
+*           steered a side) on two forcel_bank in parallel, the heaviest loop; it
+*           has no conductance of its own to restore a differential charge (in
+*           the filter V1 and V3 do), so it takes the CM kick only;
 *   node 3: two forcel_gm (one the termination) and one forcel_gmx (9.5 um
-*           steered a side), the lightest loop.
-* The cells' other inputs sit at VCM. The bank is an ideal capacitor a side, one
-* value per mode (15.94, 11.16, 5.58 pF; node 2 twice that); node 3's next stage,
-* trim and wiring (about 0.15 pF a side in the filter) are left out, which makes
-* its loop slightly faster than in the filter.
+*           steered a side) on one forcel_bank, the lightest loop.
+* The Q pairs are the same circuits: each Q node carries the same cells, banks and
+* CMFB as its I node, and the I/Q cross terms (forcel_gmx) are differential, which
+* the common mode does not see; so the I path's three loops stand for all six.
+* The cells' other inputs sit at VCM. The banks are the real forcel_bank, their
+* switches driven by ideal levels for the mode and the trim code (TA_k = bit k,
+* TB_k = TA_k and EN_B, TC_k = TA_k and EN_C, the complements their inverses),
+* so the loop sees the switches' resistance in series with the MIM. Node 2's and
+* node 3's top-level trim capacitors (530 and 16 fF a side), node 3's next stage
+* and the wiring (16 to 30 fF) are left out: each loop is slightly faster here
+* than in the filter.
 * Bias: the real forcel_bias makes VBN, VBC, VBP and VCM, as in the filter.
 * Loop gain: Middlebrook's general method (Tian's two runs) at the break between
 * the CMFB's output VCMFB (its master diode, where both of its paths meet) and
 * the loads' gate line: a series voltage injection, then a shunt current
 * injection, T = (Tv*Ti - 1)/(Tv + Ti + 2); exact with the master and the gate
 * line both loading the break, and every path of the loop passes the break.
-* cm_phmin_deg is the lowest phase of T below its unity-gain frequency: above
-* -180 degrees the loop is not conditionally stable (the CMFB's integrating
-* path gives T two poles and a zero below the crossover).
-* Kicks: a 10 ns current pulse of charge C*dV into each side; CM: +50 mV on
-* both sides, DM: +/-100 mV. Figure: the largest per-side deviation from the
-* operating point over 2.0 to 2.5 us after the kick, against its peak, in dB.
+* Sign: T is the return ratio, positive at low frequency for a negative-feedback
+* loop; its phase is unwrapped (cph) from 10 Hz, where it must lie within 90
+* degrees of 0 (else the loop is positive there and the margin printed is 0).
+* Phase margin: 180 degrees plus the phase of T at each frequency where |T|
+* crosses 1 (linear between sweep points), the lowest of them; no crossing
+* prints 0. cm_phase_margin_deg is printed for every node, mode and trim code
+* (0, the untrimmed 29 and 63), each also under its own name.
+* cm_phmin_deg is the lowest phase of T below its first unity-gain frequency:
+* above -180 degrees the loop is not conditionally stable (the CMFB's
+* integrating path gives T two poles and a zero below the crossover).
+* Kicks (code 29 only): a 10 ns current pulse of charge C*dV into each side,
+* C the mode's nominal node capacitance; CM: +50 mV on both sides, DM: +/-100 mV.
+* Figure: the largest per-side deviation from the operating point over 2.0 to
+* 2.5 us after the kick, against its peak, in dB.
 .param cn=15.94p
+* mode (EN_B, EN_C: 1 1 mode 1, 1 0 mode 2, 0 0 mode 3) and trim code
+.param eb=1 ec=1 code=29
 .param dvc=0.05 dvd=0.1 tk=10n
 vdd vdd 0 {vdd}
 xb vbn vbc vbp vcm vdd 0 forcel_bias
@@ -35,6 +52,28 @@ xb vbn vbc vbp vcm vdd 0 forcel_bias
 .include benches/bias_string.sp
 ilu 0 rlu 4.1667u
 xlu rlu 0 bias_string_copy
+
+* ---- bank drive: ideal levels for the mode and the code
+.func tbit(d) {floor(code/d) - 2*floor(code/(2*d))}
+* one trim bit, d = 2^k
+.subckt trim_bit ta tab tb tbb tc tcb d=1
+vta ta 0 {vdd*tbit(d)}
+vtab tab 0 {vdd*(1 - tbit(d))}
+vtb tb 0 {vdd*tbit(d)*eb}
+vtbb tbb 0 {vdd*(1 - tbit(d)*eb)}
+vtc tc 0 {vdd*tbit(d)*ec}
+vtcb tcb 0 {vdd*(1 - tbit(d)*ec)}
+.ends trim_bit
+veb en_b 0 {vdd*eb}
+vebb en_bb 0 {vdd*(1 - eb)}
+vec en_c 0 {vdd*ec}
+vecb en_cb 0 {vdd*(1 - ec)}
+xt0 ta0 tab0 tb0 tbb0 tc0 tcb0 trim_bit d=1
+xt1 ta1 tab1 tb1 tbb1 tc1 tcb1 trim_bit d=2
+xt2 ta2 tab2 tb2 tbb2 tc2 tcb2 trim_bit d=4
+xt3 ta3 tab3 tb3 tbb3 tc3 tcb3 trim_bit d=8
+xt4 ta4 tab4 tb4 tbb4 tc4 tcb4 trim_bit d=16
+xt5 ta5 tab5 tb5 tbb5 tc5 tcb5 trim_bit d=32
 
 * kick currents: CM at 0.2 us, DM at 3.2 us; c the node's capacitance a side
 .func kcm(c) {c*dvc/tk}
@@ -46,8 +85,10 @@ x12 vcm vcm n1p n1n vbn vbc vbp g1 vdd 0 forcel_gm
 x13 vcm vcm n1p n1n vbn vbc vbp g1 vdd 0 forcel_gm
 x14 vcm vcm n1p n1n vbn vbc vbp g1 vdd 0 forcel_gm
 x15 vcm vcm n1p n1n vbn vbc vbp g1 vdd 0 forcel_gmx
-c1p n1p 0 {cn}
-c1n n1n 0 {cn}
+xk1 n1p n1n en_b en_bb en_c en_cb
++ ta0 ta1 ta2 ta3 ta4 ta5 tab0 tab1 tab2 tab3 tab4 tab5
++ tb0 tb1 tb2 tb3 tb4 tb5 tbb0 tbb1 tbb2 tbb3 tbb4 tbb5
++ tc0 tc1 tc2 tc3 tc4 tc5 tcb0 tcb1 tcb2 tcb3 tcb4 tcb5 vdd 0 forcel_bank
 ik1p 0 n1p pwl(0 0 0.2u 0 {0.2u+1p} {kcm(cn)} {0.2u+tk} {kcm(cn)} {0.2u+tk+1p} 0
 + 3.2u 0 {3.2u+1p} {kdm(cn)} {3.2u+tk} {kdm(cn)} {3.2u+tk+1p} 0)
 ik1n 0 n1n pwl(0 0 0.2u 0 {0.2u+1p} {kcm(cn)} {0.2u+tk} {kcm(cn)} {0.2u+tk+1p} 0
@@ -63,8 +104,14 @@ x21 vcm vcm n2p n2n vbn vbc vbp g2 vdd 0 forcel_gm
 x22 vcm vcm n2p n2n vbn vbc vbp g2 vdd 0 forcel_gm
 x23 vcm vcm n2p n2n vbn vbc vbp g2 vdd 0 forcel_gmx
 x24 vcm vcm n2p n2n vbn vbc vbp g2 vdd 0 forcel_gmx
-c2p n2p 0 {2*cn}
-c2n n2n 0 {2*cn}
+xk2a n2p n2n en_b en_bb en_c en_cb
++ ta0 ta1 ta2 ta3 ta4 ta5 tab0 tab1 tab2 tab3 tab4 tab5
++ tb0 tb1 tb2 tb3 tb4 tb5 tbb0 tbb1 tbb2 tbb3 tbb4 tbb5
++ tc0 tc1 tc2 tc3 tc4 tc5 tcb0 tcb1 tcb2 tcb3 tcb4 tcb5 vdd 0 forcel_bank
+xk2b n2p n2n en_b en_bb en_c en_cb
++ ta0 ta1 ta2 ta3 ta4 ta5 tab0 tab1 tab2 tab3 tab4 tab5
++ tb0 tb1 tb2 tb3 tb4 tb5 tbb0 tbb1 tbb2 tbb3 tbb4 tbb5
++ tc0 tc1 tc2 tc3 tc4 tc5 tcb0 tcb1 tcb2 tcb3 tcb4 tcb5 vdd 0 forcel_bank
 ik2p 0 n2p pwl(0 0 0.2u 0 {0.2u+1p} {kcm(2*cn)} {0.2u+tk} {kcm(2*cn)} {0.2u+tk+1p} 0)
 ik2n 0 n2n pwl(0 0 0.2u 0 {0.2u+1p} {kcm(2*cn)} {0.2u+tk} {kcm(2*cn)} {0.2u+tk+1p} 0)
 xc2 n2p n2n vcm f2 vbn vdd 0 forcel_cmfb
@@ -75,8 +122,10 @@ iz2 0 f2 dc 0 ac 0
 x31 n3n n3p n3p n3n vbn vbc vbp g3 vdd 0 forcel_gm
 x32 vcm vcm n3p n3n vbn vbc vbp g3 vdd 0 forcel_gm
 x33 vcm vcm n3p n3n vbn vbc vbp g3 vdd 0 forcel_gmx
-c3p n3p 0 {cn}
-c3n n3n 0 {cn}
+xk3 n3p n3n en_b en_bb en_c en_cb
++ ta0 ta1 ta2 ta3 ta4 ta5 tab0 tab1 tab2 tab3 tab4 tab5
++ tb0 tb1 tb2 tb3 tb4 tb5 tbb0 tbb1 tbb2 tbb3 tbb4 tbb5
++ tc0 tc1 tc2 tc3 tc4 tc5 tcb0 tcb1 tcb2 tcb3 tcb4 tcb5 vdd 0 forcel_bank
 ik3p 0 n3p pwl(0 0 0.2u 0 {0.2u+1p} {kcm(cn)} {0.2u+tk} {kcm(cn)} {0.2u+tk+1p} 0
 + 3.2u 0 {3.2u+1p} {kdm(cn)} {3.2u+tk} {kdm(cn)} {3.2u+tk+1p} 0)
 ik3n 0 n3n pwl(0 0 0.2u 0 {0.2u+1p} {kcm(cn)} {0.2u+tk} {kcm(cn)} {0.2u+tk+1p} 0
@@ -108,71 +157,112 @@ if ok = 0
   quit
 end
 
-* ---- per mode: loop gain at each node (two injections each), then the kicks ----
+* ---- per mode and trim code: loop gain at each node (two injections each); the
+* kicks at the untrimmed code
 set md = 1
 foreach cv 15.94p 11.16p 5.58p
-  alterparam cn = $cv
-  reset
-  echo "* mode $md: $cv a side (node 2 twice that)"
-  foreach nd 1 2 3
-    * voltage injection
-    alter vz$nd ac = 1
-    alter iz$nd ac = 0
-    ac dec 20 10 1g
-    set pv = $curplot
-    * current injection
-    alter vz$nd ac = 0
-    alter iz$nd ac = 1
-    ac dec 20 10 1g
-    alter iz$nd ac = 0
-    let tv = -{$pv}.v(f$nd)/{$pv}.v(g$nd)
-    let ti = (1 - i(vz$nd))/i(vz$nd)
-    let t = (tv*ti - 1)/(tv + ti + 2)
-    let tdb = db(t)
-    let tph = 180/pi*cph(t)
-    meas ac ugf when tdb=0 fall=1 > /dev/null
-    meas ac phu find tph when tdb=0 fall=1 > /dev/null
-    meas ac phmin min tph from=10 to=ugf > /dev/null
-    let loop_db = tdb[0]
-    let ugf_mhz = ugf/1e6
-    let pm_deg = 180 + phu
-    let phmin_deg = phmin
-    if $nd = 1
-      set sfx = ""
-    else
-      set sfx = "_node$nd"
-    end
-    echo "cm_loop_db{$sfx}_mode$md = $&loop_db"
-    echo "cm_ugf_mhz{$sfx}_mode$md = $&ugf_mhz"
-    echo "cm_pm_deg{$sfx}_mode$md = $&pm_deg"
-    echo "cm_phmin_deg{$sfx}_mode$md = $&phmin_deg"
+  if $md = 1
+    set ebv = 1
+    set ecv = 1
   end
-  * kicks, all three nodes at once (separate loops on ideal references)
-  option reltol=1e-5
-  tran 1n 5.7u 0 2n
-  foreach nd 1 2 3
-    meas tran p0 find v(n{$nd}p) at=0.15u > /dev/null
-    meas tran n0 find v(n{$nd}n) at=0.15u > /dev/null
-    let ap = abs(v(n{$nd}p) - p0)
-    let an = abs(v(n{$nd}n) - n0)
-    let dev = (ap + an + abs(ap - an))/2
-    meas tran pkc max dev from=0.2u to=1.2u > /dev/null
-    meas tran rsc max dev from=2.2u to=2.7u > /dev/null
-    let kick_cm = 20*log10(rsc/pkc)
-    if $nd = 1
-      set sfx = ""
-    else
-      set sfx = "_node$nd"
+  if $md = 2
+    set ebv = 1
+    set ecv = 0
+  end
+  if $md = 3
+    set ebv = 0
+    set ecv = 0
+  end
+  foreach cd 29 0 63
+    alterparam cn = $cv
+    alterparam eb = $ebv
+    alterparam ec = $ecv
+    alterparam code = $cd
+    reset
+    echo "* mode $md, trim code $cd"
+    foreach nd 1 2 3
+      * voltage injection
+      alter vz$nd ac = 1
+      alter iz$nd ac = 0
+      ac dec 20 10 1g
+      set pv = $curplot
+      * current injection
+      alter vz$nd ac = 0
+      alter iz$nd ac = 1
+      ac dec 20 10 1g
+      alter iz$nd ac = 0
+      let tv = -{$pv}.v(f$nd)/{$pv}.v(g$nd)
+      let ti = (1 - i(vz$nd))/i(vz$nd)
+      let t = (tv*ti - 1)/(tv + ti + 2)
+      let tdb = db(t)
+      let tph = 180/pi*cph(t)
+      let fr = real(frequency)
+      * every crossing of |T| = 1, phase linear between the two points
+      let np = length(tdb)
+      let ta = tdb[0,np-2]
+      let tb = tdb[1,np-1]
+      let pa = tph[0,np-2]
+      let pb = tph[1,np-1]
+      let fa = fr[0,np-2]
+      let fb = fr[1,np-1]
+      let xc = (ta*tb le 0) and (ta ne tb)
+      let ncr = vecmax(xc)
+      let wa = ta/(ta - tb + (1 - xc))
+      let pmc = 180 + pa + (pb - pa)*wa
+      let pm_deg = 0
+      let ugf_mhz = 0
+      if ncr > 0
+        let pm_deg = vecmin(pmc*xc + 1e4*(1 - xc))
+        * first crossing, log-linear: the unity-gain frequency
+        let fx = fa*exp(ln(fb/fa)*wa)
+        let ugf_mhz = vecmin(fx*xc + 1e12*(1 - xc))/1e6
+      end
+      * negative feedback at low frequency
+      if abs(tph[0]) > 90
+        echo "node $nd mode $md code $cd: T not positive at 10 Hz"
+        let pm_deg = 0
+      end
+      let below = fr le ugf_mhz*1e6
+      let phmin_deg = vecmin(tph*below + 1e4*(1 - below))
+      let loop_db = tdb[0]
+      set tag = "node{$nd}_mode{$md}_code$cd"
+      echo "cm_phase_margin_deg = $&pm_deg"
+      echo "cm_pm_deg_$tag = $&pm_deg"
+      echo "cm_ugf_mhz_$tag = $&ugf_mhz"
+      echo "cm_phmin_deg_$tag = $&phmin_deg"
+      if $cd = 29
+        echo "cm_loop_db_$tag = $&loop_db"
+      end
     end
-    echo "kick_cm_db_2us{$sfx}_mode$md = $&kick_cm"
-    if $nd <> 2
-      meas tran pkd max dev from=3.2u to=4.2u > /dev/null
-      meas tran rsd max dev from=5.2u to=5.7u > /dev/null
-      let kick_dm = 20*log10(rsd/pkd)
-      echo "kick_dm_db_2us{$sfx}_mode$md = $&kick_dm"
+    if $cd = 29
+      * kicks, all three nodes at once (separate loops on ideal references)
+      option reltol=1e-5
+      tran 1n 5.7u 0 2n
+      foreach nd 1 2 3
+        meas tran p0 find v(n{$nd}p) at=0.15u > /dev/null
+        meas tran n0 find v(n{$nd}n) at=0.15u > /dev/null
+        let ap = abs(v(n{$nd}p) - p0)
+        let an = abs(v(n{$nd}n) - n0)
+        let dev = (ap + an + abs(ap - an))/2
+        meas tran pkc max dev from=0.2u to=1.2u > /dev/null
+        meas tran rsc max dev from=2.2u to=2.7u > /dev/null
+        let kick_cm = 20*log10(rsc/pkc)
+        if $nd = 1
+          set sfx = ""
+        else
+          set sfx = "_node$nd"
+        end
+        echo "kick_cm_db_2us{$sfx}_mode$md = $&kick_cm"
+        if $nd <> 2
+          meas tran pkd max dev from=3.2u to=4.2u > /dev/null
+          meas tran rsd max dev from=5.2u to=5.7u > /dev/null
+          let kick_dm = 20*log10(rsd/pkd)
+          echo "kick_dm_db_2us{$sfx}_mode$md = $&kick_dm"
+        end
+      end
+      option reltol=1e-3
     end
   end
-  option reltol=1e-3
   let mdn = $md + 1
   set md = "$&mdn"
 end
