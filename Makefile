@@ -6,6 +6,7 @@ CONFIG := signoff/forcel.toml
 CORNERS := tt_1v80_27 ss_1v62_m40 ff_1v98_125
 MODE ?= 1
 CORNER ?= tt_1v80_27
+TRIM ?= 29
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # the drawn pole: its GDS is built here, never committed
@@ -14,19 +15,20 @@ POLE_NET := build/extracted/forcel_pole.spice
 LAYOUT_SRC := layout/forcel_pole.tcl layout/forcel_pole_gm.tcl layout/forcel_pole_bank.tcl
 POLE_SCH := spice/forcel_pole.spice spice/forcel_gm.spice spice/forcel_gmx.spice spice/forcel_bank.spice
 
-.PHONY: help sim test pytest signoff pending blocks layout model datasheet ctrl clean
+.PHONY: help sim test pytest signoff pending blocks layout model trim datasheet ctrl clean
 
 help:
-	@echo "make sim MODE=1|2|3 CORNER=$(subst $() ,|,$(CORNERS))  the whole I/Q filter on transistors: fo, fc, image rejection, THD, current"
+	@echo "make sim MODE=1|2|3 CORNER=$(subst $() ,|,$(CORNERS)) [TRIM=0..63]  the whole I/Q filter on transistors: fo, fc, image rejection, THD, current"
 	@echo "make test     pytest, then signoff run of signoff/forcel_pole.toml and $(CONFIG), then signoff/pending"
 	@echo "make layout   draw the pole (Magic), its drawn checks (drc, lvs, pex) and its extraction"
 	@echo "make blocks   the block benches at the three corners (the design's own evidence)"
 	@echo "make model CORNER=...   the behavioural model's fit at one corner, beside the transistors"
+	@echo "make trim CORNER=...    the trim codes at 27 C and 1.8 V, trimmed fo and ratios, the temperature table's worst error"
 	@echo "make ctrl     the mode decode: its RTL bench, its OpenROAD flow on sky130hd, its netlist checked (CTRL_WRITE=1 writes it)"
 	@echo "make datasheet   doc/datasheet.md, its plots and the README's results table from the last make test"
 
 sim: layout
-	@$(PYTHON) -m forcel.simreport "$(MODE)" "$(CORNER)" build/sim
+	@$(PYTHON) -m forcel.simreport "$(MODE)" "$(CORNER)" build/sim "$(TRIM)"
 
 test: pytest layout
 	@rc=0; $(SIGNOFF) run signoff/forcel_pole.toml || rc=$$?; \
@@ -76,6 +78,14 @@ model: layout
 	@out=$$($(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model/$(CORNER) 2>&1) \
 	  || { echo "$$out"; exit 1; }; echo "$$out" | sed -n '1,2p' | cut -c1-400
 	@$(PYTHON) -m forcel.modelbench --report build/model/$(CORNER) $(CORNER)
+
+# the trim search at one process corner (27 C, 1.8 V), then the codes held over
+# temperature and supply, with and without the temperature table
+trim: layout
+	@rm -rf build/trim/$(CORNER)
+	@out=$$($(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER) --samples 0 --out build/trim/$(CORNER) 2>&1) \
+	  || { echo "$$out"; exit 1; }; echo "$$out" | grep -E '^(trim|Not a sign-off)' | cut -c1-400
+	@$(PYTHON) -m forcel.trimbench --report build/trim/$(CORNER) $(CORNER)
 
 # doc/datasheet.md, its plots and the README's results table, from the last
 # signoff run of both configurations (make test); it runs no simulation

@@ -63,7 +63,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import post, response
+from . import post, response, trim
 
 # ---------------------------------------------------------------------------
 # Topology (the netlist of the top, forcel, and of forcel_pole)
@@ -177,7 +177,8 @@ class Transconductor:
 
 @dataclass
 class Bank:
-    """One bank's capacitors, per side to ground (F), and its switches (Ohm)."""
+    """One bank's capacitors, per side to ground (F), at the untrimmed code; its
+    switches (Ohm); each share's step a trim code (F); the code it runs at."""
     ca: float
     cb: float
     cc: float
@@ -185,6 +186,15 @@ class Bank:
     rc: float
     cb_off: float
     cc_off: float
+    dca: float = 0.0
+    dcb: float = 0.0
+    dcc: float = 0.0
+    code: float = trim.UNTRIMMED
+
+    def shares(self) -> tuple[float, float, float]:
+        """ca, cb, cc at the bank's code: each share moves by its step a code."""
+        n = self.code - trim.UNTRIMMED
+        return self.ca + n * self.dca, self.cb + n * self.dcb, self.cc + n * self.dcc
 
 
 @dataclass
@@ -268,6 +278,8 @@ def _tc(d: dict, what: str) -> Transconductor:
 
 def _bank(d: dict) -> Bank:
     _keys(d, Bank, "bank")
+    if d["code"] not in trim.CODES:
+        raise ValueError(f"model parameters: bank.code {d['code']!r} is not a trim code")
     return Bank(**{k: _num(v, f"bank.{k}") for k, v in d.items()})
 
 
@@ -405,9 +417,10 @@ def _bank_admittance(bank: Bank, en_b: bool, en_c: bool, w: np.ndarray, scale: n
 
     def switched(c, r):
         return s * c * k / (1 + s * c * k * r)
-    y = s * bank.ca * k
-    y = y + (switched(bank.cb, bank.rb) if en_b else s * bank.cb_off * k)
-    y = y + (switched(bank.cc, bank.rc) if en_c else s * bank.cc_off * k)
+    ca, cb, cc = bank.shares()
+    y = s * ca * k
+    y = y + (switched(cb, bank.rb) if en_b else s * bank.cb_off * k)
+    y = y + (switched(cc, bank.rc) if en_c else s * bank.cc_off * k)
     return y
 
 
@@ -531,6 +544,27 @@ def figures(params: Params, mode: int, draw: Draw | None = None, fixtures=(), gr
     definitions of forcel.response, on a fine grid about the passband."""
     f = figure_grid(params, mode, fixtures, draw) if grid is None else grid
     return _figures_of(ac(params, mode, f, draw=draw, fixtures=fixtures))
+
+
+def at_code(params: Params, code: int) -> Params:
+    """The same parameters with every bank at trim code `code`."""
+    return Params(**{**params.__dict__, "bank": Bank(**{**params.bank.__dict__, "code": code})})
+
+
+def trim_codes(params: Params) -> tuple[dict[int, int], dict[int, dict[int, float]]]:
+    """Each mode's trim code as the trim bench finds it, on the model: the search
+    over the bits, then the choice of forcel.trim; and the fo (Hz) of the
+    candidates."""
+    cand = {}
+    for m in trim.MODES:
+        seen = {}
+
+        def fo(c, m=m, seen=seen):
+            if c not in seen:
+                seen[c] = figures(at_code(params, c), m)["fo_mhz"] * 1e6
+            return seen[c]
+        cand[m] = {c: fo(c) for c in trim.search(fo, trim.FO_HZ[m])}
+    return trim.choose(cand), cand
 
 
 class Yield(NamedTuple):
@@ -660,7 +694,8 @@ def reduce(params: Params, mode: int, draw: Draw | None = None, fixtures=()) -> 
         raise ValueError("a transient takes one draw")
     c, gmat = _static(params, fixtures)
     bk = params.bank
-    c_on = bk.ca + (bk.cb if en_b else bk.cb_off) + (bk.cc if en_c else bk.cc_off)
+    ca, cb, cc = bk.shares()
+    c_on = ca + (cb if en_b else bk.cb_off) + (cc if en_c else bk.cc_off)
     for b, site in enumerate(BANKS):
         for s, name in enumerate((site.tp, site.tn)):
             c[_INDEX[name]] += c_on * (1 + draw.e_bank[0, b, s])

@@ -51,7 +51,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model, post, raw, response
+from . import model, post, raw, response, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -297,7 +297,18 @@ def fit_pole_and_bank(pole_dir: Path, bank_dir: Path, cells: dict) -> tuple[dict
     # the on-resistance lowers Im(Y)/w by 1/(1 + (wCR)^2): undo it (a few ppm)
     cb *= 1 + (2 * np.pi * FO[2] * cb * rb) ** 2
     cc *= 1 + (w1 * cc * rc) ** 2
-    bank = dict(ca=ca, cb=cb, cc=cc, rb=rb, rc=rc, cb_off=0.0, cc_off=0.0)
+    # the trim array: each share's mean step a code, from codes 0 and 63
+    cs = {}
+    for c in (0, 63):
+        for st in ("00", "10", "11"):
+            pl = raw.read_one(bank_dir / f"bank_{st}_c{c}.raw")
+            cs[st, c] = float(np.imag(np.mean([-_cplx(pl, "i(vtp)")[0], -_cplx(pl, "i(vtn)")[0]]))) / w1
+    steps = {k: (d(63) - d(0)) / 63 for k, d in (
+        ("dca", lambda c: cs["00", c]), ("dcb", lambda c: cs["10", c] - cs["00", c]),
+        ("dcc", lambda c: cs["11", c] - cs["10", c]))}
+    if not all(v > 0 for v in steps.values()):
+        raise BenchError(f"the trim array's steps read {steps}")
+    bank = dict(ca=ca, cb=cb, cc=cc, rb=rb, rc=rc, cb_off=0.0, cc_off=0.0, **steps, code=trim.UNTRIMMED)
     # the CMFB: common-mode current into both sides of the I pair over its common mode
     pl = raw.read_one(pole_dir / "pole_cm.raw")
     vcm_ac = (post._vec_c(pl, "oip")[0] + post._vec_c(pl, "oin")[0]) / 2
@@ -446,7 +457,8 @@ def simulate_all(env: dict) -> dict:
         "pole": (BENCHES / "pole.sp", {}, None,
                  ["pole_op.raw", "pole_cm.raw"]
                  + [f"pole_m{m}_{x}.raw" for m in post.MODES for x in ("idi", "idq", "a", "b")]),
-        "bank": (BENCHES / "model/bank.sp", {}, None, [f"bank_{s}.raw" for s in ("00", "10", "11", "01")]),
+        "bank": (BENCHES / "model/bank.sp", {}, None, [f"bank_{s}.raw" for s in ("00", "10", "11", "01")]
+                 + [f"bank_{s}_c{c}.raw" for s in ("00", "10", "11") for c in (0, 63)]),
         "ac": (BENCHES / "ac.sp", {}, None, ["op.raw"] + [f"ac_m{m}_{x}.raw" for m in post.MODES for x in "ab"]),
         "nodecap": (BENCHES / "nodecap.sp", {}, None,
                     ["op.raw"] + [f"nodecap_m{m}_{x}.raw" for m in post.MODES for x in post.NODECAP_DRIVES]),
@@ -491,6 +503,8 @@ def report(out: Path, corner: str) -> int:
     rows.append((f"0.1% quantile (dB)", f"{y['q001_db']:.3f}", "-"))
     rows.append(("THD, mode 1, 100 mV peak (dBc)", f"{s['thd_dbc']['model']:.2f}", f"{s['thd_dbc']['transistors']:.2f}"))
     rows.append(("IM3, two tones of 50 mV peak (dBc)", f"{s['im3_dbc']['model']:.2f}", "not run"))
+    for m, c in s.get("trim_codes", {}).get("model", {}).items():
+        rows.append((f"mode {m} trim code", f"{c}", f"{s['trim_codes']['transistors'][m]}"))
     rows.append(("noise, 0.25 to 3.25 MHz (uVrms)", f"{s['noise_uvrms']['model']:.2f}", f"{s['noise_uvrms']['transistors']:.2f}"))
     w0 = max(len(r[0]) for r in rows)
     print(f"make model: {corner}, run of {pv.get('date_utc', '?')} UTC on commit {pv.get('commit', '?')}; "
@@ -548,6 +562,7 @@ def main(argv=None) -> int:
             + f"; node capacitances then within {100 * resid:.3f}% of the filter's")
         params.save(env["dir"] / "model_params.json")
         lines, summary = compare(params, dirs, resid)
+        lines += compare_trim(params, env, summary)
     except (BenchError, post.CheckError, raw.RawFileError, response.ResponseError,
             OSError, KeyError, ValueError, np.linalg.LinAlgError) as e:
         say(f"model bench: no figure: {type(e).__name__}: {e}")
@@ -555,6 +570,23 @@ def main(argv=None) -> int:
     (env["dir"] / "model_figures.json").write_text(json.dumps(summary, indent=1) + "\n")
     print("\n".join(lines))
     return 0
+
+
+def compare_trim(params: model.Params, env: dict, summary: dict) -> list[str]:
+    """Each mode's trim code from the model against the transistors' search, both at
+    the run's own supply and temperature."""
+    from . import trimbench
+    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    codes_t, cand_t = trimbench.search_codes(env, vdd, temp, "trim")
+    codes_m, cand_m = model.trim_codes(params)
+    summary["trim_codes"] = {"model": codes_m, "transistors": codes_t}
+    lines = []
+    for m in trim.MODES:
+        lines.append(f"mode {m} at {vdd:g} V, {temp:g} C: trim code, model {codes_m[m]} ("
+                     + ", ".join(f"{c}: {f / 1e6:.4f}" for c, f in cand_m[m].items()) + " MHz), transistors "
+                     f"{codes_t[m]} (" + ", ".join(f"{c}: {f / 1e6:.4f}" for c, f in cand_t[m].items()) + " MHz)")
+        lines.append(f"trim_code_error_steps = {codes_m[m] - codes_t[m]}")
+    return lines
 
 
 def compare(params: model.Params, dirs: dict, node_resid: float) -> tuple[list[str], dict]:

@@ -1,7 +1,7 @@
 """`make sim`: one nominal run a bench (ac, thd, current) of the whole filter at
 one corner, and its figures for one mode in a short table (review FC4).
 
-    python3 -m forcel.simreport MODE CORNER [OUT]
+    python3 -m forcel.simreport MODE CORNER [OUT [TRIM]]
 
 It runs `signoff sim` once for the three benches, with no mismatch samples and
 no supply or temperature grid (the corner's own supply and temperature, given
@@ -22,6 +22,8 @@ from .post import FO_NOMINAL_HZ
 CONFIG = "signoff/forcel.toml"
 LIMITS = "signoff/forcel.limits.toml"
 BENCHES = ("ac", "thd", "current")
+# the code whose totals are the untrimmed design's (benches/harness.sp)
+UNTRIMMED = 29
 # the prototype's cutoffs, mode by mode (fo's centres are forcel.post's)
 FC_NOMINAL_MHZ = {1: 1.5, 2: 2.14, 3: 4.28}
 
@@ -67,11 +69,12 @@ def netlists(out: Path, log: str) -> str:
 
 
 def main(argv: list[str]) -> int:
-    if len(argv) not in (3, 4):
+    if len(argv) not in (3, 4, 5):
         print(__doc__.strip().splitlines()[-1].strip(), file=sys.stderr)
         return 2
     mode, corner = argv[1], argv[2]
-    out = Path(argv[3] if len(argv) == 4 else "build/sim")
+    out = Path(argv[3] if len(argv) >= 4 else "build/sim")
+    trim = argv[4] if len(argv) == 5 else str(UNTRIMMED)
     table = corners()
     if mode not in ("1", "2", "3"):
         print(f"make sim: MODE must be 1, 2 or 3 (got '{mode}')", file=sys.stderr)
@@ -79,13 +82,17 @@ def main(argv: list[str]) -> int:
     if corner not in table:
         print(f"make sim: CORNER must be one of {', '.join(table)} (got '{corner}')", file=sys.stderr)
         return 2
+    if not (trim.isdigit() and 0 <= int(trim) <= 63):
+        print(f"make sim: TRIM must be a code from 0 to 63 (got '{trim}')", file=sys.stderr)
+        return 2
     c = table[corner]
     vdd, temp = c["vdd"], c["temp"]
     fig = out / "figures"
     for f in fig.glob("*.txt"):
         f.unlink()
     cmd = ["signoff", "sim", CONFIG, *BENCHES, "--corner", corner, "--samples", "0",
-           "--at", f"vdd={vdd}", "--at", f"temp={temp}", "-j", "3", "--out", str(out)]
+           "--at", f"vdd={vdd}", "--at", f"temp={temp}",
+           "--at", f"trim={int(trim)}", "-j", "3", "--out", str(out)]
     env = dict(os.environ, FORCEL_FIGURES=str(fig.resolve()))
     run = subprocess.run(cmd, env=env, capture_output=True, text=True)
     (out / "sim.log").write_text(run.stdout + run.stderr)
@@ -102,7 +109,8 @@ def main(argv: list[str]) -> int:
     delta = [_value(x) for x in cur if x.startswith("idd_mode_delta_pct")][0]
     thd_iq = [_value(x) for x in thd if x.startswith("thd_dbc")]
     print(f"Forcel, mode {m}, corner {corner}: {c.get('process', '?')} process, "
-          f"VDD {vdd} V, {temp} C; nominal, no mismatch")
+          f"VDD {vdd} V, {temp} C; trim code {int(trim)}"
+          + (" (untrimmed)" if int(trim) == UNTRIMMED else f" (untrimmed {UNTRIMMED})") + "; nominal, no mismatch")
     print(f"netlist: {netlists(out, run.stdout + run.stderr)}")
     print(f"  {'figure':34s} {'value':>18s}   specification")
     rows = [

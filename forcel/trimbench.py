@@ -5,9 +5,10 @@ codes over temperature and supply, with and without the temperature table.
     python3 -m forcel.trimbench --table              (under signoff: design the table)
     python3 -m forcel.trimbench --report OUT CORNER  (make trim: the table of a run)
 
-One ngspice session a corner runs benches/trim.sp (through $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST) in pipe mode; this module sets mode, code, supply and
-temperature by `alter` and `option`, and reads each sweep's raw file.
+One ngspice session a mode, three at once, runs benches/trim.sp (through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST) in pipe mode; this module sets mode, code,
+supply and temperature by `alter` and `option`, and reads each sweep's raw file.
+The search, the choice of codes and the table are forcel.trim's.
 """
 from __future__ import annotations
 
@@ -20,49 +21,31 @@ from pathlib import Path
 
 import numpy as np
 
-from . import post, raw, response
+from concurrent.futures import ThreadPoolExecutor
+
+from . import post, raw, response, trim
 from .modelbench import BenchError, ROOT, _env, write_deck
 
 DECK = ROOT / "benches" / "trim.sp"
-FO = post.FO_NOMINAL_HZ
-MODES = post.MODES
-BITS = 6
-CODES = range(2 ** BITS)
-UNTRIMMED = 29
-# the trim point
-TRIM_VDD, TRIM_TEMP = 1.8, 27.0
-# mode and ratio targets
-RATIO = {2: 2.5 / 1.75, 3: 5.0 / 1.75}
-FO_WINDOW = 0.015
-# sweep about fo: both -3 dB points and the passband, 60 points a decade
+FO = trim.FO_HZ
+MODES = trim.MODES
+# sweeps about fo: both -3 dB points and the passband (image rejection, 60 a
+# decade); fo alone from 120 a decade (one operating point a sweep costs most)
 SWEEP = (0.06, 2.6, 60)
+FO_SWEEP = (0.09, 2.2, 120)
+WIDE = (0.02, 5.0, 60)
 # the temperature sweep: with the table, and without it
 TEMPS = tuple(range(-40, 126, 15))
 TEMPS_PLAIN = (-40, 27, 125)
 SUPPLIES = (1.62, 1.98)
-# code offsets a temperature band (centre, C) and mode, added to each mode's
-# code by the SoC; from `--table` at tt_1v80_27 (see TABLE_RUN)
-TABLE = {
-    -40: (3, 3, 3), -25: (2, 2, 2), -10: (2, 2, 2), 5: (1, 1, 1), 20: (0, 0, 0), 35: (0, 0, 0),
-    50: (-1, -1, -1), 65: (-2, -2, -2), 80: (-2, -3, -3), 95: (-3, -3, -4), 110: (-4, -4, -4),
-    125: (-4, -5, -5),
-}
-TABLE_RUN = "not yet set from a run"
 MODE_PINS = {1: (1, 1), 2: (1, 0), 3: (0, 0)}
 OUTS = "outip outin outqp outqn"
+# node-pair drives of the I path; the Q path's follow by the filter's symmetry
+I_DRIVES = ("id1i", "id2i", "id3i")
 
 
 def say(*a):
     print(*a, file=sys.stderr)
-
-
-def bits(code: int) -> list[int]:
-    return [(code >> k) & 1 for k in range(BITS)]
-
-
-def band(temp: float) -> int:
-    """The table's band whose centre is nearest temp."""
-    return min(TABLE, key=lambda t: abs(t - temp))
 
 
 class Session:
@@ -115,10 +98,10 @@ class Session:
             self.mode = m
 
     def set_code(self, code: int):
-        if code not in CODES:
-            raise BenchError(f"code {code} is outside 0 to {CODES[-1]}")
+        if code not in trim.CODES:
+            raise BenchError(f"code {code} is outside 0 to {trim.CODES[-1]}")
         if code != self.code:
-            for k, b in enumerate(bits(code)):
+            for k, b in enumerate(trim.bits(code)):
                 self.cmd(f"alter et{k} gain = {b}")
             self.code = code
 
@@ -160,20 +143,24 @@ class Session:
         return raw.read_one(self.folder / f"{name}.raw")
 
     def fo(self, m: int, code: int, guess: float | None = None) -> tuple[float, float]:
-        """fo and fc of mode m at code, from a positive-sequence sweep about fo."""
+        """fo and fc of mode m at code, from a positive-sequence input swept about fo."""
         self.set_mode(m)
         self.set_code(code)
         self.set_drive("pos")
         guess = guess or FO[m]
-        for span in (SWEEP, (0.02, 5.0, 40)):
-            pl = self.sweep("fo", guess, span)
-            vi = post._vec_c(pl, "outip") - post._vec_c(pl, "outin")
-            vq = post._vec_c(pl, "outqp") - post._vec_c(pl, "outqn")
+        for span in (FO_SWEEP, WIDE):
+            f, hp = self._hp(self.sweep("fo", guess, span))
             try:
-                return response.fo_fc(np.real(pl.scale), response.pos_seq(vi, vq))
+                return response.fo_fc(f, hp)
             except response.ResponseError:
                 continue
         raise BenchError(f"mode {m} code {code}: no fo in 0.02 to 5 times {guess:g} Hz")
+
+    @staticmethod
+    def _hp(pl: raw.Plot) -> tuple[np.ndarray, np.ndarray]:
+        vi = post._vec_c(pl, "outip") - post._vec_c(pl, "outin")
+        vq = post._vec_c(pl, "outqp") - post._vec_c(pl, "outqn")
+        return np.real(pl.scale), response.pos_seq(vi, vq)
 
     def image_rejection(self, m: int, code: int, guess: float) -> tuple[float, float, float]:
         """fo, fc and image rejection at code: two sweeps, I alone and Q alone."""
@@ -186,138 +173,160 @@ class Session:
 
     def node_match(self, m: int, code: int) -> float:
         """The largest departure of a node pair's capacitance per pole and side from
-        the six pairs' mean, at mode m's nominal fo."""
+        the six pairs' mean, at mode m's nominal fo. The I path's three drives give
+        half the impedance matrix; the filter maps onto itself under I -> Q,
+        Q -> -I, so z(Qk, Qj) = z(Ik, Ij) and z(Ik, Qj) = -z(Qk, Ij) (nominal)."""
         self.set_mode(m)
         self.set_code(code)
         self.set_drive("none")
         f = FO[m]
-        for d in post.NODECAP_DRIVES:
+        idx = {p: k for k, (p, _) in enumerate(post.NODE_PAIRS)}
+        iq = [(idx[p], idx[q]) for p, q in (("xf.i1p", "xf.q1p"), ("xf.i2p", "xf.q2p"), ("outip", "outqp"))]
+        z = np.zeros((6, 6), dtype=complex)
+        for j, d in enumerate(I_DRIVES):
             self.cmd(f"alter {d} acmag = 1")
             self.cmd(f"ac lin 1 {f:g} {f:g}")
-            self.cmd(f"write nodecap_m{m}_{d}.raw " + " ".join(f"{p} {n}" for p, n in post.NODE_PAIRS))
+            self.cmd(f"write nm_m{m}_{d}.raw " + " ".join(f"{p} {n}" for p, n in post.NODE_PAIRS))
             self.cmd(f"alter {d} acmag = 0")
-        c = post.filter_node_caps(self.folder, m) / np.array(post.NODECAP_POLES)
+            pl = raw.read_one(self.folder / f"nm_m{m}_{d}.raw")
+            col = np.array([post._vec_c(pl, p)[0] - post._vec_c(pl, n)[0] for p, n in post.NODE_PAIRS])
+            ij, qj = iq[j]
+            z[:, ij] = col
+            for ik, qk in iq:
+                z[qk, qj] = col[ik]
+                z[ik, qj] = -col[qk]
+        c = post.node_capacitances(z, 2 * np.pi * f) / np.array(post.NODECAP_POLES)
         return float(np.abs(c / c.mean() - 1).max())
 
 
-def search(s: Session, log: list) -> dict:
-    """Each mode's code at the present state: a successive approximation over the six
-    bits (a larger code is more capacitance, a lower fo), then the two codes about
-    nominal. Mode 1 takes the nearer; modes 2 and 3 the one whose ratio to the
-    trimmed fo1 is nearer its target, while fo stays within the window."""
-    meas = {m: {} for m in MODES}
+def open_session(env: dict, name: str) -> "Session":
+    d = env["dir"] / name
+    d.mkdir(parents=True, exist_ok=True)
+    write_deck(DECK, d, env)
+    return Session(d / "run.sp", d)
 
-    def fo(m, c):
-        if c not in meas[m]:
-            near = [k for k in meas[m]]
-            guess = meas[m][min(near, key=lambda k: abs(k - c))][0] if near else FO[m]
-            meas[m][c] = s.fo(m, c, guess)
-        return meas[m][c][0]
 
-    pair = {}
-    for m in MODES:
-        code = 0
-        for b in reversed(range(BITS)):
-            t = code | (1 << b)
-            if fo(m, t) >= FO[m]:
-                code = t
-        pair[m] = [c for c in (code, code + 1) if c in CODES]
-        for c in pair[m]:
-            fo(m, c)
-        log.append(f"mode {m}: search " + ", ".join(f"{c}: {meas[m][c][0] / 1e6:.5f}" for c in sorted(meas[m]))
-                   + " MHz")
-    err = {m: {c: meas[m][c][0] / FO[m] - 1 for c in pair[m]} for m in MODES}
-    codes = {1: min(pair[1], key=lambda c: abs(err[1][c]))}
-    fo1 = meas[1][codes[1]][0]
-    for m in (2, 3):
-        ok = [c for c in pair[m] if abs(err[m][c]) <= FO_WINDOW] or pair[m]
-        codes[m] = min(ok, key=lambda c: abs(meas[m][c][0] / fo1 / RATIO[m] - 1))
-    return {"codes": codes, "fo": {m: meas[m][codes[m]][0] for m in MODES},
-            "fc": {m: meas[m][codes[m]][1] for m in MODES}, "all": meas}
+def trim_point(s: Session, m: int, vdd: float = trim.TRIM_VDD, temp: float = trim.TRIM_TEMP) -> dict:
+    """Mode m at the trim point (27 C and 1.8 V unless given): its two codes about
+    nominal and their fo."""
+    ref = s.set_state(vdd, temp, "trim_point")
+    meas = {}
+
+    def fo(c):
+        if c not in meas:
+            near = min(meas, key=lambda k: abs(k - c)) if meas else None
+            meas[c] = s.fo(m, c, meas[near][0] if near is not None else FO[m])
+        return meas[c][0]
+
+    pair = trim.search(fo, FO[m])
+    for c in pair:
+        fo(c)
+    return {"r_ref": float(post._vec(ref, "rlone")[-1]), "meas": meas, "pair": pair}
+
+
+def hold(s: Session, m: int, code: int, fo_t: float, r_ref: float) -> dict:
+    """Mode m at its code: image rejection and node match at the trim point, then
+    fo over temperature and supply with the table's offsets and without them."""
+    _, _, irr = s.image_rejection(m, code, fo_t)
+    nm = s.node_match(m, code)
+    sweeps = {"table": {}, "plain": {}}
+    for vdd in SUPPLIES:
+        for kind, temps in (("table", TEMPS), ("plain", TEMPS_PLAIN)):
+            for t in temps:
+                pl = s.set_state(vdd, t, f"{kind}_{vdd}_{t}")
+                ratio = float(post._vec(pl, "rlone")[-1]) / r_ref
+                want = post.expected_res_ratio(t, trim.TRIM_TEMP)
+                if abs(ratio - want) > 0.1 * abs(want - 1) + 2e-4:
+                    raise BenchError(f"{kind} {vdd} V {t} C: lone resistor ratio {ratio:.5f}, "
+                                     f"expected {want:.5f}: the temperature did not take")
+                c = trim.with_offset(code, m, t) if kind == "table" else code
+                f, _ = s.fo(m, c, fo_t)
+                sweeps[kind][f"{vdd} {t}"] = (c, 100 * (f / FO[m] - 1))
+    return {"irr_db": irr, "node_match_pct": 100 * nm, "sweeps": sweeps}
+
+
+def design(s: Session, m: int, code: int, fo_t: float) -> dict:
+    """The table's offsets for mode m: at each band centre and 1.8 V, the offset
+    from the code that puts fo nearest nominal."""
+    row = {}
+    for t in TEMPS:
+        s.set_state(trim.TRIM_VDD, t, f"design_{t}")
+        f0, _ = s.fo(m, code, fo_t)
+        # a step moves fo by about 1.1%: start there, then the neighbours
+        k = int(round(100 * (f0 / FO[m] - 1) / 1.1))
+        best = None
+        for off in (k - 1, k, k + 1):
+            c = min(max(code + off, trim.CODES[0]), trim.CODES[-1])
+            f, _ = s.fo(m, c, f0)
+            if best is None or abs(f / FO[m] - 1) < abs(best[1] / FO[m] - 1):
+                best = (off, f)
+        row[t] = best[0]
+    return row
+
+
+def search_codes(env: dict, vdd: float, temp: float, name: str = "search") -> tuple[dict, dict]:
+    """Each mode's code at (vdd, temp), one session a mode; and the candidates' fo."""
+    sessions = {}
+    try:
+        with ThreadPoolExecutor(len(MODES)) as ex:
+            for m in MODES:
+                sessions[m] = open_session(env, f"{name}_mode{m}")
+            tp = dict(zip(MODES, ex.map(lambda m: trim_point(sessions[m], m, vdd, temp), MODES)))
+    finally:
+        for s in sessions.values():
+            s.close()
+    cand = {m: {c: tp[m]["meas"][c][0] for c in tp[m]["pair"]} for m in MODES}
+    return trim.choose(cand), cand
 
 
 def run_corner(env: dict, design_table: bool = False) -> tuple[list[str], dict]:
-    d = env["dir"] / "trim"
-    d.mkdir(parents=True, exist_ok=True)
-    write_deck(DECK, d, env)
-    s = Session(d / "run.sp", d)
-    lines, log = [], []
-    out = {"corner": env["corner"], "trim_point": {"vdd": TRIM_VDD, "temp": TRIM_TEMP}}
+    """One session a mode, three at once: the search, the choice, then the hold."""
+    sessions = {}
     try:
-        ref = s.set_state(TRIM_VDD, TRIM_TEMP, "trim_point")
-        r_ref = float(post._vec(ref, "rlone")[-1])
-        found = search(s, log)
-        codes, fo_t = found["codes"], found["fo"]
-        out.update(codes=codes, fo_mhz={m: fo_t[m] / 1e6 for m in MODES})
-        for m in MODES:
-            lines.append(f"mode {m}: code {codes[m]}, fo {fo_t[m] / 1e6:.5f} MHz at 27 C and 1.8 V")
-            lines.append(f"trim_code = {codes[m]}")
-            lines.append(f"trim_fo_err_pct = {100 * (fo_t[m] / FO[m] - 1):.3f}")
-        r2, r3 = fo_t[2] / fo_t[1], fo_t[3] / fo_t[1]
-        out.update(ratio2=r2, ratio3=r3)
-        lines.append(f"trim_fo2_over_fo1 = {r2:.5f}")
-        lines.append(f"trim_fo3_over_fo1 = {r3:.5f}")
-        if design_table:
-            return lines + design(s, codes, fo_t, r_ref), out
-        out["irr_db"], out["node_match_pct"] = {}, {}
-        for m in MODES:
-            _, _, irr = s.image_rejection(m, codes[m], fo_t[m])
-            nm = s.node_match(m, codes[m])
-            out["irr_db"][m], out["node_match_pct"][m] = irr, 100 * nm
-            lines.append(f"mode {m} at code {codes[m]}: image rejection {irr:.3f} dB, node match {100 * nm:.3f}%")
-            lines.append(f"trim_irr_db = {irr:.3f}")
-            lines.append(f"trim_node_match_pct = {100 * nm:.3f}")
-        # the codes held over temperature and supply, with the table and without
-        sweeps = {"table": {}, "plain": {}}
-        for vdd in SUPPLIES:
-            for kind, temps in (("table", TEMPS), ("plain", TEMPS_PLAIN)):
-                for t in temps:
-                    pl = s.set_state(vdd, t, f"{kind}_{vdd}_{t}")
-                    ratio = float(post._vec(pl, "rlone")[-1]) / r_ref
-                    want = post.expected_res_ratio(t, TRIM_TEMP)
-                    if abs(ratio - want) > 0.1 * abs(want - 1) + 2e-4:
-                        raise BenchError(f"{kind} {vdd} V {t} C: lone resistor ratio {ratio:.5f}, "
-                                         f"expected {want:.5f}: the temperature did not take")
-                    for m in MODES:
-                        off = TABLE[band(t)][m - 1] if kind == "table" else 0
-                        c = min(max(codes[m] + off, 0), CODES[-1])
-                        f, _ = s.fo(m, c, fo_t[m])
-                        sweeps[kind][(m, vdd, t)] = (c, 100 * (f / FO[m] - 1))
-        out["sweeps"] = {k: {f"{m} {v} {t}": x for (m, v, t), x in sw.items()} for k, sw in sweeps.items()}
-        for kind, name in (("table", "trim_fo_table_err_pct"), ("plain", "trim_fo_plain_err_pct")):
+        with ThreadPoolExecutor(len(MODES)) as ex:
             for m in MODES:
-                for vdd in SUPPLIES:
-                    pts = {t: x for (mm, v, t), x in sweeps[kind].items() if mm == m and v == vdd}
-                    worst_t = max(pts, key=lambda t: abs(pts[t][1]))
-                    lines.append(f"mode {m}, {vdd} V, {'with' if kind == 'table' else 'without'} the table: "
-                                 + ", ".join(f"{t} C {pts[t][1]:+.2f}% (code {pts[t][0]})" for t in sorted(pts)))
-                    lines.append(f"{name} = {pts[worst_t][1]:.3f}")
+                sessions[m] = open_session(env, f"mode{m}")
+            tp = dict(zip(MODES, ex.map(lambda m: trim_point(sessions[m], m), MODES)))
+            codes = trim.choose({m: {c: tp[m]["meas"][c][0] for c in tp[m]["pair"]} for m in MODES})
+            fo_t = {m: tp[m]["meas"][codes[m]][0] for m in MODES}
+            lines = [f"mode {m}: search " + ", ".join(f"{c}: {tp[m]['meas'][c][0] / 1e6:.5f}"
+                                                      for c in sorted(tp[m]["meas"])) + " MHz" for m in MODES]
+            out = {"corner": env["corner"], "codes": codes, "fo_mhz": {m: fo_t[m] / 1e6 for m in MODES}}
+            for m in MODES:
+                lines.append(f"mode {m}: code {codes[m]}, fo {fo_t[m] / 1e6:.5f} MHz at 27 C and 1.8 V")
+                lines.append(f"trim_code = {codes[m]}")
+                lines.append(f"trim_fo_err_pct = {100 * (fo_t[m] / FO[m] - 1):.3f}")
+            out.update(ratio2=fo_t[2] / fo_t[1], ratio3=fo_t[3] / fo_t[1])
+            lines.append(f"trim_fo2_over_fo1 = {out['ratio2']:.5f}")
+            lines.append(f"trim_fo3_over_fo1 = {out['ratio3']:.5f}")
+            if design_table:
+                rows = dict(zip(MODES, ex.map(lambda m: design(sessions[m], m, codes[m], fo_t[m]), MODES)))
+                lines += [f"table {t}: ({', '.join(str(rows[m][t]) for m in MODES)})" for t in TEMPS]
+                return lines, out
+            held = dict(zip(MODES, ex.map(lambda m: hold(sessions[m], m, codes[m], fo_t[m], tp[m]["r_ref"]),
+                                          MODES)))
     finally:
-        s.close()
-    out["search"] = log
-    return log + lines, out
-
-
-def design(s: Session, codes: dict, fo_t: dict, r_ref: float) -> list[str]:
-    """The table's offsets: at each band centre and 1.8 V, the offset from each mode's
-    code that puts fo nearest nominal."""
-    lines = []
-    for t in TEMPS:
-        s.set_state(TRIM_VDD, t, f"design_{t}")
-        row = []
+        for s in sessions.values():
+            s.close()
+    out["irr_db"] = {m: held[m]["irr_db"] for m in MODES}
+    out["node_match_pct"] = {m: held[m]["node_match_pct"] for m in MODES}
+    out["sweeps"] = {kind: {f"{m} {k}": v for m in MODES for k, v in held[m]["sweeps"][kind].items()}
+                     for kind in ("table", "plain")}
+    for m in MODES:
+        lines.append(f"mode {m} at code {codes[m]}: image rejection {held[m]['irr_db']:.3f} dB, "
+                     f"node match {held[m]['node_match_pct']:.3f}%")
+        lines.append(f"trim_irr_db = {held[m]['irr_db']:.3f}")
+        lines.append(f"trim_node_match_pct = {held[m]['node_match_pct']:.3f}")
+    for kind, name in (("table", "trim_fo_table_err_pct"), ("plain", "trim_fo_plain_err_pct")):
         for m in MODES:
-            f0, _ = s.fo(m, codes[m], fo_t[m])
-            # a step moves fo by about 1.1%: start from that, then the neighbours
-            k = int(round(100 * (f0 / FO[m] - 1) / 1.1))
-            best = None
-            for off in (k - 1, k, k + 1):
-                c = min(max(codes[m] + off, 0), CODES[-1])
-                f, _ = s.fo(m, c, f0)
-                if best is None or abs(f / FO[m] - 1) < abs(best[1] / FO[m] - 1):
-                    best = (off, f)
-            row.append(best[0])
-        lines.append(f"table {t}: {tuple(row)}")
-    return lines
+            for vdd in SUPPLIES:
+                pts = {float(k.split()[1]): v for k, v in held[m]["sweeps"][kind].items()
+                       if float(k.split()[0]) == vdd}
+                worst = max(pts, key=lambda t: abs(pts[t][1]))
+                lines.append(f"mode {m}, {vdd} V, {'with' if kind == 'table' else 'without'} the table: "
+                             + ", ".join(f"{t:g} C {pts[t][1]:+.2f}% (code {pts[t][0]})" for t in sorted(pts)))
+                lines.append(f"{name} = {pts[worst][1]:.3f}")
+    return lines, out
 
 
 def report(out: Path, corner: str) -> int:
@@ -327,7 +336,7 @@ def report(out: Path, corner: str) -> int:
     except (OSError, ValueError) as e:
         print(f"make trim: the run left no figures in {d}: {e}", file=sys.stderr)
         return 1
-    print(f"make trim: {corner}, codes found at 27 C and 1.8 V ({r['corner']})")
+    print(f"make trim: {corner} process, codes found at 27 C and 1.8 V; temperature table of {trim.TABLE_RUN}")
     print(f"  {'mode':6s} {'code':>5s} {'fo (MHz)':>10s} {'fo error':>9s} {'image rej.':>11s} {'node match':>11s}")
     for m in map(str, MODES):
         fo = r["fo_mhz"][m]
