@@ -21,10 +21,10 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# Six signal pins and four gates plus drivers: a fixed 80 um square holds one
-# met4 and one met5 strap of the stock grid (pitch 27 um) over the cells.
-export DIE_AREA  = 0 0 80 80
-export CORE_AREA = 10.12 10.88 69.92 68.0
+# 50 signal pins and about 100 gates and port buffers: a fixed 100 um square
+# holds them at low density, under the stock grid's met4 and met5 straps.
+export DIE_AREA  = 0 0 100 100
+export CORE_AREA = 10.12 10.88 89.70 89.76
 export PLACE_DENSITY = 0.3
 
 # The decode has no hold to fix (the levels are static): keep the kit's delay

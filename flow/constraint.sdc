@@ -1,24 +1,42 @@
-# forcel_ctrl: combinational, no clock of its own. S1 and S2 are static mode
-# levels (a mode is set once), so no rate applies; a virtual clock and port
-# delays give each path S -> EN a budget of 2.5 ns at the slow corner, so
-# that the resizer sizes the drivers for the banks' loads rather than only
-# fixing slew. 2.0 ns (about the 1.77 ns that the first, hand-drawn decode
-# gave at ss_1v62_m40 in its block bench) missed by 0.04 ns at the slow
-# Liberty corner: a buf_16 alone takes 1.34 ns into 0.8 pF there. Units: ns,
-# pF (the kit's Liberty).
+# forcel_ctrl: static decode, timed against a virtual clock. Units: ns, pF.
 current_design forcel_ctrl
 
+# 2.5 ns budget from any input to any output: sizes the drivers for the banks
 create_clock -name vclk -period 4.5
-set_input_delay  1.0 -clock vclk [get_ports {S1 S2}]
-set_output_delay 1.0 -clock vclk [get_ports {EN_B EN_BB EN_C EN_CB}]
+set_input_delay  1.0 -clock vclk [get_ports {S1 S2 TRIM[*]}]
+set_output_delay 1.0 -clock vclk [all_outputs]
 
-# S1 and S2 come from static CMOS on VDD; the block bench drives them with
-# 1 ns full-swing edges (0.8 ns from 10% to 90%)
-set_input_transition 0.8 [get_ports {S1 S2}]
+# 5% on every cell and wire delay, late and early
+set_timing_derate -late 1.05
+set_timing_derate -early 0.95
 
-# The banks (8 banks, 2 sides each): EN_B drives 16 NMOS switch gates of
-# 29.4 um x 0.15 um (about 0.8 pF with overlaps), EN_C 16 of 25.2 um (about
-# 0.7 pF, taken as 0.8); EN_BB and EN_CB 16 PMOS gates of 0.42 um (about
-# 15 fF), taken as 30 fF with their wiring.
-set_load 0.8  [get_ports {EN_B EN_C}]
-set_load 0.03 [get_ports {EN_BB EN_CB}]
+# inputs: static CMOS on VDD, 0.8 ns from 10% to 90%
+set_input_transition 0.8 [get_ports {S1 S2 TRIM[*]}]
+
+# loads: 16 bank sides of switch gates at 1.8 fF/um, plus 0.1 pF of wiring
+# EN_B: 16 x 18.4 um; EN_C: 16 x 15.76 um (base switches)
+set_load 0.630 [get_ports EN_B]
+set_load 0.554 [get_ports EN_C]
+# TA: 16 x 0.6, 1.2, 2.4, 4.82, 9.64, 19.28 um
+set_load 0.117 [get_ports {TA[0]}]
+set_load 0.135 [get_ports {TA[1]}]
+set_load 0.169 [get_ports {TA[2]}]
+set_load 0.239 [get_ports {TA[3]}]
+set_load 0.378 [get_ports {TA[4]}]
+set_load 0.655 [get_ports {TA[5]}]
+# TB: 16 x 0.42, 0.76, 1.52, 3.04, 6.08, 12.14 um
+set_load 0.112 [get_ports {TB[0]}]
+set_load 0.122 [get_ports {TB[1]}]
+set_load 0.144 [get_ports {TB[2]}]
+set_load 0.188 [get_ports {TB[3]}]
+set_load 0.275 [get_ports {TB[4]}]
+set_load 0.450 [get_ports {TB[5]}]
+# TC: 16 x 0.42, 0.65, 1.3, 2.6, 5.2, 10.4 um
+set_load 0.112 [get_ports {TC[0]}]
+set_load 0.119 [get_ports {TC[1]}]
+set_load 0.137 [get_ports {TC[2]}]
+set_load 0.175 [get_ports {TC[3]}]
+set_load 0.250 [get_ports {TC[4]}]
+set_load 0.400 [get_ports {TC[5]}]
+# complements: 16 PMOS gates of 0.42 um each
+set_load 0.112 [get_ports {EN_BB EN_CB TAB[*] TBB[*] TCB[*]}]

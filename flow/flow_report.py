@@ -10,6 +10,10 @@ Prints, as "name = number" lines, only when every one was read:
                        (reports/.../6_corner_slack.rpt, by flow/corner_slack.tcl)
   setup_slack_ns, hold_slack_ns   the worst of the two corners; each must equal
                        the flow's own final metric (6_report.json) within 1 ps
+  derate_setup_ns, derate_hold_ns   what the 5% derate took off the worst
+                       setup and hold slack; the final report's SDC
+                       (6_1_fill.sdc) must hold -late 1.05 and -early 0.95, and
+                       each corner's slack must be lower with it than without
   drc_violations       the detailed router's count (5_2_route.json), equal to
                        the entries of its DRC report (5_route_drc.rpt) and to
                        the last count in its log
@@ -74,25 +78,38 @@ def figures(work):
 
     # timing at each corner
     p = os.path.join(reports, "6_corner_slack.rpt")
-    slack = {}
+    slack, plain = {}, {}
     for line in read(p).splitlines():
-        m = re.fullmatch(r"corner (\S+) setup_slack_ns (\S+) hold_slack_ns (\S+)", line.strip())
+        m = re.fullmatch(r"(corner|underated) (\S+) setup_slack_ns (\S+) hold_slack_ns (\S+)", line.strip())
         if not m:
             raise ReportError(f"{p}: line not understood: {line!r}")
         try:
-            slack[m.group(1)] = (float(m.group(2)), float(m.group(3)))
+            (slack if m.group(1) == "corner" else plain)[m.group(2)] = (float(m.group(3)), float(m.group(4)))
         except ValueError:
             raise ReportError(f"{p}: not numbers: {line!r}")
-    if sorted(slack) != sorted(CORNERS):
-        raise ReportError(f"{p}: corners {sorted(slack)}, not {sorted(CORNERS)}")
+    for d in (slack, plain):
+        if sorted(d) != sorted(CORNERS):
+            raise ReportError(f"{p}: corners {sorted(d)}, not {sorted(CORNERS)}")
     for c in CORNERS:
-        for v in slack[c]:
+        for v in slack[c] + plain[c]:
             if v != v or abs(v) > 1e6:
                 raise ReportError(f"{p}: corner {c} slack {v} (unconstrained or not timed)")
+        for i, what in enumerate(("setup", "hold")):
+            if not slack[c][i] < plain[c][i]:
+                raise ReportError(f"{p}: corner {c} {what} slack {slack[c][i]} with the derate, "
+                                  f"{plain[c][i]} without: the derate did not act")
         out[f"setup_slack_{c}_ns"] = slack[c][0]
         out[f"hold_slack_{c}_ns"] = slack[c][1]
     out["setup_slack_ns"] = min(slack[c][0] for c in CORNERS)
     out["hold_slack_ns"] = min(slack[c][1] for c in CORNERS)
+    out["derate_setup_ns"] = min(plain[c][0] for c in CORNERS) - out["setup_slack_ns"]
+    out["derate_hold_ns"] = min(plain[c][1] for c in CORNERS) - out["hold_slack_ns"]
+
+    # the derate in the SDC that the final report read
+    p = os.path.join(work, "results", "sky130hd", base, "6_1_fill.sdc")
+    derate = re.findall(r"^\s*set_timing_derate\s+(.*?)\s*$", read(p), flags=re.M)
+    if sorted(" ".join(d.split()) for d in derate) != ["-early 0.9500", "-late 1.0500"]:
+        raise ReportError(f"{p}: derate {derate}, not -late 1.05 and -early 0.95 alone")
 
     p = os.path.join(logs, "6_report.json")
     fin = metrics(p)

@@ -4,11 +4,12 @@
 Reads the OpenROAD flow's 6_final.v (structural Verilog of sky130_fd_sc_hd
 cells) and writes
 
-    .subckt forcel_ctrl S1 S2 EN_B EN_BB EN_C EN_CB VDD VSS
+    .subckt forcel_ctrl S1 S2 TRIM0 .. TRIM5 EN_B EN_BB EN_C EN_CB
+    + TA0 .. TA5 TAB0 .. TAB5 TB0 .. TB5 TBB0 .. TBB5 TC0 .. TC5 TCB0 .. TCB5 VDD VSS
     xNAME pins... sky130_fd_sc_hd__CELL
     .ends forcel_ctrl
 
-with each instance's pins in the order of the kit's own SPICE subcircuit
+with bus bits named without brackets (TRIM[0] -> TRIM0), each instance's pins in the order of the kit's own SPICE subcircuit
 ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice) and
 the supplies tied as the flow's grid ties them: VGND and VNB to VSS, VPWR and
 VPB to VDD. Physical-only cells are dropped: tap cells, fill cells and decap
@@ -16,10 +17,9 @@ cells (supply pins only; the flow's fill list holds no decaps, so none are
 placed in this flow). Antenna diodes, if the router adds any, are kept: they
 load their nets.
 
-The header names the script, the flow's sources (with their SHA-256) and the
-tools that ran, read from the flow's logs, and nothing that changes from run
-to run of the same sources (no dates, no paths), so that a rerun can be
-compared with the committed file.
+The header names the script and the flow's sources (with their SHA-256), and
+nothing that changes from run to run of the same sources (no dates, no
+paths), so that a rerun can be compared with the committed file.
 
 Usage: netlist_to_spice.py FLOW_WORK_HOME OUT.spice
 """
@@ -30,7 +30,13 @@ import sys
 from collections import Counter
 
 SUBCKT = "forcel_ctrl"
-PORTS = ["S1", "S2", "EN_B", "EN_BB", "EN_C", "EN_CB"]  # then VDD VSS
+BUSES = ["TA", "TAB", "TB", "TBB", "TC", "TCB"]
+# Verilog port bit -> SPICE port, in the subcircuit's order (then VDD VSS)
+PORT_BITS = ([("S1", "S1"), ("S2", "S2")] + [(f"TRIM[{k}]", f"TRIM{k}") for k in range(6)]
+             + [(p, p) for p in ("EN_B", "EN_BB", "EN_C", "EN_CB")]
+             + [(f"{b}[{k}]", f"{b}{k}") for b in BUSES for k in range(6)])
+PORTS = [sp for _, sp in PORT_BITS]
+SPICE_PORT = dict(PORT_BITS)
 SUPPLY = {"VGND": "VSS", "VNB": "VSS", "VPWR": "VDD", "VPB": "VDD"}
 PHYSICAL_ONLY = re.compile(r"^sky130_fd_sc_hd__(tapvpwrvgnd_\d+|tap_\d+|fill_\d+|decap_\d+)$")
 # the kit's output pin names, for the comments only
@@ -71,12 +77,14 @@ def strip_comments(text):
     return re.sub(r"//[^\n]*", " ", text)
 
 
-IDENT = r"(?:\\\S+\s|[A-Za-z_][A-Za-z0-9_$]*)"
+IDENT = r"(?:\\\S+\s|[A-Za-z_][A-Za-z0-9_$]*(?:\s*\[\d+\])?)"
 
 
 def ident(tok):
     tok = tok.strip()
-    return tok[1:] if tok.startswith("\\") else tok
+    if tok.startswith("\\"):
+        return tok[1:]
+    return re.sub(r"\s+", "", tok)
 
 
 def parse_verilog(path, top):
@@ -93,13 +101,17 @@ def parse_verilog(path, top):
     for s in stmts:
         kw = s.split(None, 1)[0]
         if kw in ("input", "output", "inout"):
-            if "[" in s:
-                raise NetlistError(f"bus port not handled: {s}")
-            for name in s.split(None, 1)[1].split(","):
-                ports[ident(name)] = kw
+            rest = s.split(None, 1)[1]
+            bm = re.fullmatch(r"\[\s*(\d+)\s*:\s*(\d+)\s*\]\s*(.*)", rest, flags=re.S)
+            for name in (bm.group(3) if bm else rest).split(","):
+                if bm:
+                    hi, lo = int(bm.group(1)), int(bm.group(2))
+                    for k in range(min(hi, lo), max(hi, lo) + 1):
+                        ports[f"{ident(name)}[{k}]"] = kw
+                else:
+                    ports[ident(name)] = kw
         elif kw == "wire":
-            if "[" in s.split(None, 1)[1].split()[0]:
-                raise NetlistError(f"bus wire not handled: {s}")
+            pass  # nets are named by the connections
         elif kw == "assign":
             am = re.fullmatch(r"assign\s+(" + IDENT + r")\s*=\s*(" + IDENT + r")\s*", s + " ", flags=re.S)
             if not am:
@@ -119,8 +131,8 @@ def parse_verilog(path, top):
             if conns.count(".") != len(pins):
                 raise NetlistError(f"{name}: connections not understood: {conns}")
             instances.append((cell, name, pins))
-    if sorted(ports) != sorted(PORTS):
-        raise NetlistError(f"ports {sorted(ports)} are not {sorted(PORTS)}")
+    if sorted(ports) != sorted(SPICE_PORT):
+        raise NetlistError(f"ports {sorted(ports)} are not {sorted(SPICE_PORT)}")
     return ports, instances, assigns
 
 
@@ -131,23 +143,6 @@ def spice_name(name, used):
         out, k = f"{base}_{k}", k + 1
     used.add(out.lower())
     return out
-
-
-def flow_tools(work):
-    """The tools' versions, read from the flow's logs."""
-    logs = os.path.join(work, "logs", "sky130hd", SUBCKT, "base")
-    tools = []
-    for log, pat in (("1_2_yosys.log", r"(Yosys \S+)"), ("6_report.log", r"(OpenROAD \S+)")):
-        p = os.path.join(logs, log)
-        try:
-            m = re.search(pat, open(p, errors="replace").read())
-        except OSError as e:
-            raise NetlistError(f"cannot read {p}: {e}")
-        if not m:
-            raise NetlistError(f"no tool version in {p}")
-        tools.append(m.group(1))
-    tools.append("OpenROAD-flow-scripts ($FLOW_HOME)")
-    return tools
 
 
 def convert(work, out_path):
@@ -176,7 +171,7 @@ def convert(work, out_path):
             alias[rb] = ra
 
     used = {p.lower() for p in PORTS} | {"vdd", "vss"}
-    net_names = {p: p for p in PORTS}
+    net_names = dict(SPICE_PORT)
     dropped, kept = Counter(), Counter()
     lines = []
     inst_used = set()
@@ -229,24 +224,16 @@ def convert(work, out_path):
             digests.append(f"*   {s}  sha256 {hashlib.sha256(f.read()).hexdigest()[:16]}")
     cells = ", ".join(f"{n} {c.replace('sky130_fd_sc_hd__', '')}" for c, n in sorted(kept.items()))
     drop = ", ".join(f"{n} {c.replace('sky130_fd_sc_hd__', '')}" for c, n in sorted(dropped.items())) or "none"
+    ports = [PORTS[:8], PORTS[8:12], PORTS[12:24], PORTS[24:36], PORTS[36:48] + ["VDD", "VSS"]]
     head = [
-        f"* {SUBCKT}: Forcel's mode decode, the gate netlist of its OpenROAD flow as SPICE of kit cells.",
-        "* GENERATED FILE, do not edit: written by flow/netlist_to_spice.py (make ctrl, or",
-        "* flow/run_flow.sh --write) from the flow's 6_final.v, that is from the stock",
-        "* OpenROAD-flow-scripts flow on sky130hd run by flow/run_flow.sh on these sources:",
+        f"* {SUBCKT}: Forcel's mode and trim decode, the gate netlist of its OpenROAD flow",
+        "* GENERATED FILE, do not edit: written by flow/netlist_to_spice.py (make ctrl CTRL_WRITE=1)",
+        "* from the flow's 6_final.v, on these sources:",
         *digests,
-        "* tools: " + "; ".join(flow_tools(work)),
-        "* Decode (rtl/forcel_ctrl.sv): EN_B = S1 | S2, EN_BB = !EN_B, EN_C = S2, EN_CB = !EN_C;",
-        "* the unspecified code 01 maps to mode 1. The drivers were sized by the flow's",
-        "* resizer for the loads in flow/constraint.sdc (0.8 pF on EN_B and EN_C, 30 fF",
-        "* on EN_BB and EN_CB: the banks' switch gates).",
-        f"* logic cells: {sum(kept.values())} ({cells}).",
-        "* Physical-only cells (tap, fill, decap) are left out: the flow writes 6_final.v",
-        f"* without them, and any found there are dropped (found: {drop}); the flow's fill",
-        "* list holds no decap, so none is placed. Supplies as the flow's grid ties them:",
-        "* VGND, VNB -> VSS; VPWR, VPB -> VDD. Pin order: the kit's SPICE subcircuits.",
+        f"* logic cells: {sum(kept.values())} ({cells}); physical-only dropped: {drop}",
         "",
-        f".subckt {SUBCKT} {' '.join(PORTS)} VDD VSS",
+        f".subckt {SUBCKT} {' '.join(ports[0])}",
+        *(f"+ {' '.join(p)}" for p in ports[1:]),
         *lines,
         f".ends {SUBCKT}",
     ]

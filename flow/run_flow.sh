@@ -70,7 +70,9 @@ def subckt(path):
             continue
         if w[0].lower() == ".subckt" and w[1] == "forcel_ctrl":
             inside = True
-        if inside:
+        if inside and w[0].startswith("+") and lines:     # continuation lines joined
+            lines[-1] += " " + " ".join([w[0][1:]] + w[1:] if w[0] != "+" else w[1:])
+        elif inside:
             lines.append(" ".join(w))
             if w[0].lower() == ".ends":
                 return lines

@@ -1,12 +1,13 @@
 #!/usr/bin/env bash
 # Runs tb_forcel_ctrl.sv on forcel_ctrl.sv in Icarus (iverilog -g2012) and in
-# Verilator (--binary), each on every code of S1 S2, and prints the figures
+# Verilator (--binary), each on all 256 codes of S1 S2 TRIM[5:0], and prints
 #   codes_checked = N   (codes each simulator checked; both must agree)
-#   rtl_failures = N    (mismatches against the bench's mode table, both simulators)
+#   rtl_failures = N    (codes wrong or unknown against the bench's tables, both simulators)
 #   failures = N        (all mismatches)
-# With --netlist (under signoff), the same table is applied to the gate netlist
-# that signoff simulates ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) by rtl/gate_check.py:
-#   netlist_codes_checked = N, netlist_failures = N
+# With --netlist (under signoff), the same tables are applied to the gate netlist
+# that signoff simulates ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) by rtl/gate_check.py,
+# all 256 codes as static levels in one DC sweep:
+#   netlist_codes_checked = N, netlist_failures = N (outputs wrong or between rails)
 # and failures counts those too.
 # Usage: rtl/run_tb.sh [--netlist] [WORKDIR]   (default build/rtl under the root)
 # Exits non-zero, printing no figure, if a simulator is missing, fails to
@@ -49,7 +50,7 @@ for sim in icarus verilator; do
   [ "$n_codes" = 1 ] && [ "$n_fail" = 1 ] || die "$sim printed no single codes_checked and failures line (see $log)"
   c=$(sed -nE 's/^codes_checked = ([0-9]+)$/\1/p' "$log")
   f=$(sed -nE 's/^failures = ([0-9]+)$/\1/p' "$log")
-  [ "$c" -eq 4 ] || die "$sim checked $c codes, not 4"
+  [ "$c" -eq 256 ] || die "$sim checked $c codes, not 256"
   [ -z "$codes" ] || [ "$codes" = "$c" ] || die "the simulators checked $codes and $c codes"
   codes=$c
   total_fail=$((total_fail + f))
@@ -63,7 +64,7 @@ if [ $netlist = 1 ]; then
   echo "$gate" | grep -E '^netlist: ' >&2 || true
   gc=$(echo "$gate" | sed -nE 's/^netlist_codes_checked = ([0-9]+)$/\1/p')
   gf=$(echo "$gate" | sed -nE 's/^netlist_failures = ([0-9]+)$/\1/p')
-  [ "$gc" = 4 ] && [ -n "$gf" ] || die "the gate netlist check printed no counts"
+  [ "$gc" = 256 ] && [ -n "$gf" ] || die "the gate netlist check printed no counts"
   total_fail=$((total_fail + gf))
 fi
 echo "codes_checked = $codes"
