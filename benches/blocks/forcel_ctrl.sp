@@ -1,62 +1,124 @@
-forcel_ctrl block bench: decode of all four codes, loaded by 8 banks
-* S1 S2 step through 11, 10, 00, 01 (100 ns each, 1 ns edges); each output is
-* read at the end of each code as a 0/1 level (above or below VDD/2) and
-* compared with EN_B = S1 | S2, EN_C = S2 and their complements.
-* Load: the 8 banks of the filter, their nodes held at the common mode.
+forcel_ctrl block bench: mode and trim decode into the 8 banks
+* 18 codes of S1 S2 TRIM, 25 ns each, 1 ns edges: 11/0, 11/63, 10/63, 00/63,
+* 01/63, 01/29, 11/29, 10/29, 00/29, 00/0, 10/0, a walking one in mode 1, 11/0.
+* Levels read at the end of each code against the mode and trim tables;
+* delays from each input edge's midpoint to the last VDD/2 crossing of every
+* output. Load: the filter's 8 banks, their nodes held at the common mode.
 
 .param vcm = 1.0
 
 VDD  VDD 0 {vdd}
 VCM  CM  0 {vcm}
-VS1  S1  0 pwl(0 {vdd} 100n {vdd} 101n {vdd} 200n {vdd} 201n 0 300n 0 301n 0)
-VS2  S2  0 pwl(0 {vdd} 100n {vdd} 101n 0 200n 0 201n 0 300n 0 301n {vdd})
+* the code sequence
+VS1    S1    0 pwl(0 {vdd} 75n {vdd} 76n 0 150n 0 151n {vdd} 200n {vdd} 201n 0 250n 0 251n {vdd})
+VS2    S2    0 pwl(0 {vdd} 50n {vdd} 51n 0 100n 0 101n {vdd} 175n {vdd} 176n 0 275n 0 276n {vdd})
+VTRIM0 TRIM0 0 pwl(0 0 25n 0 26n {vdd} 225n {vdd} 226n 0 275n 0 276n {vdd} 300n {vdd} 301n 0)
+VTRIM1 TRIM1 0 pwl(0 0 25n 0 26n {vdd} 125n {vdd} 126n 0 300n 0 301n {vdd} 325n {vdd} 326n 0)
+VTRIM2 TRIM2 0 pwl(0 0 25n 0 26n {vdd} 225n {vdd} 226n 0 325n 0 326n {vdd} 350n {vdd} 351n 0)
+VTRIM3 TRIM3 0 pwl(0 0 25n 0 26n {vdd} 225n {vdd} 226n 0 350n 0 351n {vdd} 375n {vdd} 376n 0)
+VTRIM4 TRIM4 0 pwl(0 0 25n 0 26n {vdd} 225n {vdd} 226n 0 375n 0 376n {vdd} 400n {vdd} 401n 0)
+VTRIM5 TRIM5 0 pwl(0 0 25n 0 26n {vdd} 125n {vdd} 126n 0 400n 0 401n {vdd} 425n {vdd} 426n 0)
 
-XDUT S1 S2 EN_B EN_BB EN_C EN_CB VDD 0 forcel_ctrl
+XDUT S1 S2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 EN_B EN_BB EN_C EN_CB
++ TA0 TA1 TA2 TA3 TA4 TA5 TAB0 TAB1 TAB2 TAB3 TAB4 TAB5
++ TB0 TB1 TB2 TB3 TB4 TB5 TBB0 TBB1 TBB2 TBB3 TBB4 TBB5
++ TC0 TC1 TC2 TC3 TC4 TC5 TCB0 TCB1 TCB2 TCB3 TCB4 TCB5 VDD 0 forcel_ctrl
 
-XL1 CM CM EN_B EN_BB EN_C EN_CB VDD 0 forcel_bank
-XL2 CM CM EN_B EN_BB EN_C EN_CB VDD 0 forcel_bank
-XL3 CM CM EN_B EN_BB EN_C EN_CB VDD 0 forcel_bank
-XL4 CM CM EN_B EN_BB EN_C EN_CB VDD 0 forcel_bank
-XL5 CM CM EN_B EN_BB EN_C EN_CB VDD 0 forcel_bank
-XL6 CM CM EN_B EN_BB EN_C EN_CB VDD 0 forcel_bank
-XL7 CM CM EN_B EN_BB EN_C EN_CB VDD 0 forcel_bank
-XL8 CM CM EN_B EN_BB EN_C EN_CB VDD 0 forcel_bank
+XL1 CM CM EN_B EN_BB EN_C EN_CB
++ TA0 TA1 TA2 TA3 TA4 TA5 TAB0 TAB1 TAB2 TAB3 TAB4 TAB5
++ TB0 TB1 TB2 TB3 TB4 TB5 TBB0 TBB1 TBB2 TBB3 TBB4 TBB5
++ TC0 TC1 TC2 TC3 TC4 TC5 TCB0 TCB1 TCB2 TCB3 TCB4 TCB5 VDD 0 forcel_bank
+XL2 CM CM EN_B EN_BB EN_C EN_CB
++ TA0 TA1 TA2 TA3 TA4 TA5 TAB0 TAB1 TAB2 TAB3 TAB4 TAB5
++ TB0 TB1 TB2 TB3 TB4 TB5 TBB0 TBB1 TBB2 TBB3 TBB4 TBB5
++ TC0 TC1 TC2 TC3 TC4 TC5 TCB0 TCB1 TCB2 TCB3 TCB4 TCB5 VDD 0 forcel_bank
+XL3 CM CM EN_B EN_BB EN_C EN_CB
++ TA0 TA1 TA2 TA3 TA4 TA5 TAB0 TAB1 TAB2 TAB3 TAB4 TAB5
++ TB0 TB1 TB2 TB3 TB4 TB5 TBB0 TBB1 TBB2 TBB3 TBB4 TBB5
++ TC0 TC1 TC2 TC3 TC4 TC5 TCB0 TCB1 TCB2 TCB3 TCB4 TCB5 VDD 0 forcel_bank
+XL4 CM CM EN_B EN_BB EN_C EN_CB
++ TA0 TA1 TA2 TA3 TA4 TA5 TAB0 TAB1 TAB2 TAB3 TAB4 TAB5
++ TB0 TB1 TB2 TB3 TB4 TB5 TBB0 TBB1 TBB2 TBB3 TBB4 TBB5
++ TC0 TC1 TC2 TC3 TC4 TC5 TCB0 TCB1 TCB2 TCB3 TCB4 TCB5 VDD 0 forcel_bank
+XL5 CM CM EN_B EN_BB EN_C EN_CB
++ TA0 TA1 TA2 TA3 TA4 TA5 TAB0 TAB1 TAB2 TAB3 TAB4 TAB5
++ TB0 TB1 TB2 TB3 TB4 TB5 TBB0 TBB1 TBB2 TBB3 TBB4 TBB5
++ TC0 TC1 TC2 TC3 TC4 TC5 TCB0 TCB1 TCB2 TCB3 TCB4 TCB5 VDD 0 forcel_bank
+XL6 CM CM EN_B EN_BB EN_C EN_CB
++ TA0 TA1 TA2 TA3 TA4 TA5 TAB0 TAB1 TAB2 TAB3 TAB4 TAB5
++ TB0 TB1 TB2 TB3 TB4 TB5 TBB0 TBB1 TBB2 TBB3 TBB4 TBB5
++ TC0 TC1 TC2 TC3 TC4 TC5 TCB0 TCB1 TCB2 TCB3 TCB4 TCB5 VDD 0 forcel_bank
+XL7 CM CM EN_B EN_BB EN_C EN_CB
++ TA0 TA1 TA2 TA3 TA4 TA5 TAB0 TAB1 TAB2 TAB3 TAB4 TAB5
++ TB0 TB1 TB2 TB3 TB4 TB5 TBB0 TBB1 TBB2 TBB3 TBB4 TBB5
++ TC0 TC1 TC2 TC3 TC4 TC5 TCB0 TCB1 TCB2 TCB3 TCB4 TCB5 VDD 0 forcel_bank
+XL8 CM CM EN_B EN_BB EN_C EN_CB
++ TA0 TA1 TA2 TA3 TA4 TA5 TAB0 TAB1 TAB2 TAB3 TAB4 TAB5
++ TB0 TB1 TB2 TB3 TB4 TB5 TBB0 TBB1 TBB2 TBB3 TBB4 TBB5
++ TC0 TC1 TC2 TC3 TC4 TC5 TCB0 TCB1 TCB2 TCB3 TCB4 TCB5 VDD 0 forcel_bank
+
+* KLU: about five times faster than Sparse on this load
+.option klu
 
 .control
 set num_threads=1
-save v(vdd) v(s1) v(s2) v(en_b) v(en_bb) v(en_c) v(en_cb)
-tran 0.1n 400n
+save v(vdd) v(s1) v(s2) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(en_b) v(en_bb) v(en_c) v(en_cb) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(tab0) v(tab1) v(tab2) v(tab3) v(tab4) v(tab5) v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tbb0) v(tbb1) v(tbb2) v(tbb3) v(tbb4) v(tbb5) v(tc0) v(tc1) v(tc2) v(tc3) v(tc4) v(tc5) v(tcb0) v(tcb1) v(tcb2) v(tcb3) v(tcb4) v(tcb5)
+* free steps between the edges, then a uniform 0.05 ns grid: 500 points a code
+tran 0.05n 450n 0 2n
+linearize v(vdd) v(s1) v(s2) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(en_b) v(en_bb) v(en_c) v(en_cb) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(tab0) v(tab1) v(tab2) v(tab3) v(tab4) v(tab5) v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tbb0) v(tbb1) v(tbb2) v(tbb3) v(tbb4) v(tbb5) v(tc0) v(tc1) v(tc2) v(tc3) v(tc4) v(tc5) v(tcb0) v(tcb1) v(tcb2) v(tcb3) v(tcb4) v(tcb5)
 let hv = v(vdd)[0]/2
-* 50% delays into the bank load: EN_C falls at 100 ns, EN_B falls at 200 ns,
-* both rise at 300 ns
-meas tran tpd_enc_fall trig v(s2) val=$&hv fall=1 targ v(en_c) val=$&hv fall=1
-meas tran tpd_enb_fall trig v(s1) val=$&hv fall=1 targ v(en_b) val=$&hv fall=1
-meas tran tpd_enc_rise trig v(s2) val=$&hv rise=1 targ v(en_c) val=$&hv rise=1
-meas tran tpd_enb_rise trig v(s2) val=$&hv rise=1 targ v(en_b) val=$&hv rise=1
-let t_en_max_ns = 1e9*max(max(tpd_enc_fall, tpd_enb_fall), max(tpd_enc_rise, tpd_enb_rise))
-print t_en_max_ns
-* levels: on a uniform 0.1 ns grid, read at the end of each code
-linearize v(vdd) v(s1) v(s2) v(en_b) v(en_bb) v(en_c) v(en_cb)
-let hv = v(vdd)[0]/2
-let decode_errors = 0
-let k = 0
-foreach code 11 10 00 01
-  let ik = 950 + 1000*k
-  let in1 = v(s1)[$&ik] gt hv
-  let in2 = v(s2)[$&ik] gt hv
-  let en_b_$code = v(en_b)[$&ik] gt hv
-  let en_bb_$code = v(en_bb)[$&ik] gt hv
-  let en_c_$code = v(en_c)[$&ik] gt hv
-  let en_cb_$code = v(en_cb)[$&ik] gt hv
-  let want_b = (in1 + in2) gt 0.5
-  let want_c = in2
-  let decode_errors = decode_errors + (en_b_$code ne want_b) + (en_bb_$code ne 1 - want_b)
-  let decode_errors = decode_errors + (en_c_$code ne want_c) + (en_cb_$code ne 1 - want_c)
-  print en_b_$code en_bb_$code en_c_$code en_cb_$code
-  let k = k + 1
+let dt = 0.05n
+let ncode = 18
+* input levels and the wanted outputs, as vectors over time
+let l_s1 = v(s1) gt hv
+let l_s2 = v(s2) gt hv
+let w_en_b = (l_s1 + l_s2) gt 0.5
+let w_en_bb = 1 - w_en_b
+let w_en_c = l_s2
+let w_en_cb = 1 - w_en_c
+foreach k 0 1 2 3 4 5
+  let w_ta$k = v(trim$k) gt hv
+  let w_tab$k = 1 - w_ta$k
+  let w_tb$k = w_ta$k * w_en_b
+  let w_tbb$k = 1 - w_tb$k
+  let w_tc$k = w_ta$k * w_en_c
+  let w_tcb$k = 1 - w_tc$k
 end
-* every code was read
+let decode_errors = 0
+let t_en_max_ns = 0
+let t_trim_max_ns = 0
+let outputs_read = 0
+foreach o en_b en_bb en_c en_cb ta0 ta1 ta2 ta3 ta4 ta5 tab0 tab1 tab2 tab3 tab4 tab5 tb0 tb1 tb2 tb3 tb4 tb5 tbb0 tbb1 tbb2 tbb3 tbb4 tbb5 tc0 tc1 tc2 tc3 tc4 tc5 tcb0 tcb1 tcb2 tcb3 tcb4 tcb5
+  let lv = v($o) gt hv
+  let wv = w_$o
+  let tmax = 0
+  let k = 0
+  while k < ncode
+    * level 0.5 ns before the next code
+    let ie = 500*k + 489
+    let decode_errors = decode_errors + (lv[$&ie] ne wv[$&ie])
+    * time at the wrong level after the code's edge (midpoint 0.5 ns in)
+    if k > 0
+      let i0 = 500*k
+      let sl = lv[$&i0,$&ie]
+      let nw = length(sl)*mean(abs(sl - lv[$&ie]))
+      let tmax = max(tmax, nw*dt - 0.5n)
+    end
+    let k = k + 1
+  end
+  if length(lv) ge 9000
+    let outputs_read = outputs_read + 1
+  end
+  * the first four are the enables
+  if outputs_read le 4
+    let t_en_max_ns = max(t_en_max_ns, 1e9*tmax)
+  else
+    let t_trim_max_ns = max(t_trim_max_ns, 1e9*tmax)
+  end
+end
+let t_max_ns = max(t_en_max_ns, t_trim_max_ns)
 let codes_read = k
-print decode_errors codes_read
+print t_en_max_ns t_trim_max_ns t_max_ns
+print decode_errors codes_read outputs_read
 .endc
 .end
