@@ -57,7 +57,7 @@ XL8 CM CM EN_B EN_BB EN_C EN_CB
 + TB0 TB1 TB2 TB3 TB4 TB5 TBB0 TBB1 TBB2 TBB3 TBB4 TBB5
 + TC0 TC1 TC2 TC3 TC4 TC5 TCB0 TCB1 TCB2 TCB3 TCB4 TCB5 VDD 0 forcel_bank
 
-* KLU: about five times faster than Sparse on this load
+* KLU: about four times faster than Sparse on this load
 .option klu
 
 .control
@@ -94,7 +94,7 @@ foreach o en_b en_bb en_c en_cb ta0 ta1 ta2 ta3 ta4 ta5 tab0 tab1 tab2 tab3 tab4
   let tmax = 0
   let k = 0
   while k < ncode
-    * level 0.5 ns before the next code
+    * level 0.55 ns before the next code
     let ie = 500*k + 489
     let decode_errors = decode_errors + (lv[$&ie] ne wv[$&ie])
     * time at the wrong level after the code's edge (midpoint 0.5 ns in)

@@ -36,3 +36,5 @@
 - **The behavioural model's first fit read fo 0.7 to 0.8% high in every mode (model bench, tt_1v80_27, 2026-12-22).** Cause: G and Gx came from the schematic cells alone, while 16 of the filter's 24 cells sit in the drawn pole, whose extracted cells read G 75.23 against 75.65 uS and Gx 87.80 against 88.26 uS. Fix: the pole bench's deck (benches/pole.sp, which the model bench runs too) also drives each node pair, and Y H (Y the pole's node admittance, H its transfer) gives the drawn cells' own G and Gx, which the model takes for the cells inside the poles: fo within 0.05% and image rejection within 0.03 dB of the transistors at tt.
 - **The model's THD and IM3 read nan at the first run.** Cause: the cells deck's DC sweep moved only forcel_gm's input, so forcel_gmx's cubic fitted 0/0. Fix: a sweep for each cell, and the bench fails on any parameter that is not finite.
 - **The decode's flow missed setup by 0.04 ns at the slow corner.** Cause: its first SDC budget, 2.0 ns from S to EN (about the 1.77 ns of the hand-drawn decode at ss_1v62_m40), left too little for a lone buf_16 into 0.8 pF at the kit's ss, -40 C, 1.60 V Liberty view (1.34 ns). Fix: a 2.5 ns budget (the levels are static, so no rate binds): setup slack 0.29 ns slow, 1.80 ns fast; the generated netlist's enables settle in 0.69 / 1.18 / 0.53 ns at tt / ss / ff into the banks (blk_ctrl, logic helper's runs, 2026-12-22), against 1.08 / 1.77 / 0.99 ns for the hand-drawn cell.
+- **The decode's block bench took over 5 min a corner once it carried the trim lines.** Cause: 16 bank sides of trim switches (about 1,000 devices with the gate netlist) under Sparse, with the step held at 0.05 ns by the transient's print step for all 450 ns. Fix: KLU and free steps between the edges (at most 2 ns), read on a 0.05 ns grid afterwards: about 30 s a corner (blk_ctrl at tt_1v80_27 and ss_1v62_m40, 2026-12-23).
+- **A first cut of the decode bench's delay read 2% long.** Cause: the time at the wrong level was a code's 490-point window scaled as if it held 500 points. Fix: scaled by the window's own length.
