@@ -1,5 +1,5 @@
-# forcel_pole: one complex pole of Forcel, the layout core (architecture
-# sections 2 and 6). Run from the project's root by `make layout`:
+# forcel_pole: one complex pole of Forcel, the layout core. Run from the
+# project's root by `make layout`:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/forcel_pole.tcl
 # It draws the two blocks, places the transconductors above the banks, joins
 # them through a short channel, labels every port of the pole in the top cell
@@ -8,7 +8,8 @@
 #   forcel_pole_gm   (layout/forcel_pole_gm.tcl)   XGI XGQ XXI XXQ, I and Q
 #                    interleaved about the block's centre (ABBA slots)
 #   forcel_pole_bank (layout/forcel_pole_bank.tcl) XBI XBQ, one unit-MIM array
-#                    in common centroid inside a ring of dummies, switches below
+#                    in common centroid inside a ring of dummies, switches below,
+#                    its gate lines out to the left edge
 #
 # Channel: six met3 tracks between the blocks, one a net; each block's met4
 # port drops straight onto its net's track through via3. A transconductor drop
@@ -25,7 +26,7 @@ draw_forcel_pole_gm
 # ---- the blocks' ports (um, each block's own coordinates; from its script)
 # facing edges, met4: net {x1 x2}
 set bank_w 264.67
-set bank_h 295.01
+set bank_h 596.605
 set gm_w 238.0
 set gm_h 128.6
 set gm_down {VDD {72.25 77.25} OIP {88.0 91.0} OQP {102.75 105.75}
@@ -38,8 +39,11 @@ set gm_top {VBP {metal3 15.0 127.1 16.5 128.6} VCMFBI {metal3 29.75 127.1 31.25 
             VBN {metal3 162.5 127.1 164.0 128.6} AQN {metal3 177.25 127.1 178.75 128.6}
             AIN {metal3 192.0 127.1 193.5 128.6} VCMFBQ {metal3 206.75 127.1 208.25 128.6}
             VBC {metal3 221.5 127.1 223.0 128.6}}
-set bank_bottom {EN_B {metal3 6.9 0 8.1 1.0} EN_BB {metal3 9.9 0 11.1 1.0}
-                 EN_C {metal3 245.105 0 246.305 1.0} EN_CB {metal3 248.105 0 249.305 1.0}}
+# left edge, met1: the bank's gate lines, 0.4 um on a 0.8 um pitch from y = 1 um
+set bank_left {EN_BB EN_CB TAB0 TAB1 TAB2 TAB3 TAB4 TAB5 TBB0 TBB1 TBB2 TBB3 TBB4 TBB5
+               TCB0 TCB1 TCB2 TCB3 TCB4 TCB5
+               EN_B EN_C TA0 TA1 TA2 TA3 TA4 TA5 TB0 TB1 TB2 TB3 TB4 TB5
+               TC0 TC1 TC2 TC3 TC4 TC5}
 
 # ---- channel: tracks from the top down (widths: supplies 4 um, nodes 2 um),
 # 1.5 um apart and 2 um from either block's edge
@@ -111,11 +115,13 @@ foreach {n r} $gm_top {
     label $n c $layer
     port make
 }
-foreach {n r} $bank_bottom {
-    lassign $r layer x1 y1 x2 y2
-    rect $layer $x1 $y1 $x2 $y2
-    label $n c $layer
+set i 0
+foreach n $bank_left {
+    set y [expr {1.0 + $i * 0.8}]
+    rect metal1 0.0 [expr {$y - 0.2}] 1.0 [expr {$y + 0.2}]
+    label $n c metal1
     port make
+    incr i
 }
 
 select top cell

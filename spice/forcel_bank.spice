@@ -22,18 +22,19 @@ XSN TN EN_B EN_BB EN_C EN_CB
 * ---- base shares, 0.626 of the untrimmed MIM
 * Ca base 2.782 pF, always in
 XCA T VSS sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5 mult=4 m=4
-* Cb base 3.503 pF on EN_B
-XCB T BB sky130_fd_pr__cap_mim_m3_1 w=18.57 l=18.57 mult=5 m=5
+* Cb base 3.505 pF on EN_B, six units: three a column
+XCB T BB sky130_fd_pr__cap_mim_m3_1 w=16.94 l=16.94 mult=6 m=6
 * Cc base 3.002 pF on EN_C
 XCC T BC sky130_fd_pr__cap_mim_m3_1 w=19.22 l=19.22 mult=4 m=4
 * Ron*C of the old Cb switch: 5.25 um a pF
-XMNB BB EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=18.4 l=0.15 nf=8
-+ ad=2.668 pd=20.72 as=3.335 ps=25.9
+* every NMOS one finger, drain and source 0.29 um
+XMNB BB EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=18.4 l=0.15 nf=1
++ ad=5.336 pd=37.38 as=5.336 ps=37.38
 * transmission-gate PMOS, minimum: no drive at VSS
 XMPB BB EN_BB VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 pd=1.42 as=0.1218 ps=1.42
-XMNC BC EN_C VSS VSS sky130_fd_pr__nfet_01v8 w=15.76 l=0.15 nf=8
-+ ad=2.285 pd=18.08 as=2.857 ps=22.6
+XMNC BC EN_C VSS VSS sky130_fd_pr__nfet_01v8 w=15.76 l=0.15 nf=1
++ ad=4.57 pd=32.1 as=4.57 ps=32.1
 XMPC BC EN_CB VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 * ---- trim: bit k is 2^k least parts, 1.29% of each share's untrimmed MIM
@@ -51,23 +52,23 @@ XNA1 BA1 TA1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1
 XPA1 BA1 TAB1 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 XCA2 T BA2 sky130_fd_pr__cap_mim_m3_1 w=10.56 l=10.56 mult=1 m=1
-XNA2 BA2 TA2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=2
-+ ad=0.348 pd=2.98 as=0.696 ps=5.96
+XNA2 BA2 TA2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1
++ ad=0.696 pd=5.38 as=0.696 ps=5.38
 XPA2 BA2 TAB2 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 XCA3 T BA3 sky130_fd_pr__cap_mim_m3_1 w=14.99 l=14.99 mult=1 m=1
-XNA3 BA3 TA3 VSS VSS sky130_fd_pr__nfet_01v8 w=4.82 l=0.15 nf=2
-+ ad=0.6989 pd=5.4 as=1.398 ps=10.8
+XNA3 BA3 TA3 VSS VSS sky130_fd_pr__nfet_01v8 w=4.82 l=0.15 nf=1
++ ad=1.398 pd=10.22 as=1.398 ps=10.22
 XPA3 BA3 TAB3 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 XCA4 T BA4 sky130_fd_pr__cap_mim_m3_1 w=14.99 l=14.99 mult=2 m=2
-XNA4 BA4 TA4 VSS VSS sky130_fd_pr__nfet_01v8 w=9.64 l=0.15 nf=4
-+ ad=1.398 pd=10.8 as=2.097 ps=16.2
+XNA4 BA4 TA4 VSS VSS sky130_fd_pr__nfet_01v8 w=9.64 l=0.15 nf=1
++ ad=2.796 pd=19.86 as=2.796 ps=19.86
 XPA4 BA4 TAB4 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 XCA5 T BA5 sky130_fd_pr__cap_mim_m3_1 w=14.99 l=14.99 mult=4 m=4
-XNA5 BA5 TA5 VSS VSS sky130_fd_pr__nfet_01v8 w=19.28 l=0.15 nf=8
-+ ad=2.796 pd=21.6 as=3.494 ps=27
+XNA5 BA5 TA5 VSS VSS sky130_fd_pr__nfet_01v8 w=19.28 l=0.15 nf=1
++ ad=5.591 pd=39.14 as=5.591 ps=39.14
 XPA5 BA5 TAB5 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 * B parts, in on T_k and EN_B
@@ -87,18 +88,18 @@ XNB2 BB2 TB2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.52 l=0.15 nf=1
 XPB2 BB2 TBB2 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 XCB3 T BB3 sky130_fd_pr__cap_mim_m3_1 w=16.84 l=16.84 mult=1 m=1
-XNB3 BB3 TB3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.04 l=0.15 nf=2
-+ ad=0.4408 pd=3.62 as=0.8816 ps=7.24
+XNB3 BB3 TB3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.04 l=0.15 nf=1
++ ad=0.8816 pd=6.66 as=0.8816 ps=6.66
 XPB3 BB3 TBB3 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 XCB4 T BB4 sky130_fd_pr__cap_mim_m3_1 w=16.84 l=16.84 mult=2 m=2
-XNB4 BB4 TB4 VSS VSS sky130_fd_pr__nfet_01v8 w=6.08 l=0.15 nf=4
-+ ad=0.8816 pd=7.24 as=1.322 ps=10.86
+XNB4 BB4 TB4 VSS VSS sky130_fd_pr__nfet_01v8 w=6.08 l=0.15 nf=1
++ ad=1.763 pd=12.74 as=1.763 ps=12.74
 XPB4 BB4 TBB4 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 XCB5 T BB5 sky130_fd_pr__cap_mim_m3_1 w=16.84 l=16.84 mult=4 m=4
-XNB5 BB5 TB5 VSS VSS sky130_fd_pr__nfet_01v8 w=12.14 l=0.15 nf=6
-+ ad=1.76 pd=13.88 as=2.347 ps=18.51
+XNB5 BB5 TB5 VSS VSS sky130_fd_pr__nfet_01v8 w=12.14 l=0.15 nf=1
++ ad=3.521 pd=24.86 as=3.521 ps=24.86
 XPB5 BB5 TBB5 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 * C parts, in on T_k and EN_C
@@ -118,18 +119,18 @@ XNC2 BC2 TC2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1
 XPC2 BC2 TCB2 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 XCC3 T BC3 sky130_fd_pr__cap_mim_m3_1 w=15.58 l=15.58 mult=1 m=1
-XNC3 BC3 TC3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=2
-+ ad=0.377 pd=3.18 as=0.754 ps=6.36
+XNC3 BC3 TC3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=1
++ ad=0.754 pd=5.78 as=0.754 ps=5.78
 XPC3 BC3 TCB3 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 XCC4 T BC4 sky130_fd_pr__cap_mim_m3_1 w=15.58 l=15.58 mult=2 m=2
-XNC4 BC4 TC4 VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=2
-+ ad=0.754 pd=5.78 as=1.508 ps=11.56
+XNC4 BC4 TC4 VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=1
++ ad=1.508 pd=10.98 as=1.508 ps=10.98
 XPC4 BC4 TCB4 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 XCC5 T BC5 sky130_fd_pr__cap_mim_m3_1 w=15.58 l=15.58 mult=4 m=4
-XNC5 BC5 TC5 VSS VSS sky130_fd_pr__nfet_01v8 w=10.4 l=0.15 nf=6
-+ ad=1.508 pd=12.14 as=2.011 ps=16.19
+XNC5 BC5 TC5 VSS VSS sky130_fd_pr__nfet_01v8 w=10.4 l=0.15 nf=1
++ ad=3.016 pd=21.38 as=3.016 ps=21.38
 XPC5 BC5 TCB5 VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 pd=1.42 as=0.1218 ps=1.42
 .ends forcel_bank_side
