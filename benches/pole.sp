@@ -10,13 +10,15 @@
 * out of N), give the impedance matrix Z = Y^-1 itself, and a common-mode current
 * into the I pair the CMFB's hold on the node: the model bench (forcel.modelbench)
 * reads the node capacitance Im(Y)/w, the drawn cells' own G (Y H) and Gx from them.
-* Enables are ideal sources here: the mode decode is not part of the pole. The
+* Enables and trim lines are ideal sources here: the mode decode is not part of the pole. The
 * pole (its extraction, or with --schematic its cells) comes from signoff.
 .include spice/forcel_bias.spice
 .include spice/forcel_cmfb.spice
 vdd vdd 0 {vdd}
 xbias vbn vbc vbp vcm vdd 0 forcel_bias
-xp aip ain aqp aqn oip oin oqp oqn cfi cfq vbn vbc vbp enb enbb enc encb vdd 0 forcel_pole
+xp aip ain aqp aqn oip oin oqp oqn cfi cfq vbn vbc vbp enb enbb enc encb
++ t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5
++ t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vdd 0 forcel_pole
 xci oip oin vcm cfi vbn vdd 0 forcel_cmfb
 xcq oqp oqn vcm cfq vbn vdd 0 forcel_cmfb
 * mode 1 (S1 S2 = 11): EN_B and EN_C high
@@ -24,6 +26,19 @@ venb enb 0 {vdd}
 eenbb enbb 0 vdd enb 1
 venc enc 0 {vdd}
 eencb encb 0 vdd enc 1
+* trim code 29 = 011101b on A, B and C alike (the untrimmed totals); complements low
+vt0 t0 0 {vdd}
+vt1 t1 0 0
+vt2 t2 0 {vdd}
+vt3 t3 0 {vdd}
+vt4 t4 0 {vdd}
+vt5 t5 0 0
+etb0 tb0 0 vdd t0 1
+etb1 tb1 0 vdd t1 1
+etb2 tb2 0 vdd t2 1
+etb3 tb3 0 vdd t3 1
+etb4 tb4 0 vdd t4 1
+etb5 tb5 0 vdd t5 1
 * inputs centred on VCM; AC: a unit differential on I, then on Q
 bcm cmsrc 0 v=v(vcm)
 vaip aip cmsrc dc 0 ac 0
