@@ -26,7 +26,7 @@ draw_forcel_pole_gm
 # ---- the blocks' ports (um, each block's own coordinates; from its script)
 # facing edges, met4: net {x1 x2}
 set bank_w 264.67
-set bank_h 596.605
+set bank_h 617.105
 set gm_w 238.0
 set gm_h 128.6
 set gm_down {VDD {72.25 77.25} OIP {88.0 91.0} OQP {102.75 105.75}

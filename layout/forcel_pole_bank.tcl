@@ -40,7 +40,7 @@ namespace eval forcel_bank_lay {
     variable px 27.0
     variable py 22.0
     # y of the bottom dummy row's centre: the join lines run under it
-    variable y0 77.5
+    variable y0 98.0
     variable nrow 22
     # unit sizes (um, square) and their net class
     variable wu
@@ -48,8 +48,8 @@ namespace eval forcel_bank_lay {
                   A0 5.2 A1 7.42 A2 10.56 B0 5.86 B1 8.35 B2 11.87
                   C0 5.41 C1 7.72 C2 10.97 D 19.81}
     # rows of the L and R columns (bottom up); CA's plate is VSS
-    variable rowsL {A0 C0 B1 A2 C2 B3 CA BC BB A5 B5 C5 BB A4 C4 B4 C5 B5 A5 BB BC CA}
-    variable rowsR {B0 A1 C1 B2 A3 C3 CA BC BB A5 B5 C5 B4 C4 A4 BB C5 B5 A5 BB BC CA}
+    variable rowsL {A0 C0 B1 A2 C2 B3 A4 B4 C4 A5 B5 C5 C5 B5 A5 CA BC BB BB BB BC CA}
+    variable rowsR {B0 A1 C1 B2 A3 C3 C4 B4 A4 A5 B5 C5 C5 B5 A5 CA BC BB BB BB BC CA}
     # tracks, x - column centre = -7 .. 7: nets in order
     variable trL {VSS BC A5 BB B5 C0 A0 B1 A2 C2 B3 A4 C4 C5 B4}
     variable trR {VSS BB B5 BC A5 B0 A1 C1 B2 A3 C3 C5 B4 A4 C4}
@@ -250,7 +250,7 @@ proc draw_forcel_pole_bank {} {
             if {[dict get $isL $c]} { set cl $c } else { set cr $c }
         }
         foreach n $split {
-            set yj [expr {67.0 + $k * 0.64}]
+            set yj [expr {67.0 + $k * 1.28}]
             set xa $trx($cl,$n)
             set xb $trx($cr,$n)
             rect metal1 [expr {min($xa,$xb) - 0.25}] [expr {$yj - 0.17}] [expr {max($xa,$xb) + 0.25}] [expr {$yj + 0.17}]
