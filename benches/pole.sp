@@ -10,8 +10,9 @@
 * out of N), give the impedance matrix Z = Y^-1 itself, and a common-mode current
 * into the I pair the CMFB's hold on the node: the model bench (forcel.modelbench)
 * reads the node capacitance Im(Y)/w, the drawn cells' own G (Y H) and Gx from them.
-* Enables and trim lines are ideal sources here: the mode decode is not part of the pole. The
-* pole (its extraction, or with --schematic its cells) comes from signoff.
+* Enables and trim lines are ideal sources here: the mode decode is not part of
+* the pole. The pole (its extraction, or with --schematic its cells) comes from
+* signoff.
 .include spice/forcel_bias.spice
 .include spice/forcel_cmfb.spice
 vdd vdd 0 {vdd}
