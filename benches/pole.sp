@@ -18,8 +18,9 @@
 vdd vdd 0 {vdd}
 xbias vbn vbc vbp vcm vdd 0 forcel_bias
 xp aip ain aqp aqn oip oin oqp oqn cfi cfq vbn vbc vbp enb enbb enc encb
-+ t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5
-+ t0 t1 t2 t3 t4 t5 tb0 tb1 tb2 tb3 tb4 tb5 vdd 0 forcel_pole
++ ta0 ta1 ta2 ta3 ta4 ta5 tab0 tab1 tab2 tab3 tab4 tab5
++ tb0 tb1 tb2 tb3 tb4 tb5 tbb0 tbb1 tbb2 tbb3 tbb4 tbb5
++ tc0 tc1 tc2 tc3 tc4 tc5 tcb0 tcb1 tcb2 tcb3 tcb4 tcb5 vdd 0 forcel_pole
 xci oip oin vcm cfi vbn vdd 0 forcel_cmfb
 xcq oqp oqn vcm cfq vbn vdd 0 forcel_cmfb
 * mode 1 (S1 S2 = 11): EN_B and EN_C high
@@ -27,19 +28,44 @@ venb enb 0 {vdd}
 eenbb enbb 0 vdd enb 1
 venc enc 0 {vdd}
 eencb encb 0 vdd enc 1
-* trim code 29 = 011101b on A, B and C alike (the untrimmed totals); complements low
-vt0 t0 0 {vdd}
-vt1 t1 0 0
-vt2 t2 0 {vdd}
-vt3 t3 0 {vdd}
-vt4 t4 0 {vdd}
-vt5 t5 0 0
-etb0 tb0 0 vdd t0 1
-etb1 tb1 0 vdd t1 1
-etb2 tb2 0 vdd t2 1
-etb3 tb3 0 vdd t3 1
-etb4 tb4 0 vdd t4 1
-etb5 tb5 0 vdd t5 1
+* trim code 29 = 011101b (the untrimmed totals), gated as the decode gates it:
+* TA_k = T_k, TB_k = T_k and EN_B, TC_k = T_k and EN_C; complements VDD less the line
+vta0 ta0 0 {vdd}
+vta1 ta1 0 0
+vta2 ta2 0 {vdd}
+vta3 ta3 0 {vdd}
+vta4 ta4 0 {vdd}
+vta5 ta5 0 0
+btb0 tb0 0 v = v(ta0) * v(enb) / v(vdd)
+btb1 tb1 0 v = v(ta1) * v(enb) / v(vdd)
+btb2 tb2 0 v = v(ta2) * v(enb) / v(vdd)
+btb3 tb3 0 v = v(ta3) * v(enb) / v(vdd)
+btb4 tb4 0 v = v(ta4) * v(enb) / v(vdd)
+btb5 tb5 0 v = v(ta5) * v(enb) / v(vdd)
+btc0 tc0 0 v = v(ta0) * v(enc) / v(vdd)
+btc1 tc1 0 v = v(ta1) * v(enc) / v(vdd)
+btc2 tc2 0 v = v(ta2) * v(enc) / v(vdd)
+btc3 tc3 0 v = v(ta3) * v(enc) / v(vdd)
+btc4 tc4 0 v = v(ta4) * v(enc) / v(vdd)
+btc5 tc5 0 v = v(ta5) * v(enc) / v(vdd)
+btab0 tab0 0 v = v(vdd) - v(ta0)
+btab1 tab1 0 v = v(vdd) - v(ta1)
+btab2 tab2 0 v = v(vdd) - v(ta2)
+btab3 tab3 0 v = v(vdd) - v(ta3)
+btab4 tab4 0 v = v(vdd) - v(ta4)
+btab5 tab5 0 v = v(vdd) - v(ta5)
+btbb0 tbb0 0 v = v(vdd) - v(tb0)
+btbb1 tbb1 0 v = v(vdd) - v(tb1)
+btbb2 tbb2 0 v = v(vdd) - v(tb2)
+btbb3 tbb3 0 v = v(vdd) - v(tb3)
+btbb4 tbb4 0 v = v(vdd) - v(tb4)
+btbb5 tbb5 0 v = v(vdd) - v(tb5)
+btcb0 tcb0 0 v = v(vdd) - v(tc0)
+btcb1 tcb1 0 v = v(vdd) - v(tc1)
+btcb2 tcb2 0 v = v(vdd) - v(tc2)
+btcb3 tcb3 0 v = v(vdd) - v(tc3)
+btcb4 tcb4 0 v = v(vdd) - v(tc4)
+btcb5 tcb5 0 v = v(vdd) - v(tc5)
 * inputs centred on VCM; AC: a unit differential on I, then on Q
 bcm cmsrc 0 v=v(vcm)
 vaip aip cmsrc dc 0 ac 0
