@@ -359,7 +359,7 @@ proc draw_forcel_pole_bank {} {
         set tr [expr {$L ? $trL : $trR}]
         foreach n $tr {
             set xt $trx($c,$n)
-            rect metal2 [expr {$xt - 0.15}] $bot($c,$n) [expr {$xt + 0.15}] $top($c,$n)
+            rect metal2 [expr {$xt - 0.08}] $bot($c,$n) [expr {$xt + 0.08}] $top($c,$n)
         }
     }
 
