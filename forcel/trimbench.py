@@ -38,6 +38,8 @@ WIDE = (0.02, 5.0, 60)
 TEMPS = tuple(range(-40, 126, 15))
 TEMPS_PLAIN = (-40, 27, 125)
 SUPPLIES = (1.62, 1.98)
+# the ends of the code range, beside the search's own codes: fo against code
+CURVE_ENDS = (trim.CODES[0], trim.CODES[-1])
 MODE_PINS = {1: (1, 1), 2: (1, 0), 3: (0, 0)}
 OUTS = "outip outin outqp outqn"
 # node-pair drives of the I path; the Q path's follow by the filter's symmetry
@@ -129,6 +131,7 @@ class Session:
         self.cmd(f"write {f} i(vdd) vdd vcm rlone xf.xbias.sr0 rlu " + " ".join(
             f"{p} {n}" for p, n in post.NODE_PAIRS))
         pl = raw.read_one(self.folder / f)
+        self.cmd("destroy all")
         post.check_operating_point(pl, label=name)
         v = float(post._vec(pl, "vdd")[-1])
         if abs(v - vdd) > 1e-3:
@@ -140,7 +143,9 @@ class Session:
         lo, hi, n = span
         self.cmd(f"ac dec {n} {lo * fo_guess:.6g} {hi * fo_guess:.6g}")
         self.cmd(f"write {name}.raw {OUTS}")
-        return raw.read_one(self.folder / f"{name}.raw")
+        pl = raw.read_one(self.folder / f"{name}.raw")
+        self.cmd("destroy all")
+        return pl
 
     def fo(self, m: int, code: int, guess: float | None = None) -> tuple[float, float]:
         """fo and fc of mode m at code, from a positive-sequence input swept about fo."""
@@ -189,6 +194,7 @@ class Session:
             self.cmd(f"write nm_m{m}_{d}.raw " + " ".join(f"{p} {n}" for p, n in post.NODE_PAIRS))
             self.cmd(f"alter {d} acmag = 0")
             pl = raw.read_one(self.folder / f"nm_m{m}_{d}.raw")
+            self.cmd("destroy all")
             col = np.array([post._vec_c(pl, p)[0] - post._vec_c(pl, n)[0] for p, n in post.NODE_PAIRS])
             ij, qj = iq[j]
             z[:, ij] = col
@@ -219,7 +225,7 @@ def trim_point(s: Session, m: int, vdd: float = trim.TRIM_VDD, temp: float = tri
         return meas[c][0]
 
     pair = trim.search(fo, FO[m])
-    for c in pair:
+    for c in pair + list(CURVE_ENDS):
         fo(c)
     return {"r_ref": float(post._vec(ref, "rlone")[-1]), "meas": meas, "pair": pair}
 
@@ -291,7 +297,9 @@ def run_corner(env: dict, design_table: bool = False) -> tuple[list[str], dict]:
             fo_t = {m: tp[m]["meas"][codes[m]][0] for m in MODES}
             lines = [f"mode {m}: search " + ", ".join(f"{c}: {tp[m]['meas'][c][0] / 1e6:.5f}"
                                                       for c in sorted(tp[m]["meas"])) + " MHz" for m in MODES]
-            out = {"corner": env["corner"], "codes": codes, "fo_mhz": {m: fo_t[m] / 1e6 for m in MODES}}
+            out = {"corner": env["corner"], "codes": codes, "fo_mhz": {m: fo_t[m] / 1e6 for m in MODES},
+                   "curve_mhz": {m: {c: tp[m]["meas"][c][0] / 1e6 for c in sorted(tp[m]["meas"])}
+                                 for m in MODES}}
             for m in MODES:
                 lines.append(f"mode {m}: code {codes[m]}, fo {fo_t[m] / 1e6:.5f} MHz at 27 C and 1.8 V")
                 lines.append(f"trim_code = {codes[m]}")
