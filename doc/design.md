@@ -1,0 +1,360 @@
+# Forcel design note
+
+Forcel is a complex (I/Q) third-order Butterworth gm-C channel filter for a
+low-IF receiver, on SKY130 at transistor level. This note says how it works and
+why each cell is sized as it is; the netlists under `spice/` carry only short
+labels and reasons and point here. Measured figures are quoted from the
+README's results table, `doc/datasheet.md`, `doc/failures.md` and
+`doc/design_review.rst`, each with the run that made it.
+
+Contents: The filter; Modes; Cells; The top; Trim; Budgets and measurements;
+Benches.
+
+## The filter
+
+### The low-pass prototype, a leapfrog
+
+The prototype is the doubly terminated third-order Butterworth ladder (element
+values 1, 2, 1), built as a gm-C leapfrog with one transconductance G
+throughout. Each node is a differential pair; on the I path:
+
+    C1 dVI1/dt = 2G*VinI - G*VI1 - G*VI2
+    C2 dVI2/dt =   G*VI1 - G*VI3
+    C3 dVI3/dt =   G*VI2 - G*VI3
+
+with C1 = C3 = C and C2 = 2C, so G/C = wc, the prototype's -3 dB frequency. The
+input is 2G so that the doubly terminated ladder has unity gain at its centre.
+The terms are made from cells:
+
+- node 1: pole P1 (whose integrating cell is one G of the 2G input), a second
+  input cell (the other G), a termination (a cell wired from its own node,
+  inputs crossed: -G*VI1) and the feedback from node 2 (-G*VI2);
+- node 2: two poles in parallel, P2a driven from V1 and P2b from -V3; their two
+  banks give C2 = 2C;
+- node 3 (the output): pole P3 driven from V2, and a termination.
+
+### The complex shift
+
+Shifting the low-pass by +fo, H(s) = H_LP((s - j wo)/wc), turns each capacitor C
+of the prototype into C with a cross-coupling between the I and Q copies of its
+node:
+
+    C dVI/dt = ... - Gc*VQ        C dVQ/dt = ... + Gc*VI        Gc = wo*C
+
+Every pole carries this pair: in `forcel_pole`, Gx from Q into the I node
+(inputs crossed, -Gx*VQ) and from I into the Q node (+Gx*VI). Node 2 holds two
+poles, so its Gc2 = 2Gx comes with its C2 = 2C. A positive-sequence input (Q
+lagging I by 90 degrees) is the wanted signal at +fo; the negative sequence,
+the image at -fo, is rejected.
+
+### fo/fc = 7/6 in every mode
+
+With Gc = wo*C and G = wc*C on the same capacitor, Gx/G = wo/wc = fo/fc. The
+cells make Gx/G = 7/6 by construction (below), and a mode changes only the
+capacitors, so fo/fc stays 7/6 in every mode and both fo and fc move as G/C.
+
+### Ideal image rejection
+
+The image at -fo sits 2 fo from the passband centre, which the shifted
+low-pass sees at 2 fo/fc = 7/3 of its cutoff:
+
+    IRR = 10 log10(1 + (7/3)^6) = 22.1 dB
+
+for the ideal filter (pytest `test_analytic_complex_butterworth_gives_22_1_db`);
+the specification asks 18 dB, so 4.1 dB are left for mismatch, finite gain,
+excess phase and the node capacitances' spread.
+
+## Modes
+
+The static pins S1 and S2 set the mode through `forcel_ctrl`, which switches
+the banks' capacitors only: every transconductor keeps its bias in every mode.
+
+| S1 S2 | mode | enables | capacitor total (mode 3 = 1) | fo (MHz) | fc (MHz) |
+|---|---|---|---|---|---|
+| 1 1 | 1 | EN_B, EN_C | 2.857 | 1.75 | 1.5 |
+| 1 0 | 2 | EN_B | 2 | 2.5 | 2.14 |
+| 0 0 | 3 | none | 1 | 5 | 4.28 |
+
+EN_B = S1 | S2 and EN_C = S2, so the unspecified code 0 1 gives mode 1. The
+totals 1 : 2 : 2.857 are 7 : 14 : 20 units; the ideal capacitance a pole is
+2.789, 5.578 and 7.958 pF differential (twice that a side) in modes 3, 2 and 1,
+so that G = 75 uS gives fc = G/(2 pi C) = 1.5 MHz in mode 1.
+
+## Cells
+
+Every current is a multiple of the bias unit current I_U = 4.167 uA at tt, and
+every device a whole number of "slices" of one unit, so the ratios hold over
+process, supply and temperature.
+
+### forcel_gm: G = 75 uS
+
+An NMOS pair with split tails and a res_high_po degeneration resistor between
+the sources, NMOS cascodes on the pair and long-L LVT PMOS loads, 20% of whose
+current is steered by the node's CMFB. The cell is six slices: each side carries
+6 I_U = 25 uA, 20 uA in the fixed load and 5 uA in the steered one.
+
+- Input pair W=48 L=0.25: weak inversion for a low VGS (headroom at 1.62 V) and
+  12 um2 against flicker noise; L=0.25 puts Cgs/gm under 0.1 ns, and the tails'
+  drain capacitance cancels most of that lag.
+- Tails, 6 slices of W=5.333 L=8 (W=32): gm/ID about 7, so their thermal noise,
+  which reaches the output through R, stays small; 256 um2 against flicker.
+- Degeneration: 7 equal res_high_po segments, w=1.41 l=3.76 (about 1.15 kOhm
+  each with its head), R = 8.0 kOhm. G = 1/(R + 2/gm) with gm about 0.7 mS, and
+  since the bias makes gm track 1/R of the same resistor, G tracks 1/R.
+- Cascodes W=12 L=0.15 on VBC: they lift the NMOS side's output resistance far
+  above the loads' with the short pair; L=0.15 keeps the pole at the pair's
+  drain above 2 GHz.
+- Fixed loads, 6 slices of W=14 L=6 LVT (W=84): long L for g_out (G/g_out about
+  130 at tt), W/L = 14 for a Vdsat near 0.17 V, so Vds - Vdsat stays at or above
+  0.1 V with the swing at 1.62 V.
+- Steered loads, 6 slices of W=0.5 L=1.25 (W=3) on VCMFB, at the CMFB master's
+  current density; a short L keeps the CM loop's gate line fast.
+
+Sign: a rise of INP - INN pushes current out of OUTP and pulls it into OUTN.
+
+### forcel_gmx: Gx = 7/6 G = 87.5 uS
+
+The same cell with seven slices in place of six (every device 7/6 as wide:
+input W=56, tails W=37.333, cascodes W=14, loads W=98, steered W=3.5) and a
+degeneration of 6 segments in place of 7 (R = 6.9 kOhm). Each side carries
+7 I_U = 29.17 uA. Gx/G = 7/6 follows from the counts, not from a tuned value.
+
+### forcel_bank: one node pair's capacitors
+
+Grounded MIM banks, top plates on the node, two sides as separate devices (they
+mismatch alone). Each side holds a base Ca (always in), Cb (in on EN_B) and Cc
+(in on EN_C), and a six-bit trim array (see Trim). The switched parts are
+switched at their bottom plates to VSS, so the node sees no switch junction
+directly and an open switch leaves its plate floating near VSS:
+
+- the Cb and Cc switches are NMOS sized at a fixed Ron*C, 5.25 um of width a pF
+  (W=18.4 and 15.76 um, nf=8), each with a minimum PMOS from the complement
+  line to make a transmission gate (it does little at VSS);
+- the phase a switch adds is read at fo + fc of the mode in which it is on.
+
+MIM is 2 fF/um2 on (w + 0.15)^2. Base values a side: Ca 2.782 pF (4 of
+18.5 um), Cb 3.503 pF (5 of 18.57 um), Cc 3.002 pF (4 of 19.22 um).
+
+### forcel_pole: one complex pole, the layout core
+
+Two forcel_gm (XGI, XGQ: the I and Q integrating cells), the cross pair of two
+forcel_gmx (XXI: -Gx*VQ into the I node; XXQ: +Gx*VI into the Q node) and two
+forcel_bank (XBI, XBQ). It is the drawn cell: 264.7 x 451.1 um (119,395 um2)
+and 7,104 fF of wiring, with a ring of 40 dummy MIM units, unit pitches of 27 x
+22 um for the bottom-plate tracks and shields, and a switch row (signoff run
+`forcel_pole`, 2026-12-22 23:13 UTC). A VSS shield runs each side of every node
+bus and node gate track, so node-to-node coupling is 1.3 fF or less.
+
+### forcel_cmfb: one loop a node pair
+
+Senses the node pair at the gates of differential difference pairs against VCM
+and drives VCMFB, the gate line of the steered loads of every cell on that node.
+Two paths meet at the master diode XM7, whose voltage is VCMFB:
+
+- fast path: DDA pairs XM1 to XM4 (W=10 L=0.5, weak inversion at 4.2 uA, gm 73
+  to 108 uS over corners; 5 um2 keeps their gate load on the node near 22 fF)
+  steer their VCM-side current into XM7. The node capacitance is the loop's
+  dominant pole, the VCMFB line (XM7's gm over about 0.25 pF of steered gates)
+  the second, near 24 MHz at tt. Tails of 2 VBN slices each (8.3 uA), long L so
+  the pair sums both sides' currents at any swing. XM8, 1.5 times the master's
+  W for 1.5 times its current, gives XM1/XM3 the drain voltage of XM2/XM4.
+- integrating path: a small DDA XM11 to XM14 (W=2 L=4: 8 um2 for a 1.2 mV
+  threshold sigma, the offset left at DC; 0.2 uA each) with a mirror load
+  XM17/XM18 (W=4 L=12 LVT, at XM19's current density, so both pairs see the same
+  drain voltage) charges XC1 (0.81 pF, 20 x 20 um, to VDD) at node Y; XM19
+  (W=2.4 L=1, Gt about 24 uS at 2.9 uA) turns Y into a current taken from XM7.
+  Its tails are 1/8 of a VBN slice (0.4 uA), so Gy is low and XC1 small.
+
+With Gf the fast pair's gm, Gy the integrating DDA's, Gt XM19's and Ry the
+resistance at Y, the integrating path overtakes the fast one below
+
+    fc = Gy*Gt / (2 pi C1 Gf)    (about 0.4 MHz)
+
+and adds Gt*Gy*Ry/Gf (32 to 35 dB) to the DC loop gain, so the node's common
+mode settles at VCM within this DDA's own offset. fc sits near a quarter of the
+slowest loop's unity gain (node 2, mode 1), where the pair of poles it makes
+with the crossover is about critically damped. A loop draws 17.8 uA (4.27 I_U)
+at tt. Sign: a rise of the node common mode lowers the master's current and
+raises XM19's, so VCMFB rises and the steered loads give less.
+
+### forcel_bias: the constant-gm bias
+
+A beta multiplier (K = 4) on res_high_po sets I_U = 4.167 uA at tt: a PTAT
+current over R, so the cells' gm, and G with it, track 1/R. The NMOS pair MN1,
+MN2 sits at L=4 in weak inversion (gm/ID about 21); L=4 holds the drain-voltage
+effect on I_U to 2 to 4% over 1.62 to 1.98 V, and W=43 centres I_U at tt. The
+string is 11 equal segments of the degeneration's own segment (w=1.41 l=3.76),
+12.58 kOhm at tt, from SR0 to VSS; a lone copy of it in the benches reads
+I_U = V(SR0)/R in the same run. The PMOS mirror unit is W=35 L=6 LVT, twice the
+load's width for a Vdsat near 0.16 V. The bias draws 12.1 I_U by design, the
+start-up included.
+
+Its four lines, each from one reference of several I_U, so the lines charge
+their 80 pF (VBN) and 150 pF (VBP) of gates in about 10 us:
+
+- VBN: three PMOS units into a diode of three tail slices (12.5 uA);
+- VBP: an NMOS of four tail slices on VBN pulls 4 I_U out of a diode of four load
+  slices, so the loads come on with the tails and never ahead of them;
+- VCM = (1 + RA1/RA2) VGS(XA), a shunt regulator of low impedance (39 kOhm) for
+  the 7 pF of input and CMFB gates; XA (W=8 L=8 at about 3 uA) sits where its VGS
+  hardly moves with temperature at a PTAT current: VCM 1.06 to 1.10 V over
+  process, supply and temperature;
+- VBC = (1 + RC1/RC2) VGS(XB), XB the same device as XA, so VBC - VCM = 0.39 to
+  0.43 V follows VGS and centres the cascode's drain between the input device's
+  and its own saturation limits. It is fed by an LVT PMOS in weak inversion
+  (W/L = 30, Vdsat about 0.09 V, mirrored from a tail slice), since VBC sits
+  0.16 V under VDD at 1.62 V; 0.8 pF across RC1 removes the impedance peak that
+  the divider's pole at GB made near 1.8 MHz.
+
+Start-up, acting at DC: while VCM is low the weak MS1 (W=0.42 L=20, under 1 uA)
+pulls X up and MS3 (W=0.5 L=20) draws 2 to 5 uA out of the core's PMOS diode PG,
+a node of the core only: the core starts. MS2, 1.5 copies of MN1, pulls X down
+as soon as the core conducts, and once VCM is up MS1 is off. The lines then
+follow the core at set currents. Junction areas are single-finger estimates
+(0.29 um of diffusion a side) until the block is drawn.
+
+### forcel_ctrl: the mode and trim decode
+
+EN_B = S1 | S2, EN_C = S2 and their complements, driven into the banks' switch
+gates (a buf_16 on each enable); for each trim bit k, TA_k = TRIM_k,
+TB_k = TRIM_k & EN_B, TC_k = TRIM_k & EN_C and their complements. The product
+path is `rtl/forcel_ctrl.sv` through the OpenROAD flow on sky130hd, its gate
+netlist written as SPICE of kit cells by `flow/netlist_to_spice.py`; the
+committed `spice/forcel_ctrl.spice` is at present a hand-written netlist of
+kit cells with the same logic, marked as a stand-in, until the flow writes the
+trim outputs.
+
+## The top
+
+`forcel` joins the bias, the decode, four poles, eight more forcel_gm (node 1's
+second input cell, termination and feedback from node 2 on each path; node 3's
+termination), a forcel_cmfb on each of the six node pairs, the node-matching
+capacitors and estimated wiring.
+
+Node-matching capacitors. Each node's fixed capacitance (cell junctions and
+gates, CMFB inputs, wiring, the next stage on node 3) must be the same per pole,
+so that the three node totals keep 1 : 2 : 1 in every mode. Without them the
+nodecap bench read 489 fF a side per pole at node 1, 251 at node 2 (its two
+poles share four cell inputs) and 473 at node 3 (tt, on the schematic,
+`doc/failures.md`). Node 2 takes a MIM of 16.13 um a side (about 530 fF, set
+from the extracted pole's nodecap at tt) and node 3 one of 2.63 um (16 fF).
+
+Estimated wiring between the poles, until the top is drawn: 30 fF a side on
+nodes 1 and 2 (about 150 um of metal 2 to 4 at 0.2 fF/um) and 16 fF on node 3
+(about 80 um).
+
+The pins: the I and Q inputs and outputs, S1, S2, TRIM5 to TRIM0, VCM (a gate-only
+reference for the preceding stage), VDD and VSS.
+
+## Trim
+
+The absolute fo follows G/C: G tracks 1/R of res_high_po and C is MIM, and both
+have wide process corners. At 27 C and 1.8 V an ss part runs about 24% slow and
+an ff part about 29% fast, so each part is trimmed.
+
+The array. Each bank side has its base Ca, Cb and Cc at 0.626 of the untrimmed
+MIM, and a six-bit binary array beside them. Bit k is three parts:
+
+- A_k, in on T_k (every mode);
+- B_k, in on T_k and EN_B;
+- C_k, in on T_k and EN_C;
+
+each 2^k least parts of 1.29% of its share's untrimmed MIM (least parts of
+57.3, 72.2 and 61.9 fF a side for A, B and C), so one bit moves each mode's MIM
+by the same fraction. Codes 0 to 63 span 0.626 to 1.439 of the untrimmed MIM;
+code 29 is the untrimmed part. Bits 3 to 5 are unit copies.
+
+Each part is switched at its bottom plate to VSS by a transmission gate: the
+NMOS at the Cb switch's Ron*C (5.25 um a pF), the A parts' NMOS twice as wide
+(they switch in mode 3, whose fo + fc is 9.3 MHz), and a minimum PMOS driven from
+the bit's complement line.
+
+One code a mode. The part of each node that is not MIM (about 1.2 pF a side a
+pole: cell junctions and gates, the drawn wiring and shields, the plate-to-plate
+capacitance over each unit) does not scale with the array, so one code cannot
+centre all three modes. Each mode gets its own code: mode 1 the code whose fo is
+nearest nominal; modes 2 and 3, of the two codes about nominal, the one whose
+ratio to the trimmed fo1 is nearer 1.429 or 2.857, while fo stays within 1.5% of
+nominal. The SoC stores the three codes and sets TRIM with S1 and S2.
+
+Temperature. fo drifts about -5.3% at 125 C and +2.7% at -40 C against 27 C at
+every process corner (res_high_po's temperature coefficient; the fo_drift row
+reads -5.268 to +2.635%, signoff run `forcel` of 2026-12-22 23:29 UTC). The SoC
+adds a fixed table of code offsets, one row a 15 C band, a product constant set
+at tt (`TABLE` in `forcel/trimbench.py`).
+
+The trim bench (`forcel/trimbench.py`, bench `trim`) finds each mode's code by
+successive approximation over the six bits at 27 C and 1.8 V, then holds the
+codes over temperature and supply with and without the table; the bank block
+bench sweeps all 64 codes. For the trim's figures see the datasheet's trim
+section.
+
+## Budgets and measurements
+
+The whole-filter figures below are from signoff run `forcel` of 2026-12-22
+23:29 UTC (inputs of commit e6f571b, the drawn pole from its extraction, three
+corners; the README's results table), which ran before the trim array, the
+trim pins and the stand-in decode: the trimmed filter has not yet been through
+a whole run. Block-bench figures name their bench, corner and date.
+
+| budget | value | measured | run |
+|---|---|---|---|
+| image rejection | >= 18 dB | 21.529 dB worst (90 samples a corner) | signoff run `forcel`, 2026-12-22 |
+| fo2/fo1, fo3/fo1 | within 3% of 1.429, 2.857 | 1.4188 to 1.4291; 2.8104 to 2.8993 | same run |
+| fo2/fo1, fo3/fo1 over supply and temperature (own) | within 1% | 1.4175 to 1.4307 (met); 2.8074 to 2.9007 (missed, `signoff/pending`) | same run |
+| fo drift | within 12% | -5.268% worst | same run |
+| supply current | <= 2 mA at tt | 1.4217 mA | same run |
+| current between modes | <= 2% | 0.0008% | same run |
+| THD, mode 1, 100 mV peak | <= -34 dBc | -68.017 dBc worst | same run |
+| noise, 0.25 to 3.25 MHz | <= 200 uVrms (150 stretch) | 136.6 / 156.6 / 144.3 uVrms at tt / ss / ff | same run |
+| node capacitance match | <= 0.5% | 0.462% worst | same run |
+| start-up settle, 1 us ramp (own) | <= 20 us | 14.043 us worst | same run |
+| start-up peak over idle (own) | <= 2 | 1.1818 worst | same run |
+| behavioural model against transistors | within 2 dB | 0.033 dB worst | same run |
+| Gx/G of the drawn pole | 7/6 within 1% | 1.1669 to 1.1676 | signoff run `forcel_pole`, 2026-12-22 |
+| excess phase of forcel_gm | within +/-0.1 ns | -0.02 to +0.04 ns at three corners; -0.08 to +0.04 ns at 1.62 V and 125 C | forcel_gm block bench, stand-in bias, 2026-12-22 |
+| forcel_gm DC gain A0 | >= 100 | 106 at ss_1v62_m40; 82 / 77 / 66 at 1.62 V and 125 C at ss / tt / ff process (listed in `signoff/pending`) | forcel_gm block bench on the real bias, 2026-12-22 |
+| forcel_gm NEF | <= 5 | 4.6 to 5.2 at 1 MHz, 11 to 12 at 100 kHz (1.62 V, 125 C) (listed in `signoff/pending`) | forcel_gm block bench, stand-in bias, 2026-12-22 |
+| headroom Vds - Vdsat with the swing | >= 0.1 V | at ss_1v62_m40: input 0.182, cascode 0.316, tail 0.150, load 0.282 V; at 1.62 V and 125 C the tail reads 0.054 to 0.074 V (listed in `signoff/pending`) | forcel_bias block bench, real cells, 2026-12-22 |
+| CM loops | phase margin >= 45 degrees | 63.4 degrees or more, DC loop gain 64.5 dB or more, CM kicks -55.3 dB after 2 us | forcel_cmfb block bench, three corners, 2026-12-22, before the trim array |
+| CM error | within 20 mV | 3.6 / 3.7 / 3.7 mV worst over 30 samples at tt / ss / ff | ac bench with 30 samples, 2026-12-22 |
+| CM loops at trim codes 0, 29, 63 | phase margin >= 45 degrees | not yet measured | |
+| bias regulators and core | phase margin >= 45 degrees | not yet measured | |
+| bias current | <= 60 uA at tt | listed in `signoff/pending` | |
+| bank mode ratios with the trim array | 1 : 2 : 2.857 | not yet measured | |
+
+## Benches
+
+Every filter bench includes `benches/harness.sp`: the top, the trim code as
+`.param trim` (29 untrimmed), quadrature sources on VCM through 1 kOhm a side
+(noiseless), a lone copy of the bias string fed 4.1667 uA, and on each output
+the next stage (a forcel_gm and 50 fF a side) on its own supply and references.
+
+Each post step (`forcel/post.py`) first checks the operating point: the supply
+current over I_U of the same run within 339.6 +/-6.6% (5 sigma of its spread
+over 37 runs a corner, every corner), and every node pair's common mode within
+20 mV of VCM. A constant-gm bias moves its own current by about -30% and +45%
+between the slow-cold and fast-hot corners, so the current is judged as a ratio
+to I_U, never against a fixed window. On a wrong operating point a post prints
+why and no figure.
+
+| bench | deck | prints |
+|---|---|---|
+| ac | `benches/ac.sp`: each mode, I alone then Q alone, 100 kHz to 20 MHz | `fo_mhz`, `fc_mhz`, `irr_db`, `fo_abs_err_pct` a mode; `fo2_over_fo1`, `fo3_over_fo1` |
+| drift | `benches/drift.sp`: the corner's state, then 27 C and 1.8 V in the same run, each proved by a lone res_high_po and a supply read-back | `fo_drift_pct` a mode |
+| current | `benches/current.sp`: one transient from a 10 us VDD ramp, modes 1, 2, 3 from 0, 50 and 70 us | `idd_ma` a mode, `idd_mode_delta_pct` |
+| thd | `benches/thd.sp`: mode 1, 100 mV peak differential in quadrature at 1.75 MHz, harmonics 2 to 5 over the last 4 periods | `thd_dbc` on I and on Q |
+| noise | `benches/noise.sp`: .noise in mode 1, referred as equal independent sources on I and Q, 2 S_out,I / (\|H+\|^2 + \|H-\|^2) over 0.25 to 3.25 MHz | `vn_in_uvrms` |
+| nodecap | `benches/nodecap.sp`: a differential current into each node pair in turn at each mode's fo; the 6 x 6 impedance matrix, inverted, gives each pair's own capacitance with the others at AC ground; a lone bank gives the bank's share | `fixed_n1_ff` to `fixed_n3_ff`, `node_cap_spread_pct` a mode; `cap_ratio_21`, `cap_ratio_31` and their errors |
+| startup | `benches/startup.sp`: mode 1 from a 1 us VDD ramp, every node at 0 V | `startup_idd_ma`, `startup_idd_over_iu`, `startup_cm_worst_mv` whatever the state; for a working state `startup_peak_over_idle`, `startup_settle_us` |
+| startup_slow | `benches/startup_slow.sp`: the same from a 1 ms ramp | the same names |
+| pole | `benches/pole.sp`: the pole alone with its bias and CMFBs; H^-1 = Y/G gives Gx/G | `pole_gx_over_g` (each cross pair), `pole_fo_mhz` a mode |
+| model | `forcel/modelbench.py`: block decks of every cell, the fit of `forcel/model.py`, the filter on transistors, three I/Q-error fixtures (`benches/model/fixtures.sp`) | `irr_error_db`, `fo_error_pct`, `fc_error_pct`, `noise_error_pct`, `fixture_drop_db`, `irr_yield_pct`, `irr_q001_db`, `irr_sigma_ratio`, THD and IM3 |
+| trim | `forcel/trimbench.py` on `benches/trim.sp` | `trim_code`, `trim_fo_err_pct`, `trim_fo2_over_fo1`, `trim_fo3_over_fo1`, `trim_irr_db`, `trim_node_match_pct`, `trim_fo_table_err_pct`, `trim_fo_plain_err_pct` |
+| blk_gm | `benches/blocks/forcel_gm.sp`: one cell on the real bias, a stand-in CMFB master | headroom of each device, `g_us`, `delay_5mhz_ns`, `delay_10mhz_ns`, `gout_us`, `a0`, `nef`, `nef_100k` |
+| blk_cmfb | `benches/blocks/forcel_cmfb.sp`: the I path's three node pairs with their real cells and banks, loop gain by two injections at VCMFB in each mode at codes 0, 29, 63; kicks at code 29 | `cm_phase_margin_deg` and each loop's margin, unity gain, lowest phase and DC gain; `kick_cm_db_2us*`, `kick_dm_db_2us*` |
+| blk_bias | `benches/blocks/forcel_bias.sp`: the bias on the filter's line loads, two real cells at the swing's corner; DC VDD sweeps and ramps of 1 us to 1 ms | `iu_ua`, `ibias_ua`, line voltages, `headroom_*_v`, `dc_*`, `settle_us_*` and peaks a ramp |
+| blk_bias_loops | `benches/blocks/forcel_bias_loops.sp`: a checked copy of the bias with its VCM, VBC and core loops opened | `{vcm,vbc,core}_loop_phase_margin_deg`, unity gain, DC and peak loop gain |
+| blk_bank | `benches/blocks/forcel_bank.sp` | each mode's capacitance, ratios, switch phase |
+| blk_ctrl | `benches/blocks/forcel_ctrl.sp` | `t_en_max_ns`, `decode_errors` |
+| ctrl_rtl, ctrl_flow | `rtl/run_tb.sh`, `flow/run_flow.sh` | decode failures; setup and hold slack, DRC and antenna counts, netlist freshness |
