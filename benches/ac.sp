@@ -1,10 +1,4 @@
-* Forcel ac bench: the three modes, one mismatch draw (architecture section 5).
-* For each mode two AC runs, the I input alone and the Q input alone; the product's
-* Python (forcel.post ac) forms H+, H- and M by superposition and prints fo, fc and
-* the image rejection per mode and the fo ratios, after checking the operating point.
-* The sweep, 100 kHz to 20 MHz at 80 points a decade, holds every mode's band at
-* every corner (0.2 to 11.5 MHz); 20 kHz to 40 MHz gave fo within 0.01% (tt_1v80_27,
-* signoff sim ac --schematic, 2026-12-22) at 44% more points.
+* Forcel ac bench: each mode, I alone then Q alone (see doc/design.md, Benches)
 .param sig_pk=0
 .include benches/harness.sp
 vdd vdd 0 {vdd}

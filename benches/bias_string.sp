@@ -1,8 +1,4 @@
-* A lone copy of forcel_bias's resistor string, for the benches (review FC1): the
-* same 11 res_high_po segments, w=1.41 l=3.76, from TOP to VSS (spice/forcel_bias.spice,
-* SR0 to VSS). Fed a known current, it gives the string's resistance at the run's
-* corner, temperature and mismatch draw, so a bench reads the bias unit current
-* as I_U = V(SR0) / R. Change it with the bias's string.
+* Lone copy of forcel_bias's string: change it with the bias
 .subckt bias_string_copy TOP VSS
 XR0  TOP S1  VSS sky130_fd_pr__res_high_po w=1.41 l=3.76
 XR1  S1  S2  VSS sky130_fd_pr__res_high_po w=1.41 l=3.76

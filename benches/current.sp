@@ -1,18 +1,9 @@
-* Forcel current bench: idle supply current in each mode, from one transient that
-* starts with a VDD ramp (DR6: never from .op), no signal; the next stage runs from
-* its own supply (DR10). Mode 1 from the start, mode 2 from 50 us, mode 3 from
-* 70 us (S2, then S1, falling in 10 ns: only capacitors switch). forcel.post
-* current averages the current over the last 10 us of each mode (40 to 50, 60 to
-* 70 and 80 to 90 us), checks the operating point at the end of each, and prints
-* idd_ma per mode and idd_mode_delta_pct. The start-up settles within 1% in about
-* 21 us from a 10 us ramp (start-up helper's runs); a mode's capacitors switching
-* disturbs only the common-mode loops, which settle 40 dB in 2 us (forcel_cmfb
-* block bench). This run and the three 150 us runs it replaces both read 1.4245 mA
-* in every mode at tt_1v80_27 (signoff sim current --schematic, 2026-12-22).
+* Forcel current bench: idle supply current of each mode in one transient
 .param sig_pk=0
 .include benches/harness.sp
+* VDD ramp: the working state from start-up, not from .op
 vdd vdd 0 pwl(0 0 10u {vdd})
-* the mode sequence, S1 S2 = 11, 10 at 50 us, 00 at 70 us, as fractions of VDD
+* mode sequence: 11, 10 at 50 us, 00 at 70 us
 vm1 m1 0 pwl(0 1 70u 1 70.01u 0)
 vm2 m2 0 pwl(0 1 50u 1 50.01u 0)
 bs1 s1 0 v=v(vdd)*v(m1)

@@ -1,15 +1,10 @@
-* Forcel drift bench: fo at the corner's temperature and supply against fo at 27 C
-* and 1.8 V at the same process corner, each mode (architecture section 5, DR7).
-* The supply changes by alter on the sources and the temperature by option after
-* the first state; a lone res_high_po and a supply read-back, saved with each
-* state's operating point, prove both states. forcel.post drift computes both fo
-* from the AC runs and prints fo_drift_pct per mode.
+* Forcel drift bench: fo at the corner's state against 27 C and 1.8 V
 .param sig_pk=0
 .include benches/harness.sp
 vdd vdd 0 {vdd}
 es1 s1 0 vdd 0 1
 es2 s2 0 vdd 0 1
-* lone resistor: 10 uA into a long res_high_po (head about 1% of it)
+* lone resistor, proof of each temperature
 irl 0 rlone 10u
 xrl rlone 0 0 sky130_fd_pr__res_high_po w=1.41 l=100
 .control

@@ -1,27 +1,17 @@
-* Forcel node-capacitance bench (review FC3, DR9): each node pair's capacitance per
-* side, per pole, in each mode, read from the assembled filter at its operating point.
-* A differential AC current is driven into one node pair at a time (into P, out of N,
-* so the CMFB sees no common mode) and every node pair's differential voltage is
-* saved: forcel.post nodecap forms the 6 x 6 impedance matrix at the mode's fo,
-* inverts it, and reads each pair's own admittance with every other pair held at AC
-* ground, C = Im(Y)/w. A lone forcel_bank, switched like the filter's, gives the
-* bank's own share, so the rest of each node (cell inputs and outputs, CMFB inputs,
-* wiring, the trims) reads as the node's fixed capacitance.
+* Forcel node-capacitance bench: each node pair's capacitance at each mode's fo
 .param sig_pk=0
 .include benches/harness.sp
 vdd vdd 0 {vdd}
 es1 s1 0 vdd 0 1
 es2 s2 0 vdd 0 1
-* one differential drive a node pair (off until its run)
+* differential drives, off until used
 id1i xf.i1n xf.i1p dc 0 ac 0
 id1q xf.q1n xf.q1p dc 0 ac 0
 id2i xf.i2n xf.i2p dc 0 ac 0
 id2q xf.q2n xf.q2p dc 0 ac 0
 id3i outin outip dc 0 ac 0
 id3q outqn outqp dc 0 ac 0
-* the lone bank: enables follow S1 and S2 as forcel_ctrl decodes them in the three
-* modes (EN_B = S1 | S2 = S1 here, EN_C = S2); top plates held at VCM through 1 GOhm
-* (80 kOhm at fo against the bank's 10 kOhm would be 0.01%: 1 GOhm is far below that)
+* lone bank, switched like the filter's
 xlb lbp lbn lenb lenbb lenc lencb
 + xf.ta0 xf.ta1 xf.ta2 xf.ta3 xf.ta4 xf.ta5 xf.tab0 xf.tab1 xf.tab2 xf.tab3 xf.tab4 xf.tab5 xf.tb0 xf.tb1 xf.tb2 xf.tb3 xf.tb4 xf.tb5 xf.tbb0 xf.tbb1 xf.tbb2 xf.tbb3 xf.tbb4 xf.tbb5 xf.tc0 xf.tc1 xf.tc2
 +  xf.tc3 xf.tc4 xf.tc5 xf.tcb0 xf.tcb1 xf.tcb2 xf.tcb3 xf.tcb4 xf.tcb5 vdd 0 forcel_bank
@@ -29,6 +19,7 @@ elenb lenb 0 s1 0 1
 elenbb lenbb 0 vdd s1 1
 elenc lenc 0 s2 0 1
 elencb lencb 0 vdd s2 1
+* top plates to VCM: 1 GOhm, negligible at fo
 rlbp lbp vcm 1g
 rlbn lbn vcm 1g
 ilb lbn lbp dc 0 ac 1
@@ -36,7 +27,7 @@ ilb lbn lbp dc 0 ac 1
 set num_threads=1
 op
 write op.raw i(vdd) vcm xf.xbias.sr0 rlu xf.i1p xf.i1n xf.q1p xf.q1n xf.i2p xf.i2n xf.q2p xf.q2n outip outin outqp outqn
-* modes 1, 2, 3 (S1 S2 = 11, 10, 00), each at its nominal fo
+* modes 1, 2, 3 at nominal fo
 foreach m 1 2 3
   if $m = 2
     alter es2 gain = 0

@@ -1,7 +1,4 @@
-* Forcel noise bench: .noise in mode 1 on the I output, input-referred as equal,
-* independent sources on I and Q (DR3): forcel.post noise integrates
-* 2*S_out,I/(|H+|^2 + |H-|^2) from 0.25 to 3.25 MHz, H+ and H- from the AC runs of
-* this same run on the same grid. The 1 kOhm source resistors are noiseless.
+* Forcel noise bench: .noise in mode 1, H+ and H- on the same grid
 .param sig_pk=0
 .include benches/harness.sp
 vdd vdd 0 {vdd}

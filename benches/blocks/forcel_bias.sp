@@ -1,37 +1,15 @@
-* forcel_bias block bench: working state, DC VDD sweeps up and down, and start-up
-* from every node at 0 V on VDD ramps of 1 us, 10 us, 100 us and 1 ms (DR6, FC5).
-* The working state is checked first; when it is wrong no figure is printed.
-*
-* Loads are the filter's own devices on each line: on VBN the tails of 16
-* forcel_gm, 8 forcel_gmx and 6 forcel_cmfb (14,200 um2 at L=8, about 80 pF);
-* on VBP the fixed loads of the 24 cells (25,500 um2 of LVT PMOS at L=6, about
-* 150 pF, gates to VDD as in the filter); on VBC the 48 cascode gates; on VCM the
-* 48 input gates through four 1 kOhm sources and the 12 CMFB reference gates.
-* One forcel_gm and one forcel_gmx of the 24 are the real cells, held at the
-* swing's corner (inputs VCM +/- 0.1 V, outputs VCM +/- 0.1 V, a stand-in CMFB
-* master at 5 uA): their Vds - Vdsat table shows that VBC and VCM keep the
-* cascode and the input device in saturation with the swing.
-* The tails' drains sit on a probe at 0.40 V and the loads' drains on one at
-* 0.6 VDD (both ramp with VDD): their currents are what the bias asks of the
-* filter's tails and loads at every instant, and the bias's own supply current
-* is read apart from them.
-*
-* The working state is the .op solution at the corner's VDD; the DC up-sweep at
-* that VDD and the end of every ramp must agree with it. Settling is the last
-* time any of these leaves its working value: I_U, the tail and load currents
-* (1%), VCM and VBC (5 mV); it is counted from the start of the ramp.
-* I_U = V(xb.sr0)/R, R from a lone copy of the string fed 4.1667 uA.
+* forcel_bias block bench: working state, DC sweeps, ramps (see doc/design.md, Benches)
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vib vdd vddb 0
 xb vbn vbc vbp vcm vddb 0 forcel_bias
-* ---- lone copy of the bias string: 11 segments w=1.41 l=3.76
+* ---- lone bias string
 ilu 0 lu0 4.1667u
 .include benches/bias_string.sp
 xlu lu0 0 bias_string_copy
-* ---- drain probes (stand-ins for the filter's nodes)
+* ---- drain probes, ramp with VDD
 btd tdrn 0 v=0.40*v(vdd)/{vdd}
 bld ldrn 0 v=0.60*v(vdd)
-* ---- the two real cells, on the bias's lines and the ramped VDD
+* ---- two real cells at the swing's corner
 bip inp 0 v=max(v(vcm)+0.1, 0)
 bin inn 0 v=max(v(vcm)-0.1, 0)
 bop outp 0 v=max(v(vcm)+0.1, 0)
@@ -40,17 +18,17 @@ bcf vcmfb 0 i=5u*max(0, min(1, (v(vdd)-1.2)/0.4))
 xrf vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xg inp inn outp outn vbn vbc vbp vcmfb vdd 0 forcel_gm
 xgx inp inn outp outn vbn vbc vbp vcmfb vdd 0 forcel_gmx
-* ---- VBN: the other tails, 15 x 2 x (W=32 L=8), 7 x 2 x (W=37.333 L=8), 6 x 2 x (W=12.8 L=8)
+* ---- VBN: the other tails
 xt1 tdrn vbn 0 0 sky130_fd_pr__nfet_01v8 w=32 l=8 m=30 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xt2 tdrn vbn 0 0 sky130_fd_pr__nfet_01v8 w=37.333 l=8 m=14 ad=10.83 as=10.83 pd=75.25 ps=75.25
 xt3 tdrn vbn 0 0 sky130_fd_pr__nfet_01v8 w=12.8 l=8 m=12 ad=3.71 as=3.71 pd=26.18 ps=26.18
-* ---- VBP: the other fixed loads, 15 x 2 x (W=84 L=6), 7 x 2 x (W=98 L=6)
+* ---- VBP: the other fixed loads
 xl1 ldrn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=6 m=30 ad=24.36 as=24.36 pd=168.58 ps=168.58
 xl2 ldrn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=98 l=6 m=14 ad=28.42 as=28.42 pd=196.58 ps=196.58
-* ---- VBC: the other cascode gates, 15 x 2 x (W=12 L=0.15), 7 x 2 x (W=14 L=0.15), channel to VSS
+* ---- VBC: the other cascode gates
 xc1 0 vbc 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 m=30 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xc2 0 vbc 0 0 sky130_fd_pr__nfet_01v8 w=14 l=0.15 m=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
-* ---- VCM: input gates of the 24 cells through 1 kOhm sources, and the CMFB references
+* ---- VCM: input and CMFB gates
 rg1 vcm g1 1k
 rg2 vcm g2 1k
 rg3 vcm g3 1k
@@ -77,8 +55,7 @@ let vbc_op = v(vbc)
 * start-up branch current
 let isu_op = abs(@m.xb.xms1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xb.xms3.msky130_fd_pr__nfet_01v8[id])
 let rb_op = ib_op/iu_op
-* the check: I_U present, the bias's current in its design ratio to I_U (12.1 at tt),
-* the start-up off, every line where the cells need it
+* operating-point check
 let bad = 0
 if iu_op < 2e-6
   echo "operating point wrong: I_U = $&iu_op A (dead or half-started bias)"
@@ -132,9 +109,7 @@ echo "vbc_v = $&vbc_op"
 echo "vbc_minus_vcm_v = $&dv_op"
 echo "tail_line_over_iu = $&p_rt"
 echo "load_line_over_iu = $&p_rl"
-* Vds - Vdsat with the swing, the worse of forcel_gm and forcel_gmx: input device
-* (gate 0.1 V up), its cascode (drain 0.1 V down), tail (source 0.1 V down), load
-* (drain 0.1 V up)
+* headroom with the swing, worse cell
 let h1 = min(v(xg.d1)-v(xg.s1)-@m.xg.xm1.msky130_fd_pr__nfet_01v8[vdsat], v(xgx.d1)-v(xgx.s1)-@m.xgx.xm1.msky130_fd_pr__nfet_01v8[vdsat])
 let h2 = min(v(outn)-v(xg.d1)-@m.xg.xm5.msky130_fd_pr__nfet_01v8[vdsat], v(outn)-v(xgx.d1)-@m.xgx.xm5.msky130_fd_pr__nfet_01v8[vdsat])
 let h3 = min(v(xg.s2)-@m.xg.xm4.msky130_fd_pr__nfet_01v8[vdsat], v(xgx.s2)-@m.xgx.xm4.msky130_fd_pr__nfet_01v8[vdsat])
@@ -157,7 +132,7 @@ set iuth = "$&iuth"
 dc vdd 0 1.98 0.01
 let iuu = v(xb.sr0)/$rs
 let vv = v(vdd)
-* the lowest VDD from which I_U stays above 90% of its working value
+* turn-on: I_U above 90%
 let von = vecmax(vv*(iuu lt $iuth)) + 0.01
 dc vdd 1.98 0 -0.01
 let iud = v(xb.sr0)/$rs
@@ -235,7 +210,7 @@ foreach tr 1e-6 10e-6 100e-6 1e-3
   let el = abs(il/$il0 - 1) - 0.01
   let ec = abs(v(vcm) - $vcm0) - 0.005
   let eb = abs(v(vbc) - $vbc0) - 0.005
-* last instant outside the band, for each
+* last instant outside the band
   let tu = vecmax(time*(eu gt 0))
   let tt = vecmax(time*(et gt 0))
   let tl = vecmax(time*(el gt 0))

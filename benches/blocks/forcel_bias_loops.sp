@@ -1,33 +1,4 @@
 forcel_bias loops bench: loop gain and phase margin of the VCM and VBC regulators and the core
-* forcel_bias has three loops of more than one device; each is opened at one wire:
-*   vcm:  the VCM shunt regulator, VCM -> RA1/RA2 -> GA -> XA -> VCM; broken
-*         between the divider's tap GA and XA's gate;
-*   vbc:  the VBC regulator, VBC -> RC1/RC2 (XCF across RC1) -> GB -> XB -> VBC;
-*         broken between GB (with XCF) and XB's gate;
-*   core: the beta multiplier. Its K = 4 loop (NG -> MN2 -> PG -> MP4 -> NG) is
-*         positive and, alone, below unity gain; it closes round MN1, the diode
-*         whose gate and drain are both NG. So the core is broken at NG between
-*         the drains (MN1, MP4) and the gates (MN1, MN2, MS2): every loop through
-*         NG passes that wire, and T is MN1's feedback less the K = 4 loop's,
-*         (gm1 - gm2/(1 + gm2 R)) times the drains' impedance.
-* The other loops are single diodes (MP3 on PG, MPE on PW, MNB on VBN, MPB on
-* VBP), one node each. The start-up's MS1 (gate on VCM) is off in the working state.
-* The cell cannot be opened from outside, so the deck holds forcel_bias_open: the
-* netlist of forcel_bias with the three wires split and brought out. It is checked
-* against the cell in the same run, both on the same loads and supply: the
-* operating point (every node within 10 uV) and the response of every node to
-* the supply over 1 Hz to 1 GHz (within 0.01% of the node's largest response);
-* a copy that no longer matches the cell prints no figure. Change it with the cell.
-* Loads on the lines are those of the filter, as in the forcel_bias block bench:
-* the tails of 16 forcel_gm, 8 forcel_gmx and 6 forcel_cmfb on VBN, the fixed loads
-* on VBP, the 48 cascode gates on VBC, the 48 input gates through four 1 kOhm
-* sources and the 12 CMFB reference gates on VCM.
-* Loop gain: Middlebrook's general method (Tian's two runs) at each break: a
-* series voltage injection, then a shunt current injection into the driving
-* side, T = (Tv*Ti - 1)/(Tv + Ti + 2), T the return ratio, positive at low
-* frequency for a negative-feedback loop (checked at 1 Hz: else the margin is 0).
-* Phase margin: 180 degrees plus the phase of T (unwrapped from 1 Hz) at each
-* crossing of |T| = 1, the lowest of them; no crossing prints 0.
 vdd vdd 0 dc {vdd} ac 0
 xb vbn vbc vbp vcm vdd 0 forcel_bias
 xlb vbn vbc vbp vcm vdd lines_load
@@ -41,22 +12,22 @@ iz_vbc 0 ogb dc 0 ac 0
 vz_core ongd ong dc 0 ac 0
 iz_core 0 ongd dc 0 ac 0
 
-* ---- the filter's loads on the four lines (forcel_bias block bench)
+* ---- the filter's loads on the four lines
 .subckt lines_load vbn vbc vbp vcm vdd
-* tail and load drains held at the filter's levels
+* drains at the filter's levels
 vtd tdrn 0 0.4
 vld ldrn 0 {0.6*vdd}
-* VBN: 16 x 2 x (W=32 L=8), 8 x 2 x (W=37.333 L=8), 6 x 2 x (W=12.8 L=8)
+* VBN: tails
 xt1 tdrn vbn 0 0 sky130_fd_pr__nfet_01v8 w=32 l=8 m=32 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xt2 tdrn vbn 0 0 sky130_fd_pr__nfet_01v8 w=37.333 l=8 m=16 ad=10.83 as=10.83 pd=75.25 ps=75.25
 xt3 tdrn vbn 0 0 sky130_fd_pr__nfet_01v8 w=12.8 l=8 m=12 ad=3.71 as=3.71 pd=26.18 ps=26.18
-* VBP: 16 x 2 x (W=84 L=6), 8 x 2 x (W=98 L=6)
+* VBP: fixed loads
 xl1 ldrn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=6 m=32 ad=24.36 as=24.36 pd=168.58 ps=168.58
 xl2 ldrn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=98 l=6 m=16 ad=28.42 as=28.42 pd=196.58 ps=196.58
-* VBC: 16 x 2 x (W=12 L=0.15), 8 x 2 x (W=14 L=0.15), channel to VSS
+* VBC: cascode gates
 xc1 0 vbc 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 m=32 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xc2 0 vbc 0 0 sky130_fd_pr__nfet_01v8 w=14 l=0.15 m=16 ad=4.06 as=4.06 pd=28.58 ps=28.58
-* VCM: input gates through 1 kOhm sources, and the CMFB references
+* VCM: input and CMFB gates
 rg1 vcm g1 1k
 rg2 vcm g2 1k
 rg3 vcm g3 1k
@@ -68,7 +39,8 @@ xi4 0 g4 0 0 sky130_fd_pr__nfet_01v8 w=56 l=0.25 m=8 ad=16.24 as=16.24 pd=112.58
 xr1 0 vcm 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 m=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends lines_load
 
-* ---- forcel_bias with its loops opened: GA | GAX, GB | GBX, NGD | NG
+* ---- forcel_bias opened: GA | GAX, GB | GBX, NGD | NG
+* change it with the cell
 .subckt forcel_bias_open VBN VBC VBP VCM VDD VSS GA GAX GB GBX NGD NG
 XMN1 NGD NG VSS VSS sky130_fd_pr__nfet_01v8 w=43 l=4 ad=12.47 as=12.47 pd=86.58 ps=86.58
 XMN2 PG NG SR0 VSS sky130_fd_pr__nfet_01v8 w=172 l=4 ad=49.88 as=49.88 pd=344.58 ps=344.58
@@ -170,7 +142,7 @@ foreach k 1 2 3
   let tdb = db(t)
   let tph = 180/pi*cph(t)
   let fr = real(frequency)
-  * every crossing of |T| = 1, phase linear between the two points
+  * every crossing of |T| = 1
   let np = length(tdb)
   let ta = tdb[0,np-2]
   let tb = tdb[1,np-1]

@@ -1,54 +1,13 @@
 forcel_cmfb block bench: CM phase margin per node, mode and trim code, CM error, CM and DM kicks
-* The three node pairs of the I path, each with its own forcel_cmfb, at once:
-*   node 1: four forcel_gm and one forcel_gmx outputs (steered 15.5 um of the
-*           loads' W=0.5 L=1.25 slices a side), one forcel_gm wired as the
-*           node's -G termination (inputs from the node, crossed), as in the
-*           filter, so that a differential kick has its restoring conductance;
-*           one forcel_bank;
-*   node 2: two forcel_gm and two forcel_gmx (the two poles in parallel, 13 um
-*           steered a side) on two forcel_bank in parallel, the heaviest loop; it
-*           has no conductance of its own to restore a differential charge (in
-*           the filter V1 and V3 do), so it takes the CM kick only;
-*   node 3: two forcel_gm (one the termination) and one forcel_gmx (9.5 um
-*           steered a side) on one forcel_bank, the lightest loop.
-* The Q pairs are the same circuits: each Q node carries the same cells, banks and
-* CMFB as its I node, and the I/Q cross terms (forcel_gmx) are differential, which
-* the common mode does not see; so the I path's three loops stand for all six.
-* The cells' other inputs sit at VCM. The banks are the real forcel_bank, their
-* switches driven by ideal levels for the mode and the trim code (TA_k = bit k,
-* TB_k = TA_k and EN_B, TC_k = TA_k and EN_C, the complements their inverses),
-* so the loop sees the switches' resistance in series with the MIM. Node 2's and
-* node 3's top-level trim capacitors (530 and 16 fF a side), node 3's next stage
-* and the wiring (16 to 30 fF) are left out: each loop is slightly faster here
-* than in the filter.
-* Bias: the real forcel_bias makes VBN, VBC, VBP and VCM, as in the filter.
-* Loop gain: Middlebrook's general method (Tian's two runs) at the break between
-* the CMFB's output VCMFB (its master diode, where both of its paths meet) and
-* the loads' gate line: a series voltage injection, then a shunt current
-* injection, T = (Tv*Ti - 1)/(Tv + Ti + 2); exact with the master and the gate
-* line both loading the break, and every path of the loop passes the break.
-* Sign: T is the return ratio, positive at low frequency for a negative-feedback
-* loop; its phase is unwrapped (cph) from 10 Hz, where it must lie within 90
-* degrees of 0 (else the loop is positive there and the margin printed is 0).
-* Phase margin: 180 degrees plus the phase of T at each frequency where |T|
-* crosses 1 (linear between sweep points), the lowest of them; no crossing
-* prints 0. cm_phase_margin_deg is printed for every node, mode and trim code
-* (0, the untrimmed 29 and 63), each also under its own name.
-* cm_phmin_deg is the lowest phase of T below its first unity-gain frequency:
-* above -180 degrees the loop is not conditionally stable (the CMFB's
-* integrating path gives T two poles and a zero below the crossover).
-* Kicks (code 29 only): a 10 ns current pulse of charge C*dV into each side,
-* C the mode's nominal node capacitance; CM: +50 mV on both sides, DM: +/-100 mV.
-* Figure: the largest per-side deviation from the operating point over 2.0 to
-* 2.5 us after the kick, against its peak, in dB.
+* mode-1 node capacitance a side
 .param cn=15.94p
-* mode (EN_B, EN_C: 1 1 mode 1, 1 0 mode 2, 0 0 mode 3) and trim code
+* mode enables and trim code
 .param eb=1 ec=1 code=29
+* kick sizes and width
 .param dvc=0.05 dvd=0.1 tk=10n
 vdd vdd 0 {vdd}
 xb vbn vbc vbp vcm vdd 0 forcel_bias
-* a lone copy of the bias string fed a known current: I_U = V(xb.sr0) / R of this run,
-* so the CMFB's quiescent current is judged against the bias, not a fixed window (FC1)
+* lone bias string: I_U of this run
 .include benches/bias_string.sp
 ilu 0 rlu 4.1667u
 xlu rlu 0 bias_string_copy
@@ -75,7 +34,7 @@ xt3 ta3 tab3 tb3 tbb3 tc3 tcb3 trim_bit d=8
 xt4 ta4 tab4 tb4 tbb4 tc4 tcb4 trim_bit d=16
 xt5 ta5 tab5 tb5 tbb5 tc5 tcb5 trim_bit d=32
 
-* kick currents: CM at 0.2 us, DM at 3.2 us; c the node's capacitance a side
+* kick currents: CM at 0.2 us, DM at 3.2 us
 .func kcm(c) {c*dvc/tk}
 .func kdm(c) {c*dvd/tk}
 
@@ -93,7 +52,7 @@ ik1p 0 n1p pwl(0 0 0.2u 0 {0.2u+1p} {kcm(cn)} {0.2u+tk} {kcm(cn)} {0.2u+tk+1p} 0
 + 3.2u 0 {3.2u+1p} {kdm(cn)} {3.2u+tk} {kdm(cn)} {3.2u+tk+1p} 0)
 ik1n 0 n1n pwl(0 0 0.2u 0 {0.2u+1p} {kcm(cn)} {0.2u+tk} {kcm(cn)} {0.2u+tk+1p} 0
 + 3.2u 0 {3.2u+1p} {-kdm(cn)} {3.2u+tk} {-kdm(cn)} {3.2u+tk+1p} 0)
-* the CMFB on its own supply ammeter; f1 its output, g1 the loads' gate line
+* CMFB on its own ammeter; break f1 | g1
 vq1 vdd vdd1 0
 xc1 n1p n1n vcm f1 vbn vdd1 0 forcel_cmfb
 vz1 f1 g1 dc 0 ac 0
@@ -140,14 +99,14 @@ set numdgt=5
 option noinit
 save v(xb.sr0) v(rlu) v(n1p) v(n1n) v(n2p) v(n2n) v(n3p) v(n3n) v(vcm) v(f1) v(g1) v(f2) v(g2) v(f3) v(g3) i(vq1) i(vz1) i(vz2) i(vz3)
 
-* ---- operating point: the check before any figure ----
+* ---- operating-point check ----
 op
 let cm_err_mv = 1000*((v(n1p) + v(n1n))/2 - v(vcm))
 let cm2_err_mv = 1000*((v(n2p) + v(n2n))/2 - v(vcm))
 let cm3_err_mv = 1000*((v(n3p) + v(n3n))/2 - v(vcm))
 let cmfb_iq_ua = 1e6*i(vq1)
 let iu_ua = 1e6*v(xb.sr0)/(v(rlu)/4.1667u)
-* the loop's design current is 17.8 uA at I_U = 4.1667 uA (4.27 I_U): +/-25%
+* design 4.27 I_U, +/-25%
 let cmfb_iq_over_iu = cmfb_iq_ua/iu_ua
 let ok = (abs(cm_err_mv) lt 20) and (abs(cm2_err_mv) lt 20) and (abs(cm3_err_mv) lt 20)
 let ok = ok and (cmfb_iq_over_iu gt 3.2) and (cmfb_iq_over_iu lt 5.34)
@@ -157,8 +116,7 @@ if ok = 0
   quit
 end
 
-* ---- per mode and trim code: loop gain at each node (two injections each); the
-* kicks at the untrimmed code
+* ---- loop gain per mode and code
 set md = 1
 foreach cv 15.94p 11.16p 5.58p
   if $md = 1
@@ -197,7 +155,7 @@ foreach cv 15.94p 11.16p 5.58p
       let tdb = db(t)
       let tph = 180/pi*cph(t)
       let fr = real(frequency)
-      * every crossing of |T| = 1, phase linear between the two points
+      * every crossing of |T| = 1
       let np = length(tdb)
       let ta = tdb[0,np-2]
       let tb = tdb[1,np-1]
@@ -213,7 +171,7 @@ foreach cv 15.94p 11.16p 5.58p
       let ugf_mhz = 0
       if ncr > 0
         let pm_deg = vecmin(pmc*xc + 1e4*(1 - xc))
-        * first crossing, log-linear: the unity-gain frequency
+        * unity-gain frequency, first crossing
         let fx = fa*exp(ln(fb/fa)*wa)
         let ugf_mhz = vecmin(fx*xc + 1e12*(1 - xc))/1e6
       end
@@ -235,7 +193,7 @@ foreach cv 15.94p 11.16p 5.58p
       end
     end
     if $cd = 29
-      * kicks, all three nodes at once (separate loops on ideal references)
+      * kicks, all three nodes at once
       option reltol=1e-5
       tran 1n 5.7u 0 2n
       foreach nd 1 2 3

@@ -1,13 +1,13 @@
-* forcel_gm block bench: G, g_out, A0, excess phase, NEF, HD3 and the Vds - Vdsat table
-* Run with --schematic (the table probes device parameters by name).
-* Bias: the real forcel_bias makes VBN, VBC, VBP and VCM, as in the filter. The CMFB's
-* output is a stand-in: a diode at the steered loads' design current (the node's
-* forcel_cmfb sets it in the filter); inputs and outputs are held at VCM.
+* forcel_gm block bench: G, g_out, A0, excess phase, NEF and headroom
+* --schematic only: the table probes devices by name
 .param vid_pk=0.1
 vdd vdd 0 {vdd}
+* real bias
 xb vbn vbc vbp vcm vdd 0 forcel_bias
+* stand-in CMFB master
 icf vcmfb 0 10u
 xrf vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1.25
+* inputs and outputs held at VCM
 bip inp_dc 0 v=v(vcm)
 vin inp inp_dc dc 0 ac 0.5 sin(0 {vid_pk/2} 1.75meg)
 vinn inn_dc inn dc 0 ac 0.5 sin(0 {vid_pk/2} 1.75meg)
@@ -17,8 +17,8 @@ vop op_dc outp dc 0 ac 0
 von on_dc outn dc 0 ac 0
 bon on_dc 0 v=v(vcm)
 x1 inp inn outp outn vbn vbc vbp vcmfb vdd 0 forcel_gm
-* single-side output current, 1 V per A: (i_p - i_n)/2
-* the simulator's temperature, read back for 4kT
+* output current, 1 V per A
+* temperature for 4kT
 btemp tempc 0 v=temper
 hop io1 0 vop 0.5
 hon iout io1 von -0.5
@@ -30,7 +30,7 @@ echo "vcm = $&vcm_v"
 let idd_ua = -i(vdd)*1e6
 set tc = "$&v(tempc)"
 echo "idd_ua = $&idd_ua"
-* Vds - Vdsat of every device of one half (the other half is its mirror)
+* Vds - Vdsat, one half
 let h_m1 = v(x1.d1) - v(x1.s1) - @m.x1.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 let h_m3 = v(x1.s1) - @m.x1.xm3.msky130_fd_pr__nfet_01v8[vdsat]
 let h_m5 = v(outn) - v(x1.d1) - @m.x1.xm5.msky130_fd_pr__nfet_01v8[vdsat]
@@ -53,7 +53,7 @@ echo "gds_steer = $&gds9"
 echo "gds_casc = $&gds5"
 echo "gds_in = $&gds1"
 echo "gm_casc = $&gm5"
-* G and excess phase: short-circuit output current
+* G and excess phase
 ac dec 20 10k 100meg
 let g = -(i(vop)-i(von))/2
 let gmag = mag(g)
@@ -68,7 +68,7 @@ echo "g_us = $&g_us"
 set glf = "$&g_lf"
 echo "delay_5mhz_ns = $&dly5"
 echo "delay_10mhz_ns = $&dly10"
-* output conductance per side: drive the outputs differentially, inputs at VCM
+* output conductance per side
 alter vin ac = 0
 alter vinn ac = 0
 alter vop ac = 0.5
@@ -79,7 +79,7 @@ let gout_us = gout*1e6
 let a0 = 2*$glf/gout
 echo "gout_us = $&gout_us"
 echo "a0 = $&a0"
-* noise factor: input-referred density at 1 MHz against 4kT/G (NEF = 1 for a 1/G resistor)
+* NEF: input noise against 4kT/G
 alter vop ac = 0
 alter von ac = 0
 alter vin ac = 1
