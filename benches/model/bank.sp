@@ -1,8 +1,4 @@
-* Model bench, the capacitor bank (forcel.modelbench): one forcel_bank alone, each
-* side driven by its own AC source at VCM, in each of the four enable states, at
-* 1.75 MHz: the side's admittance gives the fixed part, and the increments EN_B and
-* EN_C add give each switched capacitor with its switch's on-resistance
-* (Y = jwC / (1 + jwCR)). Enables are ideal levels here.
+* Model bench, the bank alone: its switches' on-resistance
 vdd vdd 0 {vdd}
 vcm cm 0 1.0
 vtp tp cm dc 0 ac 1
@@ -11,6 +7,7 @@ xbk tp tn enb enbb enc encb
 + ta0 ta1 ta2 ta3 ta4 ta5 tab0 tab1 tab2 tab3 tab4 tab5
 + tb0 tb1 tb2 tb3 tb4 tb5 tbb0 tbb1 tbb2 tbb3 tbb4 tbb5
 + tc0 tc1 tc2 tc3 tc4 tc5 tcb0 tcb1 tcb2 tcb3 tcb4 tcb5 vdd 0 forcel_bank
+* ideal enables
 eenb enb 0 vdd 0 0
 eenbb enbb 0 vdd enb 1
 eenc enc 0 vdd 0 0

@@ -1,25 +1,16 @@
-* Model bench, the transconductor cells (forcel.modelbench): forcel_gm and forcel_gmx
-* alone, each on the real forcel_bias with its own forcel_cmfb, inputs centred on VCM,
-* outputs held at VCM by 0 V sources whose currents are the cell's output currents.
-* Per cell and side (architecture section 1; forcel.model's Transconductor):
-*   G of each side and the excess delay, from the short-circuit output currents;
-*   output conductance and capacitance, from the outputs driven with the inputs at VCM;
-*   input capacitance, from the inputs driven;
-*   the input-referred noise density, from .noise;
-*   the third-order coefficient, from a DC sweep of the differential input.
-* The n input follows the p input mirrored about VCM (e*in), so the input is purely
-* differential: v(in) = 2 v(vXip).
+* Model bench, the transconductor cells alone
 vdd vdd 0 {vdd}
 xb vbn vbc vbp vcm vdd 0 forcel_bias
 bcm cm 0 v=v(vcm)
 * ---- forcel_gm
+* n input mirrors p about VCM
 vgip gip cm dc 0 ac 0.5
 egin gin cm cm gip 1
 vgop gop cm dc 0 ac 0
 vgon gon cm dc 0 ac 0
 xg gip gin gop gon vbn vbc vbp gcf vdd 0 forcel_gm
 xgc gop gon vcm gcf vbn vdd 0 forcel_cmfb
-* the output current as a voltage, 1 V per A: (i_p - i_n)/2, for .noise
+* output current, 1 V per A
 hgo1 gio1 0 vgop 0.5
 hgo gio gio1 vgon -0.5
 * ---- forcel_gmx
@@ -35,10 +26,10 @@ hxo xio xio1 vxon -0.5
 set num_threads=1
 op
 write cells_op.raw vcm i(vdd)
-* G and its phase, both cells at once (their inputs are separate sources)
+* G and its phase, both cells
 ac dec 20 10k 100meg
 write cells_g.raw i(vgop) i(vgon) i(vxop) i(vxon)
-* output admittance: outputs driven +-0.5, inputs at VCM
+* output admittance
 alter vgip ac = 0
 alter vxip ac = 0
 alter vgop ac = 0.5
@@ -47,7 +38,7 @@ alter vxop ac = 0.5
 alter vxon ac = -0.5
 ac dec 20 10k 100meg
 write cells_yout.raw i(vgop) i(vgon) i(vxop) i(vxon)
-* input admittance: inputs driven, outputs held
+* input admittance
 alter vgop ac = 0
 alter vgon ac = 0
 alter vxop ac = 0
@@ -56,7 +47,7 @@ alter vgip ac = 0.5
 alter vxip ac = 0.5
 ac dec 20 10k 100meg
 write cells_yin.raw i(vgip) i(egin) i(vxip) i(exin) v(gip) v(gin)
-* input-referred noise density (v(gio) = G v(in); the input source is half of v(in))
+* input-referred noise density
 noise v(gio) vgip dec 10 10k 20meg
 setplot previous
 write cells_noise_gm.raw inoise_spectrum onoise_spectrum
@@ -65,7 +56,7 @@ noise v(xio) vxip dec 10 10k 20meg
 setplot previous
 write cells_noise_gmx.raw inoise_spectrum onoise_spectrum
 setplot const
-* the large-signal characteristic: differential input -0.2 to +0.2 V, each cell
+* large-signal sweep, each cell
 dc vgip -0.1 0.1 0.0025
 write cells_dc_gm.raw v(gip) v(gin) i(vgop) i(vgon)
 dc vxip -0.1 0.1 0.0025

@@ -1,19 +1,15 @@
-* Model bench, the whole filter in mode 1 with a known I/Q error (forcel.modelbench).
-* The error is a bench fixture around the product, never in its netlist; the bench
-* sets one of these parameters per run (all zero for the plain filter and for its
-* mismatch samples) and gives the behavioural model the same element:
-*   fx_c1p, fx_c1n  a capacitor from I node 1's P and N side to ground
-*   fx_g1           a transconductance from Q node 1 into I node 1, beside pole P1's
-*                   cross pair (g*(VQ1P - VQ1N) into I1P and out of I1N)
-* Two AC runs, the I input alone and the Q input alone, as in the ac bench.
+* Model bench, the filter in mode 1 with a known I/Q error
 .param sig_pk=0
+* fixtures, zero for the plain filter
 .param fx_c1p=0 fx_c1n=0 fx_g1=0
 .include benches/harness.sp
 vdd vdd 0 {vdd}
 es1 s1 0 vdd 0 1
 es2 s2 0 vdd 0 1
+* capacitors on I node 1
 cfx1p xf.i1p 0 {fx_c1p+1e-18}
 cfx1n xf.i1n 0 {fx_c1n+1e-18}
+* Q node 1 into I node 1
 gfx1p 0 xf.i1p xf.q1p xf.q1n {fx_g1}
 gfx1n xf.i1n 0 xf.q1p xf.q1n {fx_g1}
 .control

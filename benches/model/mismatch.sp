@@ -1,20 +1,16 @@
-* Model bench, mismatch (forcel.modelbench runs it with the kit's mismatch switched on
-* and a fixed seed a run): 8 forcel_gm, 8 forcel_gmx and 8 forcel_bank, each a separate
-* instance so each draws its own mismatch (a copy made with m would share one draw).
-* Each cell: a unit differential input at 100 kHz, outputs held at VCM by 0 V sources,
-* its own forcel_cmfb; the short-circuit current of each side is that side's G.
-* Each bank: both sides driven at VCM in mode 1 (EN_B, EN_C on) at 1.75 MHz; each
-* side's Im(Y)/w is its capacitance. The model takes each side's spread.
+* Model bench, mismatch: 8 of each cell and 8 banks
 vdd vdd 0 {vdd}
 xb vbn vbc vbp vcm vdd 0 forcel_bias
 bcm cm 0 v=v(vcm)
 vip ip cm dc 0 ac 0.5
 ein in cm cm ip 1
+* banks in mode 1
 eenb enb 0 vdd 0 1
 eenbb enbb 0 vdd enb 1
 eenc enc 0 vdd 0 1
 eencb encb 0 vdd enc 1
 .include benches/trim_lines.sp
+* separate instances: one draw each
 * cell pair 1
 vgp1 gp1 cm dc 0
 vgn1 gn1 cm dc 0

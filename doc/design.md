@@ -358,3 +358,111 @@ why and no figure.
 | blk_bank | `benches/blocks/forcel_bank.sp` | each mode's capacitance, ratios, switch phase |
 | blk_ctrl | `benches/blocks/forcel_ctrl.sp` | `t_en_max_ns`, `decode_errors` |
 | ctrl_rtl, ctrl_flow | `rtl/run_tb.sh`, `flow/run_flow.sh` | decode failures; setup and hold slack, DRC and antenna counts, netlist freshness |
+
+### How the benches read their figures
+
+- ac: the sweep, 100 kHz to 20 MHz at 80 points a decade, holds every mode's
+  band at every corner; H+, H- and M come from the I-alone and Q-alone runs by
+  superposition (`forcel/response.py`).
+- drift: the supply changes by `alter` and the temperature by `option`; a lone
+  res_high_po (10 uA into a long segment) and a supply read-back, saved with
+  each state's operating point, prove both states before fo_drift_pct prints.
+- current: S2 falls at 50 us and S1 at 70 us, in 10 ns (only capacitors
+  switch); each mode's current is its mean over the mode's last 10 us, after
+  the operating-point check at the end of the mode.
+- thd: 50 mV peak a side on I and on Q in quadrature, 2.5 us of settling (the
+  prototype's slowest pole decays with 0.21 us in mode 1) at 4 ns steps, then 4
+  whole periods on a uniform grid. The check reads an `op` with the sources at
+  DC, since the transient starts with the Q tone at -50 mV a side.
+- noise: the 1 kOhm source resistors are noiseless, so the bench reads Forcel's
+  own noise; H+ and H- come from AC runs of the same run on the same grid.
+- nodecap: each drive goes into P and out of N, so the CMFB sees no common
+  mode. The lone bank's enables follow S1 and S2 as the decode does; its top
+  plates are held at VCM through 1 GOhm (negligible against the bank's 10 kOhm
+  at fo), and its share subtracted leaves each node's fixed capacitance.
+- startup, startup_slow: the settled current is the mean over the run's last
+  20 us; settling is the time from the start of the ramp after which the current
+  stays within 1% of it. Steps of 50 ns (1 us ramp) read the peak within 0.1% of
+  10 ns steps. These benches print the alive figure whatever the state, so a
+  dead or stuck bias fails their rows.
+- pole: each node carries 26.7 kOhm a side to VCM (a quarter of G,
+  differential) to set the lone pole's DC gain; it adds to the node's loss only.
+  A differential current into each pair gives Z = Y^-1, and a common-mode
+  current into the I pair the CMFB's hold on the node.
+
+### Block benches
+
+- blk_gm: the real bias makes VBN, VBC, VBP and VCM; the CMFB's output is a
+  stand-in diode at the steered loads' design current; inputs and outputs sit at
+  VCM. G and the excess delay come from the short-circuit output current, the
+  output conductance from the outputs driven differentially, NEF from the
+  input-referred density against 4kT/G (1 for a resistor of 1/G). Run with
+  `--schematic`: its headroom table probes devices by name.
+- blk_bias: the filter's own devices load each line: the tails of 16 forcel_gm,
+  8 forcel_gmx and 6 forcel_cmfb on VBN (about 80 pF), the fixed loads of the 24
+  cells on VBP (about 150 pF), the 48 cascode gates on VBC, the 48 input gates
+  through four 1 kOhm sources and the 12 CMFB reference gates on VCM. One
+  forcel_gm and one forcel_gmx are real cells held at the swing's corner (inputs
+  and outputs at VCM +/- 0.1 V). The tails' and loads' drains sit on probes that
+  ramp with VDD, so the probes' currents are what the bias gives the filter. The
+  working state is the `op` at the corner's VDD (I_U, the bias current over I_U
+  within 5% of 12.1, the start-up off, every line in its window); the DC
+  up-sweep and every ramp must end on it. Settling is the last time any of I_U,
+  the tail and load currents (1%), VCM or VBC (5 mV) leaves its working value.
+- blk_bias_loops: the bias has three loops of more than one device, each opened
+  at one wire: the VCM regulator between its divider tap GA and XA's gate; the
+  VBC regulator between GB (with its 0.8 pF) and XB's gate; and the core at NG,
+  between the drains (MN1, MP4) and the gates (MN1, MN2, MS2), since the K = 4
+  loop is positive and below unity alone and closes round MN1's diode. The
+  other loops are single diodes. The cell cannot be opened from outside, so the
+  deck holds a copy with the three wires brought out, checked against the cell
+  in the same run (operating point within 10 uV, response of every node to the
+  supply within 0.01%); a copy that no longer matches prints no figure.
+- blk_cmfb: the three node pairs of the I path, each with its own CMFB: node 1
+  with four forcel_gm, one wired as the termination so a differential kick has
+  its restoring conductance, and one forcel_gmx on one bank; node 2 with two
+  forcel_gm and two forcel_gmx on two banks, the heaviest loop (no differential
+  restoring conductance of its own, so it takes the CM kick only); node 3 with
+  two forcel_gm (one the termination) and one forcel_gmx on one bank, the
+  lightest. The Q loops are the same circuits and the I/Q cross terms are
+  differential, so the I path's three loops stand for all six. The banks are
+  real, their switches driven by ideal levels for the mode and code, so the
+  loop sees the switches' resistance. The node-matching capacitors, the next
+  stage and the wiring are left out: each loop is a little faster here than in
+  the filter.
+- Loop gain (blk_cmfb and blk_bias_loops): Middlebrook's general method in
+  Tian's two runs at the break, a series voltage injection and then a shunt
+  current injection, T = (Tv*Ti - 1)/(Tv + Ti + 2), exact with both sides
+  loading the break. T is the return ratio, positive at low frequency for a
+  negative-feedback loop (checked at the sweep's start, else the margin prints
+  0). Phase margin: 180 degrees plus the unwrapped phase of T at each crossing
+  of |T| = 1, the lowest of them; no crossing prints 0. `cm_phmin_deg` is the
+  lowest phase below the first unity-gain frequency: above -180 degrees the
+  loop is not conditionally stable (the integrating path gives T two poles and a
+  zero below the crossover).
+- Kicks (blk_cmfb, code 29): a 10 ns current pulse of charge C*dV into each
+  side, C the mode's nominal node capacitance: +50 mV on both sides (CM), +/-100
+  mV (DM); the figure is the largest per-side deviation over 2.0 to 2.5 us after
+  the kick against its peak, in dB.
+
+### Model decks
+
+`forcel/modelbench.py` runs these with the run's header and netlist (the drawn
+pole as its extraction):
+
+- `benches/model/cells.sp`: forcel_gm and forcel_gmx alone, each on the real
+  bias with its own CMFB, outputs held at VCM by 0 V sources: G of each side and
+  the excess delay, output conductance and capacitance, input capacitance, the
+  input-referred noise, and the cubic from a DC sweep of a purely differential
+  input (the n input mirrors the p input about VCM).
+- `benches/model/bank.sp`: one bank in each of the four enable states at
+  1.75 MHz; the increment each enable adds gives its capacitor with its
+  switch's on-resistance, Y = jwC / (1 + jwCR).
+- `benches/model/mismatch.sp`: 8 forcel_gm, 8 forcel_gmx and 8 banks, each a
+  separate instance so each draws its own mismatch (a copy made with m would
+  share one draw), with the kit's mismatch on and a fixed seed a run.
+- `benches/model/fixtures.sp`: the filter in mode 1 with a known I/Q error
+  placed around the product, never in its netlist: `fx_c1p`, `fx_c1n`, a
+  capacitor on each side of I node 1; `fx_g1`, a transconductance from Q node 1
+  into I node 1 beside pole P1's cross pair. The model is given the same
+  element.
