@@ -1,55 +1,5 @@
 """Forcel's behavioural model: the filter's node equations with both sides of every
-node explicit (architecture, sections 1, 2 and 5).
-
-Nodes. The I and Q paths each have nodes 1 to 3, and each node is a differential
-pair with sides p and n: twelve single-ended voltages, named as in the netlist of
-the top (I1P I1N I2P I2N OUTIP OUTIN, then the same for Q). The inputs INI and INQ
-are ideal differential voltages at the input cells' gates.
-
-Cells. Every transconductor instance of the netlist is one row of the topology
-below (16 forcel_gm, 8 forcel_gmx), written as the netlist writes it: inputs INP
-INN, outputs OUTP OUTN. With v = v(INP) - v(INN) and e_p, e_n the mismatch draws
-of the cell's two output sides:
-
-    i into OUTP = +g (1 + e_p) (v - a3 v^3)        i into OUTN = -g (1 + e_n) (v - a3 v^3)
-
-(a rise of INP - INN pushes current out of the cell into OUTP, the netlist's
-sign), in AC delayed by tau: g -> g exp(-j w tau). Each output side has 2 gout to
-ground (gout is the differential output conductance) and cout; each input side
-has cin (not on the filter's inputs, which are ideal sources). The cell's noise
-is an input-referred differential voltage of density sv_white (1 + f_corner/f).
-
-Banks. Each forcel_pole has one bank per path (XBI, XBQ), per side to ground: ca
-fixed; cb on in modes 1 and 2 (EN_B) and cc in mode 1 (EN_C), each in series with
-its switch's on-resistance when on (admittance s C / (1 + s C R)) and showing
-cb_off or cc_off when off. One mismatch draw a bank side scales all of that
-side's capacitors. Node 2 holds two poles, so two banks a path.
-
-Each node side has c_fixed[k] to ground (wiring, trims, the next stage on node 3:
-what is neither a bank nor a cell's cin or cout), and each node pair a common-mode
-conductance g_cm: i_p = i_n = -g_cm (v_p + v_n) / 2.
-
-With C the node capacitances, G the node conductances and T(w) the cells'
-transconductances, the AC state equation is
-
-    (j w C + Y_banks(w) + G - T(w)) v = T_in(w) u
-
-solved with numpy over frequencies and mismatch draws at once. Like the
-transistor bench, it runs twice, with INI alone and INQ alone driven by a unit
-differential source, and forms H+, H- and M with the product's
-response.sequences_from_unit_runs. Figures come from forcel.response (fo, fc,
-image rejection, input-referred noise) and forcel.post (THD), so they have the
-benches' definitions.
-
-Transients (THD, IM3) run on the 6 differential states. The common mode is
-taken as held exactly (g_cm -> infinity), so each node pair's KCL is projected on
-its differential part: (C_p + C_n)/4 dv_d/dt = (i_p - i_n)/2. The banks are pure
-capacitors there (switch resistance left out: its phase is about 0.1 degree at fo),
-and tau enters through its first-order term, g v(t - tau) ~ g (v - tau dv/dt) on
-the linear part of each cell (the AC's exp(-j w tau) becomes 1 - j w tau); the
-cubic is not delayed. Fixed-step RK4.
-
-Units are SI throughout (S, F, Ohm, s, Hz, V^2/Hz, 1/V^2).
+node explicit, solved in AC and in time (see doc/design.md, The behavioural model).
 
     python3 -m forcel.model PARAMS.json [--mode 1]
 """
@@ -271,12 +221,12 @@ def _bank(d: dict) -> Bank:
     return Bank(**{k: _num(v, f"bank.{k}") for k, v in d.items()})
 
 
-# the architecture's per-pole totals, differential (section 2): modes 1, 2, 3
+# ideal capacitance a pole, differential: modes 1, 2, 3
 C_POLE_DIFF = {1: 7.958e-12, 2: 5.578e-12, 3: 2.789e-12}
 
 
 def ideal_params(G: float = 75e-6) -> Params:
-    """The architecture's ideal design: Gx = 7/6 G, banks giving 7.958, 5.578 and
+    """The ideal design: Gx = 7/6 G, banks giving 7.958, 5.578 and
     2.789 pF differential a pole (twice that a side) in modes 1, 2, 3; no output
     conductance, delay, parasitic, switch resistance, mismatch, nonlinearity or
     noise. g_cm = 100 G holds the common mode."""

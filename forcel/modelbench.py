@@ -1,38 +1,6 @@
-"""The model bench (architecture section 5, `model`; the issue's item 2): fits the
-behavioural model's parameters from block simulations at the run's corner, runs
-the whole filter on transistors, and prints the model against the transistors.
-
-signoff runs it as a `command` bench once per corner (signoff/forcel.toml, bench
-`model`). Every deck includes the run's header ($SIGNOFF_HEADER: models, corner,
-temperature, supply) and netlist ($SIGNOFF_NETLIST: every listed cell, the drawn
-forcel_pole as its extraction), so the filter it simulates is the one signed off.
-Nothing is read from another bench's results and nothing is cached: each run
-simulates all it uses, in its own folder under $SIGNOFF_DIR.
-
-Decks (benches/model/ and the filter's own benches):
-  cells.sp      forcel_gm and forcel_gmx alone: G per side, excess delay, output
-                conductance and capacitance, input capacitance, noise, the cubic
-  pole.sp       the drawn pole alone (the pole bench's deck): each node pair's
-                capacitance per mode, Im(Y)/w, the drawn cells' own G and Gx,
-                and the CMFB's hold on the common mode
-  bank.sp       the bank alone: its switches' on-resistance
-  mismatch.sp   8 of each cell and 8 banks with the kit's mismatch on, a few seeds:
-                the spread of each side's G and capacitance
-  ac.sp         the filter, modes 1 to 3 (the ac bench's deck): fo, fc, image rejection
-  nodecap.sp    the filter's node capacitances (the nodecap bench's deck): the
-                fixed capacitance of each node that the cells and banks leave
-  noise.sp      the filter's .noise in mode 1 (the noise bench's deck)
-  thd.sp        the filter's THD transient in mode 1 (the thd bench's deck)
-  fixtures.sp   the filter in mode 1 with a known I/Q error added by the bench
-                (FIXTURES), and with the kit's mismatch on (a few seeds)
-
-Figures (stdout, `name = value`): irr_error_db, the model's mode-1 image rejection
-minus the transistors', once for the plain filter and once for each fixture (the
-locked model_agreement row); fo_error_pct per mode; noise_error_pct; irr_sigma_ratio
-(the model's spread over the transistors' samples); fixture_drop_db; and the
-figures of both beside each other. Lines without `=` on stdout say what each
-figure is; the fit's details go to stderr. The run also leaves its fitted
-parameters (model_params.json) and a summary (model_figures.json) in $SIGNOFF_DIR.
+"""The model bench (bench `model`): fits the behavioural model's parameters from
+block simulations at the run's corner, runs the whole filter on transistors, and
+prints the model against the transistors (see doc/design.md, Benches).
 
     python3 -m forcel.modelbench                      (under signoff, with its environment)
     python3 -m forcel.modelbench --report OUT CORNER  (make model: the table of a run)
@@ -64,8 +32,7 @@ FILTER_SEEDS = (21, 22, 23, 24, 25, 26)   # whole-filter mode-1 samples
 YIELD_DRAWS = 1000
 YIELD_SEED = 20261222
 WORKERS = 2
-# the cubic is fitted over the input's swing (architecture section 4: 0.1 V a side,
-# 0.2 V differential, at the input cells at full scale); an odd fifth-order fit
+# the cubic: an odd fifth-order fit over the input's swing, 0.1 V a side
 A3_SPAN_V = 0.1
 # the noise density's white and flicker parts are fitted over the filter's band
 NOISE_FIT_HZ = (1e4, 3.25e6)
@@ -91,12 +58,7 @@ class Fixture:
     bites: bool           # large enough to move the rejection by more than the row's 2 dB
 
 
-# the mode-1 pole node is about 16 pF a side (pole.sp), its bank about 14.8 pF a
-# side; Gx is 87.5 uS (architecture section 2). The two large ones take an ideal
-# filter from 22.1 dB to about 18.5 and 16.7 dB (the model's own figures), so a
-# model that ignores them misses by more than the row's 2 dB; the small one is the
-# review's 3% capacitor on one side, which moves the rejection by a few mdB only
-# (its mirror term M comes to about -48 dB at fo)
+# two large errors, each past the row's 2 dB; a small one, 3% of a bank side
 FIXTURES = (
     Fixture("cap_i1", "6.4 pF (40% of a mode-1 pole node) on each side of I node 1",
             {"fx_c1p": 6.4e-12, "fx_c1n": 6.4e-12},
@@ -510,7 +472,7 @@ def main(argv=None) -> int:
     try:
         env = _env()
         dirs = simulate_all(env)
-        # every filter run alive first (DR6): no figure from a dead circuit
+        # every filter run alive first
         for k, d in dirs.items():
             if (d / "op.raw").exists():
                 say(f"model bench: {k}: " + post.check_operating_point(raw.read_one(d / "op.raw"), label=k))

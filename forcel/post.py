@@ -1,19 +1,8 @@
 """Post steps of Forcel's benches: read what a deck wrote in $SIGNOFF_DIR and print
 its figures as `name = value` lines.
 
-Every step first checks the operating point the deck saved (DR6): the supply
-current against the bias unit current I_U of the same run, and every node
-pair's common mode within 20 mV of VCM. When it is wrong the step prints why,
-prints no figure, and exits non-zero, so the row fails instead of passing on a
-dead circuit.
-
-The supply current is judged as a ratio to I_U, not against a fixed window
-(review FC1): a constant-gm bias moves its own current by about -30% and +45%
-between the slow-cold and fast-hot corners, so a fixed window judges the corner,
-not the circuit. I_U is read from the drop across the bias's resistor string
-over the resistance of a lone copy of that string in the harness, fed a known
-current. The ratio is set by the mirror ratios of the design; a dead bias, a
-half-started one or one whose start-up stays on is tens of percent off.
+Every step first checks the operating point (see doc/design.md, Benches): on
+a dead or shifted circuit it prints why, no figure, and exits non-zero.
 
     python3 -m forcel.post ac|drift|current|startup|startup_slow|thd|noise|nodecap|pole [DIR]
 """
@@ -27,12 +16,8 @@ import numpy as np
 
 from . import raw, response
 
-# supply current over the bias unit current I_U (review FC1). Set from
-# signoff sim ac --samples 30 at tt_1v80_27, ss_1v62_m40 and ff_1v98_125
-# (2026-12-22; 37 runs a corner: nominal, the 6 supply and temperature points and
-# 30 mismatch samples): mean 341.2 / 339.6 / 341.9, sigma 3.2 / 4.5 / 2.6, range
-# 326.9 to 347.9. The window holds 5 sigma on each side of every corner; the
-# startup row in signoff/forcel.toml uses the same window.
+# supply current over I_U: 5 sigma of its spread each side, every corner
+# (signoff sim ac --samples 30, three corners, 2026-12-22)
 IDD_OVER_IU = 339.6
 IDD_OVER_IU_TOL = 0.066
 # the lone copy of the bias string in the harness is fed this current
@@ -46,8 +31,7 @@ NOISE_BAND_HZ = (0.25e6, 3.25e6)
 THD_PERIODS = 4
 THD_HARMONICS = (2, 3, 4, 5)
 
-# res_high_po body temperature coefficients of the kit (models_resistors.spice),
-# for the drift bench's proof of its two states (DR7)
+# res_high_po's temperature coefficients (the kit's models_resistors.spice)
 RES_TC1 = 0.514e-3
 RES_TC2 = 0.122e-5
 RES_TNOM = 30.0
@@ -167,7 +151,7 @@ def expected_res_ratio(t: float, t_ref: float) -> float:
 
 def post_drift(d: Path, temp: float, vdd: float) -> list[str]:
     """fo at the corner's state against fo at 27 C and 1.8 V, each mode, with both
-    states proved by a lone res_high_po and a supply read-back (DR7)."""
+    states proved by a lone res_high_po and a supply read-back."""
     st = raw.read_one(d / "drift_s_op.raw")
     rf = raw.read_one(d / "drift_r_op.raw")
     lines = [check_operating_point(st, label="corner state"),
@@ -178,8 +162,7 @@ def post_drift(d: Path, temp: float, vdd: float) -> list[str]:
                          f"expected {vdd:.4f} V and 1.8000 V")
     ratio = float(_vec(st, "rlone")[-1]) / float(_vec(rf, "rlone")[-1])
     want = expected_res_ratio(temp, 27.0)
-    # the head resistance (about 1%, no temperature coefficient) and the
-    # drop's tiny self-heating-free error stay far inside 10% of the shift
+    # the head (about 1%, no coefficient) stays well inside 10% of the shift
     tol = 0.1 * abs(want - 1) + 2e-4
     if abs(ratio - want) > tol:
         raise CheckError(f"lone resistor ratio {ratio:.5f} does not match {temp:g} C "
@@ -204,8 +187,7 @@ def _idle_current(plot: raw.Plot, t_from: float, t_to: float = np.inf) -> float:
     return float(np.sum((ii[1:] + ii[:-1]) * np.diff(tt)) / 2 / (tt[-1] - tt[0]))
 
 
-# the current bench's modes, one after another in one transient: each mode's
-# idle current is the mean over its last 10 us (benches/current.sp)
+# each mode's last 10 us in the current bench
 CURRENT_WINDOWS_S = {1: (40e-6, 50e-6), 2: (60e-6, 70e-6), 3: (80e-6, 90e-6)}
 
 
@@ -227,12 +209,11 @@ def post_current(d: Path) -> list[str]:
     return lines
 
 
-# the start-up benches' settled supply current is its mean over the last 20 us of
-# the run; each bench runs on for 90 us after its VDD ramp ends
+# settled current: the mean over the run's last 20 us
 STARTUP_IDLE_WINDOW_S = 20e-6
-# the inrush figures (review FC5): settled within this fraction of the idle current
+# settled: within 1% of the idle current
 STARTUP_SETTLE_TOL = 0.01
-# the raw file each start-up bench writes: startup (1 us ramp), startup_slow (1 ms)
+# start-up raw files: 1 us and 1 ms ramps
 STARTUP_RAWS = {"startup": "startup.raw", "startup_slow": "startup_slow.raw"}
 
 
@@ -256,16 +237,12 @@ def startup_inrush(t: np.ndarray, i: np.ndarray, idle: float) -> tuple[float, fl
 
 
 def post_startup(d: Path, bench: str = "startup") -> list[str]:
-    """The start-up benches' figures are the working state itself (DR6), so they
-    print whatever the state: the settled supply current over I_U, and the worst
-    node common mode off VCM. A dead bias prints a ratio far outside the alive
-    window (0 with no unit current at all; with the start-up removed the leakage
-    currents read about 125 at tt_1v80_27 and 6060 at ss_1v62_m40), a half-started or
-    stuck one a ratio far from the design's; both fail the startup rows. The
-    inrush figures (FC5) follow only for a working state: the peak supply current
-    over the settled one, and the time from the start of the ramp after which the
-    current stays within 1% of it. `bench` is startup (the
-    1 us ramp) or startup_slow (the 1 ms ramp); both print the same figure names."""
+    """The start-up benches' figures: the settled supply current over I_U and
+    the worst node common mode, whatever the state, so a dead or stuck bias fails
+    the startup rows (0 with no unit current; with the start-up removed, leakage
+    reads about 125 at tt_1v80_27 and 6060 at ss_1v62_m40). For a working state
+    also the peak supply current over the settled one and the 1% settling time.
+    `bench` is startup (1 us ramp) or startup_slow (1 ms ramp)."""
     pl = raw.read_one(d / STARTUP_RAWS[bench])
     t_end = float(np.real(pl.scale)[-1])
     idd = _idle_current(pl, t_end - STARTUP_IDLE_WINDOW_S)
@@ -353,11 +330,10 @@ def post_noise(d: Path) -> list[str]:
     return lines
 
 
-# the node-capacitance bench (review FC3): its drives, in the order of NODE_PAIRS,
-# and the number of poles on each node pair (node 2 is two poles in parallel)
+# nodecap drives, in NODE_PAIRS order, and poles a pair (node 2: two)
 NODECAP_DRIVES = ("id1i", "id1q", "id2i", "id2q", "id3i", "id3q")
 NODECAP_POLES = (1, 1, 2, 2, 1, 1)
-# the mode totals' design ratios (architecture section 2): 20 : 14 : 7 units
+# mode totals 20 : 14 : 7 units
 CAP_RATIO_21 = 20 / 14
 CAP_RATIO_31 = 20 / 7
 
@@ -491,8 +467,7 @@ def main(argv: list[str]) -> int:
         print(f"forcel.post {bench}: no figure: {e}")
         return 1
     print("\n".join(lines))
-    # `make sim` names a folder for the figures of its one nominal run a bench, so
-    # that its report never depends on signoff's own run folders
+    # `make sim`'s own figures folder
     keep = os.environ.get("FORCEL_FIGURES")
     if keep:
         Path(keep).mkdir(parents=True, exist_ok=True)

@@ -1,4 +1,4 @@
-"""Figures of a complex (I/Q) filter from its AC responses (architecture section 5).
+"""Figures of a complex (I/Q) filter from its AC responses.
 
 With (V_I, V_Q) the output phasors, the positive-sequence part is (V_I + j V_Q)/2
 and the negative-sequence part (V_I - j V_Q)/2. A positive-sequence input (Q
@@ -112,7 +112,7 @@ def image_rejection_db(seq: Sequences, fo: float) -> float:
 
 def input_referred_noise_vrms(f, s_out_i, hp, hn, f1, f2) -> float:
     """Input-referred noise of an I/Q filter, for equal independent sources on
-    the I and Q inputs (DR3):
+    the I and Q inputs:
 
         vn = sqrt( integral from f1 to f2 of 2 S_out,I / (|H+|^2 + |H-|^2) df )
 

@@ -1,5 +1,5 @@
 """`make sim`: one nominal run a bench (ac, thd, current) of the whole filter at
-one corner, and its figures for one mode in a short table (review FC4).
+one corner, and its figures for one mode in a short table.
 
     python3 -m forcel.simreport MODE CORNER [OUT]
 
@@ -22,7 +22,7 @@ from .post import FO_NOMINAL_HZ
 CONFIG = "signoff/forcel.toml"
 LIMITS = "signoff/forcel.limits.toml"
 BENCHES = ("ac", "thd", "current")
-# the prototype's cutoffs, mode by mode (fo's centres are forcel.post's)
+# nominal fc a mode
 FC_NOMINAL_MHZ = {1: 1.5, 2: 2.14, 3: 4.28}
 
 

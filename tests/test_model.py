@@ -21,7 +21,7 @@ def _analytic(mode):
 
 
 def _errors():
-    """A model with the errors the architecture budgets: finite output
+    """A model with the budgeted errors: finite output
     conductance (A0 = 100), excess delay, cell and switch parasitics, wiring."""
     p = model.ideal_params()
     p.gm = replace(p.gm, gout=G / 100, tau=0.08e-9, cin=60e-15, cout=40e-15)
@@ -153,10 +153,10 @@ def test_gm_fixture_equals_the_same_cell_draw():
 def test_parameter_errors_lower_the_rejection_by_the_architectures_budget():
     p = model.ideal_params()
     ideal = model.figures(p, 1)["irr_db"]
-    # Gx/G 1% low: 0.26 dB per 1% of fo/fc (architecture, section 4)
+    # Gx/G 1% low: 0.26 dB per 1% of fo/fc
     low_gx = replace(p, gmx=replace(p.gmx, g=p.gmx.g * 0.99))
     assert ideal - model.figures(low_gx, 1)["irr_db"] == pytest.approx(0.26, abs=0.02)
-    # cell DC gain 100: about 0.4 dB (architecture, section 4)
+    # cell DC gain 100: about 0.4 dB
     a0 = replace(p, gm=replace(p.gm, gout=G / 100), gmx=replace(p.gmx, gout=7 / 6 * G / 100))
     assert ideal - model.figures(a0, 1)["irr_db"] == pytest.approx(0.4, abs=0.05)
     # all the budgeted errors together, with a mismatch draw
@@ -165,7 +165,7 @@ def test_parameter_errors_lower_the_rejection_by_the_architectures_budget():
 
 
 def test_excess_delay_raises_fo3_over_fo1_as_budgeted():
-    # architecture, section 4: fo3/fo1 moves 0.6% per 0.1 ns
+    # fo3/fo1 moves 0.6% per 0.1 ns
     p = model.ideal_params()
     d = replace(p, gm=replace(p.gm, tau=0.1e-9), gmx=replace(p.gmx, tau=0.1e-9))
     r0 = model.figures(p, 3)["fo_mhz"] / model.figures(p, 1)["fo_mhz"]

@@ -1,4 +1,4 @@
-"""The node-capacitance read-out (review FC3): from the differential impedance
+"""The node-capacitance read-out: from the differential impedance
 matrix of coupled node pairs, each pair's capacitance with the others at AC ground."""
 import numpy as np
 import pytest

@@ -1,4 +1,4 @@
-"""Tests of the benches' post steps: a dead circuit prints no figure (DR6, FC1), the
+"""Tests of the benches' post steps: a dead circuit prints no figure, the
 drift bench's state proof, and THD from a known waveform."""
 import numpy as np
 import pytest
@@ -25,7 +25,7 @@ def _op_plot(idd, iu=4.0e-6, vcm=1.1, cm_off=0.0):
 
 @pytest.mark.parametrize("iu", [2.9e-6, 4.0e-6, 5.8e-6])
 def test_live_operating_point_passes_at_any_unit_current(iu):
-    # a constant-gm bias moves I_U by -30% and +45% over the corners (FC1): the
+    # a constant-gm bias moves I_U by -30% and +45% over the corners: the
     # supply current is judged against the I_U of the same run
     assert "operating point" in post.check_operating_point(_op_plot(post.IDD_OVER_IU * iu, iu=iu))
 
@@ -69,7 +69,7 @@ def _startup_plot(idd, iu, cm_off=0.0, vcm=1.07):
 
 def test_startup_prints_its_state_even_when_dead(monkeypatch):
     # the start-up bench's figure is the working state itself: a dead bias must
-    # print a figure that fails the startup row, not merely no figure (DR6)
+    # print a figure that fails the startup row, not merely no figure
     monkeypatch.setattr(post.raw, "read_one", lambda path: _startup_plot(1e-9, 0.0, cm_off=0.03))
     lines = post.post_startup(post.Path("."))
     figs = dict(l.split(" = ") for l in lines if " = " in l)

@@ -42,7 +42,7 @@ def test_swapping_i_and_q_mirrors_the_response():
 
 
 def test_white_source_at_both_inputs_comes_back_as_itself():
-    """DR3: equal independent white sources e on I and Q, through an analytic
+    """Equal independent white sources e on I and Q, through an analytic
     complex filter, refer back to e (not e/sqrt(2))."""
     fo, fc, e2 = 1.75e6, 1.5e6, (40e-9) ** 2
     hp, hn = response.complex_bandpass(F, fo, fc)

@@ -1,4 +1,4 @@
-"""make sim says which netlist its figures ran on (issue: the drawn pole)."""
+"""make sim says which netlist its figures ran on."""
 import os
 from pathlib import Path
 

@@ -1,4 +1,4 @@
-"""Tests of the start-up benches' inrush figures (review FC5): the peak supply
+"""Tests of the start-up benches' inrush figures: the peak supply
 current over the settled one and the 1% settling time, for the 1 us ramp
 (startup) and the 1 ms ramp (startup_slow)."""
 import re

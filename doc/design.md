@@ -8,7 +8,7 @@ README's results table, `doc/datasheet.md`, `doc/failures.md` and
 `doc/design_review.rst`, each with the run that made it.
 
 Contents: The filter; Modes; Cells; The top; Trim; Budgets and measurements;
-Benches.
+The behavioural model; Benches.
 
 ## The filter
 
@@ -323,6 +323,85 @@ a whole run. Block-bench figures name their bench, corner and date.
 | bias current | <= 60 uA at tt | listed in `signoff/pending` | |
 | bank mode ratios with the trim array | 1 : 2 : 2.857 | not yet measured | |
 
+## The behavioural model
+
+`forcel/model.py` holds the filter's node equations with both sides of every
+node explicit; `forcel/modelbench.py` (bench `model`) fits its parameters at
+each corner and compares it with the transistors.
+
+Nodes. The I and Q paths each have nodes 1 to 3, and each node is a differential
+pair with sides p and n: twelve single-ended voltages, named as in the netlist of
+the top (I1P I1N I2P I2N OUTIP OUTIN, then the same for Q). The inputs INI and INQ
+are ideal differential voltages at the input cells' gates.
+
+Cells. Every transconductor instance of the netlist is one row of the model's
+topology (16 forcel_gm, 8 forcel_gmx), written as the netlist writes it: inputs INP
+INN, outputs OUTP OUTN. With v = v(INP) - v(INN) and e_p, e_n the mismatch draws
+of the cell's two output sides:
+
+    i into OUTP = +g (1 + e_p) (v - a3 v^3)        i into OUTN = -g (1 + e_n) (v - a3 v^3)
+
+(a rise of INP - INN pushes current out of the cell into OUTP, the netlist's
+sign), in AC delayed by tau: g -> g exp(-j w tau). Each output side has 2 gout to
+ground (gout is the differential output conductance) and cout; each input side
+has cin (not on the filter's inputs, which are ideal sources). The cell's noise
+is an input-referred differential voltage of density sv_white (1 + f_corner/f).
+
+Banks. Each forcel_pole has one bank per path (XBI, XBQ), per side to ground: ca
+fixed; cb on in modes 1 and 2 (EN_B) and cc in mode 1 (EN_C), each in series with
+its switch's on-resistance when on (admittance s C / (1 + s C R)) and showing
+cb_off or cc_off when off. One mismatch draw a bank side scales all of that
+side's capacitors. Node 2 holds two poles, so two banks a path.
+
+Each node side has c_fixed[k] to ground (wiring, trims, the next stage on node 3:
+what is neither a bank nor a cell's cin or cout), and each node pair a common-mode
+conductance g_cm: i_p = i_n = -g_cm (v_p + v_n) / 2.
+
+With C the node capacitances, G the node conductances and T(w) the cells'
+transconductances, the AC state equation is
+
+    (j w C + Y_banks(w) + G - T(w)) v = T_in(w) u
+
+solved with numpy over frequencies and mismatch draws at once. Like the
+transistor bench, it runs twice, with INI alone and INQ alone driven by a unit
+differential source, and forms H+, H- and M with the product's
+response.sequences_from_unit_runs. Figures come from forcel.response (fo, fc,
+image rejection, input-referred noise) and forcel.post (THD), so they have the
+benches' definitions.
+
+Transients (THD, IM3) run on the 6 differential states. The common mode is
+taken as held exactly (g_cm -> infinity), so each node pair's KCL is projected on
+its differential part: (C_p + C_n)/4 dv_d/dt = (i_p - i_n)/2. The banks are pure
+capacitors there (switch resistance left out: its phase is about 0.1 degree at fo),
+and tau enters through its first-order term, g v(t - tau) ~ g (v - tau dv/dt) on
+the linear part of each cell (the AC's exp(-j w tau) becomes 1 - j w tau); the
+cubic is not delayed. Fixed-step RK4.
+
+Units are SI throughout (S, F, Ohm, s, Hz, V^2/Hz, 1/V^2).
+
+signoff runs the model bench as a `command` bench once per corner (signoff/forcel.toml, bench
+`model`). Every deck includes the run's header ($SIGNOFF_HEADER: models, corner,
+temperature, supply) and netlist ($SIGNOFF_NETLIST: every listed cell, the drawn
+forcel_pole as its extraction), so the filter it simulates is the one signed off.
+Nothing is read from another bench's results and nothing is cached: each run
+simulates all it uses, in its own folder under $SIGNOFF_DIR.
+
+Figures (stdout, `name = value`): irr_error_db, the model's mode-1 image rejection
+minus the transistors', once for the plain filter and once for each fixture (the
+locked model_agreement row); fo_error_pct per mode; noise_error_pct; irr_sigma_ratio
+(the model's spread over the transistors' samples); fixture_drop_db; and the
+figures of both beside each other. Lines without `=` on stdout say what each
+figure is; the fit's details go to stderr. The run also leaves its fitted
+parameters (model_params.json) and a summary (model_figures.json) in $SIGNOFF_DIR.
+
+Fixtures. The mode-1 pole node is about 16 pF a side, its bank about 14.8 pF a
+side, and Gx is 87.5 uS. The two large fixtures (6.4 pF on each side of I node 1;
+35 uS from Q node 1 into I node 1) take an ideal filter from 22.1 dB to about
+18.5 and 16.7 dB (the model's own figures), so a model that ignored them would
+miss `model_agreement`'s 2 dB; the small one, 0.445 pF (3% of a bank side) on
+one side, moves the rejection by a few mdB only (its mirror term M is about
+-48 dB at fo).
+
 ## Benches
 
 Every filter bench includes `benches/harness.sp`: the top, the trim code as
@@ -332,7 +411,8 @@ the next stage (a forcel_gm and 50 fF a side) on its own supply and references.
 
 Each post step (`forcel/post.py`) first checks the operating point: the supply
 current over I_U of the same run within 339.6 +/-6.6% (5 sigma of its spread
-over 37 runs a corner, every corner), and every node pair's common mode within
+over 37 runs a corner, every corner: ac bench with 30 samples at the three
+corners, 2026-12-22), and every node pair's common mode within
 20 mV of VCM. A constant-gm bias moves its own current by about -30% and +45%
 between the slow-cold and fast-hot corners, so the current is judged as a ratio
 to I_U, never against a fixed window. On a wrong operating point a post prints

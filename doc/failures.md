@@ -1,38 +1,38 @@
 # Design failures met, with cause and fix
 
-- **forcel_gm excess phase 0.17 to 0.28 ns (budget +/-0.1 ns, DR2).** Cause: the input pair's Cgs/gm (W=48, L=0.5) lags the drain current. Fix: input L=0.25, with the long tails' drain capacitance as a small lead. The net delay is now -0.02 to +0.04 ns over the three corners (forcel_gm block bench, stand-in bias, 2026-12-22).
+- **forcel_gm excess phase 0.17 to 0.28 ns (budget +/-0.1 ns).** Cause: the input pair's Cgs/gm (W=48, L=0.5) lags the drain current. Fix: input L=0.25, with the long tails' drain capacitance as a small lead. The net delay is now -0.02 to +0.04 ns over the three corners (forcel_gm block bench, stand-in bias, 2026-12-22).
 - **forcel_gm G/g_out only 34 at ss_1v62_m40 (budget 100).** Cause: the PMOS loads, W=38.4 L=4, sat within 0.17 V of Vdsat at 1.62 V, where their gds rises quickly. Fix: a lower VCM (wider input in weak inversion), and loads of W=84 L=6. The gain is now 76 at ss, 134 at tt and 144 at ff. That is still under 100 at ss, so it stays open in the budget.
-- **forcel_gm NEF 8 to 12, with flicker noise dominant below 1 MHz (budget 5, DR4).** Cause: the tails (W=8, L=2) put flicker and thermal noise through R. Fix: tails of W=32 L=8, and an input of W=48. NEF is now 4.7 to 6.5 at 1 MHz, still above 5 at tt and ss.
-- **forcel_bank ratio error -0.57% at ff_1v98_125 (limit 0.5%, DR1).** Cause: the switches' off-state capacitance (61 fF) and the node allowance do not follow the MIM corner. Fix: narrower switches (29.4 and 25.2 um, 35 fF) and the typical trim centred; the error is now within +/-0.39% (reported by the bank's helper, bank block bench).
-- **First full-filter run died in ngspice.** Cause: the trim capacitors still had placeholder sizes, so every formula failed. Fix: first estimates in place of the placeholders; the trims still have to be set from a parasitic read-out (DR9).
+- **forcel_gm NEF 8 to 12, with flicker noise dominant below 1 MHz (budget 5).** Cause: the tails (W=8, L=2) put flicker and thermal noise through R. Fix: tails of W=32 L=8, and an input of W=48. NEF is now 4.7 to 6.5 at 1 MHz, still above 5 at tt and ss.
+- **forcel_bank ratio error -0.57% at ff_1v98_125 (limit 0.5%).** Cause: the switches' off-state capacitance (61 fF) and the node allowance do not follow the MIM corner. Fix: narrower switches (29.4 and 25.2 um, 35 fF) and the typical trim centred; the error is now within +/-0.39% (bank block bench).
+- **First full-filter run died in ngspice.** Cause: the trim capacitors still had placeholder sizes, so every formula failed. Fix: first estimates in place of the placeholders; the trims still have to be set from a parasitic read-out.
 - **9 of 30 mismatch samples at tt miss the 20 mV common-mode check by 3 to 8 mV.** Cause: the CMFB's offset under mismatch. Open: more DDA gain or larger DDA devices.
-- **The alive check voided every run at ss_1v62_m40 and ff_1v98_125 (review FC1).** Cause: it judged the supply current against a fixed 1.427 mA +/-25%, while a constant-gm bias moves its own current with 1/(mu R^2): 0.99 mA at ss_1v62_m40, 2.04 mA at ff_1v98_125. Fix: the supply current is judged against the bias unit current I_U of the same run, read from the bias string's drop over a lone copy of the string in the harness; the ratio read 343 to 353 over the three corners with the first-cut bias (signoff sim ac, nominal, 2026-12-22).
-- **`make sim` took every sample and the grid and failed on one voided sample (review FC4).** Cause: it ran the benches' whole row sets and read signoff's own run folders. Fix: one `signoff sim` of ac, thd and current with no samples and the corner's own supply and temperature, into its own folder; the post steps write the figures into a folder that `make sim` names. THD steps of 2 ns in place of 1 ns (same THD within 0.001 dB at tt_1v80_27) bring the run to about 25 s.
+- **The alive check voided every run at ss_1v62_m40 and ff_1v98_125.** Cause: it judged the supply current against a fixed 1.427 mA +/-25%, while a constant-gm bias moves its own current with 1/(mu R^2): 0.99 mA at ss_1v62_m40, 2.04 mA at ff_1v98_125. Fix: the supply current is judged against the bias unit current I_U of the same run, read from the bias string's drop over a lone copy of the string in the harness; the ratio read 343 to 353 over the three corners with the first-cut bias (signoff sim ac, nominal, 2026-12-22).
+- **`make sim` took every sample and the grid and failed on one voided sample.** Cause: it ran the benches' whole row sets and read signoff's own run folders. Fix: one `signoff sim` of ac, thd and current with no samples and the corner's own supply and temperature, into its own folder; the post steps write the figures into a folder that `make sim` names. THD steps of 2 ns in place of 1 ns (same THD within 0.001 dB at tt_1v80_27) bring the run to about 25 s.
 - **The THD bench checked its operating point with the Q tone's -50 mV a side applied.** Cause: the check read the transient's first point, where the quadrature source sits at its t = 0 value. Fix: an `op` with the sources at their DC value before the transient, checked instead.
-- **The bias's first draft start-up never let go at ss_1v62_m40, -40 C, 1.98 V** (node X at 0.95 V, I_U 12% high; scratch DC sweep by the bias's helper, 2026-12-22). Cause: the always-on pull-up grew with VDD while the weak sink on the NMOS diode did not keep up cold. Fix: the sink is 1.5 copies of MN1 and the pull-up's gate is on VCM; the start-up branch's residual is 0.15 nA at tt (forcel_bias block bench).
+- **The bias's first draft start-up never let go at ss_1v62_m40, -40 C, 1.98 V** (node X at 0.95 V, I_U 12% high; scratch DC sweep, 2026-12-22). Cause: the always-on pull-up grew with VDD while the weak sink on the NMOS diode did not keep up cold. Fix: the sink is 1.5 copies of MN1 and the pull-up's gate is on VCM; the start-up branch's residual is 0.15 nA at tt (forcel_bias block bench).
 - **No operating point at ss, 125 C, 1.62 V with an nfet_01v8 of W=0.42 L=20.** Cause: the kit's model at that size reads 3.2 mA at Vgs = Vds = 1.62 V there. Fix: the start-up's long device is W=0.5 L=20 (1.7 uA).
 - **The inherited VCM/VBC replica (VBC = VCM + I_U R) could not hold the headroom.** Input headroom 0.09 V at ss with no swing, VCM 1.145 V at ff_1v98_125 (forcel_bias block bench, first-cut bias). Cause: I_U R is PTAT, rising about 33% hot and falling 24% cold, while the window for VBC - VCM is about +/-45 mV hot. Fix: VCM and VBC from matched V_GS multipliers: VCM 1.06 to 1.10 V and VBC - VCM 0.39 to 0.43 V over corners, supply and temperature.
 - **VBC sagged 30 to 50 mV at 1.62 V and 125 C.** Cause: the PMOS feeding VBC went into triode with 0.16 V across it. Fix: a weak-inversion LVT feeder mirrored from a tail slice.
 - **The VBC regulator's impedance peaked 2.6 times near 1.8 MHz.** Cause: the divider's pole at its gate node. Fix: 0.8 pF MIM across the upper resistor.
-- **Start-up inrush of 8.5 mA, six times idle, for about 10 us (review FC5).** Cause: the start-up pulled down VBP, which was both the core's diode and the 150 pF load line, while the 80 pF tail line was still low. Fix: the start-up acts on a core-only node; VBN and VBP follow the core through mirrors at set currents, VBP pulled down by a device on VBN, so the loads come on with the tails. The whole filter now peaks at 1.67 mA (1.16 times idle) and settles to 1% in 11.5 us at tt (startup bench raw file, read by the bias's helper, 2026-12-22).
-- **The CM loop's DC gain was 33.7 dB (review FC2).** The diode-loaded DDA's gain is the pair's gm times the mirror ratio times the node's CM resistance: -9.9 mV of CM error at tt, -22 mV at ss_1v62_m40 and 21 to 28 mV under mismatch at tt. Fix: an integrating path (a small DDA charging 0.81 pF, turned into a current taken from the master diode) in parallel with the fast one: 64.5 to 73 dB DC loop gain, and the worst node common mode over 30 samples is 3.6 / 3.7 / 3.7 mV at tt / ss / ff (forcel_cmfb block bench; ac bench with 30 samples at each corner, run by the CMFB's helper, 2026-12-22).
+- **Start-up inrush of 8.5 mA, six times idle, for about 10 us.** Cause: the start-up pulled down VBP, which was both the core's diode and the 150 pF load line, while the 80 pF tail line was still low. Fix: the start-up acts on a core-only node; VBN and VBP follow the core through mirrors at set currents, VBP pulled down by a device on VBN, so the loads come on with the tails. The whole filter now peaks at 1.67 mA (1.16 times idle) and settles to 1% in 11.5 us at tt (startup bench raw file, 2026-12-22).
+- **The CM loop's DC gain was 33.7 dB.** The diode-loaded DDA's gain is the pair's gm times the mirror ratio times the node's CM resistance: -9.9 mV of CM error at tt, -22 mV at ss_1v62_m40 and 21 to 28 mV under mismatch at tt. Fix: an integrating path (a small DDA charging 0.81 pF, turned into a current taken from the master diode) in parallel with the fast one: 64.5 to 73 dB DC loop gain, and the worst node common mode over 30 samples is 3.6 / 3.7 / 3.7 mV at tt / ss / ff (forcel_cmfb block bench; ac bench with 30 samples at each corner, 2026-12-22).
 - **The integrating path first rang on the heaviest loop.** With 1 pF and a 58 uS fast pair, node 2 in mode 1 (unity gain 0.9 MHz at ff) settled only -40.4 dB in 2 us after a kick. Cause: the crossover sat at 0.3 of the loop's unity gain with more phase lag than the simple model, an underdamped pole pair. Fix: a faster fast pair (W=10 L=0.5 in weak inversion) and the crossover near a quarter of the slowest unity gain: worst kick -55.3 dB (block bench, ff).
 - **The CM loop's DC gain at ss_1v62_m40 was 57.6 dB with the first integrator.** Cause: the node's own CM resistance halves at 1.62 V and -40 C. Fix: XM19's gm and the capacitor both doubled, keeping the crossover: 64.5 dB.
 - **A systematic CM offset of -2.1 mV at ff from unequal drain voltages in the integrating DDA.** Fix: its mirror's current density matched to XM19's: below 0.5 mV over the 18 process, supply and temperature points.
 - **The start-up fault was not caught: signoff counted the dead filter as "not measured", not as a failing figure.** Cause: the startup bench printed no figure on a wrong operating point, as the other benches do. Fix: the start-up bench's figures are the working state itself, so it prints them whatever the state (the supply current over I_U, 0 for a dead bias, and the worst node common mode) and its two rows fail on a dead or stuck bias; the other benches keep printing nothing on a wrong operating point.
-- **fo3/fo1 leaned 2 to 3% low: the trims and the bank's node allowance were guesses (review FC3).** Cause: the bank took 150 fF a side off Ca for the rest of the node, and the top's trims (53 fF at node 2, 76 fF at node 3) were to bring nodes 2 and 3 up to node 1; the nodecap bench (each node's Im(Y)/w at fo from the assembled filter, the other node pairs at AC ground) read 489 fF a side per pole at node 1, 251 at node 2 and 473 at node 3 without trims, node 3 carrying the next stage's input and 50 fF (tt, 2026-12-22). Fix: trims of 476 fF a side at node 2 and 16 fF at node 3, which make the three nodes equal within 0.02% at tt (0.31% ss, 0.44% ff); Ca's trimmed unit 0.335 pF smaller, which also absorbs the cells' excess phase (fo3/fo1 about 1% above the capacitance ratio). fo3/fo1 now 2.8308 to 2.8836 and fo2/fo1 1.4233 to 1.4307 over every process corner, supply and temperature (ac bench, 2026-12-22).
+- **fo3/fo1 leaned 2 to 3% low: the trims and the bank's node allowance were guesses.** Cause: the bank took 150 fF a side off Ca for the rest of the node, and the top's trims (53 fF at node 2, 76 fF at node 3) were to bring nodes 2 and 3 up to node 1; the nodecap bench (each node's Im(Y)/w at fo from the assembled filter, the other node pairs at AC ground) read 489 fF a side per pole at node 1, 251 at node 2 and 473 at node 3 without trims, node 3 carrying the next stage's input and 50 fF (tt, 2026-12-22). Fix: trims of 476 fF a side at node 2 and 16 fF at node 3, which make the three nodes equal within 0.02% at tt (0.31% ss, 0.44% ff); Ca's trimmed unit 0.335 pF smaller, which also absorbs the cells' excess phase (fo3/fo1 about 1% above the capacitance ratio). fo3/fo1 now 2.8308 to 2.8836 and fo2/fo1 1.4233 to 1.4307 over every process corner, supply and temperature (ac bench, 2026-12-22).
 - **The CMFB block bench voided its ss_1v62_m40 and ff_1v98_125 runs once it ran on the real bias.** Cause: it judged the loop's quiescent current against a fixed 15 to 25 uA, while it follows I_U (12.2 uA at ss, 25.9 uA at ff). Fix: the current over I_U (read as in the filter's harness) within 25% of its design ratio 4.27; it reads 4.10 to 4.24 (blk_cmfb, 2026-12-22).
-- **The start-up bench read the inrush peak low.** Cause: its time step was bounded at 200 ns, which read the ss_1v62_m40 peak as 1.299 of idle against 1.319 at 10 ns. Fix: a 50 ns bound, 1.3189 (start-up helper's ngspice run on a copy of the signoff deck, 2026-12-22).
-- **A false comment: "a dead bias prints 0".** Cause: with the start-up removed, leakage leaves a small I_U, and the start-up ratio reads about 125 at tt and 6060 at ss. It still fails the row. Fix: the post's docstring and the rows' texts give the real values (fault runs by the start-up helper, 2026-12-22).
-- **Drawn transconductors: metal1 under its minimum area on the gate pads.** Cause: with L under 0.26 um the kit's generator alternates gate contacts top and bottom, leaving lone 0.29 x 0.23 um pads. Fix: the bottom pads joined by a metal1 bar, the top fingers by poly and metal1 bars (transconductor layout helper's signoff runs, 2026-12-22).
+- **The start-up bench read the inrush peak low.** Cause: its time step was bounded at 200 ns, which read the ss_1v62_m40 peak as 1.299 of idle against 1.319 at 10 ns. Fix: a 50 ns bound, 1.3189 (ngspice run on a copy of the signoff deck, 2026-12-22).
+- **A false comment: "a dead bias prints 0".** Cause: with the start-up removed, leakage leaves a small I_U, and the start-up ratio reads about 125 at tt and 6060 at ss. It still fails the row. Fix: the post's docstring and the rows' texts give the real values (fault runs, 2026-12-22).
+- **Drawn transconductors: metal1 under its minimum area on the gate pads.** Cause: with L under 0.26 um the kit's generator alternates gate contacts top and bottom, leaving lone 0.29 x 0.23 um pads. Fix: the bottom pads joined by a metal1 bar, the top fingers by poly and metal1 bars (signoff runs of the drawn pole, 2026-12-22).
 - **Drawn transconductors: LVS found 26 nfets against 24.** Cause: the VBC track and the node gate tracks ended short of the outermost gate stubs. Fix: both tracks extended past the outermost columns, equally for all four nodes (same runs).
-- **Drawn transconductors: I and Q node coupling unequal.** Cause: neighbouring node buses and gate tracks: OQP-OQN 19.6 fF against OIP-OIN 7.3 fF, about 0.4% of I/Q mismatch in mode 3. Fix: a VSS shield each side of every node bus and node gate track: node-to-node coupling 1.3 fF or less, the four node totals within 1.3 fF of each other (extraction by the helper, 2026-12-22).
+- **Drawn transconductors: I and Q node coupling unequal.** Cause: neighbouring node buses and gate tracks: OQP-OQN 19.6 fF against OIP-OIN 7.3 fF, about 0.4% of I/Q mismatch in mode 3. Fix: a VSS shield each side of every node bus and node gate track: node-to-node coupling 1.3 fF or less, the four node totals within 1.3 fF of each other (extraction, 2026-12-22).
 - **A layout check ran on a stale GDS.** Cause: a Tcl error stopped the drawing before the GDS was written, and the check read the previous one. Fix: the GDS is deleted before every drawing (`make layout`).
 - **Drawn bank: the smaller trimmed Ca unit fell out of its column.** Cause: the bank's bottom-plate merges and top-plate straps reach 8.6 and 8.0 um from a unit's centre, sized for 17 to 20 um units; the 11.49 um trim unit's plates stop short of both, so its top plate and the column's lower units made a net of their own, and LVS found 24 capacitors against 12. Fix: a met3 sheet from the trim unit to the next merge, and the column's met4 strap continued across it (signoff run signoff/forcel_pole.toml, 2026-12-22: lvs passes).
 - **fo3/fo1 fell to 2.678 once the filter simulated the drawn pole.** Cause: the extraction adds about 0.74 pF a side per pole to each node that the schematic lacks (the bank's wiring and shields, the transconductors' wiring, and the plate-to-plate capacitance Magic extracts over each MIM unit: 35 fF at full top-plate contact cover, 9 fF at 20%, on a lone unit), most of it in every mode alike. Fix: Ca set again on the extraction (6 units of 18.5 um and one of 11.49 um): fo3/fo1 2.8127 to 2.9069, centred (the first whole signoff run on the extraction); its own 1% grid row stays open (signoff/pending).
 - **node_cap_match 0.77% at ff_1v98_125 on the extraction.** Cause: node 2's trim had been set on the schematic, where node 2 had less wiring than on the drawn pole (0.45% low at tt), and it is MIM, so it moves with the MIM corner. Fix: node 2's trim re-centred from the extracted nodecap at tt (530 fF a side): 0.029 / 0.405 / 0.462% at tt / ss / ff (nodecap bench, 2026-12-22).
 - **`make sim` took 2 min 13 s on the extracted pole.** Cause: the extraction has each finger as its own device (328 MOSFETs a pole against 48), and the three benches in parallel on this machine run two to three times slower each. Fix: the current bench runs its three modes in one transient (mode switched at 50 and 70 us), the THD bench settles 2.5 us instead of 6 (THD within 0.01 dB at tt) at 4 ns steps (within 0.015 dB of 2 ns), and the AC sweeps run 100 kHz to 20 MHz (fo within 0.01%): about 50 s.
-- **Transconductor study (schematic, a helper's three attempts, not taken): A0 88 to 92 at 1.62 V and 125 C even with W/L 21 fixed loads.** Cause: the steered loads alone have 0.76 to 0.92 uS of g_out hot, more than half of the 2G/100 budget. With the steered loads at L=1.8: 102 to 111; at L=2.5 the CM phase margin fell to 34.5 degrees at ff_1v98_125. A wider input pair (W=96) raised each node's fixed capacitance from 489 to about 740 fF and took fo3/fo1 out of its grid row until the trims were set again.
+- **Transconductor study (schematic, three attempts, not taken): A0 88 to 92 at 1.62 V and 125 C even with W/L 21 fixed loads.** Cause: the steered loads alone have 0.76 to 0.92 uS of g_out hot, more than half of the 2G/100 budget. With the steered loads at L=1.8: 102 to 111; at L=2.5 the CM phase margin fell to 34.5 degrees at ff_1v98_125. A wider input pair (W=96) raised each node's fixed capacitance from 489 to about 740 fF and took fo3/fo1 out of its grid row until the trims were set again.
 - **The behavioural model's first fit read fo 0.7 to 0.8% high in every mode (model bench, tt_1v80_27, 2026-12-22).** Cause: G and Gx came from the schematic cells alone, while 16 of the filter's 24 cells sit in the drawn pole, whose extracted cells read G 75.23 against 75.65 uS and Gx 87.80 against 88.26 uS. Fix: the pole bench's deck (benches/pole.sp, which the model bench runs too) also drives each node pair, and Y H (Y the pole's node admittance, H its transfer) gives the drawn cells' own G and Gx, which the model takes for the cells inside the poles: fo within 0.05% and image rejection within 0.03 dB of the transistors at tt.
 - **The model's THD and IM3 read nan at the first run.** Cause: the cells deck's DC sweep moved only forcel_gm's input, so forcel_gmx's cubic fitted 0/0. Fix: a sweep for each cell, and the bench fails on any parameter that is not finite.
-- **The decode's flow missed setup by 0.04 ns at the slow corner.** Cause: its first SDC budget, 2.0 ns from S to EN (about the 1.77 ns of the hand-drawn decode at ss_1v62_m40), left too little for a lone buf_16 into 0.8 pF at the kit's ss, -40 C, 1.60 V Liberty view (1.34 ns). Fix: a 2.5 ns budget (the levels are static, so no rate binds): setup slack 0.29 ns slow, 1.80 ns fast; the generated netlist's enables settle in 0.69 / 1.18 / 0.53 ns at tt / ss / ff into the banks (blk_ctrl, logic helper's runs, 2026-12-22), against 1.08 / 1.77 / 0.99 ns for the hand-drawn cell.
+- **The decode's flow missed setup by 0.04 ns at the slow corner.** Cause: its first SDC budget, 2.0 ns from S to EN (about the 1.77 ns of the hand-drawn decode at ss_1v62_m40), left too little for a lone buf_16 into 0.8 pF at the kit's ss, -40 C, 1.60 V Liberty view (1.34 ns). Fix: a 2.5 ns budget (the levels are static, so no rate binds): setup slack 0.29 ns slow, 1.80 ns fast; the generated netlist's enables settle in 0.69 / 1.18 / 0.53 ns at tt / ss / ff into the banks (blk_ctrl, 2026-12-22), against 1.08 / 1.77 / 0.99 ns for the hand-drawn cell.
