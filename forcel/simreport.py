@@ -1,5 +1,5 @@
 """`make sim`: one nominal run a bench (ac, thd, current) of the whole filter at
-one corner, and its figures for one mode in a short table (review FC4).
+one corner, and its figures for one mode in a short table.
 
     python3 -m forcel.simreport MODE CORNER [OUT [TRIM]]
 
@@ -22,9 +22,9 @@ from .post import FO_NOMINAL_HZ
 CONFIG = "signoff/forcel.toml"
 LIMITS = "signoff/forcel.limits.toml"
 BENCHES = ("ac", "thd", "current")
-# the code whose totals are the untrimmed design's (benches/harness.sp)
+# the untrimmed code (benches/harness.sp)
 UNTRIMMED = 29
-# the prototype's cutoffs, mode by mode (fo's centres are forcel.post's)
+# nominal fc a mode
 FC_NOMINAL_MHZ = {1: 1.5, 2: 2.14, 3: 4.28}
 
 
