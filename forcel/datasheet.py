@@ -8,16 +8,18 @@ DIR (build/signoff by default) holds the two runs, forcel (the whole filter)
 and forcel_pole (the drawn pole). Every figure is read from them, never typed
 in: the rows from each run's spec/table.md, the figures at each corner from
 spec/values.csv, the verdict, the drawn figures and the recorded input hashes
-from report.json, and the curves from the raw files of the benches' runs,
-read as forcel.post reads them. Which row is the specification's and which
-the project's own comes from the configuration (signoff/NAME.toml and the
-limits file it includes). A missing or unreadable run, file or raw file is an
-error that names it: nothing is skipped. Only what signoff itself writes as
-not measured (a row with no figure) is printed as such.
+from report.json, the curves from the raw files of the benches' runs, read as
+forcel.post reads them, and the trim from the trim bench's trim_figures.json
+at each corner. Which row is the specification's and which the project's own
+comes from the configuration (signoff/NAME.toml and the limits file it
+includes). A missing or unreadable run, file or raw file is an error that
+names it: nothing is skipped. Only what signoff itself writes as not measured
+(a row with no figure) is printed as such.
 
-Every table and plot names its run: its configuration, its date (report.json's
-modification time, UTC) and the commit whose files match the input hashes that
-the run recorded; when HEAD's files differ from them, the datasheet says which.
+The datasheet opens with its electrical characteristics; which runs, dates
+and commits its figures come from is one note at its end. A run's commit is
+the one whose files match the input hashes that the run recorded; when HEAD's
+files differ from them, the note says which.
 
 --readme FILE also rewrites the results table between the two marker lines
 README_BEGIN and README_END in FILE; --readme-table prints that table alone.
@@ -29,6 +31,7 @@ import csv
 import hashlib
 import json
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -39,7 +42,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import post, raw, response
+from . import post, raw, response, trim
 from .simreport import FC_NOMINAL_MHZ
 
 FILTER, POLE = "forcel", "forcel_pole"
@@ -52,8 +55,8 @@ VALUES_COLUMNS = ("row", "where", "value", "unit", "netlist")
 # how far back to look for the commit whose files match a run's input hashes
 COMMITS_SEARCHED = 300
 
-# The pins, in the order of the top's .subckt line (architecture section 3).
-# A pin of the netlist that is not here is an error, so this table can't go stale.
+# The pins, in the order of the top's .subckt line. A pin of the netlist that
+# is not here is an error, so this table can't go stale.
 PINS = {
     "INIP": ("in", "I input, +; common mode VCM +/- 50 mV, 100 mV peak differential full scale"),
     "ININ": ("in", "I input, -"),
@@ -69,9 +72,18 @@ PINS = {
     "VDD": ("supply", "1.62 to 1.98 V"),
     "VSS": ("supply", "ground"),
 }
-# S1 S2 of each mode (architecture section 2; forcel_ctrl maps the unspecified
-# code S1 = 0, S2 = 1 to mode 1)
+# TRIM5 .. TRIM0, the MSB first
+PINS.update({f"TRIM{k}": ("in", f"trim code, bit {k}") for k in reversed(range(trim.BITS))})
+PINS[f"TRIM{trim.BITS - 1}"] = ("in", f"trim code of absolute fo, MSB ({trim.BITS} bits, TRIM0 the LSB; "
+                                      f"a larger code is more capacitance, a lower fo); static CMOS on VDD; "
+                                      f"one code per mode, set with S1 S2; code {trim.UNTRIMMED} (the "
+                                      f"untrimmed design) by default")
+PINS["TRIM0"] = ("in", "trim code, bit 0 (LSB)")
+# S1 S2 of each mode (forcel_ctrl maps the unspecified code S1 = 0, S2 = 1 to mode 1)
 MODE_PINS = {1: "1 1", 2: "1 0", 3: "0 0"}
+TRIM_BENCH = "trim"
+TRIM_FILE = "trim_figures.json"
+TRIM_KEYS = ("corner", "codes", "fo_mhz", "curve_mhz", "ratio2", "ratio3", "irr_db", "node_match_pct", "sweeps")
 
 
 class DatasheetError(RuntimeError):
@@ -186,6 +198,7 @@ class Config:
     locked: set[str]                # rows from an included (limits) file
     corners: list[dict]
     drawn: list[str]                # cells with a layout key
+    benches: dict[str, dict] = field(default_factory=dict)
 
 
 def read_config(path: Path, root: Path) -> Config:
@@ -194,6 +207,7 @@ def read_config(path: Path, root: Path) -> Config:
     and its drawn cells."""
     top = _toml(path)
     specs, locked, corners = {}, set(), []
+    benches = {b["name"]: b for b in top.get("bench", [])}
     inc = top.get("include", [])
     for name in [inc] if isinstance(inc, str) else inc:
         sub = _toml(root / name)
@@ -209,7 +223,7 @@ def read_config(path: Path, root: Path) -> Config:
         drawn += [c for c in top["library"].get("cells", []) if c not in drawn]
     if not corners:
         raise DatasheetError(f"{path}: no [[corner]] in it or its includes")
-    return Config(path, specs, locked, corners, drawn)
+    return Config(path, specs, locked, corners, drawn, benches)
 
 
 # ---------------------------------------------------------------- the rows
@@ -473,8 +487,32 @@ def results_table(run: Run, rows: list[Row]) -> list[str]:
     return _md(body)
 
 
+# words of a row's about that point outside the product (a review's codes, an
+# outside document's sections): dropped from the datasheet's row texts
+_OUTSIDE = re.compile(r"\b(?:DR|FC|TR|BB)\d+\b|\breview|\bissue\b|\bissue's\b|\bplan\b|\bbrief\b", re.I)
+_SECTION = re.compile(r"\barchitecture,?\s+section\s+\d+:?\s*", re.I)
+
+
+def plain_words(text: str) -> str:
+    """A row's about in the product's own terms: a bracketed aside loses each
+    part that names a review or an outside document's section, and a part
+    that opens with such a name goes whole."""
+    def aside(mo: re.Match) -> str:
+        kept = []
+        for part in _SECTION.sub("", mo.group(1)).split(";"):
+            bits = [b.strip() for b in part.split(",")]
+            if _OUTSIDE.search(bits[0]):
+                continue
+            bits = [b for b in bits if b and not _OUTSIDE.search(b)]
+            if bits:
+                kept.append(", ".join(bits))
+        return f"({'; '.join(kept)})" if kept else ""
+    out = _SECTION.sub("", re.sub(r"\(([^()]*)\)", aside, text))
+    return re.sub(r"\s+([.,;:])(?=\s|$)", r"\1", re.sub(r"\s{2,}", " ", out)).strip()
+
+
 def row_texts(rows: list[Row]) -> list[str]:
-    return [f"- `{r.name}`: {r.text}" for r in rows]
+    return [f"- `{r.name}`: {plain_words(r.text)}" for r in rows]
 
 
 def sample_table(run: Run, row: Row) -> list[str]:
@@ -707,6 +745,322 @@ def plot_fo_grid(run: Run, out: Path) -> tuple[Path, int]:
                  "ac bench, supply and temperature grid runs, ac_m*_{a,b}.raw"), len(pts)
 
 
+# ---------------------------------------------------------------- the trim
+
+@dataclass
+class Trim:
+    """The trim bench's figures at one process corner (trim_figures.json)."""
+    corner: str
+    path: Path
+    codes: dict[int, int]
+    fo_mhz: dict[int, float]
+    curve: dict[int, dict[int, float]]       # mode -> code -> fo (MHz) at the trim point
+    ratio2: float
+    ratio3: float
+    irr_db: dict[int, float]
+    node_match_pct: dict[int, float]
+    sweeps: dict[str, dict[tuple[int, float, float], tuple[int, float]]]   # kind -> (mode, vdd, temp) -> (code, %)
+
+    def err_pct(self, m: int) -> float:
+        return 100 * (self.fo_mhz[m] * 1e6 / trim.FO_HZ[m] - 1)
+
+
+def read_trim_file(path: Path, corner: str) -> Trim:
+    try:
+        r = json.loads(_text(path))
+    except json.JSONDecodeError as e:
+        raise DatasheetError(f"{path}: not JSON ({e})") from e
+    missing = [k for k in TRIM_KEYS if k not in r]
+    if missing:
+        raise DatasheetError(f"{path}: no {', '.join(missing)}")
+    if r["corner"] != corner:
+        raise DatasheetError(f"{path}: holds corner {r['corner']!r}, not {corner}")
+
+    def modes(key: str, cast=float) -> dict:
+        d = r[key]
+        if not isinstance(d, dict) or any(str(m) not in d for m in trim.MODES):
+            raise DatasheetError(f"{path}: '{key}' lacks a mode of {', '.join(map(str, trim.MODES))}")
+        return {m: cast(d[str(m)]) for m in trim.MODES}
+
+    try:
+        curve = {m: {int(c): float(f) for c, f in v.items()} for m, v in modes("curve_mhz", dict).items()}
+        sweeps = {}
+        for kind in ("table", "plain"):
+            pts = r["sweeps"].get(kind)
+            if not pts:
+                raise DatasheetError(f"{path}: no '{kind}' sweep")
+            sweeps[kind] = {}
+            for k, (code, err) in pts.items():
+                m, vdd, temp = k.split()
+                sweeps[kind][(int(m), float(vdd), float(temp))] = (int(code), float(err))
+        t = Trim(corner, path, modes("codes", int), modes("fo_mhz"), curve, float(r["ratio2"]),
+                 float(r["ratio3"]), modes("irr_db"), modes("node_match_pct"), sweeps)
+    except (TypeError, ValueError, AttributeError) as e:
+        raise DatasheetError(f"{path}: unreadable ({e})") from e
+    for m in trim.MODES:
+        if not t.curve[m]:
+            raise DatasheetError(f"{path}: 'curve_mhz' of mode {m} is empty")
+        if any(c not in trim.CODES for c in t.curve[m]) or t.codes[m] not in trim.CODES:
+            raise DatasheetError(f"{path}: a code of mode {m} is outside {trim.CODES[0]} to {trim.CODES[-1]}")
+        if not any(k[0] == m for k in sweeps["table"]) or not any(k[0] == m for k in sweeps["plain"]):
+            raise DatasheetError(f"{path}: the sweeps lack mode {m}")
+    return t
+
+
+def read_trims(run: Run) -> dict[str, Trim]:
+    """The trim bench's figures at each corner of the run:
+    spec/trim/CORNER/trim_figures.json, written by forcel.trimbench."""
+    if TRIM_BENCH not in run.config.benches:
+        raise DatasheetError(f"{run.config.path}: no bench '{TRIM_BENCH}' (the trim of absolute fo)")
+    return {c: read_trim_file(_need(_folder(run, TRIM_BENCH, c) / TRIM_FILE), c) for c in run.corners}
+
+
+def trim_worst(trims: dict[str, Trim], kind: str) -> tuple[str, tuple[int, float, float], tuple[int, float]]:
+    """The largest fo error of a sweep over every corner: corner, (mode, vdd, temp), (code, %)."""
+    return max(((c, k, v) for c, t in trims.items() for k, v in t.sweeps[kind].items()),
+               key=lambda x: abs(x[2][1]))
+
+
+def _span(xs) -> str:
+    xs = sorted(set(xs))
+    return f"{xs[0]:g} to {xs[-1]:g}" if len(xs) > 1 else f"{xs[0]:g}"
+
+
+def _list(xs) -> str:
+    xs = [f"{x:g}" for x in sorted(set(xs))]
+    return xs[0] if len(xs) == 1 else ", ".join(xs[:-1]) + " and " + xs[-1]
+
+
+def band_step() -> float:
+    centres = sorted(trim.TABLE)
+    steps = {b - a for a, b in zip(centres, centres[1:])}
+    if len(steps) != 1:
+        raise DatasheetError(f"forcel.trim.TABLE: its band centres {centres} are not evenly spaced")
+    return steps.pop()
+
+
+def plot_trim(run: Run, trims: dict[str, Trim], out: Path) -> Path:
+    plt = _plt()
+    fig, axes = plt.subplots(1, len(trim.MODES), figsize=(9, 3))
+    for m, ax in zip(trim.MODES, axes):
+        for k, colour in zip(run.corners, CORNER_COLOURS):
+            t = trims[k]
+            codes = sorted(t.curve[m])
+            ax.plot(codes, [t.curve[m][c] for c in codes], color=colour, lw=1, marker=".", ms=2.5, label=k)
+            ax.plot([t.codes[m]], [t.fo_mhz[m]], "o", color=colour, ms=5, mfc="none")
+        fo = trim.FO_HZ[m] / 1e6
+        ax.axhline(fo, color="k", lw=0.8, ls=":")
+        ax.axvline(trim.UNTRIMMED, color="0.5", lw=0.8, ls="--")
+        ax.set_title(f"mode {m} (dotted: {fo:g} MHz)")
+        ax.set_xlabel("trim code")
+        ax.set_xlim(trim.CODES[0] - 1, trim.CODES[-1] + 1)
+    axes[0].set_ylabel(f"fo at {trim.TRIM_TEMP:g} C, {trim.TRIM_VDD:g} V (MHz)")
+    axes[0].legend(fontsize=6)
+    fig.suptitle(f"fo against trim code; dashed: code {trim.UNTRIMMED}, untrimmed; circle: the code found",
+                 fontsize=8)
+    fig.tight_layout(rect=(0, 0.07, 1, 1))
+    return _save(fig, out / "datasheet_trim.png", run, f"trim bench, {TRIM_FILE} at each corner, curve_mhz")
+
+
+def trim_section(run: Run, trims: dict[str, Trim], png: Path) -> list[str]:
+    cs = run.corners
+    body = [["", *cs]]
+    for m in trim.MODES:
+        body.append([f"mode {m}: code", *(str(trims[c].codes[m]) for c in cs)])
+        body.append([f"mode {m}: fo at the code (MHz), error against {trim.FO_HZ[m] / 1e6:g} MHz",
+                     *(f"{trims[c].fo_mhz[m]:.4f} ({trims[c].err_pct(m):+.2f}%)" for c in cs)])
+        body.append([f"mode {m}: fo at code {trim.UNTRIMMED}, untrimmed (MHz)",
+                     *(f"{trims[c].curve[m][trim.UNTRIMMED]:.4f}" if trim.UNTRIMMED in trims[c].curve[m]
+                       else "not run" for c in cs)])
+    body.append([f"trimmed fo2/fo1 ({trim.RATIO[2]:.5f})", *(f"{trims[c].ratio2:.5f}" for c in cs)])
+    body.append([f"trimmed fo3/fo1 ({trim.RATIO[3]:.5f})", *(f"{trims[c].ratio3:.5f}" for c in cs)])
+    for m in trim.MODES:
+        body.append([f"mode {m}: image rejection at the code (dB)", *(f"{trims[c].irr_db[m]:.2f}" for c in cs)])
+    for m in trim.MODES:
+        body.append([f"mode {m}: node match at the code (%)", *(f"{trims[c].node_match_pct[m]:.3f}" for c in cs)])
+
+    step = band_step()
+    table = [["band centre (C)", "die temperature (C)", *(f"mode {m}" for m in trim.MODES)]]
+    centres = sorted(trim.TABLE)
+    for centre in centres:
+        # the nearest centre's band: the ends hold everything beyond them
+        span = (f"below {centre + step / 2:g}" if centre == centres[0] else
+                f"{centre - step / 2:g} and above" if centre == centres[-1] else
+                f"{centre - step / 2:g} to {centre + step / 2:g}")
+        table.append([f"{centre:g}", span,
+                      *(f"{o:+d}" if o else "0" for o in trim.TABLE[centre])])
+
+    def sweep_pts(kind):
+        ks = [k for t in trims.values() for k in t.sweeps[kind]]
+        return [k[2] for k in ks], [k[1] for k in ks]
+
+    held = [["", *cs]]
+    words = {"table": "with the table", "plain": "without it (the codes held)"}
+    for kind in ("table", "plain"):
+        temps, vdds = sweep_pts(kind)
+        cells = []
+        for c in cs:
+            (m, v, t), (code, e) = max(trims[c].sweeps[kind].items(), key=lambda kv: abs(kv[1][1]))
+            cells.append(f"{e:+.2f}% (mode {m}, {v:g} V, {t:g} C, code {code})")
+        held.append([f"worst fo error {words[kind]}: {_list(temps)} C; {_list(vdds)} V", *cells])
+    temps, vdds = sweep_pts("table")
+    wt = trim_worst(trims, "table")
+    wp = trim_worst(trims, "plain")
+    return ["## Trim of absolute fo", "",
+            f"fo follows the spread of the process's resistors and capacitors (the untrimmed fo above). "
+            f"The {NUMBERS.get(trim.BITS, trim.BITS)} pins TRIM{trim.BITS - 1} to TRIM0 switch a binary capacitor array beside each "
+            f"part of every node's bank, so a code scales the capacitance of every node alike in each "
+            f"mode; a larger code is more capacitance and a lower fo. Code "
+            f"{trim.UNTRIMMED} is the untrimmed design. Each mode has its own code, found at "
+            f"{trim.TRIM_TEMP:g} C and {trim.TRIM_VDD:g} V by successive approximation over the bits: "
+            f"of the two codes about nominal, mode 1 takes the one nearer nominal, modes 2 and 3 the one "
+            f"whose ratio to the trimmed fo1 is nearer its target, of those within "
+            f"{100 * trim.FO_WINDOW:g}% of nominal. The trim bench runs this at each process corner.", "",
+            "### Codes and trimmed figures", "",
+            f"At {trim.TRIM_TEMP:g} C and {trim.TRIM_VDD:g} V, each process corner; image rejection and node "
+            f"match (the largest departure of a node's capacitance per pole and side from the six "
+            f"pairs' mean, at nominal fo) at each mode's code.", "",
+            *_md(body), "",
+            "### Temperature table", "",
+            f"A product constant: the SoC adds the offset of the {step:g} C band holding the die "
+            f"temperature to each mode's code (clamped to {trim.CODES[0]} to {trim.CODES[-1]}), so fo "
+            f"holds over temperature with codes found once at {trim.TRIM_TEMP:g} C.", "",
+            *_md(table), "",
+            "Each mode's code held over supply and temperature at each process corner, with the "
+            "table's offsets and without them:", "",
+            *_md(held), "",
+            f"Over {_span(temps)} C at {_list(vdds)} V the worst trimmed fo error is {wt[2][1]:+.2f}% with "
+            f"the table (mode {wt[1][0]}, {wt[1][1]:g} V, {wt[1][2]:g} C at {wt[0]}) and "
+            f"{wp[2][1]:+.2f}% without it (mode {wp[1][0]}, {wp[1][1]:g} V, {wp[1][2]:g} C at {wp[0]}).",
+            "",
+            f"![fo against trim code]({png.name})", "",
+            f"fo against code in each mode at {trim.TRIM_TEMP:g} C and {trim.TRIM_VDD:g} V, a line per "
+            f"process corner; dotted: nominal fo; dashed: code {trim.UNTRIMMED}; circle: the code found. "
+            f"*Trim bench, signoff run `{run.name}` of {run.date}.*", ""]
+
+
+# ---------------------------------------------------------------- electrical characteristics
+
+@dataclass
+class Line:
+    """One line of the electrical characteristics: its values at each corner
+    (modes, outputs, samples, grid points), the least and greatest over all of
+    them, and the typical figure at the typical corner by its rule: 'one' (a
+    single value), 'mean', 'max', 'min' or 'absmax' (the furthest from ref)."""
+    parameter: str
+    conditions: str
+    values: dict[str, list[float]]
+    unit: str
+    typical: str = "one"
+    fmt: str = "{:.4g}"
+    ref: float = 0.0      # what 'absmax' measures from
+
+    def cells(self, typical: str) -> list[str]:
+        allv = [x for v in self.values.values() for x in v]
+        if not allv:
+            return ["not measured"] * 3
+        at = self.values.get(typical, [])
+        if not at:
+            typ = "-"
+        elif self.typical == "one":
+            if len(set(at)) != 1:
+                raise DatasheetError(f"{self.parameter}: {len(at)} values at {typical}, one expected")
+            typ = self.fmt.format(at[0])
+        else:
+            rule = {"mean": np.mean, "max": max, "min": min, "absmax": lambda v: max(v, key=lambda x: abs(x - self.ref))}[self.typical]
+            typ = self.fmt.format(rule(at))
+        return [self.fmt.format(min(allv)), typ, self.fmt.format(max(allv))]
+
+
+def row_values(run: Run, name: str) -> dict[str, list[float]]:
+    """A row's values at each corner, read from values.csv; the row must be
+    one of the configuration's."""
+    if name not in run.config.specs:
+        raise DatasheetError(f"{run.config.path}: no row {name}, which the electrical characteristics read")
+    r = run.row(name)
+    return {k: [v.value for v in r.at(k)] for k in run.corners if r.at(k)}
+
+
+def _grid(run: Run, name: str) -> str:
+    at = run.config.specs[name].get("at", {})
+    if "temp" not in at or "vdd" not in at:
+        raise DatasheetError(f"{run.config.path}: row {name} has no supply and temperature grid")
+    return f"{_list(at['temp'])} C at {_list(at['vdd'])} V"
+
+
+def corner_words(run: Run) -> str:
+    return "; ".join(f"{c['name']}: {c.get('process', '?')} devices, {c['vdd']:g} V, {c['temp']:g} C"
+                     for c in run.config.corners)
+
+
+def electrical_lines(run: Run, measured: dict, trims: dict[str, Trim]) -> list[Line]:
+    tt = run.typical
+    every = "each corner's supply and temperature"
+    samples = run.config.specs.get("image_rejection", {}).get("samples")
+    lines = [Line("image rejection at -fo",
+                  f"every mode, untrimmed, small signal; {samples} mismatch samples a corner; {every}; "
+                  f"typical: the mean at {tt}",
+                  row_values(run, "image_rejection"), "dB", "mean", "{:.2f}")]
+    for m in post.MODES:
+        where = f"mode {m} (S1 S2 = {MODE_PINS[m]}), code {trim.UNTRIMMED} (untrimmed), small signal; {every}"
+        for i, what in ((0, "fo"), (1, "fc")):
+            lines.append(Line(f"{what}, mode {m} (nominal {post.FO_NOMINAL_HZ[m] / 1e6:g} MHz)" if i == 0
+                              else f"{what}, mode {m} (nominal {FC_NOMINAL_MHZ[m]:g} MHz)", where,
+                              {k: [measured[(m, k)][i] / 1e6] for k in run.corners}, "MHz", "one", "{:.4f}"))
+    for m, name in ((2, "fo_ratio_mode2"), (3, "fo_ratio_mode3")):
+        lines.append(Line(f"fo{m}/fo1 (nominal {post.FO_NOMINAL_HZ[m] / post.FO_NOMINAL_HZ[1]:.4f})",
+                          f"untrimmed; {every}", row_values(run, name), "", "one", "{:.4f}"))
+        grid = f"{name}_grid"
+        if grid in run.config.specs:
+            lines.append(Line(f"fo{m}/fo1 over supply and temperature",
+                              f"untrimmed; {_grid(run, grid)}, each process corner; typical: the "
+                              f"furthest from nominal at {tt}", row_values(run, grid), "", "absmax",
+                              "{:.4f}", post.FO_NOMINAL_HZ[m] / post.FO_NOMINAL_HZ[1]))
+    lines += [
+        Line("fo drift", f"every mode, untrimmed; {_grid(run, 'fo_drift')}, against 27 C and 1.8 V at the "
+                         f"same process corner; typical: the largest at {tt}",
+             row_values(run, "fo_drift"), "%", "absmax", "{:+.2f}"),
+        Line("THD", f"mode 1, 100 mV peak differential I/Q in quadrature at "
+                    f"{post.FO_NOMINAL_HZ[1] / 1e6:g} MHz; {every}; the worse of I and Q",
+             row_values(run, "thd"), "dBc", "max", "{:.1f}"),
+        Line("input-referred noise", f"mode 1, {_span(x / 1e6 for x in post.NOISE_BAND_HZ)} MHz, equal "
+                                     f"independent sources on I and Q; {every}",
+             row_values(run, "noise"), "uVrms", "one", "{:.1f}"),
+        Line("supply current", "idle, no signal, every mode; at "
+             + ", ".join(run.config.specs["supply_current"].get("corners", run.corners)) + ", where the row is judged",
+             row_values(run, "supply_current"), "mA", "max", "{:.3f}"),
+        Line("supply current between modes", f"idle, no signal; the spread of the three modes over their mean; {every}",
+             row_values(run, "current_mode_match"), "%", "one", "{:.3f}"),
+    ]
+    tp = f"{trim.TRIM_TEMP:g} C and {trim.TRIM_VDD:g} V"
+    lines.append(Line("trimmed fo error", f"every mode at its code, found and measured at {tp}, each process "
+                                          f"corner; typical: the largest at {tt}",
+                      {k: [t.err_pct(m) for m in trim.MODES] for k, t in trims.items()}, "%", "absmax", "{:+.2f}"))
+    for kind, words in (("table", "with the temperature table's offsets"),
+                        ("plain", "without offsets (the codes held)")):
+        pts = [k for t in trims.values() for k in t.sweeps[kind]]
+        lines.append(Line(f"trimmed fo error over temperature, {words.split(' (')[0]}",
+                          f"every mode, codes found at {tp}; {_list(p[2] for p in pts)} C at "
+                          f"{_list(p[1] for p in pts)} V, each process corner; typical: the largest at {tt}",
+                          {k: [e for _, e in t.sweeps[kind].values()] for k, t in trims.items()},
+                          "%", "absmax", "{:+.2f}"))
+    for m in trim.MODES:
+        lines.append(Line(f"trim code, mode {m}", f"found at {tp}, each process corner (of "
+                                                   f"{trim.CODES[0]} to {trim.CODES[-1]}; {trim.UNTRIMMED} untrimmed)",
+                          {k: [t.codes[m]] for k, t in trims.items()}, "", "one", "{:.0f}"))
+    return lines
+
+
+def electrical_table(run: Run, measured: dict, trims: dict[str, Trim]) -> list[str]:
+    body = [["parameter", "conditions", "min", "typical", "max", "unit"]]
+    for ln in electrical_lines(run, measured, trims):
+        body.append([ln.parameter, ln.conditions, *ln.cells(run.typical), ln.unit])
+    return ["## Electrical characteristics", "",
+            f"Min and max over the corners ({corner_words(run)}) and, where a line has them, the "
+            f"modes, mismatch samples and supply and temperature points; typical at {run.typical}.", "",
+            *_md(body), ""]
+
+
 # ---------------------------------------------------------------- the document
 
 def _runs_table(runs: list[Run]) -> list[str]:
@@ -715,100 +1069,129 @@ def _runs_table(runs: list[Run]) -> list[str]:
     return _md(body)
 
 
-def _by_run(run: Run) -> str:
-    return f"*Run: {run.tag} (see The runs).*"
+def _caption(run: Run, source: str) -> str:
+    return f"*{source}; signoff run `{run.name}` of {run.date}.*"
+
+
+def provenance_note(flt: Run, pole: Run, head: str, n_grid: int, trims: dict[str, Trim],
+                    model: bool) -> list[str]:
+    """Which runs, dates, commits and netlists the figures come from, and each
+    figure's source: one note, at the end."""
+    extracted, notes = extracted_cells(flt)
+    ec_rows = ["image_rejection", "fo_ratio_mode2", "fo_ratio_mode3", "fo_drift", "thd", "noise",
+               "supply_current", "current_mode_match"]
+    ec_rows += [n for n in ("fo_ratio_mode2_grid", "fo_ratio_mode3_grid") if n in flt.config.specs]
+    return ["## Where the figures come from", "",
+            f"Generated by `make datasheet` (forcel/datasheet.py) from `signoff run` of "
+            f"signoff/{flt.name}.toml ({flt.date}) and signoff/{pole.name}.toml ({pole.date}), read from "
+            f"`{flt.path}` and `{pole.path}`; HEAD was {head[:7]} when it was generated. Every figure "
+            f"is read from those runs, none typed in.", "",
+            *_runs_table([flt, pole]), "",
+            "A run's commit is the one whose files match the sha256 hashes that the run recorded in "
+            "its report.json for its inputs (the decks, the cells' netlists, the drawn GDS): of the "
+            "newest stretch of such commits on the main line, the first, where the inputs took that "
+            "state. The GDS is a build product, in no commit. The configuration and the product's "
+            "Python (the benches' post steps) are not among the recorded inputs.", "",
+            "**Netlist.** values.csv's netlist column reads "
+            f"{', '.join(sorted({v.netlist for r in flt.rows for v in r.values})) or 'nothing'}. "
+            + (f"The drawn cells simulated from their extraction: {', '.join(f'`{c}`' for c in extracted)} "
+               f"(a layout key in signoff/{flt.name}.toml, and not among the cells that signoff's notes "
+               f"name as simulated from their netlists)"
+               if extracted else "No drawn cell ran on its extraction")
+            + ". signoff's notes: " + ("; ".join(f"\"{n}\"" for n in notes) or "none") + ". A mixed run reads "
+            "`schematic` in the netlist column; `layout` only when every cell is extracted.", "",
+            "**Sources.**", "",
+            f"- Electrical characteristics: values.csv of `{flt.name}`, rows "
+            + ", ".join(f"`{n}`" for n in ec_rows)
+            + f"; fo and fc from the ac bench's nominal raw files at each corner (as the modes); the "
+              f"trim lines from the trim bench's {TRIM_FILE} at each corner.",
+            "- Modes: fo and fc from |H+| of the ac bench's nominal run at each corner (ac_m*_a.raw and "
+            "_b.raw, forcel.response.fo_fc, as the ac post takes them); nominal values from the design.",
+            f"- Trim: spec/{TRIM_BENCH}/CORNER/{TRIM_FILE} in `{flt.path}`, written by forcel.trimbench at "
+            f"each of {', '.join(trims)}: codes, fo at the codes, the ratios, "
+            f"image rejection, node match, the sweeps over supply and temperature and the curve of fo "
+            f"against code (curve_mhz). The temperature table is forcel.trim.TABLE, the product's "
+            f"constant ({trim.TABLE_RUN}).",
+            "- The response curves: the ac bench's nominal run at each corner (ac_m1..3_a.raw and _b.raw: "
+            "a unit differential source on the I input, then on the Q input; H+ and H- by "
+            "forcel.response.sequences_from_unit_runs, as the ac post).",
+            "- The noise density: the noise bench at each corner (noise.raw, noise_h_a.raw, "
+            "noise_h_b.raw), as forcel.post's input_noise integrates it.",
+            f"- The THD spectrum: thd.raw at {flt.typical}, the last {post.THD_PERIODS} periods on a "
+            f"uniform grid, as forcel.post's thd_dbc takes it.",
+            f"- fo over supply and temperature: the raw files of the ac bench's {n_grid} grid runs "
+            f"(ac/CORNER_temp_T_vdd_V/ac_m*_{{a,b}}.raw, fo by forcel.response.fo_fc), not values.csv.",
+            "- The mismatch samples: values.csv.",
+            *(["- The behavioural model: the model bench's summary in each corner's folder "
+               "(spec/model/CORNER/model_figures.json, written by forcel.modelbench)."] if model else []),
+            f"- The pole: report.json and the tables of `{pole.name}`; its picture is drawn by `make layout`.",
+            "", "<!-- Generated by make datasheet (forcel/datasheet.py): edit the generator, not this file. -->"]
+
+
+NUMBERS = {2: "two", 3: "three", 4: "four", 5: "five", 6: "six", 7: "seven", 8: "eight"}
+
+
+def description() -> str:
+    fo = _list(post.FO_NOMINAL_HZ[m] / 1e6 for m in post.MODES)
+    return (f"Forcel is a complex (I/Q) gm-C channel filter IP for the low-IF receiver of a wireless "
+            f"microcontroller, on SKY130 at transistor level: a third-order Butterworth leapfrog with "
+            f"{NUMBERS.get(len(post.MODES), len(post.MODES))} channel modes, centred at {fo} MHz. The static pins S1 and S2 choose the "
+            f"mode by switching capacitors only, so every transconductor keeps its bias in every mode, "
+            f"and fo/fc is 7/6 in each. A positive-sequence input (Q lagging I by 90 degrees) is the "
+            f"wanted signal at +fo; its image at -fo is rejected. A {NUMBERS.get(trim.BITS, trim.BITS)}-bit capacitor trim "
+            f"(TRIM{trim.BITS - 1} to TRIM0, one code per mode, found at {trim.TRIM_TEMP:g} C and "
+            f"{trim.TRIM_VDD:g} V) sets absolute fo, and a table of code offsets by temperature holds it.")
 
 
 def datasheet(flt: Run, pole: Run, out: Path, root: Path, doc: Path | None = None) -> tuple[str, list[Path]]:
     """The datasheet's text and its plots, written into out; doc is the folder
     the datasheet will stand in (out by default), for the layout's link."""
-    made: list[Path] = []
     head = _git(root, "rev-parse", "HEAD")
+    trims = read_trims(flt)
     resp_png, measured = plot_responses(flt, out)
+    trim_png = plot_trim(flt, trims, out)
     noise_png, vn = plot_noise(flt, out)
     thd_png, thd = plot_thd(flt, out)
     grid_png, n_grid = plot_fo_grid(flt, out)
     sampled = [r for r in flt.rows if any(v.kind == "sample" for v in r.values)]
     sample_pngs = {r.name: plot_samples(flt, r, out) for r in sampled}
-    made += [resp_png, *sample_pngs.values(), noise_png, thd_png, grid_png]
+    made = [resp_png, trim_png, *sample_pngs.values(), noise_png, thd_png, grid_png]
     layout = _need(root / LAYOUT_PNG)
 
-    L = [f"<!-- Generated by `make datasheet` (forcel/datasheet.py) from the signoff runs in "
-         f"{flt.path} ({flt.date}) and {pole.path} ({pole.date}); HEAD was {head[:7]}. "
-         f"Do not edit: edit the generator. -->",
-         "",
-         "# Forcel datasheet",
-         "",
-         f"*Generated by `make datasheet` (forcel/datasheet.py) from `signoff run` of "
-         f"signoff/{flt.name}.toml ({flt.date}) and signoff/{pole.name}.toml ({pole.date}), read from "
-         f"`{flt.path}` and `{pole.path}`; HEAD was {head[:7]} when it was generated. Every figure "
-         f"below is read from those runs: the tables from their spec/table.md, spec/values.csv and "
-         f"report.json, the curves from their benches' raw files.*",
-         "",
-         "## The runs",
-         "",
-         *_runs_table([flt, pole]),
-         "",
-         "A figure or table below names its run by configuration, date and commit.",
-         "",
-         "A run's commit is the one whose files match the sha256 hashes that the run recorded in "
-         "its report.json for its inputs (the decks, the cells' netlists, the drawn GDS): of the "
-         "newest stretch of such commits on the main line, the first, where the inputs took that "
-         "state. The GDS is a build product, in no commit. The configuration and the product's "
-         "Python (the benches' post steps) are not among the recorded inputs.",
-         "",
-         "## What Forcel is",
-         "",
-         "Forcel is a complex (I/Q) gm-C channel filter IP for the low-IF receiver of a wireless "
-         "microcontroller, on SKY130 at transistor level: a third-order Butterworth leapfrog with "
-         "three channel modes. The static pins S1 and S2 choose the mode by switching capacitors "
-         "only, so every transconductor keeps its bias in every mode, and fo/fc is 7/6 in each. "
-         "A positive-sequence input (Q lagging I by 90 degrees) is the wanted signal at +fo; "
-         "its image at -fo is rejected.",
-         "",
-         "## Pins",
-         "",
-         *pin_table(root),
-         "",
-         "## Modes",
-         "",
-         f"fo and fc measured from |H+| of the ac bench's nominal run at each corner "
-         f"(forcel.response.fo_fc, as the ac post takes them); nominal values from the design.",
-         "",
-         *mode_table(flt, measured),
-         "",
-         _by_run(flt),
-         "",
-         ]
-    L += results_section(flt, sample_pngs)
-    L += model_section(flt)
+    L = ["# Forcel datasheet", "",
+         description(), "",
+         *electrical_table(flt, measured, trims),
+         "## Pins", "",
+         *pin_table(root), "",
+         "## Modes", "",
+         f"fo and fc from |H+| at each corner, untrimmed (code {trim.UNTRIMMED}); nominal values "
+         f"from the design.", "",
+         *mode_table(flt, measured), ""]
+    L += trim_section(flt, trims, trim_png)
     L += ["## Curves", "",
           f"![|H+| and |H-| in each mode at the three corners]({resp_png.name})", "",
           f"|H+| (solid) and |H-| (dashed; the image's response at -f) of each mode at "
-          f"{', '.join(flt.corners)}, from the ac bench's nominal run at each corner "
-          f"(ac_m1..3_a.raw and _b.raw: a unit differential source on the I input, then on the Q "
-          f"input; H+ and H- by forcel.response.sequences_from_unit_runs, as the ac post). "
-          f"{_by_run(flt)}", "",
+          f"{', '.join(flt.corners)}, untrimmed. {_caption(flt, 'ac bench')}", "",
           f"![input-referred noise density]({noise_png.name})", "",
           "The input-referred noise density of mode 1, sqrt(2 S_out,I / (|H+|^2 + |H-|^2)) for "
-          "equal, independent sources on I and Q, from the noise bench at each corner (noise.raw, "
-          "noise_h_a.raw, noise_h_b.raw); integrated over the shaded band it gives "
+          "equal, independent sources on I and Q; integrated over the shaded band it gives "
           + ", ".join(f"{vn[k] * 1e6:.3f} uVrms at {k}" for k in flt.corners)
-          + f" (the `noise` row's values in values.csv: "
+          + " (the `noise` row: "
           + ", ".join(f"{v.text} at {v.corner}" for v in flt.row("noise").values) + "). "
-          + _by_run(flt), "",
+          + _caption(flt, "noise bench"), "",
           f"![THD spectrum]({thd_png.name})", "",
-          f"The output spectrum of the thd bench at {flt.typical} (thd.raw): mode 1, 100 mV peak "
-          f"differential on I and Q in quadrature at 1.75 MHz, the last {post.THD_PERIODS} "
-          f"periods on a uniform grid, as forcel.post's thd_dbc takes it: THD (harmonics 2 to 5) "
-          f"{thd['I']:.3f} dBc on I and {thd['Q']:.3f} dBc on Q. {_by_run(flt)}", "",
+          f"The output spectrum at {flt.typical}: mode 1, 100 mV peak differential on I and Q in "
+          f"quadrature at {post.FO_NOMINAL_HZ[1] / 1e6:g} MHz; THD (harmonics 2 to 5) {thd['I']:.3f} dBc "
+          f"on I and {thd['Q']:.3f} dBc on Q. {_caption(flt, 'thd bench')}", "",
           f"![fo over supply and temperature]({grid_png.name})", "",
-          f"fo of each mode over supply and temperature at each process corner, computed here from "
-          f"the raw files of the ac bench's {n_grid} grid runs (ac/CORNER_temp_T_vdd_V/"
-          f"ac_m*_{{a,b}}.raw, fo by forcel.response.fo_fc), not from values.csv; the `fo_drift` row "
-          f"judges the drift bench's fo against 27 C and 1.8 V at the same process corner. "
-          f"{_by_run(flt)}", ""]
+          f"fo of each mode over supply and temperature at each process corner, untrimmed; the "
+          f"`fo_drift` row judges the drift bench's fo against 27 C and 1.8 V at the same process "
+          f"corner. {_caption(flt, f'ac bench, {n_grid} grid runs')}", ""]
+    L += results_section(flt, sample_pngs)
+    model = model_section(flt)
+    L += model
     L += pole_section(pole, layout, doc or out)
+    L += provenance_note(flt, pole, head, n_grid, trims, bool(model))
     return "\n".join(L) + "\n", made
 
 
@@ -865,24 +1248,33 @@ def model_section(run: Run) -> list[str]:
             *_md(rows), "",
             "The model's image-rejection yield in mode 1 over its mismatch draws (fixed seed): "
             + "; ".join(f"{c}: {100 * y[c]['share']:.2f}% of {y[c]['draws']} draws at or above 18 dB, "
-                        f"0.1% quantile {y[c]['q001_db']:.2f} dB" for c in cs) + ". "
-            "Read from the model bench's summary in each corner's folder "
-            "(spec/model/CORNER/model_figures.json). " + _by_run(run), ""]
+                        f"0.1% quantile {y[c]['q001_db']:.2f} dB" for c in cs) + ".", ""]
+
+
+def subckt_pins(text: str, name: str = "forcel") -> list[str]:
+    """The pins of .subckt NAME, over its continuation lines."""
+    lines = text.splitlines()
+    for i, ln in enumerate(lines):
+        w = ln.split()
+        if len(w) >= 2 and w[0].lower() == ".subckt" and w[1].lower() == name:
+            pins = w[2:]
+            for more in lines[i + 1:]:
+                if not more.startswith("+"):
+                    break
+                pins += more[1:].split()
+            return [p for p in pins if "=" not in p]
+    raise DatasheetError(f"{TOP_NETLIST}: no .subckt {name} line")
 
 
 def pin_table(root: Path) -> list[str]:
     """The top's pins in the order of its .subckt line, each with its use."""
-    text = _text(root / TOP_NETLIST)
-    line = next((ln for ln in text.splitlines() if ln.lower().startswith(".subckt forcel ")), None)
-    if line is None:
-        raise DatasheetError(f"{TOP_NETLIST}: no .subckt forcel line")
-    pins = line.split()[2:]
+    pins = subckt_pins(_text(root / TOP_NETLIST))
     unknown = [p for p in pins if p.upper() not in PINS]
     if unknown:
         raise DatasheetError(f"{TOP_NETLIST}: pins {', '.join(unknown)} have no entry in the "
                              f"datasheet's pin table (forcel/datasheet.py PINS)")
     body = [["pin", "direction", "use"]] + [[p, *PINS[p.upper()]] for p in pins]
-    return _md(body) + ["", f"*From the `.subckt forcel` line of the top's netlist, in its order.*"]
+    return _md(body) + ["", "*From the `.subckt forcel` lines of the top's netlist, in their order.*"]
 
 
 def mode_table(run: Run, measured: dict) -> list[str]:
@@ -893,12 +1285,10 @@ def mode_table(run: Run, measured: dict) -> list[str]:
         body.append([MODE_PINS[m], str(m), f"{post.FO_NOMINAL_HZ[m] / 1e6:g}", f"{FC_NOMINAL_MHZ[m]:g}",
                      *(f"{measured[(m, k)][0] / 1e6:.4f}, {measured[(m, k)][1] / 1e6:.4f}"
                        for k in run.corners)])
-    return _md(body) + ["", "S1 S2 = 0 1 is not a specified mode; the mode decode maps it to mode 1 "
-                            "(architecture, section 2)."]
+    return _md(body) + ["", "S1 S2 = 0 1 is not a specified mode; the mode decode maps it to mode 1."]
 
 
 def results_section(run: Run, sample_pngs: dict[str, Path]) -> list[str]:
-    extracted, notes = extracted_cells(run)
     spec = [r for r in run.rows if r.locked and not r.stretch]
     stretch = [r for r in run.rows if r.stretch]
     own = [r for r in run.rows if not r.locked and not r.stretch]
@@ -909,16 +1299,8 @@ def results_section(run: Run, sample_pngs: dict[str, Path]) -> list[str]:
          f"({run.typical} on its own supply and temperature, no mismatch: one value or the range "
          f"of its values; for a row that runs only mismatch samples there, their mean), the worst "
          f"over the run and where (table.md), the netlist column of values.csv, and table.md's "
-         f"status.", "",
-         "**Netlist.** values.csv's netlist column reads "
-         f"{', '.join(sorted({v.netlist for r in run.rows for v in r.values})) or 'nothing'}. "
-         + (f"The drawn cells simulated from their extraction: {', '.join(f'`{c}`' for c in extracted)} "
-            f"(a layout key in signoff/{run.name}.toml, and not among the cells that signoff's notes "
-            f"name as simulated from their netlists)"
-            if extracted else "No drawn cell ran on its extraction")
-         + ". signoff's notes: " + "; ".join(f"\"{n}\"" for n in notes) + ". A mixed run reads "
-         "`schematic` in the netlist column; `layout` only when every cell is extracted.", "",
-         *results_table(run, spec), "", *row_texts(spec), "", _by_run(run), ""]
+         f"status (the note at the end says which cells ran on their extraction).", "",
+         *results_table(run, spec), "", *row_texts(spec), ""]
     for r in [r for r in run.rows if r.name in sample_pngs]:
         L += [f"### `{r.name}` over the mismatch samples", "",
               "Per corner: the samples (runs), the values values.csv holds for them (one a mode; "
@@ -926,15 +1308,15 @@ def results_section(run: Run, sample_pngs: dict[str, Path]) -> list[str]:
               "the mean, the least and the greatest.", "",
               *sample_table(run, r), "",
               f"![{r.name} over the mismatch samples]({sample_pngs[r.name].name})", "",
-              _by_run(run), ""]
+              f"{r.name} at every sample and mode. {_caption(run, 'values.csv')}", ""]
     if stretch:
         L += ["### Stretch rows", "", "Printed, gating nothing.", "",
-              *results_table(run, stretch), "", _by_run(run), ""]
+              *results_table(run, stretch), ""]
     if own:
         L += ["### The project's own rows", "",
               f"Rows of signoff/{run.name}.toml beyond the specification's limits file: the "
               f"design's own bars.", "",
-              *results_table(run, own), "", *row_texts(own), "", _by_run(run), ""]
+              *results_table(run, own), "", *row_texts(own), ""]
     return L
 
 
@@ -955,10 +1337,10 @@ def pole_section(pole: Run, layout: Path, out: Path) -> list[str]:
          *_md([["figure", "value"]] + [[f"`{k}`", f"{v:,.1f}"] for k, v in figs.items()]), "",
          *[f"- {d}" for d in drawn], "",
          *results_table(pole, pole.rows), "", *row_texts(pole.rows), "",
-         "signoff's notes on these rows: " + "; ".join(pole.report["checks"].get("spec", {}).get("notes", []))
-         + ".", "",
+         "signoff's notes on these rows: " + ("; ".join(pole.report["checks"].get("spec", {}).get("notes", []))
+                                              or "none") + ".", "",
          f"![the drawn pole]({os.path.relpath(layout.resolve(), out.resolve())})", "",
-         f"The drawn pole (made by `make layout`, not by this generator). {_by_run(pole)}", ""]
+         f"The drawn pole, made by `make layout`. {_caption(pole, 'drc, lvs and pex')}", ""]
     return L
 
 

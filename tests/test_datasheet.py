@@ -4,6 +4,7 @@ measured', a missing or unreadable file is an error, and the run's commit is
 named only where its recorded input hashes match."""
 import hashlib
 import json
+import re
 import subprocess
 
 import numpy as np
@@ -278,3 +279,277 @@ def test_the_model_section_reads_each_corners_summary(tmp_path):
     (run_dir / "spec" / "model" / "ss_1v62_m40" / "model_figures.json").unlink()
     with pytest.raises(ds.DatasheetError, match="model_figures.json"):
         ds.model_section(run)
+
+
+# ---- electrical characteristics and the trim, on a run with the rows they read
+
+CORNERS = (("tt_1v80_27", "tt", 1.8, 27), ("ss_1v62_m40", "ss", 1.62, -40), ("ff_1v98_125", "ff", 1.98, 125))
+GRID = {"temp": [-40, 27, 125], "vdd": [1.62, 1.98]}
+
+
+def _grid_where(k):
+    return [f"{k} temp={t} vdd={v}" for v in GRID["vdd"] for t in GRID["temp"]]
+
+
+# name, figure, min, max, unit, extra, {corner: [(where, value)]}
+EC_ROWS = [
+    ("image_rejection", "ac.irr_db", 18, None, "dB", {"samples": 2},
+     {k: [(f"{k} sample {s}", 21.5 + 0.1 * i + 0.05 * s + 0.01 * m) for s in (1, 2) for m in (1, 2, 3)]
+      for i, (k, *_) in enumerate(CORNERS)}),
+    ("fo_ratio_mode2", "ac.fo2_over_fo1", 1.386, 1.472, "", {},
+     {k: [(k, 1.425 + 0.002 * i)] for i, (k, *_) in enumerate(CORNERS)}),
+    ("fo_ratio_mode3", "ac.fo3_over_fo1", 2.771, 2.943, "", {},
+     {k: [(k, 2.86 - 0.02 * i)] for i, (k, *_) in enumerate(CORNERS)}),
+    ("fo_drift", "drift.fo_drift_pct", -12, 12, "%", {"at": GRID},
+     {k: [(w, -5.0 + j) for j, w in enumerate(_grid_where(k))] for k, *_ in CORNERS}),
+    ("thd", "thd.thd_dbc", None, -34, "dBc", {},
+     {k: [(k, -68.0 - i), (k, -68.5 - i)] for i, (k, *_) in enumerate(CORNERS)}),
+    ("noise", "noise.vn_in_uvrms", None, 200, "uVrms", {},
+     {k: [(k, 136.6 + 10 * i)] for i, (k, *_) in enumerate(CORNERS)}),
+    ("supply_current", "current.idd_ma", None, 2.0, "mA", {"corners": ["tt_1v80_27"]},
+     {"tt_1v80_27": [("tt_1v80_27", 1.4217)]}),
+    ("current_mode_match", "current.idd_mode_delta_pct", None, 2, "%", {},
+     {k: [(k, 0.001 * i)] for i, (k, *_) in enumerate(CORNERS)}),
+    ("fo_ratio_mode2_grid", "ac.fo2_over_fo1", 1.4143, 1.4429, "", {"at": GRID, "own": True},
+     {k: [(w, 1.4286 + 0.001 * (j - 2)) for j, w in enumerate(_grid_where(k))] for k, *_ in CORNERS}),
+]
+
+EC_NETLIST = """* forcel: the top
+.subckt forcel INIP ININ INQP INQN OUTIP OUTIN OUTQP OUTQN S1 S2
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCM VDD VSS
+.ends forcel
+"""
+
+
+def _toml_value(v):
+    return json.dumps(v) if not isinstance(v, dict) else \
+        "{" + ", ".join(f"{k} = {json.dumps(x)}" for k, x in v.items()) + "}"
+
+
+def _limit(lo, hi):
+    return ", ".join(p for p in (f"at least {lo:g}" if lo is not None else "",
+                                 f"at most {hi:g}" if hi is not None else "") if p)
+
+
+def _trim_figures(corner, shift):
+    """A trim bench's figures at one corner: fo falls 1.1% a code, the process
+    moves it by shift, and the table takes a code off every 30 C."""
+    from forcel import trim
+    curve = {m: {c: trim.FO_HZ[m] / 1e6 * (1 + shift) * (1 - 0.011 * (c - trim.UNTRIMMED)) for c in trim.CODES}
+             for m in trim.MODES}
+    codes = {m: min(trim.CODES, key=lambda c: abs(curve[m][c] * 1e6 / trim.FO_HZ[m] - 1)) for m in trim.MODES}
+    fo = {m: curve[m][codes[m]] for m in trim.MODES}
+    sweeps = {"table": {}, "plain": {}}
+    for m in trim.MODES:
+        for v in (1.62, 1.98):
+            for t in range(-40, 126, 15):
+                sweeps["table"][f"{m} {v} {t}"] = [trim.with_offset(codes[m], m, t), 0.01 * m + 0.002 * t]
+            for t in (-40, 27, 125):
+                sweeps["plain"][f"{m} {v} {t}"] = [codes[m], -0.04 * (t - 27) - 0.1 * m]
+    return {"corner": corner, "codes": {str(m): c for m, c in codes.items()},
+            "fo_mhz": {str(m): f for m, f in fo.items()},
+            "curve_mhz": {str(m): {str(c): f for c, f in curve[m].items()} for m in trim.MODES},
+            "ratio2": fo[2] / fo[1], "ratio3": fo[3] / fo[1],
+            "irr_db": {str(m): 21.7 for m in trim.MODES},
+            "node_match_pct": {str(m): 0.1 * m for m in trim.MODES}, "sweeps": sweeps}
+
+
+def _ec_project(tmp_path):
+    """A project whose run holds every row the electrical characteristics read,
+    and the trim bench's figures at each corner."""
+    root = tmp_path
+    (root / "signoff").mkdir()
+    lim = []
+    for name, _, proc, vdd, temp in [(c[0], None, c[1], c[2], c[3]) for c in CORNERS]:
+        lim.append(f'[[corner]]\nname = "{name}"\nprocess = "{proc}"\nvdd = {vdd}\ntemp = {temp}\n')
+    own = []
+    table = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|"]
+    values = ["row,where,value,unit,netlist"]
+    for name, figure, lo, hi, unit, extra, vals in EC_ROWS:
+        about = f"about {name}"
+        spec = [f'[[spec]]\nname = "{name}"\nfigure = "{figure}"']
+        spec += [f"{k} = {x}" for k, x in (("min", lo), ("max", hi)) if x is not None]
+        spec += [f'unit = "{unit}"', f'about = "{about}"']
+        spec += [f"{k} = {_toml_value(v)}" for k, v in extra.items() if k != "own"]
+        (own if extra.get("own") else lim).append("\n".join(spec) + "\n")
+        allv = [(w, x) for pts in vals.values() for w, x in pts]
+        w = min(allv, key=lambda p: min([p[1] - lo] if lo is not None else [] + ([hi - p[1]] if hi is not None else [])))
+        table.append(f"| {about} | {_limit(lo, hi)} | {w[1]:g} | {unit} | {w[0]} | "
+                     f"{min(x for _, x in allv):g} | {max(x for _, x in allv):g} | met |")
+        values += [f"{name},{w},{x!r},{unit},schematic" for w, x in allv]
+    (root / "signoff" / "forcel.limits.toml").write_text("\n".join(lim))
+    (root / "signoff" / "forcel.toml").write_text(
+        'include = "signoff/forcel.limits.toml"\n\n[[bench]]\nname = "trim"\n'
+        'command = "python3 -m forcel.trimbench"\n\n' + "\n".join(own))
+    (root / "spice").mkdir()
+    (root / "spice" / "forcel.spice").write_text(EC_NETLIST)
+    _git(root, "init", "-q")
+    _git(root, "add", ".")
+    _git(root, "commit", "-q", "-m", "first")
+    run = root / "build" / "signoff" / "forcel"
+    (run / "spec").mkdir(parents=True)
+    (run / "spec" / "table.md").write_text("\n".join(table) + "\n")
+    (run / "spec" / "values.csv").write_text("\n".join(values) + "\n")
+    deck = root / "spice" / "forcel.spice"
+    (run / "report.json").write_text(json.dumps({
+        "name": "forcel", "verdict": "PASS", "figures": {}, "checks": {"spec": {"status": "pass", "items": [], "notes": []}},
+        "inputs": {"spice/forcel.spice": hashlib.sha256(deck.read_bytes()).hexdigest()}}))
+    for i, (k, *_) in enumerate(CORNERS):
+        d = run / "spec" / "trim" / k
+        d.mkdir(parents=True)
+        (d / "trim_figures.json").write_text(json.dumps(_trim_figures(k, (-0.03, -0.22, 0.22)[i]), indent=1))
+    return root, run
+
+
+def _measured():
+    return {(m, k): (post.FO_NOMINAL_HZ[m] * (1 + s), post.FO_NOMINAL_HZ[m] * (1 + s) * 6 / 7, 21.7)
+            for m in post.MODES for k, s in zip([c[0] for c in CORNERS], (-0.03, -0.22, 0.22))}
+
+
+def _ec(run, trims):
+    rows = {}
+    for ln in ds.electrical_table(run, _measured(), trims):
+        if ln.startswith("| ") and not ln.startswith("| parameter"):
+            c = [x.strip() for x in ln.strip("|").split("|")]
+            rows[c[0]] = c[1:]
+    return rows
+
+
+def test_the_electrical_characteristics_come_from_the_run(tmp_path):
+    root, run_dir = _ec_project(tmp_path)
+    run = ds.read_run(run_dir, root)
+    trims = ds.read_trims(run)
+    ec = _ec(run, trims)
+    # image rejection: least and greatest over corners, samples and modes; typical the mean at tt
+    irr = ec["image rejection at -fo"]
+    assert irr[1:] == ["21.56", "21.60", "21.83", "dB"]
+    assert "2 mismatch samples a corner" in irr[0]
+    # fo and fc of each mode, untrimmed, from the responses at each corner
+    assert ec["fo, mode 1 (nominal 1.75 MHz)"][1:] == ["1.3650", "1.6975", "2.1350", "MHz"]
+    assert "code 29 (untrimmed)" in ec["fo, mode 1 (nominal 1.75 MHz)"][0]
+    assert ec["fo2/fo1 (nominal 1.4286)"][1:4] == ["1.4250", "1.4250", "1.4290"]
+    # the drift: the largest at tt over its grid, the grid in words from the configuration
+    drift = ec["fo drift"]
+    assert drift[1:4] == ["-5.00", "-5.00", "+0.00"] and "-40, 27 and 125 C at 1.62 and 1.98 V" in drift[0]
+    assert ec["THD"][1:4] == ["-70.5", "-68.0", "-68.0"]
+    # a row judged at one corner: its figure there
+    assert ec["supply current"][1:4] == ["1.422", "1.422", "1.422"]
+    assert "tt_1v80_27, where the row is judged" in ec["supply current"][0]
+    # the trim: codes, the error at the trim point and over temperature, from trim_figures.json
+    t = trims["tt_1v80_27"]
+    assert ec["trim code, mode 1"][2] == str(t.codes[1])
+    assert ec["trimmed fo error"][2] == f"{max((t.err_pct(m) for m in (1, 2, 3)), key=abs):+.2f}"
+    table = ec["trimmed fo error over temperature, with the temperature table's offsets"]
+    assert table[1:4] == ["-0.07", "+0.28", "+0.28"]
+    assert "-40, -25, -10" in table[0]
+    plain = ec["trimmed fo error over temperature, without offsets"]
+    assert plain[1] == "-4.22" and plain[3] == "+2.58"
+
+
+def test_a_row_the_electrical_characteristics_read_must_be_configured(tmp_path):
+    root, run_dir = _ec_project(tmp_path)
+    run = ds.read_run(run_dir, root)
+    del run.config.specs["noise"]
+    with pytest.raises(ds.DatasheetError, match="no row noise"):
+        ds.electrical_table(run, _measured(), ds.read_trims(run))
+
+
+def test_the_trim_section_and_its_plot(tmp_path):
+    from forcel import trim
+    root, run_dir = _ec_project(tmp_path)
+    run = ds.read_run(run_dir, root)
+    trims = ds.read_trims(run)
+    png = ds.plot_trim(run, trims, tmp_path)
+    assert png.name == "datasheet_trim.png" and png.stat().st_size > 10000
+    text = "\n".join(ds.trim_section(run, trims, png))
+    t = trims["ss_1v62_m40"]
+    assert f"| mode 1: code | {trims['tt_1v80_27'].codes[1]} | {t.codes[1]} |" in text
+    assert f"{t.fo_mhz[2]:.4f} ({t.err_pct(2):+.2f}%)" in text
+    assert f"| trimmed fo2/fo1 ({trim.RATIO[2]:.5f}) | {trims['tt_1v80_27'].ratio2:.5f} |" in text
+    # the temperature table, a band a line, from forcel.trim.TABLE
+    cs = sorted(trim.TABLE)
+    for centre in cs:
+        span = (f"below {centre + 7.5:g}" if centre == cs[0] else f"{centre - 7.5:g} and above"
+                if centre == cs[-1] else f"{centre - 7.5:g} to {centre + 7.5:g}")
+        offs = " | ".join(f"{o:+d}" if o else "0" for o in trim.TABLE[centre])
+        assert f"| {centre} | {span} | {offs} |" in text
+    assert "15 C band" in text
+    # the worst over every corner, with the table and without it
+    assert "+0.28% with the table (mode 3, 1.62 V, 125 C at tt_1v80_27)" in text
+    assert "-4.22% without it (mode 3, 1.62 V, 125 C at tt_1v80_27)" in text
+    assert "![fo against trim code](datasheet_trim.png)" in text
+
+
+def test_a_missing_trim_run_is_an_error_that_names_it(tmp_path):
+    root, run_dir = _ec_project(tmp_path)
+    run = ds.read_run(run_dir, root)
+    d = run_dir / "spec" / "trim" / "ss_1v62_m40"
+    f = d / "trim_figures.json"
+    r = json.loads(f.read_text())
+    del r["curve_mhz"]
+    f.write_text(json.dumps(r))
+    with pytest.raises(ds.DatasheetError, match="ss_1v62_m40/trim_figures.json: no curve_mhz"):
+        ds.read_trims(run)
+    f.unlink()
+    with pytest.raises(ds.DatasheetError, match="ss_1v62_m40/trim_figures.json is missing"):
+        ds.read_trims(run)
+    d.rmdir()
+    with pytest.raises(ds.DatasheetError, match="trim/ss_1v62_m40 is missing: the run has no trim run at ss_1v62_m40"):
+        ds.read_trims(run)
+    del run.config.benches["trim"]
+    with pytest.raises(ds.DatasheetError, match="no bench 'trim'"):
+        ds.read_trims(run)
+
+
+def test_the_pins_follow_the_netlist_over_its_continuation_lines(tmp_path):
+    root, _ = _ec_project(tmp_path)
+    text = "\n".join(ds.pin_table(root))
+    assert text.index("| S2 |") < text.index("| TRIM5 |") < text.index("| TRIM0 |") < text.index("| VSS |")
+    assert "code 29 (the untrimmed design) by default" in text
+    (root / "spice" / "forcel.spice").write_text(EC_NETLIST.replace("VCM VDD", "VCM EXTRA VDD"))
+    with pytest.raises(ds.DatasheetError, match="EXTRA"):
+        ds.pin_table(root)
+
+
+def test_row_texts_speak_in_the_products_terms():
+    assert ds.plain_words("fo2/fo1 within 1% (review FC3; the specification allows 3%)") == \
+        "fo2/fo1 within 1% (the specification allows 3%)"
+    assert ds.plain_words("a ramp (DR6, architecture section 4: ramps of 1 us to 1 ms): its current") == \
+        "a ramp: its current"
+    assert ds.plain_words("each pair (architecture section 4: Gx/G)") == "each pair (Gx/G)"
+    assert ds.plain_words("noise, from .noise") == "noise, from .noise"
+
+
+def test_the_datasheet_opens_with_its_characteristics_and_ends_with_its_sources(tmp_path, monkeypatch):
+    root, run_dir = _ec_project(tmp_path)
+    (root / "doc").mkdir()
+    (root / "doc" / "forcel_pole_layout.png").write_bytes(b"png")
+    run = ds.read_run(run_dir, root)
+    out = tmp_path / "out"
+    out.mkdir()
+
+    def png(name):
+        (out / name).write_bytes(b"png")
+        return out / name
+    # the curves need raw files; here they are stubs
+    monkeypatch.setattr(ds, "plot_responses", lambda r, o: (png("datasheet_response.png"), _measured()))
+    monkeypatch.setattr(ds, "plot_noise", lambda r, o: (png("datasheet_noise.png"),
+                                                        {k: 1e-4 for k in r.corners}))
+    monkeypatch.setattr(ds, "plot_thd", lambda r, o: (png("datasheet_thd.png"), {"I": -68.0, "Q": -68.5}))
+    monkeypatch.setattr(ds, "plot_fo_grid", lambda r, o: (png("datasheet_fo_grid.png"), 18))
+    text, made = ds.datasheet(run, run, out, root)
+    assert (out / "datasheet_trim.png").is_file() and out / "datasheet_trim.png" in made
+    lines = text.splitlines()
+    assert lines[0] == "# Forcel datasheet"
+    heads = [ln for ln in lines if ln.startswith("## ")]
+    assert heads[:5] == ["## Electrical characteristics", "## Pins", "## Modes", "## Trim of absolute fo",
+                         "## Curves"]
+    assert heads[-1] == "## Where the figures come from"
+    # one paragraph of description, then the table
+    first = lines.index("## Electrical characteristics")
+    assert [ln for ln in lines[1:first] if ln.strip()] == [ds.description()]
+    # provenance only in the note at the end: no commit, folder or HEAD before it
+    note = text.index("## Where the figures come from")
+    assert "HEAD" not in text[:note] and "inputs of commit" not in text[:note]
+    assert "build/signoff/forcel" not in text[:note] and "trim_figures.json" in text[note:]
+    assert not re.search(r"\b(DR|FC|TR|BB)\d+\b", text)
