@@ -394,21 +394,21 @@ def provenance(inputs: dict[str, str], root: Path) -> tuple[str, str]:
     if first is None:
         said = f"no commit of the last {COMMITS_SEARCHED} on the main line holds files that match all " \
                f"{len(in_git)} recorded hashes"
-        brief = "inputs of no commit found"
+        short = "inputs of no commit found"
     else:
         said = f"inputs as at commit {first}" + (f" (unchanged through {last})" if last != first else "") \
                + f": its files match the recorded hashes of all {len(in_git)} inputs that the repository holds"
-        brief = f"inputs of commit {first}"
+        short = f"inputs of commit {first}"
     if n:
         said += (f"; at HEAD ({head[:7]}) {n} of them {'differs' if n == 1 else 'differ'}: "
                  + ", ".join(f"`{p}`" for p in differ))
-        brief += f"; HEAD's files differ in {n}"
+        short += f"; HEAD's files differ in {n}"
     else:
         said += f"; HEAD ({head[:7]}) holds the same files"
-        brief += ", as at HEAD"
+        short += ", as at HEAD"
     if notes:
         said += "; " + "; ".join(notes)
-    return brief, said
+    return short, said
 
 
 def read_run(path: Path, root: Path) -> Run:
@@ -487,9 +487,8 @@ def results_table(run: Run, rows: list[Row]) -> list[str]:
     return _md(body)
 
 
-# words of a row's about that point outside the product (a review's codes, an
-# outside document's sections): dropped from the datasheet's row texts
-_OUTSIDE = re.compile(r"\b(?:DR|FC|TR|BB)\d+\b|\breview|\bissue\b|\bissue's\b|\bplan\b|\bbrief\b", re.I)
+# asides of a row's about that point outside the product
+_OUTSIDE = re.compile(r"\b(?:DR|FC|TR|BB)\d+\b|\breview|\bissue\b|\bplan\b|\bbrief\b", re.I)
 _SECTION = re.compile(r"\barchitecture,?\s+section\s+\d+:?\s*", re.I)
 
 

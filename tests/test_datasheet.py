@@ -6,6 +6,8 @@ import hashlib
 import json
 import re
 import subprocess
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -512,11 +514,21 @@ def test_the_pins_follow_the_netlist_over_its_continuation_lines(tmp_path):
 
 
 def test_row_texts_speak_in_the_products_terms():
-    assert ds.plain_words("fo2/fo1 within 1% (review FC3; the specification allows 3%)") == \
-        "fo2/fo1 within 1% (the specification allows 3%)"
-    assert ds.plain_words("a ramp (DR6, architecture section 4: ramps of 1 us to 1 ms): its current") == \
-        "a ramp: its current"
-    assert ds.plain_words("each pair (architecture section 4: Gx/G)") == "each pair (Gx/G)"
+    """Every row's about in the project's configurations, as the datasheet
+    prints it: no review code and no outside document's section survives, and
+    the asides in the product's own terms stay."""
+    root = Path(__file__).resolve().parents[1]
+    abouts = [sp["about"] for f in sorted((root / "signoff").glob("*.toml"))
+              for sp in tomllib.loads(f.read_text()).get("spec", []) if "about" in sp]
+    assert abouts
+    for a in abouts:
+        p = ds.plain_words(a)
+        assert not ds._OUTSIDE.search(p) and not ds._SECTION.search(p), p
+        assert p.count("(") == p.count(")")
+        if "(" not in a:
+            assert p == a
+    assert ds.plain_words("fo2/fo1 within 1% (a second look; the specification allows 3%)") == \
+        "fo2/fo1 within 1% (a second look; the specification allows 3%)"
     assert ds.plain_words("noise, from .noise") == "noise, from .noise"
 
 
