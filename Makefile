@@ -7,6 +7,8 @@ CORNERS := tt_1v80_27 ss_1v62_m40 ff_1v98_125
 MODE ?= 1
 CORNER ?= tt_1v80_27
 TRIM ?= 29
+# whole-filter runs on the extracted pole take about 2.5 GB each: five at once
+JOBS ?= 5
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # the drawn pole: its GDS is built here, never committed
@@ -32,7 +34,7 @@ sim: layout
 
 test: pytest layout
 	@rc=0; $(SIGNOFF) run signoff/forcel_pole.toml || rc=$$?; \
-	  $(SIGNOFF) run $(CONFIG) || rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
+	  $(SIGNOFF) run -j $(JOBS) $(CONFIG) || rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
 
 # ---- the drawn pole (built once, then reused while its sources are unchanged)
 layout: $(POLE_NET)
@@ -67,7 +69,7 @@ pending:
 	@cat signoff/pending
 
 blocks:
-	@for c in $(CORNERS); do for b in blk_gm blk_cmfb blk_bias blk_bank blk_ctrl; do \
+	@for c in $(CORNERS); do for b in blk_gm blk_cmfb blk_bias blk_bias_loops blk_bank blk_ctrl; do \
 	  out=$$($(SIGNOFF) sim $(CONFIG) $$b --corner $$c --schematic --out build/blocks/$$b.$$c 2>&1) || { echo "$$out"; exit 1; }; \
 	  echo "$$out" | head -1; done; done
 

@@ -7,6 +7,9 @@ es2 s2 0 vdd 0 1
 * lone resistor, proof of each temperature
 irl 0 rlone 10u
 xrl rlone 0 0 sky130_fd_pr__res_high_po w=1.41 l=100
+* KLU: the extraction's matrix
+.options klu
+.save i(vdd) vcm xf.xbias.sr0 rlu xf.i1p xf.i1n xf.q1p xf.q1n xf.i2p xf.i2n xf.q2p xf.q2n outip outin outqp outqn vdd rlone
 .control
 set num_threads=1
 * ---- state 1: the corner's temperature and supply

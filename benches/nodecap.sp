@@ -23,6 +23,9 @@ elencb lencb 0 vdd s2 1
 rlbp lbp vcm 1g
 rlbn lbn vcm 1g
 ilb lbn lbp dc 0 ac 1
+* KLU: the extraction's matrix
+.options klu
+.save i(vdd) vcm xf.xbias.sr0 rlu xf.i1p xf.i1n xf.q1p xf.q1n xf.i2p xf.i2n xf.q2p xf.q2n outip outin outqp outqn lbp lbn
 .control
 set num_threads=1
 op

@@ -6,6 +6,8 @@ vdd vdd 0 {vdd}
 es1 s1 0 vdd 0 1
 es2 s2 0 vdd 0 1
 .save i(vdd) vcm xf.xbias.sr0 rlu xf.i1p xf.i1n xf.q1p xf.q1n xf.i2p xf.i2n xf.q2p xf.q2n outip outin outqp outqn
+* KLU: the extraction's matrix
+.options klu
 .control
 set num_threads=1
 * idle operating point, sources at DC

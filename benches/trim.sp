@@ -14,6 +14,8 @@ id2i xf.i2n xf.i2p dc 0 ac 0
 id2q xf.q2n xf.q2p dc 0 ac 0
 id3i outin outip dc 0 ac 0
 id3q outqn outqp dc 0 ac 0
+* KLU: the extraction's matrix
+.options klu
 .control
 set num_threads=1
 save outip outin outqp outqn vcm vdd i(vdd) rlone xf.xbias.sr0 rlu xf.i1p xf.i1n xf.q1p xf.q1n xf.i2p xf.i2n xf.q2p xf.q2n

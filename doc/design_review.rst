@@ -5,7 +5,7 @@ Every finding of every review of Forcel, with the test or run that answers it
 and where it stands. The findings themselves are in the project's design review
 (the review of the plan, DR1 to DR11; the review of the first cut, FC1 to FC7;
 the review of the plan for the drawn core, the model and the datasheet) and in
-the second review's cases (issue "Cases from a second review of the plan").
+the second review's cases.
 
 Two whole runs are named below. "signoff run" with "on the extracted pole" is
 ``signoff run signoff/forcel.toml`` of 2026-12-22 with the drawn pole's C-only
@@ -104,7 +104,7 @@ Review of the first cut (FC1 to FC7)
    * - FC2 CM error 10 to 30 mV
      - ``forcel_cmfb`` with an integrating path: 64.5 to 73 dB; worst node CM
        over 30 samples 3.6 / 3.7 / 3.7 mV at tt / ss / ff (ac with 30
-       samples, CMFB's helper run); all 90 image-rejection samples give
+       samples, a block-bench run of 2026-12-22); all 90 image-rejection samples give
        figures in signoff run (21.64 dB worst)
      - fixed
    * - FC3 mode ratios lean on estimates
@@ -141,14 +141,14 @@ Review of the first cut (FC1 to FC7)
        the ``forcel_gm`` block bench, now on the real ``forcel_bias``, prints
        Vds - Vdsat of every device and A0 at 1.62 V and 125 C at each process
        corner: A0 82 / 77 / 66 there, 106 at ss_1v62_m40; three recorded
-       attempts of a helper's study (schematic) reach A0 102 to 111 and tail
+       attempts of a schematic study reach A0 102 to 111 and tail
        headroom 0.113 V, at a CM phase margin of 46.9 degrees
      - printed; A0 and tail headroom hot listed with the attempts
    * - FC7 noise at ss_1v62_m40
      - row ``noise_stretch``: 156.58 uVrms at ss_1v62_m40 (136.61 tt, 144.33
        ff), signoff run on the extracted pole; on the schematic 143.32 /
        133.96 / 145.64 at ss / tt / ff (``signoff sim ... noise --schematic``,
-       2026-12-22); the helper's three attempts reach 143.2 to 145.3 at ss on
+       2026-12-22); the study's three attempts reach 143.2 to 145.3 at ss on
        the schematic
      - stretch missed, listed with the attempts
 

@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model, post, raw, response, trim
+from . import model, post, raw, response, slots, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -137,9 +137,10 @@ def run_deck(deck: Path, folder: Path, env: dict, params: dict | None = None,
     sp = write_deck(deck, folder, env, params, mismatch_seed)
     for f in expect:
         (folder / f).unlink(missing_ok=True)
-    r = subprocess.run(["ngspice", "-b", sp.name, "-o", "run.log"], cwd=folder,
-                       stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
-                       stderr=subprocess.PIPE, text=True)
+    with slots.slot():
+        r = subprocess.run(["ngspice", "-b", sp.name, "-o", "run.log"], cwd=folder,
+                           stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
+                           stderr=subprocess.PIPE, text=True)
     log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
     bad = [ln for ln in log.splitlines() if re.search(r"\berror\b|fatal|aborted|not found", ln, re.I)
            and "no error" not in ln.lower()]
@@ -539,7 +540,7 @@ def compare_trim(params: model.Params, env: dict, summary: dict) -> list[str]:
     the run's own supply and temperature."""
     from . import trimbench
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    codes_t, cand_t = trimbench.search_codes(env, vdd, temp, "trim")
+    codes_t, cand_t, _ = trimbench.search_codes(env, vdd, temp, "trim")
     codes_m, cand_m = model.trim_codes(params)
     summary["trim_codes"] = {"model": codes_m, "transistors": codes_t}
     lines = []

@@ -23,7 +23,7 @@ import numpy as np
 
 from concurrent.futures import ThreadPoolExecutor
 
-from . import post, raw, response, trim
+from . import post, raw, response, slots, trim
 from .modelbench import BenchError, ROOT, _env, write_deck
 
 DECK = ROOT / "benches" / "trim.sp"
@@ -57,6 +57,7 @@ class Session:
         self.folder = folder
         self.n = 0
         self.log = open(folder / "session.log", "w")
+        self.slot = slots.acquire()
         self.p = subprocess.Popen(["ngspice", "-p", deck.name], cwd=folder, stdin=subprocess.PIPE,
                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.mode = self.code = self.vdd = self.temp = None
@@ -90,6 +91,7 @@ class Session:
             self.p.wait(timeout=60)
         finally:
             self.log.close()
+            self.slot.close()
 
     # ---- state
     def set_mode(self, m: int):
@@ -212,9 +214,9 @@ def open_session(env: dict, name: str) -> "Session":
     return Session(d / "run.sp", d)
 
 
-def trim_point(s: Session, m: int, vdd: float = trim.TRIM_VDD, temp: float = trim.TRIM_TEMP) -> dict:
-    """Mode m at the trim point (27 C and 1.8 V unless given): its two codes about
-    nominal and their fo."""
+def trim_point(s: Session, m: int, vdd: float, temp: float, ends: bool) -> dict:
+    """Mode m at (vdd, temp): its two codes about nominal and their fo; with ends,
+    fo at codes 0 and 63 too."""
     ref = s.set_state(vdd, temp, "trim_point")
     meas = {}
 
@@ -225,14 +227,16 @@ def trim_point(s: Session, m: int, vdd: float = trim.TRIM_VDD, temp: float = tri
         return meas[c][0]
 
     pair = trim.search(fo, FO[m])
-    for c in pair + list(CURVE_ENDS):
+    for c in pair + (list(CURVE_ENDS) if ends else []):
         fo(c)
     return {"r_ref": float(post._vec(ref, "rlone")[-1]), "meas": meas, "pair": pair}
 
 
-def hold(s: Session, m: int, code: int, fo_t: float, r_ref: float) -> dict:
+def hold(s: Session, m: int, code: int, fo_t: float) -> dict:
     """Mode m at its code: image rejection and node match at the trim point, then
     fo over temperature and supply with the table's offsets and without them."""
+    ref = s.set_state(trim.TRIM_VDD, trim.TRIM_TEMP, "trim_point")
+    r_ref = float(post._vec(ref, "rlone")[-1])
     _, _, irr = s.image_rejection(m, code, fo_t)
     nm = s.node_match(m, code)
     sweeps = {"table": {}, "plain": {}}
@@ -270,52 +274,48 @@ def design(s: Session, m: int, code: int, fo_t: float) -> dict:
     return row
 
 
-def search_codes(env: dict, vdd: float, temp: float, name: str = "search") -> tuple[dict, dict]:
-    """Each mode's code at (vdd, temp), one session a mode; and the candidates' fo."""
-    sessions = {}
+def in_session(env: dict, name: str, work):
+    """work(session) in a session of its own, closed after: a thread holds at most
+    one ngspice slot, and only while it runs."""
+    s = open_session(env, name)
     try:
-        with ThreadPoolExecutor(len(MODES)) as ex:
-            for m in MODES:
-                sessions[m] = open_session(env, f"{name}_mode{m}")
-            tp = dict(zip(MODES, ex.map(lambda m: trim_point(sessions[m], m, vdd, temp), MODES)))
+        return work(s)
     finally:
-        for s in sessions.values():
-            s.close()
+        s.close()
+
+
+def search_codes(env: dict, vdd: float, temp: float, name: str = "search", ends: bool = False):
+    """Each mode's code at (vdd, temp), a session a mode; and the candidates' fo."""
+    with ThreadPoolExecutor(len(MODES)) as ex:
+        tp = dict(zip(MODES, ex.map(
+            lambda m: in_session(env, f"{name}_mode{m}", lambda s: trim_point(s, m, vdd, temp, ends)), MODES)))
     cand = {m: {c: tp[m]["meas"][c][0] for c in tp[m]["pair"]} for m in MODES}
-    return trim.choose(cand), cand
+    return trim.choose(cand), cand, tp
 
 
 def run_corner(env: dict, design_table: bool = False) -> tuple[list[str], dict]:
-    """One session a mode, three at once: the search, the choice, then the hold."""
-    sessions = {}
-    try:
-        with ThreadPoolExecutor(len(MODES)) as ex:
-            for m in MODES:
-                sessions[m] = open_session(env, f"mode{m}")
-            tp = dict(zip(MODES, ex.map(lambda m: trim_point(sessions[m], m), MODES)))
-            codes = trim.choose({m: {c: tp[m]["meas"][c][0] for c in tp[m]["pair"]} for m in MODES})
-            fo_t = {m: tp[m]["meas"][codes[m]][0] for m in MODES}
-            lines = [f"mode {m}: search " + ", ".join(f"{c}: {tp[m]['meas'][c][0] / 1e6:.5f}"
-                                                      for c in sorted(tp[m]["meas"])) + " MHz" for m in MODES]
-            out = {"corner": env["corner"], "codes": codes, "fo_mhz": {m: fo_t[m] / 1e6 for m in MODES},
-                   "curve_mhz": {m: {c: tp[m]["meas"][c][0] / 1e6 for c in sorted(tp[m]["meas"])}
-                                 for m in MODES}}
-            for m in MODES:
-                lines.append(f"mode {m}: code {codes[m]}, fo {fo_t[m] / 1e6:.5f} MHz at 27 C and 1.8 V")
-                lines.append(f"trim_code = {codes[m]}")
-                lines.append(f"trim_fo_err_pct = {100 * (fo_t[m] / FO[m] - 1):.3f}")
-            out.update(ratio2=fo_t[2] / fo_t[1], ratio3=fo_t[3] / fo_t[1])
-            lines.append(f"trim_fo2_over_fo1 = {out['ratio2']:.5f}")
-            lines.append(f"trim_fo3_over_fo1 = {out['ratio3']:.5f}")
-            if design_table:
-                rows = dict(zip(MODES, ex.map(lambda m: design(sessions[m], m, codes[m], fo_t[m]), MODES)))
-                lines += [f"table {t}: ({', '.join(str(rows[m][t]) for m in MODES)})" for t in TEMPS]
-                return lines, out
-            held = dict(zip(MODES, ex.map(lambda m: hold(sessions[m], m, codes[m], fo_t[m], tp[m]["r_ref"]),
-                                          MODES)))
-    finally:
-        for s in sessions.values():
-            s.close()
+    """The search at the trim point, the choice, then the codes held; a session a
+    mode in each phase, three at once."""
+    codes, cand, tp = search_codes(env, trim.TRIM_VDD, trim.TRIM_TEMP, ends=True)
+    fo_t = {m: tp[m]["meas"][codes[m]][0] for m in MODES}
+    lines = [f"mode {m}: search " + ", ".join(f"{c}: {tp[m]['meas'][c][0] / 1e6:.5f}"
+                                              for c in sorted(tp[m]["meas"])) + " MHz" for m in MODES]
+    out = {"corner": env["corner"], "codes": codes, "fo_mhz": {m: fo_t[m] / 1e6 for m in MODES},
+           "curve_mhz": {m: {c: tp[m]["meas"][c][0] / 1e6 for c in sorted(tp[m]["meas"])} for m in MODES}}
+    for m in MODES:
+        lines.append(f"mode {m}: code {codes[m]}, fo {fo_t[m] / 1e6:.5f} MHz at 27 C and 1.8 V")
+        lines.append(f"trim_code = {codes[m]}")
+        lines.append(f"trim_fo_err_pct = {100 * (fo_t[m] / FO[m] - 1):.3f}")
+    out.update(ratio2=fo_t[2] / fo_t[1], ratio3=fo_t[3] / fo_t[1])
+    lines.append(f"trim_fo2_over_fo1 = {out['ratio2']:.5f}")
+    lines.append(f"trim_fo3_over_fo1 = {out['ratio3']:.5f}")
+    with ThreadPoolExecutor(len(MODES)) as ex:
+        if design_table:
+            rows = dict(zip(MODES, ex.map(lambda m: in_session(
+                env, f"table_mode{m}", lambda s: design(s, m, codes[m], fo_t[m])), MODES)))
+            return lines + [f"table {t}: ({', '.join(str(rows[m][t]) for m in MODES)})" for t in TEMPS], out
+        held = dict(zip(MODES, ex.map(lambda m: in_session(
+            env, f"hold_mode{m}", lambda s: hold(s, m, codes[m], fo_t[m])), MODES)))
     out["irr_db"] = {m: held[m]["irr_db"] for m in MODES}
     out["node_match_pct"] = {m: held[m]["node_match_pct"] for m in MODES}
     out["sweeps"] = {kind: {f"{m} {k}": v for m in MODES for k, v in held[m]["sweeps"][kind].items()}

@@ -1,4 +1,4 @@
-"""make sim says which netlist its figures ran on."""
+"""make sim says which netlist its figures ran on, and takes a trim code."""
 import os
 from pathlib import Path
 
@@ -31,3 +31,9 @@ def test_no_signoff_line_says_so(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     _values(tmp_path, "layout")
     assert simreport.netlists(tmp_path, "") == "layout (values.csv); signoff named no netlists"
+
+
+def test_a_trim_code_out_of_range_is_refused(monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    assert simreport.main(["simreport", "1", "tt_1v80_27", "build/sim", "64"]) == 2
+    assert "TRIM must be a code from 0 to 63" in capsys.readouterr().err

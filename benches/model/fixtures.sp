@@ -12,6 +12,9 @@ cfx1n xf.i1n 0 {fx_c1n+1e-18}
 * Q node 1 into I node 1
 gfx1p 0 xf.i1p xf.q1p xf.q1n {fx_g1}
 gfx1n xf.i1n 0 xf.q1p xf.q1n {fx_g1}
+* KLU: the extraction's matrix
+.options klu
+.save i(vdd) vcm xf.xbias.sr0 rlu xf.i1p xf.i1n xf.q1p xf.q1n xf.i2p xf.i2n xf.q2p xf.q2n outip outin outqp outqn
 .control
 set num_threads=1
 op

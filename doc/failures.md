@@ -40,4 +40,4 @@
 - **A first cut of the decode bench's delay read 2% long.** Cause: the time at the wrong level was a code's 490-point window scaled as if it held 500 points. Fix: scaled by the window's own length.
 - **Drawn bank with its trim arrays: the trim steps left their bound on the first drawing.** Cause: a part's bottom-plate wiring (its met2 tracks, their neighbours and its join line) adds capacitance to ground that does not grow with the part; bit 4's units sat in rows 13 to 15, and its feeds carried 184 fF on a 917 fF part against 101 fF on bits 0 to 3 together, so the step from code 15 to 16 read 0.24 of the mean step in mode 1 and the step from 31 to 32 read 1.68 in mode 3 (a scratch copy of the bank block bench on build/extracted/forcel_pole.spice with the transconductors off, tt_1v80_27, 2026-12-23; the schematic bench cannot see it). Fix: bits 4 and 5 in the rows next to the one-unit parts, the base shares on top (their wiring moves no step), and the join lines on a 1.28 um pitch in place of 0.64; then the tracks 0.16 um wide in place of 0.3: 0.67 to 1.24 of the mean step in every mode at tt_1v80_27, ss_1v62_m40 and ff_1v98_125 (same scratch runs).
 - **Drawn bank: met2 0.07 um apart at the 0.42 um switches.** Cause: a one-finger NMOS as narrow as its gate contact leaves its gate via under the drain's met2 pad. Fix: the drain pad and its via2 raised 0.25 um (Magic's DRC on the bank alone, then signoff drc).
-- **Drawn bank with its trim arrays: code 29 does not give the drawn pole's old node totals (open).** At code 29 the node reads 0.52 / 0.58 / 0.55 pF a side more than the drawn pole before the trim arrays in modes 1 / 2 / 3 (scratch runs on both extractions with the transconductors off, tt_1v80_27, 2026-12-23), and the pole bench's Gx/(2 pi C) reads 1.6932 / 2.3936 / 4.7271 MHz against 1.7464 / 2.5131 / 5.1933 MHz (signoff run signoff/forcel_pole.toml, tt_1v80_27, 2026-12-23): the pole's fo3/fo1 falls 6.1%. Cause: each part that is open at code 29 (bits 1 and 5 in every mode, and in modes 2 and 3 the B and C parts) adds about its bottom plate's wiring to ground, 240 to 350 fF for a bit-5 part, where the bank before had no open part in mode 1. The shift is nearly the same in the three modes, so no code undoes it (a step moves the three totals in proportion). Fix proposed, not taken: Ca's base 0.54 pF a side smaller, four units of 16.59 um (2.242 pF): the pole bench on the extraction with only those units changed reads 1.7505 / 2.5098 / 5.2029 MHz, fo3/fo1 within 0.05% and fo2/fo1 within 0.4% of the drawn pole before (scratch run, tt_1v80_27, 2026-12-23).
+- **Drawn bank with its trim arrays: code 29 did not give the drawn pole's old node totals.** At code 29 the node reads 0.52 / 0.58 / 0.55 pF a side more than the drawn pole before the trim arrays in modes 1 / 2 / 3 (scratch runs on both extractions with the transconductors off, tt_1v80_27, 2026-12-23), and the pole bench's Gx/(2 pi C) reads 1.6932 / 2.3936 / 4.7271 MHz against 1.7464 / 2.5131 / 5.1933 MHz (signoff run signoff/forcel_pole.toml, tt_1v80_27, 2026-12-23): the pole's fo3/fo1 falls 6.1%. Cause: each part that is open at code 29 (bits 1 and 5 in every mode, and in modes 2 and 3 the B and C parts) adds about its bottom plate's wiring to ground, 240 to 350 fF for a bit-5 part, where the bank before had no open part in mode 1. The shift is nearly the same in the three modes, so no code undoes it (a step moves the three totals in proportion). Fix: Ca's base 0.54 pF a side smaller, four units of 16.59 um (2.242 pF), drawn and in the schematic: Ca carries the node's fixed part, as it did before the array; the pole bench on the extraction with only those units changed read 1.7505 / 2.5098 / 5.2029 MHz, fo3/fo1 within 0.05% and fo2/fo1 within 0.4% of the drawn pole before (scratch run, tt_1v80_27, 2026-12-23).
