@@ -17,7 +17,7 @@ POLE_NET := build/extracted/forcel_pole.spice
 LAYOUT_SRC := layout/forcel_pole.tcl layout/forcel_pole_gm.tcl layout/forcel_pole_bank.tcl
 POLE_SCH := spice/forcel_pole.spice spice/forcel_gm.spice spice/forcel_gmx.spice spice/forcel_bank.spice
 
-.PHONY: help sim test pytest signoff pending blocks layout model trim datasheet ctrl clean
+.PHONY: help sim test pytest signoff pending blocks layout model trim trim-table datasheet ctrl clean
 
 help:
 	@echo "make sim MODE=1|2|3 CORNER=$(subst $() ,|,$(CORNERS)) [TRIM=0..63]  the whole I/Q filter on transistors: fo, fc, image rejection, THD, current"
@@ -26,6 +26,7 @@ help:
 	@echo "make blocks   the block benches at the three corners (the design's own evidence)"
 	@echo "make model CORNER=...   the behavioural model's fit at one corner, beside the transistors"
 	@echo "make trim CORNER=...    the trim codes at 27 C and 1.8 V, trimmed fo and ratios, the temperature table's worst error"
+	@echo "make trim-table   the temperature table's code offsets, designed at tt"
 	@echo "make ctrl     the mode decode: its RTL bench, its OpenROAD flow on sky130hd, its netlist checked (CTRL_WRITE=1 writes it)"
 	@echo "make datasheet   doc/datasheet.md, its plots and the README's results table from the last make test"
 
@@ -88,6 +89,13 @@ trim: layout
 	@out=$$($(SIGNOFF) sim $(CONFIG) trim --corner $(CORNER) --samples 0 --out build/trim/$(CORNER) 2>&1) \
 	  || { echo "$$out"; exit 1; }; echo "$$out" | grep -E '^(trim|Not a sign-off)' | cut -c1-400
 	@$(PYTHON) -m forcel.trimbench --report build/trim/$(CORNER) $(CORNER)
+
+# the temperature table's offsets, designed at tt (1.8 V, each 15 C band); the
+# result goes into forcel/trim.py's TABLE by hand, with its run
+trim-table: layout
+	@$(SIGNOFF) sim $(CONFIG) trim_table --corner tt_1v80_27 --samples 0 --out build/trim/table 2>&1 \
+	  | grep -E '^(trim_table|Not a sign-off)' | cut -c1-300
+	@grep -E '^table ' build/trim/table/spec/trim_table/tt_1v80_27/command.log
 
 # doc/datasheet.md, its plots and the README's results table, from the last
 # signoff run of both configurations (make test); it runs no simulation

@@ -1,18 +1,4 @@
-* Forcel pole bench: the complex pole alone (forcel_pole, the drawn core), biased by
-* forcel_bias and held at VCM by a forcel_cmfb on each node pair, as in the filter.
-* The pole's node equations (differential, C the node's capacitance, g its loss):
-*   (sC + g) VI = G*AI - Gx*VQ        (sC + g) VQ = G*AQ + Gx*VI
-* Two AC runs a mode, the I input alone and the Q input alone, give the 2 x 2
-* transfer H = V/A at the mode's fo; forcel.post pole inverts it: H^-1 = Y/G, whose
-* off-diagonal terms are +Gx/G (XXI, into the I node) and -Gx/G (XXQ), and whose
-* diagonal's imaginary part is wC/G, so the pole frequency Gx/(2 pi C) follows.
-* Two more a mode, a differential AC current into one node pair at a time (into P,
-* out of N), give the impedance matrix Z = Y^-1 itself, and a common-mode current
-* into the I pair the CMFB's hold on the node: the model bench (forcel.modelbench)
-* reads the node capacitance Im(Y)/w, the drawn cells' own G (Y H) and Gx from them.
-* Enables and trim lines are ideal sources here: the mode decode is not part of
-* the pole. The pole (its extraction, or with --schematic its cells) comes from
-* signoff.
+* Forcel pole bench: the drawn pole alone, biased and held as in the filter
 .include spice/forcel_bias.spice
 .include spice/forcel_cmfb.spice
 vdd vdd 0 {vdd}

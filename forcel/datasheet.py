@@ -487,31 +487,8 @@ def results_table(run: Run, rows: list[Row]) -> list[str]:
     return _md(body)
 
 
-# asides of a row's about that point outside the product
-_OUTSIDE = re.compile(r"\b(?:DR|FC|TR|BB)\d+\b|\breview|\bissue\b|\bplan\b|\bbrief\b", re.I)
-_SECTION = re.compile(r"\barchitecture,?\s+section\s+\d+:?\s*", re.I)
-
-
-def plain_words(text: str) -> str:
-    """A row's about in the product's own terms: a bracketed aside loses each
-    part that names a review or an outside document's section, and a part
-    that opens with such a name goes whole."""
-    def aside(mo: re.Match) -> str:
-        kept = []
-        for part in _SECTION.sub("", mo.group(1)).split(";"):
-            bits = [b.strip() for b in part.split(",")]
-            if _OUTSIDE.search(bits[0]):
-                continue
-            bits = [b for b in bits if b and not _OUTSIDE.search(b)]
-            if bits:
-                kept.append(", ".join(bits))
-        return f"({'; '.join(kept)})" if kept else ""
-    out = _SECTION.sub("", re.sub(r"\(([^()]*)\)", aside, text))
-    return re.sub(r"\s+([.,;:])(?=\s|$)", r"\1", re.sub(r"\s{2,}", " ", out)).strip()
-
-
 def row_texts(rows: list[Row]) -> list[str]:
-    return [f"- `{r.name}`: {plain_words(r.text)}" for r in rows]
+    return [f"- `{r.name}`: {r.text}" for r in rows]
 
 
 def sample_table(run: Run, row: Row) -> list[str]:

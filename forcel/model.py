@@ -249,7 +249,7 @@ def ideal_params(G: float = 75e-6) -> Params:
     bank = Bank(ca=c3, cb=c2 - c3, cc=c1 - c2, rb=0.0, rc=0.0, cb_off=0.0, cc_off=0.0)
     return Params(gm=cell(G), gmx=cell(G * 7 / 6), bank=bank, c_fixed=(0.0, 0.0, 0.0),
                   g_cm=100 * G, sigma_g=0.0, sigma_gx=0.0, sigma_c=0.0,
-                  provenance={"source": "ideal_params: the architecture's ideal design, section 1 and 2"})
+                  provenance={"source": "ideal_params: the ideal design of doc/design.md"})
 
 
 # ---------------------------------------------------------------------------

@@ -17,13 +17,13 @@ FO_WINDOW = 0.015
 TRIM_VDD, TRIM_TEMP = 1.8, 27.0
 
 # code offsets a temperature band (centre, C) and mode, added by the SoC to each
-# mode's code; set at tt_1v80_27 (see TABLE_RUN)
+# mode's code; set at tt_1v80_27, 1.8 V (see TABLE_RUN)
 TABLE = {
-    -40: (2, 2, 2), -25: (2, 2, 2), -10: (1, 1, 1), 5: (1, 1, 1), 20: (0, 0, 0), 35: (0, 0, 0),
-    50: (-1, -1, -1), 65: (-2, -2, -2), 80: (-2, -2, -3), 95: (-3, -3, -3), 110: (-4, -4, -4),
+    -40: (1, 1, 2), -25: (1, 1, 2), -10: (1, 1, 1), 5: (1, 1, 1), 20: (0, 0, 0), 35: (0, 0, 0),
+    50: (-1, -1, -1), 65: (-1, -1, -2), 80: (-2, -2, -2), 95: (-2, -3, -3), 110: (-3, -3, -4),
     125: (-4, -4, -5),
 }
-TABLE_RUN = "not yet set from a run"
+TABLE_RUN = "make trim-table (the trim bench's table design) at tt_1v80_27 on the extracted pole, 2026-12-23"
 
 
 def bits(code: int) -> list[int]:

@@ -257,18 +257,18 @@ def hold(s: Session, m: int, code: int, fo_t: float) -> dict:
 
 def design(s: Session, m: int, code: int, fo_t: float) -> dict:
     """The table's offsets for mode m: at each band centre and 1.8 V, the offset
-    from the code that puts fo nearest nominal."""
+    from the code that brings fo nearest its value at the trim point."""
     row = {}
     for t in TEMPS:
         s.set_state(trim.TRIM_VDD, t, f"design_{t}")
         f0, _ = s.fo(m, code, fo_t)
         # a step moves fo by about 1.1%: start there, then the neighbours
-        k = int(round(100 * (f0 / FO[m] - 1) / 1.1))
+        k = int(round(100 * (f0 / fo_t - 1) / 1.1))
         best = None
         for off in (k - 1, k, k + 1):
             c = min(max(code + off, trim.CODES[0]), trim.CODES[-1])
             f, _ = s.fo(m, c, f0)
-            if best is None or abs(f / FO[m] - 1) < abs(best[1] / FO[m] - 1):
+            if best is None or abs(f / fo_t - 1) < abs(best[1] / fo_t - 1):
                 best = (off, f)
         row[t] = best[0]
     return row

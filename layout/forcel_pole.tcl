@@ -1,22 +1,4 @@
-# forcel_pole: one complex pole of Forcel, the layout core. Run from the
-# project's root by `make layout`:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/forcel_pole.tcl
-# It draws the two blocks, places the transconductors above the banks, joins
-# them through a short channel, labels every port of the pole in the top cell
-# and writes build/layout/forcel_pole.gds.
-#
-#   forcel_pole_gm   (layout/forcel_pole_gm.tcl)   XGI XGQ XXI XXQ, I and Q
-#                    interleaved about the block's centre (ABBA slots)
-#   forcel_pole_bank (layout/forcel_pole_bank.tcl) XBI XBQ, one unit-MIM array
-#                    in common centroid inside a ring of dummies, switches below,
-#                    its gate lines out to the left edge
-#
-# Channel: six met3 tracks between the blocks, one a net; each block's met4
-# port drops straight onto its net's track through via3. A transconductor drop
-# spans from its block down to its own track and a bank drop from its block up
-# to its own, so where two drops of different nets share an x range the bank
-# net's track must lie below the transconductor net's: OQP under OIP and OQN
-# under OIN (checked below before anything is drawn).
+# forcel_pole: one complex pole, the layout core (make layout)
 
 source layout/forcel_pole_gm.tcl
 source layout/forcel_pole_bank.tcl

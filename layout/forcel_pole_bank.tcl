@@ -1,38 +1,4 @@
-# forcel_pole_bank: the I and Q capacitor banks of one complex pole, with their
-# six-bit trim arrays (XBI on OIP/OIN, XBQ on OQP/OQN), drawn in Magic with the
-# kit's device generators. `source` this file, then call draw_forcel_pole_bank:
-# it loads the cell, draws it and returns.
-#
-# Floor plan (um, lower left at 0,0):
-#   - one array of MIMs (sky130_fd_pr__cap_mim_m3_1), 8 active columns x 22
-#     rows, one unit a slot, inside a ring of dummy units (both plates on VSS);
-#   - a column holds one node only; a side's 44 slots sit in two columns
-#     mirrored about the array centre, in the order
-#         col  0   1   2   3   4   5   6   7
-#              IP  QP  IN  QN  QN  IN  QP  IP
-#     so every node's centroid is at the centre in x; the L column of a side
-#     is IP 0, QP 1, QN 4, IN 5, the R column IP 7, QP 6, QN 3, IN 2, so the
-#     parts held by one column only have one centroid for I and for Q;
-#   - rows 6 to 21 hold the base shares and trim bits 4 and 5, each in pairs
-#     of rows mirrored about their centre (the R column is the L column
-#     upside down), so every part of more than one unit is common centroid in
-#     x and y; rows 0 to 5 hold the parts of one unit (bits 0 to 3), next to
-#     the switches, so their bottom-plate feeds stay short;
-#   - every column has the same rows, so each part is common centroid I
-#     against Q; P against N the parts of two or more units;
-#   - bottom plates: a met3 tab under each unit drops through via2 to its
-#     net's met2 track, fifteen a column on a 1 um pitch; a net in both
-#     columns of a side joins through a met1 line under the bottom dummy row;
-#   - top plates: a met4 strap through each column, a stack of seven met5
-#     lines over row 21 (VSS OIP OIN VSS OQP OQN VSS), each node line dropping
-#     to its two columns and to its met4 port on the top edge;
-#   - switch region below the array: each column switches ten nets, each in
-#     a 2.5 um slot (its feed, a transmission-gate PMOS, a one-finger NMOS);
-#     tracks reach their slots through met3 jogs stepped so none crosses;
-#     under the switches 40 met1 gate lines, NMOS gates above, PMOS gates
-#     below, each reached by a met2 stub from its device.
-# Ports: top edge met4 OIP OIN OQP OQN VDD VSS; left edge met1 EN_B EN_C
-# TA0..5 TB0..5 TC0..5 (NMOS gates) and EN_BB EN_CB TAB0..5 TBB0..5 TCB0..5.
+# forcel_pole_bank: the I and Q banks of one pole, with their trim arrays
 
 namespace eval forcel_bank_lay {
     # unit pitch: x leaves 5.8 um between bottom plates of two columns; y

@@ -1,20 +1,4 @@
-# forcel_pole_gm: the transconductor half of the Forcel pole (one complex pole).
-# XGI, XGQ (forcel_gm) and XXI, XXQ (forcel_gmx) with the pole's connections.
-# Drawn with the kit's device generators; `source` this file, then call
-# draw_forcel_pole_gm. It loads the cell, draws it and returns; it writes nothing.
-#
-# Floor plan (bottom to top): VSS rail, tails, S channel, degeneration
-# resistors, input pairs, gate channel, D channel, cascodes, VBC, node buses,
-# steered loads, fixed loads, VDD rail. Node nets and VDD/VSS leave at the
-# bottom edge on met4; inputs and biases enter at the top edge on met3.
-#
-# Matching: eight slots, each holding one half of one transconductor, in the
-# order GI GQ XI XQ | XQ XI GQ GI, mirrored about the block centre, so the two
-# halves of every device (and the I and Q copies) share the block's centroid.
-# Inside a slot the M1-side column (M1 M3 M5 M8 M10, node OUTN) and the
-# M2-side column (M2 M4 M6 M7 M9, node OUTP) swap sides in the mirror slot.
-# Wiring: met1 device straps, met2 horizontal tracks, met3 vertical column
-# lines, met4 long verticals (ports). Every node line and bus has its twin.
+# forcel_pole_gm: the transconductor half of one pole
 
 namespace eval fpg {
     variable X0 119.0          ;# block centre (x); the block spans 0..238 um

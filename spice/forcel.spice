@@ -1,17 +1,7 @@
-* forcel: the complex third-order Butterworth gm-C leapfrog I/Q filter (the top).
-* Needs forcel_pole (spice/forcel_pole.spice) and the leaf cells.
-* Node equations, I path (Q path the same with +Gc*VI terms; architecture section 1):
-*   C1 dVI1/dt = 2G*VinI - G*VI1 - G*VI2 - Gc1*VQ1
-*   C2 dVI2/dt =   G*VI1 - G*VI3          - Gc2*VQ2
-*   C3 dVI3/dt =   G*VI2 - G*VI3          - Gc3*VQ3
-* node 1 = pole P1 (one G of the 2G input) + G (second input unit) + G (termination)
-*          + G (from V2); node 2 = poles P2a (from V1) and P2b (from -V3) in parallel;
-* node 3 = pole P3 (from V2) + G (termination). C2 = 2C and Gc2 = 2Gx come from the
-* two poles of node 2. One forcel_cmfb on each of the six node pairs.
-* Mode: S1 S2 = 11 mode 1 (1.75 MHz), 10 mode 2 (2.5 MHz), 00 mode 3 (5 MHz).
+* forcel: the complex third-order Butterworth gm-C leapfrog I/Q filter
 .subckt forcel INIP ININ INQP INQN OUTIP OUTIN OUTQP OUTQN S1 S2
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCM VDD VSS
-* ---- bias and mode decode
+* ---- bias, mode and trim decode
 XBIAS VBN VBC VBP VCM VDD VSS forcel_bias
 XCTRL S1 S2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 EN_B EN_BB EN_C EN_CB
 + TA0 TA1 TA2 TA3 TA4 TA5 TAB0 TAB1 TAB2 TAB3 TAB4 TAB5
@@ -51,25 +41,18 @@ XC2I I2P I2N VCM CFI2 VBN VDD VSS forcel_cmfb
 XC2Q Q2P Q2N VCM CFQ2 VBN VDD VSS forcel_cmfb
 XC3I OUTIP OUTIN VCM CFI3 VBN VDD VSS forcel_cmfb
 XC3Q OUTQP OUTQN VCM CFQ3 VBN VDD VSS forcel_cmfb
-* ---- trim capacitors (DR9, review FC3): make each node's fixed capacitance, per
-* pole, equal to node 1's (five cell outputs), so the three node totals keep 1 : 2 : 1
-* in every mode. Set from the nodecap bench at tt (2026-12-22): without trims node 1
-* reads 489 fF a side per pole, node 2 251 (its two poles share four cell inputs),
-* node 3 473 (the next stage's input and 50 fF included), so node 2 took 476 fF a
-* side (238 per pole) and node 3 16 fF: the three within 0.02% on the schematic. On
-* the extracted pole node 2 has less wiring than nodes 1 and 3, so its trim was set
-* again from the extracted nodecap at tt: about 530 fF a side (w = l = 16.13 um);
-* node match 0.029 / 0.405 / 0.462% at tt / ss / ff (signoff run, 2026-12-22).
+* ---- node-matching capacitors: each node's fixed part, per pole, as node 1's
+* node 2: its two poles share four cell inputs; about 530 fF a side
 XTR2IP I2P VSS sky130_fd_pr__cap_mim_m3_1 w=16.13 l=16.13
 XTR2IN I2N VSS sky130_fd_pr__cap_mim_m3_1 w=16.13 l=16.13
 XTR2QP Q2P VSS sky130_fd_pr__cap_mim_m3_1 w=16.13 l=16.13
 XTR2QN Q2N VSS sky130_fd_pr__cap_mim_m3_1 w=16.13 l=16.13
+* node 3: the next stage's input nearly matches
 XTR3IP OUTIP VSS sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
 XTR3IN OUTIN VSS sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
 XTR3QP OUTQP VSS sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
 XTR3QN OUTQN VSS sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
-* ---- estimated wire loads (ESTIMATES, pre-layout: about 0.2 fF/um of routing on
-* metal 2 to 4; node 1 and node 2 run between poles, about 150 um; node 3 about 80 um)
+* ---- wire loads between poles, estimated: about 0.2 fF/um
 CW1IP I1P VSS 30f
 CW1IN I1N VSS 30f
 CW1QP Q1P VSS 30f

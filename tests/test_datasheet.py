@@ -514,22 +514,15 @@ def test_the_pins_follow_the_netlist_over_its_continuation_lines(tmp_path):
 
 
 def test_row_texts_speak_in_the_products_terms():
-    """Every row's about in the project's configurations, as the datasheet
-    prints it: no review code and no outside document's section survives, and
-    the asides in the product's own terms stay."""
+    """Every row's about in the project's configurations, which the datasheet
+    prints as it stands, names no review code and no outside document."""
+    outside = re.compile(r"\b(?:DR|FC|TR|BB)\d+\b|\breview|\bissue\b|\bplan\b|\bbrief\b|architecture", re.I)
     root = Path(__file__).resolve().parents[1]
     abouts = [sp["about"] for f in sorted((root / "signoff").glob("*.toml"))
               for sp in tomllib.loads(f.read_text()).get("spec", []) if "about" in sp]
     assert abouts
     for a in abouts:
-        p = ds.plain_words(a)
-        assert not ds._OUTSIDE.search(p) and not ds._SECTION.search(p), p
-        assert p.count("(") == p.count(")")
-        if "(" not in a:
-            assert p == a
-    assert ds.plain_words("fo2/fo1 within 1% (a second look; the specification allows 3%)") == \
-        "fo2/fo1 within 1% (a second look; the specification allows 3%)"
-    assert ds.plain_words("noise, from .noise") == "noise, from .noise"
+        assert not outside.search(a), a
 
 
 def test_the_datasheet_opens_with_its_characteristics_and_ends_with_its_sources(tmp_path, monkeypatch):

@@ -150,7 +150,7 @@ def test_gm_fixture_equals_the_same_cell_draw():
     assert np.allclose(a.hp, b.hp, atol=1e-12) and np.allclose(a.m, b.m, atol=1e-12)
 
 
-def test_parameter_errors_lower_the_rejection_by_the_architectures_budget():
+def test_parameter_errors_lower_the_rejection_by_the_budget():
     p = model.ideal_params()
     ideal = model.figures(p, 1)["irr_db"]
     # Gx/G 1% low: 0.26 dB per 1% of fo/fc

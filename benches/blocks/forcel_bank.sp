@@ -1,15 +1,4 @@
 forcel_bank block bench: capacitance per mode and trim code, steps, ratios, switch phase
-* Both sides are driven by their own AC-grounded sources at the node common
-* mode; Y = -I(source) / V. C = Im(Y) / omega at the mode's fo; the switch
-* phase is 90 degrees less the angle of Y at fo + fc (mode 1 3.25 MHz,
-* mode 2 4.64 MHz, mode 3 9.28 MHz).
-* Trim: one code for A, B and C, as the decode sets it: TA_k = T_k,
-* TB_k = T_k and EN_B, TC_k = T_k and EN_C; complements VDD less the line.
-* Every mode sweeps the 64 codes; a step is C(code + 1) - C(code), and its
-* smallest and largest over the mean step are printed once a mode.
-* CXP, CXN stand for the node allowance X = 0.15 pF per side that the rest of
-* the node adds (cell drains, gates, wiring): ideal capacitors in the BENCH
-* only, so that the totals and ratios refer to the full node.
 
 .param vcm = 1.0
 

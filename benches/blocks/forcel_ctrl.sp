@@ -1,9 +1,4 @@
 forcel_ctrl block bench: mode and trim decode into the 8 banks
-* 18 codes of S1 S2 TRIM, 25 ns each, 1 ns edges: 11/0, 11/63, 10/63, 00/63,
-* 01/63, 01/29, 11/29, 10/29, 00/29, 00/0, 10/0, a walking one in mode 1, 11/0.
-* Levels read at the end of each code against the mode and trim tables;
-* delays from each input edge's midpoint to the last VDD/2 crossing of every
-* output. Load: the filter's 8 banks, their nodes held at the common mode.
 
 .param vcm = 1.0
 

@@ -510,6 +510,19 @@ why and no figure.
   loop sees the switches' resistance. The node-matching capacitors, the next
   stage and the wiring are left out: each loop is a little faster here than in
   the filter.
+- blk_bank: both sides of a lone bank driven by their own AC sources at the
+  node common mode, Y = -I/V; C = Im(Y)/w at the mode's fo, the switch phase 90
+  degrees less the angle of Y at fo + fc (3.25, 4.64, 9.28 MHz). One code for A,
+  B and C, as the decode sets it (TB_k = T_k and EN_B, TC_k = T_k and EN_C,
+  complements VDD less the line). Every mode sweeps the 64 codes; a step is
+  C(code + 1) - C(code), and its smallest and largest over the mean step print
+  once a mode. Ideal 0.15 pF a side stand for the rest of the node, so totals
+  and ratios refer to a whole node; the drawn wiring is not in it.
+- blk_ctrl: 18 codes of S1 S2 TRIM, 25 ns each with 1 ns edges (the mode codes
+  at trim 0, 29 and 63, the unspecified 01, and a walking one in mode 1), into
+  the filter's 8 banks with their nodes at the common mode. Levels are read at
+  the end of each code against the mode and trim tables; delays run from each
+  input edge's midpoint to the last VDD/2 crossing of every output.
 - Loop gain (blk_cmfb and blk_bias_loops): Middlebrook's general method in
   Tian's two runs at the break, a series voltage injection and then a shunt
   current injection, T = (Tv*Ti - 1)/(Tv + Ti + 2), exact with both sides
@@ -546,3 +559,97 @@ pole as its extraction):
   capacitor on each side of I node 1; `fx_g1`, a transconductance from Q node 1
   into I node 1 beside pole P1's cross pair. The model is given the same
   element.
+
+## Layout
+
+The pole is drawn by Magic scripts with the kit's device generators and no router; what each script draws:
+
+### The pole's drawing script (layout/forcel_pole.tcl)
+
+```
+forcel_pole: one complex pole of Forcel, the layout core. Run from the
+project's root by `make layout`:
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/forcel_pole.tcl
+It draws the two blocks, places the transconductors above the banks, joins
+them through a short channel, labels every port of the pole in the top cell
+and writes build/layout/forcel_pole.gds.
+
+forcel_pole_gm   (layout/forcel_pole_gm.tcl)   XGI XGQ XXI XXQ, I and Q
+interleaved about the block's centre (ABBA slots)
+forcel_pole_bank (layout/forcel_pole_bank.tcl) XBI XBQ, one unit-MIM array
+in common centroid inside a ring of dummies, switches below,
+its gate lines out to the left edge
+
+Channel: six met3 tracks between the blocks, one a net; each block's met4
+port drops straight onto its net's track through via3. A transconductor drop
+spans from its block down to its own track and a bank drop from its block up
+to its own, so where two drops of different nets share an x range the bank
+net's track must lie below the transconductor net's: OQP under OIP and OQN
+under OIN (checked below before anything is drawn).
+```
+
+### The banks' floor plan (layout/forcel_pole_bank.tcl)
+
+```
+forcel_pole_bank: the I and Q capacitor banks of one complex pole, with their
+six-bit trim arrays (XBI on OIP/OIN, XBQ on OQP/OQN), drawn in Magic with the
+kit's device generators. `source` this file, then call draw_forcel_pole_bank:
+it loads the cell, draws it and returns.
+
+Floor plan (um, lower left at 0,0):
+- one array of MIMs (sky130_fd_pr__cap_mim_m3_1), 8 active columns x 22
+rows, one unit a slot, inside a ring of dummy units (both plates on VSS);
+- a column holds one node only; a side's 44 slots sit in two columns
+mirrored about the array centre, in the order
+col  0   1   2   3   4   5   6   7
+IP  QP  IN  QN  QN  IN  QP  IP
+so every node's centroid is at the centre in x; the L column of a side
+is IP 0, QP 1, QN 4, IN 5, the R column IP 7, QP 6, QN 3, IN 2, so the
+parts held by one column only have one centroid for I and for Q;
+- rows 6 to 21 hold the base shares and trim bits 4 and 5, each in pairs
+of rows mirrored about their centre (the R column is the L column
+upside down), so every part of more than one unit is common centroid in
+x and y; rows 0 to 5 hold the parts of one unit (bits 0 to 3), next to
+the switches, so their bottom-plate feeds stay short;
+- every column has the same rows, so each part is common centroid I
+against Q; P against N the parts of two or more units;
+- bottom plates: a met3 tab under each unit drops through via2 to its
+net's met2 track, fifteen a column on a 1 um pitch; a net in both
+columns of a side joins through a met1 line under the bottom dummy row;
+- top plates: a met4 strap through each column, a stack of seven met5
+lines over row 21 (VSS OIP OIN VSS OQP OQN VSS), each node line dropping
+to its two columns and to its met4 port on the top edge;
+- switch region below the array: each column switches ten nets, each in
+a 2.5 um slot (its feed, a transmission-gate PMOS, a one-finger NMOS);
+tracks reach their slots through met3 jogs stepped so none crosses;
+under the switches 40 met1 gate lines, NMOS gates above, PMOS gates
+below, each reached by a met2 stub from its device.
+Ports: top edge met4 OIP OIN OQP OQN VDD VSS; left edge met1 EN_B EN_C
+TA0..5 TB0..5 TC0..5 (NMOS gates) and EN_BB EN_CB TAB0..5 TBB0..5 TCB0..5.
+```
+
+### The transconductors' floor plan (layout/forcel_pole_gm.tcl)
+
+```
+forcel_pole_gm: the transconductor half of the Forcel pole (one complex pole).
+XGI, XGQ (forcel_gm) and XXI, XXQ (forcel_gmx) with the pole's connections.
+Drawn with the kit's device generators; `source` this file, then call
+draw_forcel_pole_gm. It loads the cell, draws it and returns; it writes nothing.
+
+Floor plan (bottom to top): VSS rail, tails, S channel, degeneration
+resistors, input pairs, gate channel, D channel, cascodes, VBC, node buses,
+steered loads, fixed loads, VDD rail. Node nets and VDD/VSS leave at the
+bottom edge on met4; inputs and biases enter at the top edge on met3.
+
+Matching: eight slots, each holding one half of one transconductor, in the
+order GI GQ XI XQ | XQ XI GQ GI, mirrored about the block centre, so the two
+halves of every device (and the I and Q copies) share the block's centroid.
+Inside a slot the M1-side column (M1 M3 M5 M8 M10, node OUTN) and the
+M2-side column (M2 M4 M6 M7 M9, node OUTP) swap sides in the mirror slot.
+Wiring: met1 device straps, met2 horizontal tracks, met3 vertical column
+lines, met4 long verticals (ports). Every node line and bus has its twin.
+```
+
+### The pole bench (benches/pole.sp)
+
+Forcel pole bench: the complex pole alone (forcel_pole, the drawn core), biased by forcel_bias and held at VCM by a forcel_cmfb on each node pair, as in the filter. The pole's node equations (differential, C the node's capacitance, g its loss): (sC + g) VI = G*AI - Gx*VQ        (sC + g) VQ = G*AQ + Gx*VI Two AC runs a mode, the I input alone and the Q input alone, give the 2 x 2 transfer H = V/A at the mode's fo; forcel.post pole inverts it: H^-1 = Y/G, whose off-diagonal terms are +Gx/G (XXI, into the I node) and -Gx/G (XXQ), and whose diagonal's imaginary part is wC/G, so the pole frequency Gx/(2 pi C) follows. Two more a mode, a differential AC current into one node pair at a time (into P, out of N), give the impedance matrix Z = Y^-1 itself, and a common-mode current into the I pair the CMFB's hold on the node: the model bench (forcel.modelbench) reads the node capacitance Im(Y)/w, the drawn cells' own G (Y H) and Gx from them. Enables and trim lines are ideal sources here: the mode decode is not part of the pole. The pole (its extraction, or with --schematic its cells) comes from signoff.
