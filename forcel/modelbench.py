@@ -153,13 +153,222 @@ def run_deck(deck: Path, folder: Path, env: dict, params: dict | None = None,
     return folder
 
 
+# ---- the top's own node elements, read from the netlists' text
+# the filter's node sides, model.NODES order (I1P ... OUTQN)
+NODE_NAMES = model.NODES
+# the top's elements the model counts on its nodes: a wire load on every node side,
+# a MIM trim on each side of nodes 2 and 3, one CMFB on each node pair
+EXPECT_WIRE = (1, 2, 3)
+EXPECT_TRIM = (2, 3)
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+# the project's cells: their capacitance is the cells', banks' and CMFB's own fit
+MODELLED_CELLS = ("forcel_pole", "forcel_gm", "forcel_gmx", "forcel_cmfb", "forcel_bias", "forcel_ctrl")
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15, "a": 1e-18}
+
+
+def spice_value(text: str) -> float:
+    """A SPICE number: 30f, 1.5p, 2e-15, 4.7meg (units after the scale ignored)."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.strip().lower())
+    if not m:
+        raise BenchError(f"not a SPICE value: {text!r}")
+    return float(m.group(1)) * _SCALE.get(m.group(2) or "", 1.0)
+
+
+def spice_lines(text: str) -> list[list[str]]:
+    """Each element or dot line as its tokens: comments dropped, `+` lines joined,
+    `name = value` made `name=value`."""
+    out: list[str] = []
+    for line in text.splitlines():
+        line = re.split(r"\$|;", line, maxsplit=1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not out:
+                raise BenchError("a netlist opens with a continuation line")
+            out[-1] += " " + line.lstrip()[1:]
+        else:
+            out.append(line.strip())
+    return [re.sub(r"\s*=\s*", "=", ln).split() for ln in out]
+
+
+def subckt_body(text: str, name: str) -> list[list[str]]:
+    """The element lines of subcircuit NAME; BenchError if the text holds none."""
+    body, inside = None, False
+    for t in spice_lines(text):
+        if t[0].lower() == ".subckt" and len(t) > 1 and t[1].lower() == name.lower():
+            body, inside = [], True
+        elif inside and t[0].lower() == ".ends":
+            return body
+        elif inside:
+            body.append(t)
+    raise BenchError(f"the netlist defines no complete .subckt {name}")
+
+
+def _element(t: list[str]) -> tuple[list[str], str, dict]:
+    """An X line's nodes, subcircuit and parameters (upper-case nodes)."""
+    pos = [x for x in t[1:] if "=" not in x]
+    par = dict(x.lower().split("=", 1) for x in t[1:] if "=" in x)
+    return [n.upper() for n in pos[:-1]], pos[-1].lower(), par
+
+
+@dataclass
+class TopLoads:
+    """The top's own elements on each node side (model.NODES names): wire loads (F),
+    MIM trims (name, w, l in um) and the CMFBs that sense the side."""
+    wire: dict
+    mims: dict
+    cmfb: dict
+
+    def sizes(self) -> list[tuple[float, float]]:
+        return sorted({(w, l) for v in self.mims.values() for _, w, l in v})
+
+    def per_node(self, mim_c: dict) -> tuple[float, float, float]:
+        """Wire loads and trims a side, nodes 1, 2, 3, with each MIM size's
+        capacitance from mim_c[(w, l)]; the four sides of a node must agree."""
+        out = []
+        for k in (1, 2, 3):
+            sides = [n for i, n in enumerate(NODE_NAMES) if (i % 6) // 2 == k - 1]
+            c = [self.wire[n] + sum(mim_c[(w, l)] for _, w, l in self.mims[n]) for n in sides]
+            if max(c) - min(c) > 1e-6 * max(c):
+                raise BenchError(f"node {k}'s sides carry unequal elements ("
+                                 + ", ".join(f"{n} {x * 1e15:.3f} fF" for n, x in zip(sides, c))
+                                 + "): the model holds one fixed capacitance a node")
+            out.append(float(np.mean(c)))
+        return tuple(out)
+
+
+def top_loads(text: str, top: str = "forcel") -> TopLoads:
+    """The capacitors and MIMs the top puts on each filter node (to VSS), and its
+    CMFBs; BenchError for an element the model cannot place or an expected one missing."""
+    nodes = set(NODE_NAMES)
+    wire = {n: 0.0 for n in NODE_NAMES}
+    n_wire = {n: 0 for n in NODE_NAMES}
+    mims = {n: [] for n in NODE_NAMES}
+    cmfb = {n: 0 for n in NODE_NAMES}
+    for t in subckt_body(text, top):
+        name, kind = t[0], t[0][0].lower()
+        if kind == "c":
+            if len(t) < 4:
+                raise BenchError(f"{top}: {name} has no value")
+            a, b = t[1].upper(), t[2].upper()
+            on = [n for n in (a, b) if n in nodes]
+            if on and {a, b} - nodes != {"VSS"}:
+                raise BenchError(f"{top}: {name} joins {a} and {b}: the model holds capacitance to VSS only")
+            if on:
+                wire[on[0]] += spice_value(t[3])
+                n_wire[on[0]] += 1
+            continue
+        if kind == "x":
+            pins, sub, par = _element(t)
+            on = [n for n in pins if n in nodes]
+            if not on:
+                continue
+            if sub == "forcel_cmfb":
+                for n in pins[:2]:
+                    cmfb[n] = cmfb.get(n, 0) + 1
+            elif sub in MODELLED_CELLS:
+                pass
+            elif sub.startswith("sky130_fd_pr__cap_mim"):
+                if sub != MIM_MODEL or len(pins) != 2 or pins[1] != "VSS" or pins[0] not in nodes:
+                    raise BenchError(f"{top}: {name} ({sub} on {' '.join(pins)}): the model bench reads "
+                                     f"{MIM_MODEL} from a filter node to VSS only")
+                extra = set(par) - {"w", "l"}
+                if extra or not {"w", "l"} <= set(par):
+                    raise BenchError(f"{top}: {name} has parameters {sorted(par)}: the MIM deck takes w and l")
+                mims[pins[0]].append((name, spice_value(par["w"]), spice_value(par["l"])))
+            else:
+                raise BenchError(f"{top}: {name} ({sub}) on {', '.join(on)} is not in the model")
+            continue
+        if any(x.upper() in nodes for x in t[1:3]):
+            raise BenchError(f"{top}: {name} on a filter node is not in the model")
+    missing = [f"a wire load on {n}" for i, n in enumerate(NODE_NAMES)
+               if (i % 6) // 2 + 1 in EXPECT_WIRE and not n_wire[n]]
+    missing += [f"a MIM trim on {n}" for i, n in enumerate(NODE_NAMES)
+                if (i % 6) // 2 + 1 in EXPECT_TRIM and not mims[n]]
+    if missing:
+        raise BenchError(f"{top}: the model expects " + ", ".join(missing))
+    bad = {n: c for n, c in cmfb.items() if c != 1}
+    if bad:
+        raise BenchError(f"{top}: the model expects one CMFB on each node side, not {bad}")
+    return TopLoads(wire, mims, cmfb)
+
+
+def next_stage(text: str) -> dict:
+    """The harness's load on each output side (OUTIP ... OUTQN): the forcel_gm
+    inputs and the capacitance to ground it puts there."""
+    outs = [n for n in NODE_NAMES if n.startswith("OUT")]
+    gm = {n: 0 for n in outs}
+    cap = {n: 0.0 for n in outs}
+    for t in spice_lines(text):
+        kind = t[0][0].lower()
+        if t[0].startswith("."):
+            continue
+        if kind == "x":
+            pins, sub, _ = _element(t)
+            if sub == "forcel":
+                continue
+            on = [n for n in pins if n in gm]
+            if on and sub == "forcel_gm" and not set(on) - set(pins[:2]):
+                for n in pins[:2]:
+                    if n in gm:
+                        gm[n] += 1
+            elif on:
+                raise BenchError(f"harness: {t[0]} ({sub}) on {', '.join(on)} is not in the model")
+        elif kind == "c" and len(t) >= 4:
+            a, b = t[1].upper(), t[2].upper()
+            if a in cap or b in cap:
+                if {a, b} - set(cap) != {"0"}:
+                    raise BenchError(f"harness: {t[0]} joins {a} and {b}: the model holds capacitance to ground only")
+                cap[a if a in cap else b] += spice_value(t[3])
+        elif any(x.upper() in gm for x in t[1:3]):
+            raise BenchError(f"harness: {t[0]} on an output is not in the model")
+    if len(set(gm.values())) != 1 or not min(gm.values()) or len(set(cap.values())) != 1 or not min(cap.values()):
+        raise BenchError(f"harness: the model expects one equal next stage on each output: forcel_gm "
+                         f"inputs {gm}, capacitance {cap}")
+    return {"gm_inputs": gm[outs[0]], "c": cap[outs[0]]}
+
+
+def top_text(env: dict) -> str:
+    """The top as the run simulates it: the run's netlist's forcel, else the project's."""
+    for src in (env["netlist"], ROOT / "spice/forcel.spice"):
+        if "forcel" in subckts(src):
+            return src.read_text()
+    raise BenchError("no netlist defines forcel")
+
+
 # ---- fits from the block decks
 def _cplx(pl, key):
     return np.asarray(pl[key], dtype=complex)
 
 
-def fit_cells(d: Path) -> dict:
-    """forcel_gm and forcel_gmx: the model's Transconductor fields of each."""
+def fit_cmfb(d: Path) -> float:
+    """forcel_cmfb's input capacitance a side, Im(Y)/w at mode 1's fo of its sensed
+    inputs driven differentially about VCM."""
+    pl = raw.read_one(d / "cmfb_y.raw")
+    w = 2 * np.pi * float(np.real(pl.scale)[0])
+    y_p = -_cplx(pl, "i(vsp)")[0] / 0.5
+    y_n = -_cplx(pl, "i(vsn)")[0] / -0.5
+    c = float(np.imag((y_p + y_n) / 2) / w)
+    if not 0 < c < 1e-12:
+        raise BenchError(f"the CMFB's input reads {c * 1e15:g} fF a side")
+    say(f"model bench: CMFB input {c * 1e15:.2f} fF a side")
+    return c
+
+
+def fit_mim(d: Path) -> float:
+    """One MIM trim's capacitance, the kit's model at the run's corner."""
+    pl = raw.read_one(d / "mim.raw")
+    w = 2 * np.pi * float(np.real(pl.scale)[0])
+    c = float(-np.imag(_cplx(pl, "i(vt)")[0]) / w)
+    if not c > 0:
+        raise BenchError(f"{d.name}: the MIM reads {c:g} F")
+    return c
+
+
+def fit_cells(d: Path, c_cmfb: float) -> dict:
+    """forcel_gm and forcel_gmx: the model's Transconductor fields of each. The
+    deck's outputs carry a CMFB's inputs: its c_cmfb a side is taken off cout."""
     g = raw.read_one(d / "cells_g.raw")
     f = np.real(g.scale)
     w = 2 * np.pi * f
@@ -186,7 +395,7 @@ def fit_cells(d: Path) -> dict:
         y_side = (y_p + y_n) / 2
         gout = float(np.real(y_side[i_lf])) / 2          # two sides in series
         k_fo = int(np.argmin(np.abs(f - FO[1])))
-        cout = float(np.imag(y_side[k_fo]) / w[k_fo])
+        cout = float(np.imag(y_side[k_fo]) / w[k_fo]) - c_cmfb
         # inputs driven +0.5 / -0.5 V
         src_n = "egin" if s == "g" else "exin"
         yin_p = -_cplx(yi, f"i(v{s}ip)") / 0.5
@@ -227,10 +436,11 @@ def fit_cells(d: Path) -> dict:
     return out
 
 
-def fit_pole_and_bank(pole_dir: Path, bank_dir: Path, cells: dict) -> tuple[dict, float, dict]:
+def fit_pole_and_bank(pole_dir: Path, bank_dir: Path, cells: dict, c_cmfb: float) -> tuple[dict, float, dict]:
     """The bank's fields from the drawn pole's node capacitance in each mode, less
-    the pole's own cells (forcel_gm's output, forcel_gmx's output and input), and
-    the switches' on-resistance from the lone bank; and the CMFB's conductance."""
+    the pole's own cells (forcel_gm's output, forcel_gmx's output and input) and
+    the bench's CMFB on the pair, and the switches' on-resistance from the lone
+    bank; and the CMFB's conductance. The drawn pole's own wiring stays in ca."""
     op = raw.read_one(pole_dir / "pole_op.raw")
     cm = post.common_mode_errors(op, pairs=post.POLE_PAIRS)
     if max(abs(e) for e in cm.values()) > post.CM_TOL_V:
@@ -239,7 +449,7 @@ def fit_pole_and_bank(pole_dir: Path, bank_dir: Path, cells: dict) -> tuple[dict
     for m in post.MODES:
         z = post.z_matrix(pole_dir, f"pole_m{m}", ("idi", "idq"), post.POLE_PAIRS, FO[m])
         node[m] = float(np.mean(post.node_capacitances(z, 2 * np.pi * FO[m])))
-    cells_c = cells["gm"]["cout"] + cells["gmx"]["cout"] + cells["gmx"]["cin"]
+    cells_c = cells["gm"]["cout"] + cells["gmx"]["cout"] + cells["gmx"]["cin"] + c_cmfb
     # switch resistance: the increment each enable adds, Y = jwC/(1 + jwCR)
     w1 = 2 * np.pi * FO[1]
     y = {}
@@ -358,15 +568,30 @@ def model_node_caps(params: model.Params, mode: int) -> np.ndarray:
     return post.node_capacitances(z, 2 * np.pi * f)
 
 
-def fit_fixed(params: model.Params, measured: dict) -> tuple[tuple, float]:
-    """Each node's fixed capacitance a side (wiring, trims, CMFB inputs, the next
-    stage's load): what the filter's node holds beyond the model's banks and cells,
-    averaged over I and Q and the three modes; and the worst residual after it."""
+def fixed_caps(cells: dict, c_cmfb: float, loads: TopLoads, mim_c: dict, stage: dict) -> tuple[tuple, dict]:
+    """Each node's fixed capacitance a side, nodes 1, 2, 3, from its parts (F):
+    cmfb, the CMFB's sensed input (cmfb.sp), one CMFB a node pair; wire and trim,
+    the top's CW* and its MIMs XTR* (spice/forcel.spice), each MIM size the kit's
+    model at the run's corner (mim.sp); on node 3 the next stage, forcel_gm's cin
+    (cells.sp) and the harness's own capacitors (benches/harness.sp). Not here: the
+    model's cells' cin and cout, and the drawn pole's wiring, held in the bank's ca."""
+    wire_only = loads.per_node({k: 0.0 for k in loads.sizes()})
+    with_trim = loads.per_node(mim_c)
+    parts = {"cmfb": [c_cmfb] * 3, "wire": list(wire_only),
+             "trim": [t - w for t, w in zip(with_trim, wire_only)],
+             "next_stage": [0.0, 0.0, stage["gm_inputs"] * cells["gm"]["cin"] + stage["c"]]}
+    fixed = tuple(float(sum(parts[k][i] for k in parts)) for i in range(3))
+    return fixed, parts
+
+
+def node_cap_check(params: model.Params, measured: dict) -> tuple[float, tuple]:
+    """The model's node capacitances against the filter's nodecap bench: the worst
+    relative residual over the six pairs and three modes, and each node's mean gap a
+    side (filter less model, F)."""
+    worst = max(float(np.max(np.abs(model_node_caps(params, m) / measured[m] - 1))) for m in post.MODES)
     resid = {m: measured[m] - model_node_caps(params, m) for m in post.MODES}
-    fixed = tuple(float(np.mean([resid[m][[2 * k, 2 * k + 1]] for m in post.MODES])) for k in range(3))
-    p2 = model.Params(**{**params.__dict__, "c_fixed": fixed})
-    worst = max(float(np.max(np.abs(model_node_caps(p2, m) / measured[m] - 1))) for m in post.MODES)
-    return fixed, worst
+    gap = tuple(float(np.mean([resid[m][[2 * k, 2 * k + 1]] for m in post.MODES])) for k in range(3))
+    return worst, gap
 
 
 # ---- the run
@@ -410,10 +635,16 @@ def _git_commit() -> str:
         return "unknown (no git)"
 
 
-def simulate_all(env: dict) -> dict:
-    """Every deck of the run, two at a time; returns each run's folder."""
+def mim_job(w: float, l: float) -> str:
+    return f"mim_{w:g}x{l:g}"
+
+
+def simulate_all(env: dict, mim_sizes=()) -> dict:
+    """Every deck of the run, two at a time; returns each run's folder. mim_sizes:
+    the top's MIM trims, (w, l) in um, one lone-MIM run each."""
     d = env["dir"]
     jobs = {
+        "cmfb": (BENCHES / "model/cmfb.sp", {}, None, ["cmfb_op.raw", "cmfb_y.raw"]),
         "cells": (BENCHES / "model/cells.sp", {}, None,
                   ["cells_g.raw", "cells_yout.raw", "cells_yin.raw", "cells_noise_gm.raw",
                    "cells_noise_gmx.raw", "cells_dc_gm.raw", "cells_dc_gmx.raw"]),
@@ -428,6 +659,8 @@ def simulate_all(env: dict) -> dict:
         "noise": (BENCHES / "noise.sp", {}, None, ["op.raw", "noise.raw", "noise_h_a.raw", "noise_h_b.raw"]),
         "thd": (BENCHES / "thd.sp", {}, None, ["op.raw", "thd.raw"]),
     }
+    for w, l in mim_sizes:
+        jobs[mim_job(w, l)] = (BENCHES / "model/mim.sp", {"mim_w": w, "mim_l": l}, None, ["mim.raw"])
     for s in CELL_SEEDS:
         jobs[f"mismatch_{s}"] = (BENCHES / "model/mismatch.sp", {}, s, ["mm_g.raw", "mm_bank.raw"])
     for fx in FIXTURES:
@@ -486,13 +719,19 @@ def main(argv=None) -> int:
         return report(Path(argv[1]), argv[2])
     try:
         env = _env()
-        dirs = simulate_all(env)
+        # the top's own node elements and the harness's next stage, read before any run
+        loads = top_loads(top_text(env))
+        stage = next_stage((BENCHES / "harness.sp").read_text())
+        dirs = simulate_all(env, loads.sizes())
         # every filter run alive first
         for k, d in dirs.items():
             if (d / "op.raw").exists():
                 say(f"model bench: {k}: " + post.check_operating_point(raw.read_one(d / "op.raw"), label=k))
-        cells = fit_cells(dirs["cells"])
-        bank, g_cm, pole_nodes = fit_pole_and_bank(dirs["pole"], dirs["bank"], cells)
+        c_cmfb = fit_cmfb(dirs["cmfb"])
+        cells = fit_cells(dirs["cells"], c_cmfb)
+        bank, g_cm, pole_nodes = fit_pole_and_bank(dirs["pole"], dirs["bank"], cells, c_cmfb)
+        mim_c = {(w, l): fit_mim(dirs[mim_job(w, l)]) for w, l in loads.sizes()}
+        fixed, parts = fixed_caps(cells, c_cmfb, loads, mim_c, stage)
         pole = fit_pole_cells(dirs["pole"])
         # the pole's cells are drawn: their G and delay are the extraction's, the rest
         # (output conductance, capacitances, cubic, noise) the schematic cell's
@@ -502,7 +741,7 @@ def main(argv=None) -> int:
         sig = fit_mismatch([dirs[f"mismatch_{s}"] for s in CELL_SEEDS])
         params = model.Params(
             gm=model.Transconductor(**cells["gm"]), gmx=model.Transconductor(**cells["gmx"]),
-            bank=model.Bank(**bank), c_fixed=(0.0, 0.0, 0.0), g_cm=g_cm, **sig, instances=instances,
+            bank=model.Bank(**bank), c_fixed=fixed, g_cm=g_cm, **sig, instances=instances,
             provenance={
                 "made_by": "forcel.modelbench (signoff/forcel.toml, bench model)",
                 "corner": env["corner"],
@@ -514,15 +753,22 @@ def main(argv=None) -> int:
                 "instances": "the 16 cells inside the drawn poles (XP*): G and excess delay from "
                              "the extracted pole (pole.sp), the rest from the schematic cell (cells.sp)",
                 "bank": "ca holds the mode-3 node share of the drawn pole's bank (the switched "
-                        "capacitors' off-state share included, so cb_off = cc_off = 0); cb and cc "
-                        "what EN_B and EN_C add; rb and rc from the lone bank",
+                        "capacitors' off-state share and the pole's own wiring included, so cb_off = "
+                        "cc_off = 0); cb and cc what EN_B and EN_C add; rb and rc from the lone bank",
+                "cells": "cout less the cells deck's CMFB input on each output (cmfb.sp)",
+                "c_fixed": "a side, nodes 1, 2, 3, fF: " + "; ".join(
+                    f"{k} " + ", ".join(f"{v * 1e15:.2f}" for v in parts[k]) for k in parts)
+                    + "; from cmfb.sp, spice/forcel.spice (CW*, XTR* by mim.sp at the run's corner), "
+                      "cells.sp and benches/harness.sp",
             })
         measured = measured_node_caps(dirs["nodecap"])
-        fixed, resid = fit_fixed(params, measured)
-        params = model.Params(**{**params.__dict__, "c_fixed": fixed})
+        resid, gap = node_cap_check(params, measured)
         say("model bench: fixed node capacitance a side, fF: "
-            + ", ".join(f"node {k + 1} {c * 1e15:.1f}" for k, c in enumerate(fixed))
-            + f"; node capacitances then within {100 * resid:.3f}% of the filter's")
+            + ", ".join(f"node {k + 1} {c * 1e15:.1f} (" + ", ".join(f"{n} {parts[n][k] * 1e15:.2f}" for n in parts)
+                        + ")" for k, c in enumerate(fixed))
+            + "; MIM trims " + ", ".join(f"{w:g} x {l:g} um {c * 1e15:.2f} fF" for (w, l), c in mim_c.items())
+            + f"; node capacitances within {100 * resid:.3f}% of the filter's nodecap, the filter "
+            + "less the model " + ", ".join(f"node {k + 1} {g * 1e15:+.1f}" for k, g in enumerate(gap)) + " fF a side")
         params.save(env["dir"] / "model_params.json")
         lines, summary = compare(params, dirs, resid)
         lines += compare_trim(params, env, summary)
