@@ -356,6 +356,23 @@ def fit_cmfb(d: Path) -> float:
     return c
 
 
+def fit_pole_inputs(d: Path) -> dict:
+    """The drawn pole's input capacitance a side (its forcel_gm's gates and the
+    pole's input wiring), Im(Y)/w at mode 1's fo with its nodes held at VCM: the
+    I pair (XGI) and the Q pair (XGQ), each driven differentially alone."""
+    c = []
+    for path in "iq":
+        pl = raw.read_one(d / f"polein_{path}.raw")
+        w = 2 * np.pi * float(np.real(pl.scale)[0])
+        y_p = -_cplx(pl, f"i(va{path}p)")[0] / 0.5
+        y_n = -_cplx(pl, f"i(va{path}n)")[0] / -0.5
+        c.append(float(np.imag((y_p + y_n) / 2) / w))
+    if not all(0 < x < 1e-12 for x in c):
+        raise BenchError(f"the drawn pole's inputs read {[x * 1e15 for x in c]} fF a side")
+    say(f"model bench: the drawn pole's inputs {c[0] * 1e15:.2f} (I), {c[1] * 1e15:.2f} (Q) fF a side")
+    return {"XGI": c[0], "XGQ": c[1]}
+
+
 def fit_mim(d: Path) -> float:
     """One MIM trim's capacitance, the kit's model at the run's corner."""
     pl = raw.read_one(d / "mim.raw")
@@ -574,7 +591,8 @@ def fixed_caps(cells: dict, c_cmfb: float, loads: TopLoads, mim_c: dict, stage: 
     the top's CW* and its MIMs XTR* (spice/forcel.spice), each MIM size the kit's
     model at the run's corner (mim.sp); on node 3 the next stage, forcel_gm's cin
     (cells.sp) and the harness's own capacitors (benches/harness.sp). Not here: the
-    model's cells' cin and cout, and the drawn pole's wiring, held in the bank's ca."""
+    model's cells' cin and cout, the drawn pole's node wiring, held in the bank's ca,
+    and its input wiring, held in its input cells' cin (polein.sp)."""
     wire_only = loads.per_node({k: 0.0 for k in loads.sizes()})
     with_trim = loads.per_node(mim_c)
     parts = {"cmfb": [c_cmfb] * 3, "wire": list(wire_only),
@@ -645,6 +663,7 @@ def simulate_all(env: dict, mim_sizes=()) -> dict:
     d = env["dir"]
     jobs = {
         "cmfb": (BENCHES / "model/cmfb.sp", {}, None, ["cmfb_op.raw", "cmfb_y.raw"]),
+        "polein": (BENCHES / "model/polein.sp", {}, None, ["polein_op.raw", "polein_i.raw", "polein_q.raw"]),
         "cells": (BENCHES / "model/cells.sp", {}, None,
                   ["cells_g.raw", "cells_yout.raw", "cells_yin.raw", "cells_noise_gm.raw",
                    "cells_noise_gmx.raw", "cells_dc_gm.raw", "cells_dc_gmx.raw"]),
@@ -733,11 +752,17 @@ def main(argv=None) -> int:
         mim_c = {(w, l): fit_mim(dirs[mim_job(w, l)]) for w, l in loads.sizes()}
         fixed, parts = fixed_caps(cells, c_cmfb, loads, mim_c, stage)
         pole = fit_pole_cells(dirs["pole"])
-        # the pole's cells are drawn: their G and delay are the extraction's, the rest
+        c_pole_in = fit_pole_inputs(dirs["polein"])
+        # the pole's cells are drawn: their G and delay are the extraction's, and the
+        # input cells' cin the drawn pole's inputs (its wiring included); the rest
         # (output conductance, capacitances, cubic, noise) the schematic cell's
-        drawn = {"gm": model.Transconductor(**{**cells["gm"], "g": pole["g"], "tau": pole["tau_g"]}),
+        drawn = {"XGI": model.Transconductor(**{**cells["gm"], "g": pole["g"], "tau": pole["tau_g"],
+                                                "cin": c_pole_in["XGI"]}),
+                 "XGQ": model.Transconductor(**{**cells["gm"], "g": pole["g"], "tau": pole["tau_g"],
+                                                "cin": c_pole_in["XGQ"]}),
                  "gmx": model.Transconductor(**{**cells["gmx"], "g": pole["gx"], "tau": pole["tau_gx"]})}
-        instances = {c.name: drawn[c.kind] for c in model.CELLS if c.name.startswith("XP")}
+        instances = {c.name: drawn[c.name.split(".")[1] if c.kind == "gm" else "gmx"]
+                     for c in model.CELLS if c.name.startswith("XP")}
         sig = fit_mismatch([dirs[f"mismatch_{s}"] for s in CELL_SEEDS])
         params = model.Params(
             gm=model.Transconductor(**cells["gm"]), gmx=model.Transconductor(**cells["gmx"]),
@@ -751,7 +776,8 @@ def main(argv=None) -> int:
                 "commit": _git_commit(),
                 "date_utc": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M"),
                 "instances": "the 16 cells inside the drawn poles (XP*): G and excess delay from "
-                             "the extracted pole (pole.sp), the rest from the schematic cell (cells.sp)",
+                             "the extracted pole (pole.sp), XGI and XGQ's cin from the drawn pole's "
+                             "inputs (polein.sp), the rest from the schematic cell (cells.sp)",
                 "bank": "ca holds the mode-3 node share of the drawn pole's bank (the switched "
                         "capacitors' off-state share and the pole's own wiring included, so cb_off = "
                         "cc_off = 0); cb and cc what EN_B and EN_C add; rb and rc from the lone bank",

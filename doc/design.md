@@ -357,6 +357,20 @@ Each node side has c_fixed[k] to ground (wiring, trims, the next stage on node 3
 what is neither a bank nor a cell's cin or cout), and each node pair a common-mode
 conductance g_cm: i_p = i_n = -g_cm (v_p + v_n) / 2.
 
+c_fixed is built from parts, none of them read from the whole filter: the CMFB's
+sensed inputs from its lone deck (`benches/model/cmfb.sp`, Im(Y)/w at mode 1's fo,
+inputs at VCM driven differentially); the top's wire loads CW* and MIM trims XTR*,
+read from the netlist of `forcel`, each MIM size through the kit's model at the
+run's corner (`benches/model/mim.sp`); on node 3 the next stage, forcel_gm's cin
+from the cells deck and the capacitors read from `benches/harness.sp`. The cells
+deck's outputs carry a CMFB, so its share comes off the cells' cout; the pole
+bench's node holds the pole's own CMFB, which comes off the bank with the cells,
+and the drawn pole's own node wiring stays in the bank's ca. Its input wiring (about
+47 fF a side at tt) is in the cin of its input cells XGI and XGQ, read from the
+drawn pole with its nodes held at VCM (`benches/model/polein.sp`). The filter's nodecap
+bench is a check only: node_cap_residual_pct is the worst of the model's node
+capacitances against it (row model_node_cap_residual).
+
 With C the node capacitances, G the node conductances and T(w) the cells'
 transconductances, the AC state equation is
 
