@@ -7,8 +7,8 @@ CORNERS := tt_1v80_27 ss_1v62_m40 ff_1v98_125
 MODE ?= 1
 CORNER ?= tt_1v80_27
 TRIM ?= 29
-# whole-filter runs on the extracted pole take about 2.5 GB each: five at once
-JOBS ?= 5
+# whole-filter runs on the extracted pole take about 1.7 GB each: seven at once
+JOBS ?= 7
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # the drawn pole: its GDS is built here, never committed

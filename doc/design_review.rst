@@ -219,3 +219,107 @@ Review of the plan for the drawn core, the model and the datasheet
   table written in the bench), setup and hold slack 0.29 and 2.26 ns, no DRC
   or antenna violation, and the committed netlist equals the one generated
   from the run (make test's signoff run, 2026-12-22).
+
+Review of the specification as built (BB1 to BB7)
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - finding
+     - answered by
+     - state
+   * - BB1 two planted faults missing
+     - ``input_polarity`` (``tests/faults/input_polarity.patch``: the Q input
+       unit's pins swapped on a copy of the top; the model holds no such
+       error, so the locked ``model_agreement`` row must fail) and
+       ``bank_unit_size`` (``tests/faults/bank_unit_size.patch``: one trim
+       unit drawn 2.4% short in a copy of the layout script; ``lvs`` must
+       fail). With ``no_startup`` and ``ctrl_decode``: four faults. See the
+       run named at the end of this section for what each caught.
+     - built
+   * - BB2 no stability row; lock rows
+     - the lock copied; ``blk_cmfb`` prints ``cm_phase_margin_deg`` for the
+       three node pairs (the Q loops are the same circuits), every mode, at
+       codes 0, 29 and 63, on the real banks: worst 50.9 / 59.4 / 46.2
+       degrees at tt / ss / ff (node 1, mode 3, code 0); the bias's three
+       loops in ``blk_bias_loops`` (VCM 74.9 to 75.6, VBC 91.5 to 97.4, core
+       above 97 degrees), own rows ``bias_*_loop_phase_margin`` (signoff sim
+       blk_cmfb blk_bias_loops, three corners, 2026-12-23, after the Ca base
+       change). Own rows the lock now holds were dropped
+       (``image_rejection_typical``, ``ctrl_rtl_failures``,
+       ``ctrl_setup_slack``, ``ctrl_hold_slack``, ``ctrl_drc``); the own
+       start-up rows stay, with their narrower window.
+     - met
+   * - BB3 no 5% derate
+     - ``flow/constraint.sdc``: ``set_timing_derate -late 1.05`` and
+       ``-early 0.95``; ``flow/flow_report.py`` fails unless the SDC the final
+       report loads holds both and the derated slack is the lower one at each
+       corner: setup 6.2584 ns against the 10 ns budget, hold 2.3591 ns
+       (make ctrl, 2026-12-23)
+     - met
+   * - BB4 model's fixed capacitance fitted to the filter
+     - the model bench builds each node's fixed capacitance from lone decks
+       (the CMFB's inputs, ``benches/model/cmfb.sp``; the drawn pole's inputs,
+       ``polein.sp``; each MIM trim at the run's corner, ``mim.sp``) and from
+       the netlist's own elements (wire loads, the harness's 50 fF); the
+       filter's nodecap stays as a check, own row
+       ``model_node_cap_residual`` (at most 1%): 0.254% at tt (signoff sim
+       model, tt_1v80_27, 2026-12-23)
+     - met at tt; three corners in the run below
+   * - BB5 the project did not stand alone
+     - ``doc/design.md``: the design in the project's own words; no file
+       outside this one names the plan, an issue or a review code
+     - done
+   * - BB6 style
+     - cells, benches, layout scripts, the RTL and the Python: a title line,
+       labels, short reasons beside devices; the narrative moved to
+       ``doc/design.md``
+     - done
+   * - BB7 the datasheet read as a sign-off log
+     - ``forcel/datasheet.py``: an electrical characteristics table first
+       (parameter, conditions, min, typical, max, unit, from the run), then
+       pins, modes, trim, curves; provenance in one note at the end
+     - done
+
+Review of the plan for the trim of absolute fo (TR1 to TR6)
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - finding
+     - answered by
+     - state
+   * - TR1 range sized at the corners' own temperatures
+     - six bits spanning 0.626 to 1.439 of the untrimmed MIM; row
+       ``trim_codes`` (2 to 61) and the trim bench's codes and trimmed fo at
+       the three process corners (run below)
+     - see the run below
+   * - TR2 five bits and modes rounded alone
+     - six bits; ``forcel.trim.choose``: mode 1 the code nearer nominal,
+       modes 2 and 3 the neighbour whose ratio to the trimmed fo1 is nearer
+       its target within 1.5% (``tests/test_trim.py``); rows
+       ``trim_ratio_mode2`` and ``trim_ratio_mode3`` (within 1%)
+     - see the run below
+   * - TR3 one trim does not hold 2% hot
+     - the temperature table of code offsets a 15 C band (``forcel.trim.TABLE``,
+       from ``make trim-table`` at tt); rows ``trim_fo_temperature_table``
+       (2.5%) and ``trim_fo_temperature_plain`` (8%) over -40 to 125 C at 1.62
+       and 1.98 V
+     - see the run below
+   * - TR4 A-part switch phase
+     - A-part NMOS twice the Ron*C width; ``blk_bank``'s
+       ``phase_deg_max`` at code 63 (0.163 / 0.181 / 0.174 degrees at tt / ss /
+       ff, the lone bank, 2026-12-23)
+     - met
+   * - TR5 node match at low codes
+     - row ``trim_node_match`` (0.5%) at the codes the search finds
+     - see the run below
+   * - TR6 transmission gates on the trim parts
+     - a minimum PMOS beside every trim NMOS, driven from the decode's
+       complement lines (TAB, TBB, TCB); the decode's bench checks all 256
+       codes of S1 S2 TRIM (``logic_bench_failures`` 0)
+     - met

@@ -1,8 +1,8 @@
 # forcel_ctrl: static decode, timed against a virtual clock. Units: ns, pF.
 current_design forcel_ctrl
 
-# 2.5 ns budget from any input to any output: sizes the drivers for the banks
-create_clock -name vclk -period 4.5
+# 10 ns budget from any input to any output: static levels; the slew rule sizes the drivers
+create_clock -name vclk -period 12
 set_input_delay  1.0 -clock vclk [get_ports {S1 S2 TRIM[*]}]
 set_output_delay 1.0 -clock vclk [all_outputs]
 

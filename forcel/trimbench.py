@@ -42,8 +42,6 @@ SUPPLIES = (1.62, 1.98)
 CURVE_ENDS = (trim.CODES[0], trim.CODES[-1])
 MODE_PINS = {1: (1, 1), 2: (1, 0), 3: (0, 0)}
 OUTS = "outip outin outqp outqn"
-# node-pair drives of the I path; the Q path's follow by the filter's symmetry
-I_DRIVES = ("id1i", "id2i", "id3i")
 
 
 def say(*a):
@@ -180,30 +178,19 @@ class Session:
 
     def node_match(self, m: int, code: int) -> float:
         """The largest departure of a node pair's capacitance per pole and side from
-        the six pairs' mean, at mode m's nominal fo. The I path's three drives give
-        half the impedance matrix; the filter maps onto itself under I -> Q,
-        Q -> -I, so z(Qk, Qj) = z(Ik, Ij) and z(Ik, Qj) = -z(Qk, Ij) (nominal)."""
+        the six pairs' mean, at mode m's nominal fo: each pair driven in turn, the
+        impedance matrix inverted (the other pairs at AC ground)."""
         self.set_mode(m)
         self.set_code(code)
         self.set_drive("none")
         f = FO[m]
-        idx = {p: k for k, (p, _) in enumerate(post.NODE_PAIRS)}
-        iq = [(idx[p], idx[q]) for p, q in (("xf.i1p", "xf.q1p"), ("xf.i2p", "xf.q2p"), ("outip", "outqp"))]
-        z = np.zeros((6, 6), dtype=complex)
-        for j, d in enumerate(I_DRIVES):
+        for d in post.NODECAP_DRIVES:
             self.cmd(f"alter {d} acmag = 1")
             self.cmd(f"ac lin 1 {f:g} {f:g}")
-            self.cmd(f"write nm_m{m}_{d}.raw " + " ".join(f"{p} {n}" for p, n in post.NODE_PAIRS))
-            self.cmd(f"alter {d} acmag = 0")
-            pl = raw.read_one(self.folder / f"nm_m{m}_{d}.raw")
+            self.cmd(f"write nodecap_m{m}_{d}.raw " + " ".join(f"{p} {n}" for p, n in post.NODE_PAIRS))
             self.cmd("destroy all")
-            col = np.array([post._vec_c(pl, p)[0] - post._vec_c(pl, n)[0] for p, n in post.NODE_PAIRS])
-            ij, qj = iq[j]
-            z[:, ij] = col
-            for ik, qk in iq:
-                z[qk, qj] = col[ik]
-                z[ik, qj] = -col[qk]
-        c = post.node_capacitances(z, 2 * np.pi * f) / np.array(post.NODECAP_POLES)
+            self.cmd(f"alter {d} acmag = 0")
+        c = post.filter_node_caps(self.folder, m) / np.array(post.NODECAP_POLES)
         return float(np.abs(c / c.mean() - 1).max())
 
 

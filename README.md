@@ -1,14 +1,14 @@
 # Forcel
 
-Forcel is a complex (I/Q) gm-C channel filter IP for the low-IF receiver of a wireless microcontroller, built on SKY130 at transistor level. It is a third-order Butterworth leapfrog with three channel modes, centred at 1.75, 2.5 and 5 MHz. The static pins S1 and S2 select the mode by switching capacitors only, so every transconductor keeps its bias in every mode. Its main figure is image rejection, held from 1.62 to 1.98 V and from -40 to 125 C.
+Forcel is a complex (I/Q) gm-C channel filter IP for the low-IF receiver of a wireless microcontroller, built on SKY130 at transistor level. It is a third-order Butterworth leapfrog with three channel modes, centred at 1.75, 2.5 and 5 MHz. The static pins S1 and S2 select the mode by switching capacitors only, so every transconductor keeps its bias in every mode. Its main figure is image rejection, held from 1.62 to 1.98 V and from -40 to 125 C. A six-bit capacitor trim, TRIM5 to TRIM0, sets absolute fo: each part is trimmed once at 27 C and 1.8 V with one code a mode, and a fixed table of code offsets by temperature band holds it over temperature; code 29 is the untrimmed part.
 
 ```
  INI -2G-> [node 1: P1 + G + G(term) + G(from V2)] -> [node 2: P2a + P2b] -> [node 3: P3 + G(term)] -> OUTI
  INQ -2G-> [          the same, cross-coupled through Gx = 7/6 G at every node          ] -> OUTQ
- S1,S2 -> forcel_ctrl -> banks     forcel_bias -> VBN VBC VBP VCM     forcel_cmfb on each node pair
+ S1,S2,TRIM5..0 -> forcel_ctrl -> banks and trim arrays     forcel_bias -> VBN VBC VBP VCM     forcel_cmfb on each node pair
 ```
 
-The cells are under `spice/`, one a file: `forcel_gm` (G = 75 uS), `forcel_gmx` (Gx = 7/6 G), `forcel_bank` (grounded MIM banks switched at their bottom plates), `forcel_pole` (one complex pole, the layout core, drawn), `forcel_cmfb`, `forcel_bias` (constant-gm, with a start-up that acts at DC), `forcel_ctrl` (the mode decode: `rtl/forcel_ctrl.sv` through the OpenROAD flow on sky130hd, its gate netlist written as SPICE of kit cells) and the top `forcel`. The behavioural model is `forcel/model.py`.
+The cells are under `spice/`, one a file: `forcel_gm` (G = 75 uS), `forcel_gmx` (Gx = 7/6 G), `forcel_bank` (grounded MIM banks switched at their bottom plates, each side with a six-bit trim array), `forcel_pole` (one complex pole, the layout core, drawn), `forcel_cmfb`, `forcel_bias` (constant-gm, with a start-up that acts at DC), `forcel_ctrl` (the mode and trim decode: `rtl/forcel_ctrl.sv` through the OpenROAD flow on sky130hd, its gate netlist written as SPICE of kit cells) and the top `forcel`. The behavioural model is `forcel/model.py`; the trim's search, choice of codes and temperature table are `forcel/trim.py`. The design itself, in the project's own words, is `doc/design.md`.
 
 ## Results
 
@@ -71,12 +71,13 @@ The absolute fo follows the res_high_po and MIM corners (both high at ss, both l
 
 ## Commands
 
-- `make sim MODE=1 CORNER=ss_1v62_m40` runs the whole I/Q filter on transistors once, nominal, at that mode and corner, on the extracted pole (about 50 s on this machine, after `make layout`), and prints fo, fc, image rejection, THD (mode 1) and supply current in a short table, with the netlist it ran on. MODE is 1, 2 or 3; CORNER is one of the three above.
+- `make sim MODE=1 CORNER=ss_1v62_m40` runs the whole I/Q filter on transistors once, nominal, at that mode and corner, on the extracted pole (after `make layout`), and prints fo, fc, image rejection, THD (mode 1) and supply current in a short table, with the netlist and the trim code it ran on. MODE is 1, 2 or 3; CORNER is one of the three above; `TRIM=0..63` sets the trim code (29, the untrimmed part, by default).
+- `make trim CORNER=ss_1v62_m40` runs the trim bench at that process corner (`signoff sim signoff/forcel.toml trim`): it finds each mode's code at 27 C and 1.8 V by successive approximation over the six bits, then holds the codes from -40 to 125 C at 1.62 and 1.98 V with the temperature table's offsets and without them, and prints the codes, the trimmed fo and ratios, image rejection and node match at the codes, and the worst fo error over temperature. `make trim-table` designs the table's offsets at tt (they go into `forcel/trim.py` by hand, with the run that made them).
 - `make layout` draws the pole with Magic and the kit's device generators (`layout/forcel_pole.tcl`, with its two blocks `layout/forcel_pole_gm.tcl` and `layout/forcel_pole_bank.tcl`), runs signoff's drc, lvs and pex on it, prints its area and wiring capacitance, extracts it into `build/extracted/forcel_pole.spice` and redraws `doc/forcel_pole_layout.png`. No GDS is committed: `make sim` and `make test` build the layout first (once, then reused while its sources are unchanged).
-- `make test` runs pytest and `make layout`, then `signoff run signoff/forcel_pole.toml` and `signoff run signoff/forcel.toml`, then prints `signoff/pending`.
+- `make test` runs pytest and `make layout`, then `signoff run signoff/forcel_pole.toml` and `signoff run -j 5 signoff/forcel.toml` (five at once: a whole-filter run on the extracted pole takes about 2.5 GB), then prints `signoff/pending`.
 - `make blocks` runs the block benches (the design's own evidence) at the three corners.
-- `make model CORNER=tt_1v80_27` runs the model bench at that corner (`signoff sim signoff/forcel.toml model`, about 2 to 3 min, after `make layout`): block simulations of every cell and of the drawn pole, the fit of `forcel/model.py`, and the whole filter on transistors; it prints the model's fo, fc, image rejection, yield over 1,000 mismatch draws, THD, IM3 and noise beside the transistors' figures, and writes the fitted parameters to `build/model/forcel_model_CORNER.json` (generated; its provenance names the run). `python3 -m forcel.model FILE` prints the model's figures from such a file.
-- `make ctrl` runs the mode decode's RTL bench (Icarus and Verilator) and its OpenROAD flow on sky130hd (about a minute), prints its slack, DRC and antenna figures, and checks that `spice/forcel_ctrl.spice` (generated from the flow's gate netlist by `flow/netlist_to_spice.py`) is current; `make ctrl CTRL_WRITE=1` writes it.
+- `make model CORNER=tt_1v80_27` runs the model bench at that corner (`signoff sim signoff/forcel.toml model`, about 8 min, after `make layout`): block simulations of every cell and of the drawn pole, the fit of `forcel/model.py`, and the whole filter on transistors; it prints the model's fo, fc, image rejection, yield over 1,000 mismatch draws, THD, IM3 and noise beside the transistors' figures, each mode's trim code from the model beside a search on transistors, and writes the fitted parameters to `build/model/forcel_model_CORNER.json` (generated; its provenance names the run). `python3 -m forcel.model FILE` prints the model's figures from such a file.
+- `make ctrl` runs the mode and trim decode's RTL bench (Icarus and Verilator, all 256 codes of S1 S2 TRIM) and its OpenROAD flow on sky130hd with a 5% timing derate (about a minute), prints its slack, DRC and antenna figures, and checks that `spice/forcel_ctrl.spice` (generated from the flow's gate netlist by `flow/netlist_to_spice.py`) is current; `make ctrl CTRL_WRITE=1` writes it.
 - `make datasheet` builds `doc/datasheet.md`, its plots `doc/datasheet_*.png` and the results table above from the last `make test` run (it runs no simulation, and names the run and the commit whose files it matches).
 
 The machine needs ngspice, Magic, Netgen, KLayout (with its Python module, `$PYTHON_EXE`), Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`) and the SKY130 kit under `$PDK_ROOT`, and Python with numpy, pytest and matplotlib; `.ci/run` installs the Python packages and checks for the rest.

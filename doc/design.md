@@ -216,13 +216,15 @@ follow the core at set currents. Junction areas are single-finger estimates
 ### forcel_ctrl: the mode and trim decode
 
 EN_B = S1 | S2, EN_C = S2 and their complements, driven into the banks' switch
-gates (a buf_16 on each enable); for each trim bit k, TA_k = TRIM_k,
-TB_k = TRIM_k & EN_B, TC_k = TRIM_k & EN_C and their complements. The product
-path is `rtl/forcel_ctrl.sv` through the OpenROAD flow on sky130hd, its gate
-netlist written as SPICE of kit cells by `flow/netlist_to_spice.py`; the
-committed `spice/forcel_ctrl.spice` is at present a hand-written netlist of
-kit cells with the same logic, marked as a stand-in, until the flow writes the
-trim outputs.
+gates; for each trim bit k, TA_k = TRIM_k, TB_k = TRIM_k & EN_B,
+TC_k = TRIM_k & EN_C and their complements: 40 static lines into the 16 bank
+sides. The product path is `rtl/forcel_ctrl.sv` through the OpenROAD flow on
+sky130hd with a 5% timing derate, its gate netlist written as SPICE of kit cells
+by `flow/netlist_to_spice.py` into the committed `spice/forcel_ctrl.spice`,
+which every deck simulates. The lines carry static levels, so the timing budget
+is a loose 10 ns and the slew rule sizes the drivers (buf_2 to buf_8): a
+tighter budget made the resizer choose buf_16 cells whose 1,580 transistors
+slowed every whole-filter run (doc/failures.md).
 
 ## The top
 

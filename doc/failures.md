@@ -41,3 +41,9 @@
 - **Drawn bank with its trim arrays: the trim steps left their bound on the first drawing.** Cause: a part's bottom-plate wiring (its met2 tracks, their neighbours and its join line) adds capacitance to ground that does not grow with the part; bit 4's units sat in rows 13 to 15, and its feeds carried 184 fF on a 917 fF part against 101 fF on bits 0 to 3 together, so the step from code 15 to 16 read 0.24 of the mean step in mode 1 and the step from 31 to 32 read 1.68 in mode 3 (a scratch copy of the bank block bench on build/extracted/forcel_pole.spice with the transconductors off, tt_1v80_27, 2026-12-23; the schematic bench cannot see it). Fix: bits 4 and 5 in the rows next to the one-unit parts, the base shares on top (their wiring moves no step), and the join lines on a 1.28 um pitch in place of 0.64; then the tracks 0.16 um wide in place of 0.3: 0.67 to 1.24 of the mean step in every mode at tt_1v80_27, ss_1v62_m40 and ff_1v98_125 (same scratch runs).
 - **Drawn bank: met2 0.07 um apart at the 0.42 um switches.** Cause: a one-finger NMOS as narrow as its gate contact leaves its gate via under the drain's met2 pad. Fix: the drain pad and its via2 raised 0.25 um (Magic's DRC on the bank alone, then signoff drc).
 - **Drawn bank with its trim arrays: code 29 did not give the drawn pole's old node totals.** At code 29 the node reads 0.52 / 0.58 / 0.55 pF a side more than the drawn pole before the trim arrays in modes 1 / 2 / 3 (scratch runs on both extractions with the transconductors off, tt_1v80_27, 2026-12-23), and the pole bench's Gx/(2 pi C) reads 1.6932 / 2.3936 / 4.7271 MHz against 1.7464 / 2.5131 / 5.1933 MHz (signoff run signoff/forcel_pole.toml, tt_1v80_27, 2026-12-23): the pole's fo3/fo1 falls 6.1%. Cause: each part that is open at code 29 (bits 1 and 5 in every mode, and in modes 2 and 3 the B and C parts) adds about its bottom plate's wiring to ground, 240 to 350 fF for a bit-5 part, where the bank before had no open part in mode 1. The shift is nearly the same in the three modes, so no code undoes it (a step moves the three totals in proportion). Fix: Ca's base 0.54 pF a side smaller, four units of 16.59 um (2.242 pF), drawn and in the schematic: Ca carries the node's fixed part, as it did before the array; the pole bench on the extraction with only those units changed read 1.7505 / 2.5098 / 5.2029 MHz, fo3/fo1 within 0.05% and fo2/fo1 within 0.4% of the drawn pole before (scratch run, tt_1v80_27, 2026-12-23).
+- **The whole-filter benches ran out of memory and time on the drawn pole with its trim arrays.** Three `signoff sim` runs at once lost ngspice runs to the kernel's out-of-memory killer (exit -9), and one ac run took 170 s. Cause: the new extraction (3,496 capacitors a pole, 13,166 fF of wiring) made each whole-filter run about 2.3 GB before any analysis and 3.3 GB with every node saved; each operating point needs about 500 Newton iterations (dynamic gmin stepping, on the schematic too), and Sparse factored the extraction's denser matrix 16 times slower than the schematic's. Fix: `.options klu` in every whole-filter deck but the noise deck (KLU breaks .noise): the ac run 58 s; `.save` of the vectors the posts read; `signoff run -j 5` for the filter in `make test`, and a machine-wide pool of four slots for the ngspice runs that the command benches start (forcel/slots.py) (ac run at tt_1v80_27 on the extraction, `rusage`, 2026-12-23).
+- **The trim bench's first cut took 11 minutes a corner on the schematic.** Cause: every `ac` recomputes the operating point (2 to 3 s), and a search sweeps about 130 times. Fix: one dense sweep a fo (points are nearly free, the operating point is not) and one session a mode, three at once: 4 min 55 s on the schematic at tt_1v80_27 (2026-12-23).
+- **The trim bench could deadlock on the slot pool.** Cause: a corner's three sessions stayed open across the choice of codes, so three corners could each hold two slots and wait for a third. Fix: a session a mode in each phase (search, then hold), each thread holding at most one slot and waiting only when it holds none.
+- **The first temperature table followed each part's own error at 27 C.** Cause: its design step took the offset that put fo nearest nominal, so mode 2, trimmed 0.47% low, took -1 at 35 C where modes 1 and 3 took 0. Fix: the offset that brings fo nearest its value at the trim point, the drift alone (make trim-table, 2026-12-23).
+- **The decode's gate netlist slowed every whole-filter run.** Cause: with a 2.5 ns budget from S and TRIM to the 40 outputs, the flow's resizer drove the trim lines with buf_12, buf_16 and clkbuf_16 cells: 83 cells of about 1,580 transistors, more than the filter's own, for lines that carry static levels; its device evaluation took most of each operating point. Fix: a 10 ns budget (the lines are static; a mode or trim change settles the filter in microseconds), so the slew rule alone sizes the drivers: buf_2 to buf_8, about 620 transistors; an ac run at tt_1v80_27 on the extraction went from 3.3 GB and 58 s to 1.7 GB and 53 s (signoff sim ac, 2026-12-23); the decode still settles in 0.85 / 1.45 / 0.65 ns at tt / ss / ff into the banks (blk_ctrl, 2026-12-23), setup slack 6.26 ns and hold slack 2.36 ns with the 5% derate (make ctrl).
+- **The trim bench's node match read 0.005% where the nodecap bench read 0.349% (tt_1v80_27, mode 3, the drawn pole).** Cause: to save three operating points it drove only the I path's node pairs and took the Q path's by the filter's I -> Q symmetry, which the drawn bank does not have (its Q nodes carry 20 to 36 fF a side per pole less than its I nodes). Fix: all six pairs driven, as the nodecap bench does.
