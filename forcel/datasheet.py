@@ -900,7 +900,10 @@ def trim_section(run: Run, trims: dict[str, Trim], png: Path) -> list[str]:
             "### Temperature table", "",
             f"A product constant: the SoC adds the offset of the {step:g} C band holding the die "
             f"temperature to each mode's code (clamped to {trim.CODES[0]} to {trim.CODES[-1]}), so fo "
-            f"holds over temperature with codes found once at {trim.TRIM_TEMP:g} C.", "",
+            f"holds over temperature with codes found once at {trim.TRIM_TEMP:g} C. The offsets below "
+            f"hold at code {trim.TABLE_CODE}; a part at code n takes them times "
+            f"({trim.STEP_K} + n) / ({trim.STEP_K + trim.TABLE_CODE}), rounded, since a step moves fo "
+            f"by a share that goes as 1/({trim.STEP_K} + n).", "",
             *_md(table), "",
             "Each mode's code held over supply and temperature at each process corner, with the "
             "table's offsets and without them:", "",

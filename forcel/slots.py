@@ -1,7 +1,7 @@
 """Slots for the ngspice runs that the command benches start beside signoff's own:
 each run holds one of SLOTS lock files while it lives, so that the benches' runs
-at every corner stay within the machine's memory (about 2.5 GB a whole-filter run
-on the extracted pole)."""
+at every corner stay within the machine's memory (about 1.7 GB a whole-filter run
+on the extracted pole; with signoff's seven, twelve at most)."""
 from __future__ import annotations
 
 import fcntl
@@ -11,7 +11,7 @@ import time
 from contextlib import contextmanager
 from pathlib import Path
 
-SLOTS = int(os.environ.get("FORCEL_NGSPICE_SLOTS", "4"))
+SLOTS = int(os.environ.get("FORCEL_NGSPICE_SLOTS", "5"))
 DIR = Path(os.environ.get("FORCEL_SLOTS_DIR", Path(tempfile.gettempdir()) / "forcel-ngspice-slots"))
 
 

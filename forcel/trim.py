@@ -23,6 +23,11 @@ TABLE = {
     50: (-1, -1, -1), 65: (-1, -1, -2), 80: (-2, -2, -2), 95: (-2, -3, -3), 110: (-3, -3, -4),
     125: (-4, -4, -5),
 }
+# the codes the table was designed at (tt), and the fixed part of the total in
+# steps: fo per step is 1.16% at code 27, 1.50% at 10 and 0.87% at 53 (mode 1,
+# the trim bench at tt, ss, ff, 2026-12-23), as 1/(49 + code)
+TABLE_CODE = 27
+STEP_K = 49
 TABLE_RUN = "make trim-table (the trim bench's table design) at tt_1v80_27 on the extracted pole, 2026-12-23"
 
 
@@ -35,8 +40,15 @@ def band(temp: float) -> int:
     return min(TABLE, key=lambda t: abs(t - temp))
 
 
+def offset(code: int, mode: int, temp: float) -> int:
+    """The table's offset for a part at `code`: a step moves fo by a share that goes
+    as 1/(STEP_K + code), so the offset set at TABLE_CODE scales by
+    (STEP_K + code) / (STEP_K + TABLE_CODE)."""
+    return round(TABLE[band(temp)][mode - 1] * (STEP_K + code) / (STEP_K + TABLE_CODE))
+
+
 def with_offset(code: int, mode: int, temp: float) -> int:
-    return min(max(code + TABLE[band(temp)][mode - 1], CODES[0]), CODES[-1])
+    return min(max(code + offset(code, mode, temp), CODES[0]), CODES[-1])
 
 
 def search(fo: Callable[[int], float], target: float) -> list[int]:

@@ -52,7 +52,9 @@ def test_modes_2_and_3_take_the_better_ratio_within_the_window():
 
 def test_table_bands_and_offsets_clamp():
     assert trim.band(-40) == -40 and trim.band(26) == 20 and trim.band(28) == 35 and trim.band(125) == 125
-    assert trim.with_offset(1, 1, -40) == min(1 + trim.TABLE[-40][0], 63)
+    assert trim.with_offset(trim.TABLE_CODE, 1, 125) == trim.TABLE_CODE + trim.TABLE[125][0]
+    # a low code takes fewer steps (each moves fo more), a high code more
+    assert abs(trim.offset(5, 3, 125)) < abs(trim.TABLE[125][2]) < abs(trim.offset(60, 3, 125))
     assert trim.with_offset(0, 3, 125) == 0
     assert trim.with_offset(63, 1, -40) == 63
 

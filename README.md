@@ -16,7 +16,7 @@ Every figure below comes from `make test` (`signoff run signoff/forcel_pole.toml
 
 **Which netlist.** The pole, `forcel_pole`, is drawn (`make layout`), and every filter bench simulates its C-only extraction through its `layout` key in `signoff/forcel.toml`; the other cells (`forcel_gm` outside the poles, `forcel_cmfb`, `forcel_bias`, and `forcel_ctrl` as the flow's gate netlist) run on their SPICE netlists, with estimated wiring between the poles. signoff's `values.csv` writes `schematic` in its `netlist` column for such a mixed run (it writes `layout` only when every cell is extracted), and the tables repeat it ("met on the schematic"); its notes name the cells simulated from their SPICE netlists. So every figure of the filter below ran on the extracted pole. On the schematic alone the noise reads 133.96 / 143.32 / 145.64 uVrms at tt / ss / ff (`signoff sim signoff/forcel.toml noise --schematic`, 2026-12-22, an earlier commit with the same cells).
 
-The drawn pole: SIGNOFF PASS. drc (the kit's KLayout deck and Magic's full rules), lvs and pex pass; 264.7 x 451.1 um (119,395 um2), 7,104 fF of wiring; its own row, Gx/G of the drawn pole, reads 1.1669 to 1.1676 (7/6 within 1%: 1.155 to 1.1783).
+The drawn pole, now with its six-bit trim arrays: SIGNOFF PASS. drc (the kit's KLayout deck and Magic's full rules), lvs and pex pass; 264.7 x 772.4 um (204,432 um2), 13,166 fF of wiring (make layout, 2026-12-23); its own row, Gx/G of the drawn pole, is in the table below.
 
 ![the drawn pole](doc/forcel_pole_layout.png)
 

@@ -283,7 +283,15 @@ Temperature. fo drifts about -5.3% at 125 C and +2.7% at -40 C against 27 C at
 every process corner (res_high_po's temperature coefficient; the fo_drift row
 reads -5.268 to +2.635%, signoff run `forcel` of 2026-12-22 23:29 UTC). The SoC
 adds a fixed table of code offsets, one row a 15 C band, a product constant set
-at tt (`TABLE` in `forcel/trimbench.py`).
+at tt (`TABLE` in `forcel/trim.py`, from `make trim-table`: the offset at each
+band centre that brings fo back to its value at the trim point). A step moves fo
+by a share that goes as 1/(49 + code), 1.16% at code 27, 1.50% at 10 and 0.87%
+at 53 (mode 1, the trim bench at tt, ss and ff), because the fixed part of the
+total is about 49 steps' worth of capacitance. So the table's offsets, set at
+code 27, are scaled by (49 + code)/76 for a part at another code, rounded: an
+ss part at code 10 takes -3 at 125 C where a tt part takes -4. With the offsets
+unscaled, the ss part read +2.81% at 125 C and 1.98 V against the 2.5% row
+(signoff sim trim, 2026-12-23).
 
 The trim bench (`forcel/trimbench.py`, bench `trim`) finds each mode's code by
 successive approximation over the six bits at 27 C and 1.8 V, then holds the
@@ -295,9 +303,10 @@ section.
 
 The whole-filter figures below are from signoff run `forcel` of 2026-12-22
 23:29 UTC (inputs of commit e6f571b, the drawn pole from its extraction, three
-corners; the README's results table), which ran before the trim array, the
-trim pins and the stand-in decode: the trimmed filter has not yet been through
-a whole run. Block-bench figures name their bench, corner and date.
+corners), which ran before the trim arrays and the trim decode. The figures of
+the filter as it is now, with the trim arrays drawn, are in the README's
+results table and the datasheet, which name their run. Block-bench figures
+name their bench, corner and date.
 
 | budget | value | measured | run |
 |---|---|---|---|
