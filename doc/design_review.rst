@@ -236,8 +236,9 @@ Review of the specification as built (BB1 to BB7)
        error, so the locked ``model_agreement`` row must fail) and
        ``bank_unit_size`` (``tests/faults/bank_unit_size.patch``: one trim
        unit drawn 2.4% short in a copy of the layout script; ``lvs`` must
-       fail). With ``no_startup`` and ``ctrl_decode``: four faults. See the
-       run named at the end of this section for what each caught.
+       fail). With ``no_startup`` and ``ctrl_decode``: four faults, all caught
+       (faults 3 of 3 in the filter's run, 1 of 1 in the pole's; .ci/run on a
+       clean clone of 060f388, 2026-12-23).
      - built
    * - BB2 no stability row; lock rows
      - the lock copied; ``blk_cmfb`` prints ``cm_phase_margin_deg`` for the
@@ -267,7 +268,7 @@ Review of the specification as built (BB1 to BB7)
        filter's nodecap stays as a check, own row
        ``model_node_cap_residual`` (at most 1%): 0.254% at tt (signoff sim
        model, tt_1v80_27, 2026-12-23)
-     - met at tt; three corners in the run below
+     - met: 0.254 / 0.278 / 0.322% at tt / ss / ff (.ci/run, 060f388)
    * - BB5 the project did not stand alone
      - ``doc/design.md``: the design in the project's own words; no file
        outside this one names the plan, an issue or a review code
@@ -296,28 +297,35 @@ Review of the plan for the trim of absolute fo (TR1 to TR6)
    * - TR1 range sized at the corners' own temperatures
      - six bits spanning 0.626 to 1.439 of the untrimmed MIM; row
        ``trim_codes`` (2 to 61) and the trim bench's codes and trimmed fo at
-       the three process corners (run below)
-     - see the run below
+       the three process corners: codes 27 / 10 / 52 to 53 at tt / ss / ff,
+       trimmed fo within -0.47 to +0.30% (.ci/run on a clean clone of
+       060f388, 2026-12-23)
+     - met
    * - TR2 five bits and modes rounded alone
      - six bits; ``forcel.trim.choose``: mode 1 the code nearer nominal,
        modes 2 and 3 the neighbour whose ratio to the trimmed fo1 is nearer
        its target within 1.5% (``tests/test_trim.py``); rows
-       ``trim_ratio_mode2`` and ``trim_ratio_mode3`` (within 1%)
-     - see the run below
+       ``trim_ratio_mode2`` and ``trim_ratio_mode3`` (within 1%): 1.4210 to
+       1.4268 and 2.8554 to 2.8615 (same run)
+     - met at three process corners (no part spread yet)
    * - TR3 one trim does not hold 2% hot
      - the temperature table of code offsets a 15 C band (``forcel.trim.TABLE``,
        from ``make trim-table`` at tt); rows ``trim_fo_temperature_table``
        (2.5%) and ``trim_fo_temperature_plain`` (8%) over -40 to 125 C at 1.62
-       and 1.98 V
-     - see the run below
+       and 1.98 V: -1.59 to +1.98% with the table, -5.73% worst without (same
+       run). The table in steps first overshot at ss (+2.81%); its offsets now
+       scale with the part's code (doc/failures.md)
+     - met
    * - TR4 A-part switch phase
      - A-part NMOS twice the Ron*C width; ``blk_bank``'s
        ``phase_deg_max`` at code 63 (0.163 / 0.181 / 0.174 degrees at tt / ss /
        ff, the lone bank, 2026-12-23)
      - met
    * - TR5 node match at low codes
-     - row ``trim_node_match`` (0.5%) at the codes the search finds
-     - see the run below
+     - row ``trim_node_match`` (0.5%) at the codes the search finds: 0.359 /
+       0.759 / 0.522% at tt / ss / ff, mode 3 (same run); node 2's MIM
+       matching capacitor and the drawn bank's I/Q asymmetry
+     - missed at ss and ff; in ``signoff/pending``
    * - TR6 transmission gates on the trim parts
      - a minimum PMOS beside every trim NMOS, driven from the decode's
        complement lines (TAB, TBB, TCB); the decode's bench checks all 256
