@@ -27,7 +27,7 @@ help:
 	@echo "make model CORNER=...   the behavioural model's fit at one corner, beside the transistors"
 	@echo "make trim CORNER=...    the trim codes at 27 C and 1.8 V, trimmed fo and ratios, the temperature table's worst error"
 	@echo "make trim-table   the temperature table's code offsets, designed at tt"
-	@echo "make ctrl     the mode decode: its RTL bench, its OpenROAD flow on sky130hd, its netlist checked (CTRL_WRITE=1 writes it)"
+	@echo "make ctrl     the mode and trim decode: its RTL bench, its OpenROAD flow on sky130hd, its netlist checked (CTRL_WRITE=1 writes it)"
 	@echo "make datasheet   doc/datasheet.md, its plots and the README's results table from the last make test"
 
 sim: layout
