@@ -14,44 +14,8 @@ venb enb 0 {vdd}
 eenbb enbb 0 vdd enb 1
 venc enc 0 {vdd}
 eencb encb 0 vdd enc 1
-* trim code 29 = 011101b (the untrimmed totals), gated as the decode gates it:
-* TA_k = T_k, TB_k = T_k and EN_B, TC_k = T_k and EN_C; complements VDD less the line
-vta0 ta0 0 {vdd}
-vta1 ta1 0 0
-vta2 ta2 0 {vdd}
-vta3 ta3 0 {vdd}
-vta4 ta4 0 {vdd}
-vta5 ta5 0 0
-btb0 tb0 0 v = v(ta0) * v(enb) / v(vdd)
-btb1 tb1 0 v = v(ta1) * v(enb) / v(vdd)
-btb2 tb2 0 v = v(ta2) * v(enb) / v(vdd)
-btb3 tb3 0 v = v(ta3) * v(enb) / v(vdd)
-btb4 tb4 0 v = v(ta4) * v(enb) / v(vdd)
-btb5 tb5 0 v = v(ta5) * v(enb) / v(vdd)
-btc0 tc0 0 v = v(ta0) * v(enc) / v(vdd)
-btc1 tc1 0 v = v(ta1) * v(enc) / v(vdd)
-btc2 tc2 0 v = v(ta2) * v(enc) / v(vdd)
-btc3 tc3 0 v = v(ta3) * v(enc) / v(vdd)
-btc4 tc4 0 v = v(ta4) * v(enc) / v(vdd)
-btc5 tc5 0 v = v(ta5) * v(enc) / v(vdd)
-btab0 tab0 0 v = v(vdd) - v(ta0)
-btab1 tab1 0 v = v(vdd) - v(ta1)
-btab2 tab2 0 v = v(vdd) - v(ta2)
-btab3 tab3 0 v = v(vdd) - v(ta3)
-btab4 tab4 0 v = v(vdd) - v(ta4)
-btab5 tab5 0 v = v(vdd) - v(ta5)
-btbb0 tbb0 0 v = v(vdd) - v(tb0)
-btbb1 tbb1 0 v = v(vdd) - v(tb1)
-btbb2 tbb2 0 v = v(vdd) - v(tb2)
-btbb3 tbb3 0 v = v(vdd) - v(tb3)
-btbb4 tbb4 0 v = v(vdd) - v(tb4)
-btbb5 tbb5 0 v = v(vdd) - v(tb5)
-btcb0 tcb0 0 v = v(vdd) - v(tc0)
-btcb1 tcb1 0 v = v(vdd) - v(tc1)
-btcb2 tcb2 0 v = v(vdd) - v(tc2)
-btcb3 tcb3 0 v = v(vdd) - v(tc3)
-btcb4 tcb4 0 v = v(vdd) - v(tc4)
-btcb5 tcb5 0 v = v(vdd) - v(tc5)
+* trim code 29, lines as the decode sets them
+.include benches/trim_lines.sp
 * inputs centred on VCM; AC: a unit differential on I, then on Q
 bcm cmsrc 0 v=v(vcm)
 vaip aip cmsrc dc 0 ac 0
