@@ -1,6 +1,7 @@
 * Forcel node-capacitance bench: each node pair's capacitance at each mode's fo
 .param sig_pk=0
 .include benches/harness.sp
+.include benches/nodeset.sp
 vdd vdd 0 {vdd}
 es1 s1 0 vdd 0 1
 es2 s2 0 vdd 0 1
@@ -29,6 +30,7 @@ ilb lbn lbp dc 0 ac 1
 .control
 set num_threads=1
 op
+rusage totiter > opiter.txt
 write op.raw i(vdd) vcm xf.xbias.sr0 rlu xf.i1p xf.i1n xf.q1p xf.q1n xf.i2p xf.i2n xf.q2p xf.q2n outip outin outqp outqn
 * modes 1, 2, 3 at nominal fo
 foreach m 1 2 3
@@ -50,6 +52,7 @@ foreach m 1 2 3
   foreach d id1i id1q id2i id2q id3i id3q
     alter $d acmag = 1
     ac lin 1 $fm $fm
+    rusage totiter >> opiter.txt
     write nodecap_m{$m}_{$d}.raw xf.i1p xf.i1n xf.q1p xf.q1n xf.i2p xf.i2n xf.q2p xf.q2n outip outin outqp outqn lbp lbn
     alter $d acmag = 0
   end

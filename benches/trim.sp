@@ -1,6 +1,7 @@
 * Forcel trim bench deck: the filter at one code, driven by forcel.trimbench
 .param sig_pk=0
 .include benches/harness.sp
+.include benches/nodeset.sp
 vdd vdd 0 {vdd}
 es1 s1 0 vdd 0 1
 es2 s2 0 vdd 0 1

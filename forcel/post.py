@@ -95,6 +95,56 @@ def check_operating_point(plot: raw.Plot, index: int = -1, label: str = "") -> s
             f"worst node common mode {worst * 1e3:.2f} mV off VCM")
 
 
+# Newton iterations of each operating point: the deck appends ngspice's
+# `rusage totiter` (and after a transient `rusage traniter`) to this file
+OPITER_FILE = "opiter.txt"
+
+
+def op_iterations(d: Path) -> list[int]:
+    """The Newton iterations of each operating point of the run, in order, from
+    the cumulative totals in OPITER_FILE; a transient's own steps (its
+    'Transient iterations' line) are taken off its count."""
+    path = d / OPITER_FILE
+    if not path.is_file():
+        raise CheckError(f"{path} is missing: the deck wrote no operating-point iteration counts")
+    counts, prev_total, prev_tran = [], 0, 0
+    for ln in path.read_text().splitlines():
+        if not ln.strip():
+            continue
+        key, _, val = ln.partition("=")
+        try:
+            n = int(val.strip())
+        except ValueError:
+            raise CheckError(f"{path}: unread line {ln!r}") from None
+        if key.strip() == "Total iterations":
+            counts.append(n - prev_total)
+            prev_total = n
+        elif key.strip() == "Transient iterations" and counts:
+            counts[-1] -= n - prev_tran
+            prev_tran = n
+        else:
+            raise CheckError(f"{path}: unread line {ln!r}")
+    if not counts or min(counts) <= 0:
+        raise CheckError(f"{path}: no operating point counted ({counts})")
+    return counts
+
+
+def op_iteration_lines(d: Path) -> list[str]:
+    n = op_iterations(d)
+    return [f"operating points: {len(n)}, Newton iterations {' '.join(map(str, n))}",
+            f"op_iterations_max = {max(n)}"]
+
+
+def peak_size_mb(d: Path, log: str = "run.log") -> float:
+    """ngspice's peak program size in MB, from `rusage all` in the run's log."""
+    path = d / log
+    text = path.read_text(errors="replace") if path.is_file() else ""
+    for ln in text.splitlines():
+        if ln.startswith("Maximum ngspice program size"):
+            return float(ln.split("=")[1].split()[0])
+    raise CheckError(f"{path} has no 'Maximum ngspice program size' line (rusage all)")
+
+
 def _sequences(d: Path, stem: str) -> response.Sequences:
     a = raw.read_one(d / f"{stem}_a.raw")
     b = raw.read_one(d / f"{stem}_b.raw")
@@ -131,6 +181,8 @@ def all_mode_figures(d: Path, stem: str) -> dict:
 
 def post_ac(d: Path) -> list[str]:
     lines = [check_operating_point(raw.read_one(d / "op.raw"))]
+    lines += op_iteration_lines(d)
+    lines.append(f"ngspice_peak_mb = {peak_size_mb(d):.0f}")
     figs = all_mode_figures(d, "ac")
     for m, (fo, fc, irr) in figs.items():
         lines.append(f"mode {m}:")
@@ -156,6 +208,7 @@ def post_drift(d: Path, temp: float, vdd: float) -> list[str]:
     rf = raw.read_one(d / "drift_r_op.raw")
     lines = [check_operating_point(st, label="corner state"),
              check_operating_point(rf, label="27 C, 1.8 V")]
+    lines += op_iteration_lines(d)
     vs, vr = float(_vec(st, "vdd")[-1]), float(_vec(rf, "vdd")[-1])
     if abs(vs - vdd) > 1e-3 or abs(vr - 1.8) > 1e-3:
         raise CheckError(f"supply read-back {vs:.4f} V and {vr:.4f} V, "
@@ -304,6 +357,7 @@ def thd_output(d: Path, side: str) -> tuple[np.ndarray, np.ndarray]:
 
 def post_thd(d: Path) -> list[str]:
     lines = [check_operating_point(raw.read_one(d / "op.raw"), label="idle, before the tone")]
+    lines += op_iteration_lines(d)
     for side in OUTPUTS:
         lines.append(f"output {side}:")
         lines.append(f"thd_dbc = {thd_dbc(*thd_output(d, side), FO_NOMINAL_HZ[1]):.3f}")
@@ -326,6 +380,7 @@ def input_noise(d: Path) -> tuple[np.ndarray, np.ndarray, float]:
 
 def post_noise(d: Path) -> list[str]:
     lines = [check_operating_point(raw.read_one(d / "op.raw"))]
+    lines += op_iteration_lines(d)
     lines.append(f"vn_in_uvrms = {input_noise(d)[2] * 1e6:.3f}")
     return lines
 
@@ -371,6 +426,7 @@ def filter_node_caps(d: Path, m: int) -> np.ndarray:
 
 def post_nodecap(d: Path) -> list[str]:
     lines = [check_operating_point(raw.read_one(d / "op.raw"))]
+    lines += op_iteration_lines(d)
     per_pole, bank = {}, {}
     for m in MODES:
         w = 2 * np.pi * FO_NOMINAL_HZ[m]
