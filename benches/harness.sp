@@ -5,12 +5,15 @@ xf inip inin inqp inqn outip outin outqp outqn s1 s2
 + trim5 trim4 trim3 trim2 trim1 trim0 vcm vdd 0 forcel
 * ---- trim code, 29 untrimmed
 .param trim=29
-et0 trim0 0 vdd 0 {floor(trim/1)-2*floor(trim/2)}
-et1 trim1 0 vdd 0 {floor(trim/2)-2*floor(trim/4)}
-et2 trim2 0 vdd 0 {floor(trim/4)-2*floor(trim/8)}
-et3 trim3 0 vdd 0 {floor(trim/8)-2*floor(trim/16)}
-et4 trim4 0 vdd 0 {floor(trim/16)-2*floor(trim/32)}
-et5 trim5 0 vdd 0 {floor(trim/32)-2*floor(trim/64)}
+.param bit0={floor(trim/1)-2*floor(trim/2)} bit1={floor(trim/2)-2*floor(trim/4)}
+.param bit2={floor(trim/4)-2*floor(trim/8)} bit3={floor(trim/8)-2*floor(trim/16)}
+.param bit4={floor(trim/16)-2*floor(trim/32)} bit5={floor(trim/32)-2*floor(trim/64)}
+et0 trim0 0 vdd 0 {bit0}
+et1 trim1 0 vdd 0 {bit1}
+et2 trim2 0 vdd 0 {bit2}
+et3 trim3 0 vdd 0 {bit3}
+et4 trim4 0 vdd 0 {bit4}
+et5 trim5 0 vdd 0 {bit5}
 * ---- quadrature sources on VCM
 bcm cmsrc 0 v=v(vcm)
 vip sip cmsrc dc 0 ac 0.5 sin(0 {sig_pk} 1.75meg 0 0 0)
