@@ -10,7 +10,6 @@ from __future__ import annotations
 import json
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -19,10 +18,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model, post, raw, response, slots, trim
-
-ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "benches"
+from . import model, post, raw, response, trim
+from .benchrun import (BENCHES, ROOT, BenchError, git_commit, op_iterations_line, run_deck, run_env,
+                       say, search_codes, subckts)
 
 # each mode's nominal fo, at which the decks read capacitance (post.FO_NOMINAL_HZ)
 FO = post.FO_NOMINAL_HZ
@@ -38,14 +36,6 @@ A3_SPAN_V = 0.1
 NOISE_FIT_HZ = (1e4, 3.25e6)
 # the excess delay is fitted from the phase of G over the modes' bands
 TAU_FIT_HZ = (1e6, 10e6)
-
-
-class BenchError(RuntimeError):
-    """A simulation failed or gave no usable result: no figure is printed."""
-
-
-def say(*a):
-    print(*a, file=sys.stderr)
 
 
 # ---- bench fixtures: known I/Q errors, the same element in the deck and in the model
@@ -72,95 +62,15 @@ FIXTURES = (
 )
 
 
-# ---- decks
-def subckts(netlist: Path) -> set[str]:
-    """The subcircuits a netlist defines, lower case."""
-    return {m.group(1).lower() for m in re.finditer(r"(?im)^\s*\.subckt\s+(\S+)", netlist.read_text())}
-
-
-def _inline(path: Path, cells: set[str], seen=()) -> list[str]:
-    """The deck's lines with each `.include` of a project file put in place (paths
-    from the project's root), and, as signoff does with its own decks, the deck's
-    own copy of a cell that the run's netlist holds (spice/CELL.spice) dropped."""
-    out = []
-    for line in path.read_text().splitlines():
-        m = re.match(r"\s*\.include\s+(\S+)", line, re.I)
-        if m and not Path(m.group(1)).is_absolute():
-            inc = ROOT / m.group(1)
-            if inc.parent == ROOT / "spice" and inc.stem.lower() in cells:
-                out.append(f"* ---- {m.group(1)}: the run's netlist holds {inc.stem}")
-                continue
-            if inc in seen:
-                raise BenchError(f"{path}: {inc} includes itself")
-            out += [f"* ---- {m.group(1)}"] + _inline(inc, cells, seen + (inc,))
-        else:
-            out.append(line)
-    return out
-
-
-def header_text(header: Path, mismatch_seed: int | None = None) -> str:
-    """The run's header; with a seed, the kit's mismatch switched on and that seed."""
-    text = header.read_text()
-    if mismatch_seed is None:
-        return text
-    text, n1 = re.subn(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", ".param MC_MM_SWITCH=1", text)
-    text, n2 = re.subn(r"(?im)^\.option\s+seed\s*=\s*\S*\s*$", f".option seed={mismatch_seed}", text)
-    if n1 != 1 or n2 != 1:
-        raise BenchError("the header has no single MC_MM_SWITCH=0 and seed line to set mismatch on")
-    return text
-
-
-def write_deck(deck: Path, folder: Path, env: dict, params: dict | None = None,
-               mismatch_seed: int | None = None) -> Path:
-    folder.mkdir(parents=True, exist_ok=True)
-    lines = [f"* model bench: {deck.relative_to(ROOT)}"
-             + (f", mismatch seed {mismatch_seed}" if mismatch_seed is not None else "")]
-    lines += header_text(env["header"], mismatch_seed).splitlines()
-    lines.append(f".include {env['netlist']}")
-    body = _inline(deck, subckts(env["netlist"]))[1:]     # its title line is replaced by ours
-    # a fixture's value in place of the deck's own default (.param NAME=0)
-    for k, v in (params or {}).items():
-        hits = [i for i, ln in enumerate(body) if re.match(r"(?i)\s*\.param\b.*\b" + k + r"=0\b", ln)]
-        if len(hits) != 1:
-            raise BenchError(f"{deck.name}: no single default .param {k}=0 to set")
-        body[hits[0]] = re.sub(r"\b" + k + r"=0\b", f"{k}={v:.6g}", body[hits[0]])
-    lines += body
-    out = folder / "run.sp"
-    out.write_text("\n".join(lines) + "\n")
-    return out
-
-
-def run_deck(deck: Path, folder: Path, env: dict, params: dict | None = None,
-             mismatch_seed: int | None = None, expect=()) -> Path:
-    """Write and run one deck in its own folder; raise unless ngspice ran clean and
-    wrote every file in expect."""
-    sp = write_deck(deck, folder, env, params, mismatch_seed)
-    for f in expect:
-        (folder / f).unlink(missing_ok=True)
-    with slots.slot():
-        r = subprocess.run(["ngspice", "-b", sp.name, "-o", "run.log"], cwd=folder,
-                           stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
-                           stderr=subprocess.PIPE, text=True)
-    log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
-    bad = [ln for ln in log.splitlines() if re.search(r"\berror\b|fatal|aborted|not found", ln, re.I)
-           and "no error" not in ln.lower()]
-    if r.returncode != 0 or bad:
-        raise BenchError(f"{folder.name}: ngspice exit {r.returncode}: "
-                         + "; ".join((bad or [r.stderr.strip()])[:3]))
-    missing = [f for f in expect if not (folder / f).exists()]
-    if missing:
-        raise BenchError(f"{folder.name}: ngspice wrote no {', '.join(missing)}")
-    return folder
-
-
 # ---- the top's own node elements, read from the netlists' text
 # the filter's node sides, model.NODES order (I1P ... OUTQN)
 NODE_NAMES = model.NODES
 # the top's elements the model counts on its nodes: a wire load on every node side,
-# a MIM trim on each side of nodes 2 and 3, one CMFB on each node pair
+# an equaliser on each side of nodes 2 and 3, one CMFB on each node pair
 EXPECT_WIRE = (1, 2, 3)
-EXPECT_TRIM = (2, 3)
-MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+EXPECT_EQUALISER = (2, 3)
+# an equaliser's other pins: the top's supplies and lines, as its lone deck makes them
+EQUALISER_NETS = {"VDD": "vdd", "VSS": "0", "VCM": "vcm", "VBN": "vbn", "VBC": "vbc", "VBP": "vbp"}
 # the project's cells: their capacitance is the cells', banks' and CMFB's own fit
 MODELLED_CELLS = ("forcel_pole", "forcel_gm", "forcel_gmx", "forcel_cmfb", "forcel_bias", "forcel_ctrl")
 _SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
@@ -212,24 +122,43 @@ def _element(t: list[str]) -> tuple[list[str], str, dict]:
     return [n.upper() for n in pos[:-1]], pos[-1].lower(), par
 
 
+@dataclass(frozen=True)
+class Equaliser:
+    """One kind of node equaliser: a subcircuit or kit device on one filter node
+    (NODE) and the top's supplies and lines, with its parameters; each kind is read
+    alone at the run's corner (benches/model/equaliser.sp)."""
+    sub: str
+    pins: tuple
+    params: tuple
+
+    def line(self) -> str:
+        """Its instance in the lone deck: the filter node is `node`."""
+        nets = ["node" if p == "NODE" else EQUALISER_NETS[p] for p in self.pins]
+        return " ".join(["xeq", *nets, self.sub, *(f"{k}={v}" for k, v in self.params)])
+
+    def job(self) -> str:
+        return "eq_" + re.sub(r"[^a-z0-9]+", "_", "_".join([self.sub.removeprefix("sky130_fd_pr__"),
+                                                            *(f"{k}{v}" for k, v in self.params)]))
+
+
 @dataclass
 class TopLoads:
     """The top's own elements on each node side (model.NODES names): wire loads (F),
-    MIM trims (name, w, l in um) and the CMFBs that sense the side."""
+    equalisers (instance name, Equaliser) and the CMFBs that sense the side."""
     wire: dict
-    mims: dict
+    equalisers: dict
     cmfb: dict
 
-    def sizes(self) -> list[tuple[float, float]]:
-        return sorted({(w, l) for v in self.mims.values() for _, w, l in v})
+    def kinds(self) -> list[Equaliser]:
+        return sorted({e for v in self.equalisers.values() for _, e in v}, key=lambda e: e.job())
 
-    def per_node(self, mim_c: dict) -> tuple[float, float, float]:
-        """Wire loads and trims a side, nodes 1, 2, 3, with each MIM size's
-        capacitance from mim_c[(w, l)]; the four sides of a node must agree."""
+    def per_node(self, eq_c: dict) -> tuple[float, float, float]:
+        """Wire loads and equalisers a side, nodes 1, 2, 3, with each kind's
+        capacitance from eq_c[Equaliser]; the four sides of a node must agree."""
         out = []
         for k in (1, 2, 3):
             sides = [n for i, n in enumerate(NODE_NAMES) if (i % 6) // 2 == k - 1]
-            c = [self.wire[n] + sum(mim_c[(w, l)] for _, w, l in self.mims[n]) for n in sides]
+            c = [self.wire[n] + sum(eq_c[e] for _, e in self.equalisers[n]) for n in sides]
             if max(c) - min(c) > 1e-6 * max(c):
                 raise BenchError(f"node {k}'s sides carry unequal elements ("
                                  + ", ".join(f"{n} {x * 1e15:.3f} fF" for n, x in zip(sides, c))
@@ -239,12 +168,12 @@ class TopLoads:
 
 
 def top_loads(text: str, top: str = "forcel") -> TopLoads:
-    """The capacitors and MIMs the top puts on each filter node (to VSS), and its
+    """The capacitors and equalisers the top puts on each filter node, and its
     CMFBs; BenchError for an element the model cannot place or an expected one missing."""
     nodes = set(NODE_NAMES)
     wire = {n: 0.0 for n in NODE_NAMES}
     n_wire = {n: 0 for n in NODE_NAMES}
-    mims = {n: [] for n in NODE_NAMES}
+    eqs = {n: [] for n in NODE_NAMES}
     cmfb = {n: 0 for n in NODE_NAMES}
     for t in subckt_body(text, top):
         name, kind = t[0], t[0][0].lower()
@@ -269,29 +198,28 @@ def top_loads(text: str, top: str = "forcel") -> TopLoads:
                     cmfb[n] = cmfb.get(n, 0) + 1
             elif sub in MODELLED_CELLS:
                 pass
-            elif sub.startswith("sky130_fd_pr__cap_mim"):
-                if sub != MIM_MODEL or len(pins) != 2 or pins[1] != "VSS" or pins[0] not in nodes:
-                    raise BenchError(f"{top}: {name} ({sub} on {' '.join(pins)}): the model bench reads "
-                                     f"{MIM_MODEL} from a filter node to VSS only")
-                extra = set(par) - {"w", "l"}
-                if extra or not {"w", "l"} <= set(par):
-                    raise BenchError(f"{top}: {name} has parameters {sorted(par)}: the MIM deck takes w and l")
-                mims[pins[0]].append((name, spice_value(par["w"]), spice_value(par["l"])))
             else:
-                raise BenchError(f"{top}: {name} ({sub}) on {', '.join(on)} is not in the model")
+                # an equaliser: one filter node, the rest supplies and lines
+                other = [p for p in pins if p not in nodes and p not in EQUALISER_NETS]
+                if len(set(on)) != 1 or other:
+                    raise BenchError(f"{top}: {name} ({sub} on {' '.join(pins)}): the model reads an "
+                                     "element on one filter node and the top's " + ", ".join(EQUALISER_NETS)
+                                     + " only")
+                roles = tuple("NODE" if p in nodes else p for p in pins)
+                eqs[on[0]].append((name, Equaliser(sub, roles, tuple(sorted(par.items())))))
             continue
         if any(x.upper() in nodes for x in t[1:3]):
             raise BenchError(f"{top}: {name} on a filter node is not in the model")
     missing = [f"a wire load on {n}" for i, n in enumerate(NODE_NAMES)
                if (i % 6) // 2 + 1 in EXPECT_WIRE and not n_wire[n]]
-    missing += [f"a MIM trim on {n}" for i, n in enumerate(NODE_NAMES)
-                if (i % 6) // 2 + 1 in EXPECT_TRIM and not mims[n]]
+    missing += [f"an equaliser on {n}" for i, n in enumerate(NODE_NAMES)
+                if (i % 6) // 2 + 1 in EXPECT_EQUALISER and not eqs[n]]
     if missing:
         raise BenchError(f"{top}: the model expects " + ", ".join(missing))
     bad = {n: c for n, c in cmfb.items() if c != 1}
     if bad:
         raise BenchError(f"{top}: the model expects one CMFB on each node side, not {bad}")
-    return TopLoads(wire, mims, cmfb)
+    return TopLoads(wire, eqs, cmfb)
 
 
 def next_stage(text: str) -> dict:
@@ -373,13 +301,18 @@ def fit_pole_inputs(d: Path) -> dict:
     return {"XGI": c[0], "XGQ": c[1]}
 
 
-def fit_mim(d: Path) -> float:
-    """One MIM trim's capacitance, the kit's model at the run's corner."""
-    pl = raw.read_one(d / "mim.raw")
+def fit_equaliser(d: Path) -> float:
+    """One equaliser's capacitance, Im(Y)/w of its node at VCM, at the run's corner."""
+    op = raw.read_one(d / "eq_op.raw")
+    off = abs(float(post._vec(op, "node")[-1]) - float(post._vec(op, "vcm")[-1]))
+    if off > 1e-6:
+        raise BenchError(f"{d.name}: the node sits {off * 1e3:.3f} mV off VCM")
+    pl = raw.read_one(d / "eq.raw")
     w = 2 * np.pi * float(np.real(pl.scale)[0])
-    c = float(-np.imag(_cplx(pl, "i(vt)")[0]) / w)
+    y = -_cplx(pl, "i(vt)")[0]
+    c = float(np.imag(y) / w)
     if not c > 0:
-        raise BenchError(f"{d.name}: the MIM reads {c:g} F")
+        raise BenchError(f"{d.name}: the equaliser reads {c:g} F")
     return c
 
 
@@ -453,19 +386,35 @@ def fit_cells(d: Path, c_cmfb: float) -> dict:
     return out
 
 
-def fit_pole_and_bank(pole_dir: Path, bank_dir: Path, cells: dict, c_cmfb: float) -> tuple[dict, float, dict]:
-    """The bank's fields from the drawn pole's node capacitance in each mode, less
-    the pole's own cells (forcel_gm's output, forcel_gmx's output and input) and
-    the bench's CMFB on the pair, and the switches' on-resistance from the lone
-    bank; and the CMFB's conductance. The drawn pole's own wiring stays in ca."""
+def pole_node_caps(pole_dir: Path) -> dict:
+    """The drawn pole's node capacitance a side in each mode (the pole bench's Z
+    matrix inverted, Im(Y)/w at each mode's fo), after its operating-point check."""
     op = raw.read_one(pole_dir / "pole_op.raw")
     cm = post.common_mode_errors(op, pairs=post.POLE_PAIRS)
     if max(abs(e) for e in cm.values()) > post.CM_TOL_V:
-        raise BenchError(f"the pole's operating point is wrong: common mode off VCM by {cm}")
+        raise BenchError(f"{pole_dir.name}: the pole's operating point is wrong: common mode off VCM by {cm}")
     node = {}
     for m in post.MODES:
         z = post.z_matrix(pole_dir, f"pole_m{m}", ("idi", "idq"), post.POLE_PAIRS, FO[m])
         node[m] = float(np.mean(post.node_capacitances(z, 2 * np.pi * FO[m])))
+    return node
+
+
+def shares(node: dict) -> tuple[float, float, float]:
+    """A pole node's modes split into the bank's shares: the mode-3 node, what
+    EN_B adds, what EN_C adds."""
+    return node[3], node[2] - node[3], node[1] - node[2]
+
+
+def fit_pole_and_bank(pole_dirs: dict, bank_dir: Path, cells: dict, c_cmfb: float) -> tuple[dict, float, dict]:
+    """The bank's fields from the drawn pole's node capacitance in each mode, less
+    the pole's own cells (forcel_gm's output, forcel_gmx's output and input) and
+    the bench's CMFB on the pair; each share's step a code from the drawn pole at
+    codes 0 and 63 (its parts with their bottom-plate wiring); the switches'
+    on-resistance from the lone bank; and the CMFB's conductance. The drawn pole's
+    own wiring stays in ca. pole_dirs: the pole bench's run at each code."""
+    node_at = {c: pole_node_caps(d) for c, d in pole_dirs.items()}
+    node = node_at[trim.UNTRIMMED]
     cells_c = cells["gm"]["cout"] + cells["gmx"]["cout"] + cells["gmx"]["cin"] + c_cmfb
     # switch resistance: the increment each enable adds, Y = jwC/(1 + jwCR)
     w1 = 2 * np.pi * FO[1]
@@ -480,27 +429,28 @@ def fit_pole_and_bank(pole_dir: Path, bank_dir: Path, cells: dict, c_cmfb: float
         raise BenchError(f"the bank's switches read {rb:g} and {rc:g} Ohm")
     # the bank in the model: ca the mode-3 part (the switched capacitors' off-state
     # share included, so cb_off = cc_off = 0), cb and cc what each enable adds
-    b = {m: node[m] - cells_c for m in post.MODES}
-    ca = b[3]
-    cb = (b[2] - ca)
-    cc = (b[1] - b[2])
+    ca, cb, cc = shares(node)
+    ca -= cells_c
     # the on-resistance lowers Im(Y)/w by 1/(1 + (wCR)^2): undo it (a few ppm)
     cb *= 1 + (2 * np.pi * FO[2] * cb * rb) ** 2
     cc *= 1 + (w1 * cc * rc) ** 2
-    # the trim array: each share's mean step a code, from codes 0 and 63
-    cs = {}
-    for c in (0, 63):
-        for st in ("00", "10", "11"):
-            pl = raw.read_one(bank_dir / f"bank_{st}_c{c}.raw")
-            cs[st, c] = float(np.imag(np.mean([-_cplx(pl, "i(vtp)")[0], -_cplx(pl, "i(vtn)")[0]]))) / w1
-    steps = {k: (d(63) - d(0)) / 63 for k, d in (
-        ("dca", lambda c: cs["00", c]), ("dcb", lambda c: cs["10", c] - cs["00", c]),
-        ("dcc", lambda c: cs["11", c] - cs["10", c]))}
+    # the trim array: each share's mean step a code, from the drawn pole at codes 0
+    # and 63 (the cells and the CMFB cancel)
+    lo, hi = (shares(node_at[c]) for c in POLE_CODES)
+    span = POLE_CODES[1] - POLE_CODES[0]
+    steps = {k: (h - l) / span for k, l, h in zip(("dca", "dcb", "dcc"), lo, hi)}
     if not all(v > 0 for v in steps.values()):
-        raise BenchError(f"the trim array's steps read {steps}")
+        raise BenchError(f"the drawn pole's trim steps read {steps}")
+    # code 29 against the line through codes 0 and 63: how far the array is from linear
+    mid = shares(node)
+    bow = [m - (l + (trim.UNTRIMMED - POLE_CODES[0]) * s) for m, l, s in zip(mid, lo, steps.values())]
+    say("model bench: the drawn pole's trim steps a code, fF a side: "
+        + ", ".join(f"{k} {v * 1e15:.3f}" for k, v in steps.items())
+        + "; code 29 off the line through codes 0 and 63 by "
+        + ", ".join(f"{b / s:+.3f}" for b, s in zip(bow, steps.values())) + " steps (ca, cb, cc)")
     bank = dict(ca=ca, cb=cb, cc=cc, rb=rb, rc=rc, cb_off=0.0, cc_off=0.0, **steps, code=trim.UNTRIMMED)
     # the CMFB: common-mode current into both sides of the I pair over its common mode
-    pl = raw.read_one(pole_dir / "pole_cm.raw")
+    pl = raw.read_one(pole_dirs[trim.UNTRIMMED] / "pole_cm.raw")
     vcm_ac = (post._vec_c(pl, "oip")[0] + post._vec_c(pl, "oin")[0]) / 2
     g_cm = float(np.real(1 / vcm_ac))
     say("model bench: pole node a side, pF: " + ", ".join(f"mode {m} {node[m] * 1e12:.4f}" for m in node)
@@ -585,18 +535,19 @@ def model_node_caps(params: model.Params, mode: int) -> np.ndarray:
     return post.node_capacitances(z, 2 * np.pi * f)
 
 
-def fixed_caps(cells: dict, c_cmfb: float, loads: TopLoads, mim_c: dict, stage: dict) -> tuple[tuple, dict]:
+def fixed_caps(cells: dict, c_cmfb: float, loads: TopLoads, eq_c: dict, stage: dict) -> tuple[tuple, dict]:
     """Each node's fixed capacitance a side, nodes 1, 2, 3, from its parts (F):
-    cmfb, the CMFB's sensed input (cmfb.sp), one CMFB a node pair; wire and trim,
-    the top's CW* and its MIMs XTR* (spice/forcel.spice), each MIM size the kit's
-    model at the run's corner (mim.sp); on node 3 the next stage, forcel_gm's cin
-    (cells.sp) and the harness's own capacitors (benches/harness.sp). Not here: the
-    model's cells' cin and cout, the drawn pole's node wiring, held in the bank's ca,
-    and its input wiring, held in its input cells' cin (polein.sp)."""
-    wire_only = loads.per_node({k: 0.0 for k in loads.sizes()})
-    with_trim = loads.per_node(mim_c)
+    cmfb, the CMFB's sensed input (cmfb.sp), one CMFB a node pair; wire and
+    equaliser, the top's capacitors and its node equalisers (spice/forcel.spice),
+    each equaliser read alone at the run's corner (equaliser.sp); on node 3 the
+    next stage, forcel_gm's cin (cells.sp) and the harness's own capacitors
+    (benches/harness.sp). Not here: the model's cells' cin and cout, the drawn
+    pole's node wiring, held in the bank's ca, and its input wiring, held in its
+    input cells' cin (polein.sp)."""
+    wire_only = loads.per_node({k: 0.0 for k in loads.kinds()})
+    with_eq = loads.per_node(eq_c)
     parts = {"cmfb": [c_cmfb] * 3, "wire": list(wire_only),
-             "trim": [t - w for t, w in zip(with_trim, wire_only)],
+             "equaliser": [t - w for t, w in zip(with_eq, wire_only)],
              "next_stage": [0.0, 0.0, stage["gm_inputs"] * cells["gm"]["cin"] + stage["c"]]}
     fixed = tuple(float(sum(parts[k][i] for k in parts)) for i in range(3))
     return fixed, parts
@@ -613,19 +564,6 @@ def node_cap_check(params: model.Params, measured: dict) -> tuple[float, tuple]:
 
 
 # ---- the run
-def _env() -> dict:
-    need = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
-    missing = [k for k in need if not os.environ.get(k)]
-    if missing:
-        raise BenchError("not run under signoff: " + ", ".join(missing) + " unset")
-    env = {"header": Path(os.environ["SIGNOFF_HEADER"]), "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-           "dir": Path(os.environ["SIGNOFF_DIR"]), "corner": os.environ["SIGNOFF_CORNER"]}
-    for k in ("header", "netlist"):
-        if not env[k].is_file():
-            raise BenchError(f"{env[k]} is missing")
-    return env
-
-
 def pole_netlist_kind(netlist: Path) -> str:
     """Whether the run's forcel_pole is the schematic (it instantiates the project's
     cells) or a flat extraction (only kit devices)."""
@@ -643,23 +581,28 @@ def pole_netlist_kind(netlist: Path) -> str:
     return "schematic" if hier else "extracted (flat)"
 
 
-def _git_commit() -> str:
-    try:
-        r = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-        d = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True)
-        return r.stdout.strip() + (" with uncommitted changes" if d.stdout.strip() else "")
-    except OSError:
-        return "unknown (no git)"
+# the drawn pole's trim codes beside code 29: each share's step a code
+POLE_CODES = (0, 63)
+POLE_RAWS = ["pole_op.raw", "pole_cm.raw"] + [f"pole_m{m}_{x}.raw" for m in post.MODES for x in ("idi", "idq", "a", "b")]
+# the whole-filter runs: each records its operating points' Newton iterations
+FILTER_JOBS = ("ac", "nodecap", "noise", "thd")
 
 
-def mim_job(w: float, l: float) -> str:
-    return f"mim_{w:g}x{l:g}"
+def equaliser_extra(eq: Equaliser, netlist: Path) -> list[str]:
+    """The lone deck's lines for one equaliser: its cell's file unless the run's
+    netlist holds it (a kit device comes with the models), then its instance."""
+    inc = []
+    if not eq.sub.startswith("sky130_") and eq.sub not in subckts(netlist):
+        src = ROOT / "spice" / f"{eq.sub}.spice"
+        if not src.is_file():
+            raise BenchError(f"no netlist defines the equaliser {eq.sub}")
+        inc = [f".include {src}"]
+    return inc + [eq.line()]
 
 
-def simulate_all(env: dict, mim_sizes=()) -> dict:
-    """Every deck of the run, two at a time; returns each run's folder. mim_sizes:
-    the top's MIM trims, (w, l) in um, one lone-MIM run each."""
+def simulate_all(env: dict, equalisers=()) -> dict:
+    """Every deck of the run, two at a time; returns each run's folder. equalisers:
+    the top's node equalisers, one lone run each kind."""
     d = env["dir"]
     jobs = {
         "cmfb": (BENCHES / "model/cmfb.sp", {}, None, ["cmfb_op.raw", "cmfb_y.raw"]),
@@ -667,30 +610,42 @@ def simulate_all(env: dict, mim_sizes=()) -> dict:
         "cells": (BENCHES / "model/cells.sp", {}, None,
                   ["cells_g.raw", "cells_yout.raw", "cells_yin.raw", "cells_noise_gm.raw",
                    "cells_noise_gmx.raw", "cells_dc_gm.raw", "cells_dc_gmx.raw"]),
-        "pole": (BENCHES / "pole.sp", {}, None,
-                 ["pole_op.raw", "pole_cm.raw"]
-                 + [f"pole_m{m}_{x}.raw" for m in post.MODES for x in ("idi", "idq", "a", "b")]),
-        "bank": (BENCHES / "model/bank.sp", {}, None, [f"bank_{s}.raw" for s in ("00", "10", "11", "01")]
-                 + [f"bank_{s}_c{c}.raw" for s in ("00", "10", "11") for c in (0, 63)]),
-        "ac": (BENCHES / "ac.sp", {}, None, ["op.raw"] + [f"ac_m{m}_{x}.raw" for m in post.MODES for x in "ab"]),
+        "pole": (BENCHES / "pole.sp", {}, None, POLE_RAWS),
+        "bank": (BENCHES / "model/bank.sp", {}, None, [f"bank_{s}.raw" for s in ("00", "10", "11", "01")]),
+        "ac": (BENCHES / "ac.sp", {}, None,
+               ["op.raw", post.OPITER_FILE] + [f"ac_m{m}_{x}.raw" for m in post.MODES for x in "ab"]),
         "nodecap": (BENCHES / "nodecap.sp", {}, None,
-                    ["op.raw"] + [f"nodecap_m{m}_{x}.raw" for m in post.MODES for x in post.NODECAP_DRIVES]),
-        "noise": (BENCHES / "noise.sp", {}, None, ["op.raw", "noise.raw", "noise_h_a.raw", "noise_h_b.raw"]),
-        "thd": (BENCHES / "thd.sp", {}, None, ["op.raw", "thd.raw"]),
+                    ["op.raw", post.OPITER_FILE]
+                    + [f"nodecap_m{m}_{x}.raw" for m in post.MODES for x in post.NODECAP_DRIVES]),
+        "noise": (BENCHES / "noise.sp", {}, None,
+                  ["op.raw", post.OPITER_FILE, "noise.raw", "noise_h_a.raw", "noise_h_b.raw"]),
+        "thd": (BENCHES / "thd.sp", {}, None, ["op.raw", post.OPITER_FILE, "thd.raw"]),
     }
-    for w, l in mim_sizes:
-        jobs[mim_job(w, l)] = (BENCHES / "model/mim.sp", {"mim_w": w, "mim_l": l}, None, ["mim.raw"])
+    for c in POLE_CODES:
+        jobs[f"pole_c{c}"] = (BENCHES / "pole.sp", {"trim": c}, None, POLE_RAWS)
+    extra = {}
+    for eq in equalisers:
+        jobs[eq.job()] = (BENCHES / "model/equaliser.sp", {}, None, ["eq_op.raw", "eq.raw"])
+        extra[eq.job()] = equaliser_extra(eq, env["netlist"])
     for s in CELL_SEEDS:
         jobs[f"mismatch_{s}"] = (BENCHES / "model/mismatch.sp", {}, s, ["mm_g.raw", "mm_bank.raw"])
     for fx in FIXTURES:
-        jobs[f"fixture_{fx.name}"] = (BENCHES / "model/fixtures.sp", fx.deck, None, ["op.raw", "fx_a.raw", "fx_b.raw"])
+        jobs[f"fixture_{fx.name}"] = (BENCHES / "model/fixtures.sp", fx.deck, None,
+                                      ["op.raw", post.OPITER_FILE, "fx_a.raw", "fx_b.raw"])
     for s in FILTER_SEEDS:
-        jobs[f"sample_{s}"] = (BENCHES / "model/fixtures.sp", {}, s, ["op.raw", "fx_a.raw", "fx_b.raw"])
+        jobs[f"sample_{s}"] = (BENCHES / "model/fixtures.sp", {}, s, ["op.raw", post.OPITER_FILE, "fx_a.raw", "fx_b.raw"])
     # the longest first
     order = ["thd", "ac"] + [k for k in jobs if k not in ("thd", "ac")]
     with ThreadPoolExecutor(WORKERS) as ex:
-        futs = {k: ex.submit(run_deck, jobs[k][0], d / k, env, jobs[k][1], jobs[k][2], jobs[k][3]) for k in order}
+        futs = {k: ex.submit(run_deck, jobs[k][0], d / k, env, jobs[k][1], jobs[k][2], jobs[k][3], extra.get(k))
+                for k in order}
         return {k: fut.result() for k, fut in futs.items()}
+
+
+def filter_op_iterations(dirs: dict) -> dict:
+    """Each whole-filter run's operating points' Newton iterations (opiter.txt)."""
+    keys = [k for k in dirs if k in FILTER_JOBS or k.startswith(("fixture_", "sample_"))]
+    return {k: post.op_iterations(dirs[k]) for k in keys}
 
 
 def report(out: Path, corner: str) -> int:
@@ -737,20 +692,21 @@ def main(argv=None) -> int:
     if argv[:1] == ["--report"]:
         return report(Path(argv[1]), argv[2])
     try:
-        env = _env()
+        env = run_env()
         # the top's own node elements and the harness's next stage, read before any run
         loads = top_loads(top_text(env))
         stage = next_stage((BENCHES / "harness.sp").read_text())
-        dirs = simulate_all(env, loads.sizes())
+        dirs = simulate_all(env, loads.kinds())
         # every filter run alive first
         for k, d in dirs.items():
             if (d / "op.raw").exists():
                 say(f"model bench: {k}: " + post.check_operating_point(raw.read_one(d / "op.raw"), label=k))
         c_cmfb = fit_cmfb(dirs["cmfb"])
         cells = fit_cells(dirs["cells"], c_cmfb)
-        bank, g_cm, pole_nodes = fit_pole_and_bank(dirs["pole"], dirs["bank"], cells, c_cmfb)
-        mim_c = {(w, l): fit_mim(dirs[mim_job(w, l)]) for w, l in loads.sizes()}
-        fixed, parts = fixed_caps(cells, c_cmfb, loads, mim_c, stage)
+        pole_dirs = {trim.UNTRIMMED: dirs["pole"], **{c: dirs[f"pole_c{c}"] for c in POLE_CODES}}
+        bank, g_cm, pole_nodes = fit_pole_and_bank(pole_dirs, dirs["bank"], cells, c_cmfb)
+        eq_c = {e: fit_equaliser(dirs[e.job()]) for e in loads.kinds()}
+        fixed, parts = fixed_caps(cells, c_cmfb, loads, eq_c, stage)
         pole = fit_pole_cells(dirs["pole"])
         c_pole_in = fit_pole_inputs(dirs["polein"])
         # the pole's cells are drawn: their G and delay are the extraction's, and the
@@ -773,18 +729,21 @@ def main(argv=None) -> int:
                 "temp_c": os.environ.get("SIGNOFF_TEMP", ""), "vdd_v": os.environ.get("SIGNOFF_VDD", ""),
                 "netlist": str(env["netlist"]),
                 "forcel_pole": pole_netlist_kind(env["netlist"]),
-                "commit": _git_commit(),
+                "commit": git_commit(),
                 "date_utc": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M"),
                 "instances": "the 16 cells inside the drawn poles (XP*): G and excess delay from "
                              "the extracted pole (pole.sp), XGI and XGQ's cin from the drawn pole's "
                              "inputs (polein.sp), the rest from the schematic cell (cells.sp)",
                 "bank": "ca holds the mode-3 node share of the drawn pole's bank (the switched "
                         "capacitors' off-state share and the pole's own wiring included, so cb_off = "
-                        "cc_off = 0); cb and cc what EN_B and EN_C add; rb and rc from the lone bank",
+                        "cc_off = 0); cb and cc what EN_B and EN_C add; dca, dcb and dcc each share's "
+                        "step a code from the drawn pole at codes 0 and 63 (pole.sp); rb and rc from "
+                        "the lone bank",
                 "cells": "cout less the cells deck's CMFB input on each output (cmfb.sp)",
                 "c_fixed": "a side, nodes 1, 2, 3, fF: " + "; ".join(
                     f"{k} " + ", ".join(f"{v * 1e15:.2f}" for v in parts[k]) for k in parts)
-                    + "; from cmfb.sp, spice/forcel.spice (CW*, XTR* by mim.sp at the run's corner), "
+                    + "; from cmfb.sp, spice/forcel.spice (its capacitors, and its node equalisers "
+                      "each alone at the run's corner by equaliser.sp), "
                       "cells.sp and benches/harness.sp",
             })
         measured = measured_node_caps(dirs["nodecap"])
@@ -792,12 +751,16 @@ def main(argv=None) -> int:
         say("model bench: fixed node capacitance a side, fF: "
             + ", ".join(f"node {k + 1} {c * 1e15:.1f} (" + ", ".join(f"{n} {parts[n][k] * 1e15:.2f}" for n in parts)
                         + ")" for k, c in enumerate(fixed))
-            + "; MIM trims " + ", ".join(f"{w:g} x {l:g} um {c * 1e15:.2f} fF" for (w, l), c in mim_c.items())
+            + "; equalisers " + ", ".join(f"{e.line()} {c * 1e15:.2f} fF" for e, c in eq_c.items())
             + f"; node capacitances within {100 * resid:.3f}% of the filter's nodecap, the filter "
             + "less the model " + ", ".join(f"node {k + 1} {g * 1e15:+.1f}" for k, g in enumerate(gap)) + " fF a side")
         params.save(env["dir"] / "model_params.json")
         lines, summary = compare(params, dirs, resid)
-        lines += compare_trim(params, env, summary)
+        trim_lines, trim_iters = compare_trim(params, env, summary)
+        lines += trim_lines
+        iters = {**filter_op_iterations(dirs), **trim_iters}
+        summary["op_iterations"] = iters
+        lines.append(op_iterations_line(iters))
     except (BenchError, post.CheckError, raw.RawFileError, response.ResponseError,
             OSError, KeyError, ValueError, np.linalg.LinAlgError) as e:
         say(f"model bench: no figure: {type(e).__name__}: {e}")
@@ -807,12 +770,12 @@ def main(argv=None) -> int:
     return 0
 
 
-def compare_trim(params: model.Params, env: dict, summary: dict) -> list[str]:
+def compare_trim(params: model.Params, env: dict, summary: dict) -> tuple[list[str], dict]:
     """Each mode's trim code from the model against the transistors' search, both at
-    the run's own supply and temperature."""
-    from . import trimbench
+    the run's own supply and temperature; and the search sessions' operating-point
+    iterations."""
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    codes_t, cand_t, _ = trimbench.search_codes(env, vdd, temp, "trim")
+    codes_t, cand_t, _, iters = search_codes(env, vdd, temp, "trim")
     codes_m, cand_m = model.trim_codes(params)
     summary["trim_codes"] = {"model": codes_m, "transistors": codes_t}
     lines = []
@@ -821,7 +784,7 @@ def compare_trim(params: model.Params, env: dict, summary: dict) -> list[str]:
                      + ", ".join(f"{c}: {f / 1e6:.4f}" for c, f in cand_m[m].items()) + " MHz), transistors "
                      f"{codes_t[m]} (" + ", ".join(f"{c}: {f / 1e6:.4f}" for c, f in cand_t[m].items()) + " MHz)")
         lines.append(f"trim_code_error_steps = {codes_m[m] - codes_t[m]}")
-    return lines
+    return lines, iters
 
 
 def compare(params: model.Params, dirs: dict, node_resid: float) -> tuple[list[str], dict]:

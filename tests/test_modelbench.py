@@ -15,22 +15,6 @@ HEADER = """* tt_1v80_27
 """
 
 
-def test_header_mismatch_on(tmp_path):
-    h = tmp_path / "header.spice"
-    h.write_text(HEADER)
-    assert modelbench.header_text(h) == HEADER
-    on = modelbench.header_text(h, 21)
-    assert ".param MC_MM_SWITCH=1" in on and ".option seed=21" in on
-    assert "MC_MM_SWITCH=0" not in on and ".param MC_PR_SWITCH=0" in on
-
-
-def test_header_without_switch_fails(tmp_path):
-    h = tmp_path / "header.spice"
-    h.write_text(HEADER.replace(".param MC_MM_SWITCH=0\n", ""))
-    with pytest.raises(modelbench.BenchError):
-        modelbench.header_text(h, 3)
-
-
 def test_pole_kind(tmp_path):
     sch = tmp_path / "sch.spice"
     sch.write_text(".subckt forcel_pole A B\nXGI A B forcel_gm\n.ends\n")
@@ -91,15 +75,45 @@ TOP += "".join(f"CW{k}{s} {n} VSS {v}\n" for k, v, names in (
     (1, "30f", ("I1P", "I1N", "Q1P", "Q1N")), (2, "0.03p", ("I2P", "I2N", "Q2P", "Q2N")),
     (3, "16e-15", ("OUTIP", "OUTIN", "OUTQP", "OUTQN"))) for s, n in zip(("IP", "IN", "QP", "QN"), names))
 TOP += ".ends forcel\n"
-MIM_C = {(16.0, 16.0): 520e-15, (2.0, 3.0): 13e-15}
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+MIM_C = {modelbench.Equaliser(MIM, ("NODE", "VSS"), (("l", "16"), ("w", "16"))): 520e-15,
+         modelbench.Equaliser(MIM, ("NODE", "VSS"), (("l", "3"), ("w", "2"))): 13e-15}
 
 
 def test_top_loads_sum_each_node():
     loads = modelbench.top_loads(TOP)
-    assert loads.sizes() == [(2.0, 3.0), (16.0, 16.0)]
+    assert set(loads.kinds()) == set(MIM_C)
     assert all(v == 1 for v in loads.cmfb.values())
     assert np.allclose(loads.per_node(MIM_C), (30e-15, 550e-15, 29e-15), rtol=1e-12)
     assert np.allclose(loads.per_node({k: 0.0 for k in MIM_C}), (30e-15, 30e-15, 16e-15), rtol=1e-12)
+
+
+# node 2's equaliser as a cell of MOS capacitance, one instance a side
+EQ_TOP = "\n".join(ln for ln in TOP.splitlines() if not ln.startswith("XTR2")).replace(
+    ".ends forcel", "".join(f"XEQ2{s} {n} VDD VSS forcel_eq\n" for s, n in
+                            zip(("IP", "IN", "QP", "QN"), ("I2P", "I2N", "Q2P", "Q2N"))) + ".ends forcel")
+
+
+def test_an_equaliser_cell_reads_as_one_kind():
+    loads = modelbench.top_loads(EQ_TOP)
+    eq = modelbench.Equaliser("forcel_eq", ("NODE", "VDD", "VSS"), ())
+    assert eq in loads.kinds() and len(loads.kinds()) == 2
+    assert eq.line() == "xeq node vdd 0 forcel_eq"
+    c = {eq: 480e-15, **{k: v for k, v in MIM_C.items() if ("w", "2") in k.params}}
+    assert np.allclose(loads.per_node(c), (30e-15, 510e-15, 29e-15), rtol=1e-12)
+
+
+def test_an_equaliser_cell_gets_its_file_unless_the_netlist_holds_it(tmp_path):
+    eq = modelbench.Equaliser("forcel_bias", ("NODE", "VSS"), ())
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt forcel_gm A\n.ends\n")
+    assert modelbench.equaliser_extra(eq, netlist)[0] == f".include {modelbench.ROOT / 'spice/forcel_bias.spice'}"
+    netlist.write_text(".subckt forcel_bias A\n.ends\n")
+    assert modelbench.equaliser_extra(eq, netlist) == ["xeq node 0 forcel_bias"]
+    kit = modelbench.Equaliser(MIM, ("NODE", "VSS"), (("l", "3"), ("w", "2")))
+    assert modelbench.equaliser_extra(kit, netlist) == [f"xeq node 0 {MIM} l=3 w=2"]
+    with pytest.raises(modelbench.BenchError):
+        modelbench.equaliser_extra(modelbench.Equaliser("forcel_none", ("NODE", "VSS"), ()), netlist)
 
 
 @pytest.mark.parametrize("drop", ["CW2QN Q2N", "XTR3IN OUTIN", "XC1Q Q1P", ".ends forcel"])
@@ -110,8 +124,8 @@ def test_top_loads_missing_element_fails(drop):
 
 
 @pytest.mark.parametrize("extra", ["RX I1P VSS 1meg", "CX I1P I2P 5f",
-                                   "XM3 OUTQP VSS sky130_fd_pr__cap_mim_m3_2 w=2 l=3",
-                                   "XQ I2P VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=3 m=2"])
+                                   "XM3 OUTQP I2P sky130_fd_pr__cap_mim_m3_1 w=2 l=3",
+                                   "XQ I2P CFI2 forcel_eq"])
 def test_top_loads_unplaceable_element_fails(extra):
     with pytest.raises(modelbench.BenchError):
         modelbench.top_loads(TOP.replace(".ends forcel", extra + "\n.ends forcel"))
@@ -125,7 +139,7 @@ def test_top_loads_unequal_sides_fail():
 
 def test_the_projects_top_and_harness_read():
     loads = modelbench.top_loads((modelbench.ROOT / "spice/forcel.spice").read_text())
-    assert len(loads.sizes()) >= 1
+    assert len(loads.kinds()) >= 1
     stage = modelbench.next_stage((modelbench.BENCHES / "harness.sp").read_text())
     assert stage["gm_inputs"] == 1 and stage["c"] > 0
 
@@ -140,26 +154,3 @@ def test_next_stage_reads_the_harness():
         modelbench.next_stage(text.replace("coutqn outqn 0 50f\n", ""))
     with pytest.raises(modelbench.BenchError):
         modelbench.next_stage(text + "rx outip 0 1k\n")
-
-
-def test_deck_drops_the_netlists_cells_and_sets_a_fixture(tmp_path, monkeypatch):
-    root = tmp_path
-    (root / "spice").mkdir()
-    (root / "benches").mkdir()
-    (root / "spice" / "forcel_bias.spice").write_text(".subckt forcel_bias A\n.ends\n")
-    (root / "benches" / "part.sp").write_text("r1 a 0 1k\n")
-    deck = root / "benches" / "deck.sp"
-    deck.write_text("* title\n.param fx_a=0 fx_b=0\n.include spice/forcel_bias.spice\n"
-                    ".include benches/part.sp\n.end\n")
-    header = root / "header.spice"
-    header.write_text(HEADER)
-    netlist = root / "cells.spice"
-    netlist.write_text(".subckt forcel_bias A\n.ends\n")
-    monkeypatch.setattr(modelbench, "ROOT", root)
-    env = {"header": header, "netlist": netlist}
-    text = modelbench.write_deck(deck, root / "run", env, {"fx_b": 35e-6}).read_text()
-    assert ".param fx_a=0 fx_b=3.5e-05" in text
-    assert "r1 a 0 1k" in text
-    assert text.count(".subckt forcel_bias") == 0 and f".include {netlist}" in text
-    with pytest.raises(modelbench.BenchError):
-        modelbench.write_deck(deck, root / "run", env, {"fx_c": 1.0})

@@ -28,32 +28,5 @@ foreach st 00 10 11 01
   ac lin 1 1.75meg 1.75meg
   write bank_{$st}.raw i(vtp) i(vtn)
 end
-* trim codes 0 and 63: every bit off, then on
-foreach code 0 63
-  if $code = 0
-    set g = 0
-  else
-    set g = 1
-  end
-  foreach k 0 1 2 3 4 5
-    alter eta{$k} gain = $g
-    alter etb{$k} gain = $g
-    alter etc{$k} gain = $g
-  end
-  foreach st 00 10 11
-    if $st = 00
-      alter eenb gain = 0
-      alter eenc gain = 0
-    end
-    if $st = 10
-      alter eenb gain = 1
-    end
-    if $st = 11
-      alter eenc gain = 1
-    end
-    ac lin 1 1.75meg 1.75meg
-    write bank_{$st}_c{$code}.raw i(vtp) i(vtn)
-  end
-end
 .endc
 .end
