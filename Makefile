@@ -75,12 +75,15 @@ blocks:
 	  echo "$$out" | head -1; done; done
 
 # the behavioural model at one corner: signoff runs the model bench (block decks, the
-# fit and the whole filter, forcel.modelbench), then its table and parameter file
+# fit and the whole filter, forcel.modelbench), then its table and parameter file;
+# then the trim over a spread of parts on the model, from the three corners'
+# parameter files in build/model (it fails while one is missing)
 model: layout
 	@rm -rf build/model/$(CORNER)
 	@out=$$($(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model/$(CORNER) 2>&1); \
 	  echo "$$out" | grep -E '^(model|row .*missed|Not a sign-off)' | cut -c1-400
 	@$(PYTHON) -m forcel.modelbench --report build/model/$(CORNER) $(CORNER)
+	@$(PYTHON) -m forcel.spread build/model
 
 # the trim search at one process corner (27 C, 1.8 V), then the codes held over
 # temperature and supply, with and without the temperature table; a missed row is

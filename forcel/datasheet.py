@@ -42,7 +42,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import post, raw, response, trim
+from . import model, post, raw, response, spread, trim
 from .simreport import FC_NOMINAL_MHZ
 
 FILTER, POLE = "forcel", "forcel_pole"
@@ -1227,7 +1227,48 @@ def model_section(run: Run) -> list[str]:
             *_md(rows), "",
             "The model's image-rejection yield in mode 1 over its mismatch draws (fixed seed): "
             + "; ".join(f"{c}: {100 * y[c]['share']:.2f}% of {y[c]['draws']} draws at or above 18 dB, "
-                        f"0.1% quantile {y[c]['q001_db']:.2f} dB" for c in cs) + ".", ""]
+                        f"0.1% quantile {y[c]['q001_db']:.2f} dB" for c in cs) + ".", "",
+            *spread_section(run)]
+
+
+# the parts of the trim's spread (tests take fewer)
+SPREAD_PARTS = spread.PARTS
+
+
+def spread_section(run: Run) -> list[str]:
+    """The trim over a spread of parts, a figure of the behavioural model: forcel.spread
+    on the model bench's fitted parameters of this run's three corners
+    (spec/model/CORNER/model_params.json)."""
+    absent = [c for c in spread.CORNERS if c not in run.corners]
+    if absent:
+        return [f"The trim over a spread of parts (a figure of the behavioural model) is not given: "
+                f"the run has no corner {', '.join(absent)}.", ""]
+    corners = {}
+    for c in spread.CORNERS:
+        path = run.path / "spec" / "model" / c / "model_params.json"
+        try:
+            corners[c] = model.Params.from_json(_text(path))
+        except (ValueError, KeyError, TypeError) as e:
+            raise DatasheetError(f"{path}: {e}") from e
+    try:
+        r = spread.run(corners, SPREAD_PARTS)
+    except spread.SpreadError as e:
+        raise DatasheetError(f"{run.path}/spec/model: {e}") from e
+    n = len(r.u)
+    worst_t = np.nanmax(np.abs(r.temp_err), axis=(1, 2))
+    return ["### The trim over a spread of parts (the behavioural model)", "",
+            f"A figure of the behavioural model, not of transistors: {n} parts drawn between the three "
+            f"corners' fitted parameters of {run.tag} (forcel.spread, seed {spread.SEED}; the MOS, res and "
+            "cap draws each normal with the corners at 3 sigma, clipped there, and each part with its "
+            "own mismatch), each trimmed by forcel.trim's search and choice of codes at 27 C and 1.8 V, "
+            "then held from -40 to 125 C at 1.8 V with the temperature table (see the design note, The "
+            "behavioural model).", "",
+            *_md([["", "share of parts", "worst part"],
+                  [f"trimmed fo within {100 * spread.FO_TOL:g}% and trimmed fo2/fo1, fo3/fo1 within "
+                   f"{100 * spread.RATIO_TOL:g}%, 27 C and 1.8 V", f"{100 * r.share_trim:.1f}%",
+                   f"fo {100 * np.nanmax(np.abs(r.fo_err)):.2f}%, ratio {100 * np.nanmax(np.abs(r.ratio_err)):.2f}%"],
+                  [f"fo within {100 * spread.TEMP_TOL:g}%, -40 to 125 C, 1.8 V, with the table",
+                   f"{100 * r.share_temp:.1f}%", f"{100 * np.nanmax(worst_t):.2f}%"]]), ""]
 
 
 def subckt_pins(text: str, name: str = "forcel") -> list[str]:

@@ -4,6 +4,8 @@ from __future__ import annotations
 
 from typing import Callable
 
+import numpy as np
+
 BITS = 6
 CODES = range(2 ** BITS)
 # the code whose totals are the untrimmed design's
@@ -51,14 +53,21 @@ def with_offset(code: int, mode: int, temp: float) -> int:
     return min(max(code + offset(code, mode, temp), CODES[0]), CODES[-1])
 
 
-def search(fo: Callable[[int], float], target: float) -> list[int]:
+def approximate(fo: Callable, target: float, code=0):
     """Successive approximation over the bits: a larger code is more capacitance and
-    a lower fo, so a bit stays set while fo is still at or above target. Returns the
-    two codes about target (one at the ends of the range)."""
-    code = 0
+    a lower fo, so a bit stays set while fo is still at or above target. code: 0
+    for one part; an array of zeros for many at once (fo then takes an array of
+    codes and returns their fo)."""
     for b in reversed(range(BITS)):
-        if fo(code | (1 << b)) >= target:
-            code |= 1 << b
+        trial = code | (1 << b)
+        keep = fo(trial) >= target
+        code = np.where(keep, trial, code) if np.ndim(code) else (trial if keep else code)
+    return code
+
+
+def search(fo: Callable[[int], float], target: float) -> list[int]:
+    """The two codes about target (one at the ends of the range), by approximate."""
+    code = approximate(fo, target)
     return [c for c in (code, code + 1) if c in CODES]
 
 

@@ -558,3 +558,22 @@ def test_the_datasheet_opens_with_its_characteristics_and_ends_with_its_sources(
     assert "HEAD" not in text[:note] and "inputs of commit" not in text[:note]
     assert "build/signoff/forcel" not in text[:note] and "trim_figures.json" in text[note:]
     assert not re.search(r"\b(DR|FC|TR|BB)\d+\b", text)
+
+
+def test_the_spread_is_the_models_and_names_its_run(tmp_path, monkeypatch):
+    from tests.test_spread import CORNERS as SPREAD_CORNERS
+    root, run_dir = _project(tmp_path)
+    run = ds.read_run(run_dir, root)
+    # the test configuration has no ff corner: the spread is not given
+    assert "not given" in "\n".join(ds.spread_section(run))
+    monkeypatch.setattr(type(run), "corners", property(lambda self: list(SPREAD_CORNERS)))
+    for c, p in SPREAD_CORNERS.items():
+        d = run_dir / "spec" / "model" / c
+        d.mkdir(parents=True, exist_ok=True)
+        p.save(d / "model_params.json")
+    monkeypatch.setattr(ds, "SPREAD_PARTS", 12)
+    text = "\n".join(ds.spread_section(run))
+    assert "a figure of the behavioural model" in text.lower() and run.tag in text and "12 parts" in text
+    (run_dir / "spec" / "model" / "ff_1v98_125" / "model_params.json").unlink()
+    with pytest.raises(ds.DatasheetError, match="model_params.json"):
+        ds.spread_section(run)

@@ -1,4 +1,5 @@
 """The trim's search, choice of codes and temperature table (forcel.trim)."""
+import numpy as np
 import pytest
 
 from forcel import model, trim
@@ -64,3 +65,14 @@ def test_the_model_finds_the_untrimmed_code_on_the_ideal_design():
     p.bank.dca, p.bank.dcb, p.bank.dcc = (0.0129 * c for c in (p.bank.ca, p.bank.cb, p.bank.cc))
     codes, cand = model.trim_codes(p)
     assert codes == {1: trim.UNTRIMMED, 2: trim.UNTRIMMED, 3: trim.UNTRIMMED}
+
+
+def test_many_parts_search_as_one():
+    # each part's own search and the search of all at once give the same codes
+    f0 = np.array([1.9e6, 2.3e6, 2.6e6, 1.2e6, 3.5e6])
+
+    def many(codes):
+        return f0 / (1 + 0.012 * codes)
+    codes = trim.approximate(many, 1.75e6, np.zeros(len(f0), dtype=int))
+    for k, f in enumerate(f0):
+        assert trim.search(falling(f, 0.012), 1.75e6)[0] == codes[k]
