@@ -364,15 +364,28 @@ its switch's on-resistance when on (admittance s C / (1 + s C R)) and showing
 cb_off or cc_off when off. One mismatch draw a bank side scales all of that
 side's capacitors. Node 2 holds two poles, so two banks a path.
 
+Trim. At code n each share is its value at code 29 plus (n - 29) steps: dca,
+dcb, dcc. The steps are the drawn pole's: the pole bench's deck
+(`benches/pole.sp`) runs again at codes 0 and 63, and each share's step is its
+change between them over 63, so the trim parts' bottom-plate wiring is in it.
+With the steps of the lone schematic bank, which lacks that wiring, the
+model's mode-3 code at ff_1v98_125 lay two steps from the transistors' (the
+model_trim_code row, signoff run `forcel` of 2026-12-23 05:23 UTC). The drawn array is not quite straight: at code 29 the shares sit 0.16,
+0.60 and 1.26 steps (ca, cb, cc) above the line through codes 0 and 63 (model
+bench, tt_1v80_27, 2026-12-23).
+
 Each node side has c_fixed[k] to ground (wiring, trims, the next stage on node 3:
 what is neither a bank nor a cell's cin or cout), and each node pair a common-mode
 conductance g_cm: i_p = i_n = -g_cm (v_p + v_n) / 2.
 
 c_fixed is built from parts, none of them read from the whole filter: the CMFB's
 sensed inputs from its lone deck (`benches/model/cmfb.sp`, Im(Y)/w at mode 1's fo,
-inputs at VCM driven differentially); the top's wire loads CW* and MIM trims XTR*,
-read from the netlist of `forcel`, each MIM size through the kit's model at the
-run's corner (`benches/model/mim.sp`); on node 3 the next stage, forcel_gm's cin
+inputs at VCM driven differentially); the top's wire loads (its capacitors to VSS)
+and its node equalisers, read from the netlist of `forcel`; an equaliser is any
+cell or kit device of the top on one filter node whose other pins are VDD, VSS,
+VCM or a bias line (a MIM today, a cell of MOS capacitance alike), and each kind
+is read alone at the run's corner, Im(Y)/w with its node held at VCM from the
+real bias (`benches/model/equaliser.sp`); on node 3 the next stage, forcel_gm's cin
 from the cells deck and the capacitors read from `benches/harness.sp`. The cells
 deck's outputs carry a CMFB, so its share comes off the cells' cout; the pole
 bench's node holds the pole's own CMFB, which comes off the bank with the cells,
@@ -427,6 +440,44 @@ miss `model_agreement`'s 2 dB; the small one, 0.445 pF (3% of a bank side) on
 one side, moves the rejection by a few mdB only (its mirror term M is about
 -48 dB at fo).
 
+### The trim over a spread of parts
+
+The trim bench shows the trim at three process corners. `forcel/spread.py`
+(printed by `make model`, stated in the datasheet with its run) trims 1,000
+parts drawn between them on the model: a figure of the model, not of
+transistors. The three corners' fitted parameters are its only inputs.
+
+A part has three draws, MOS, res and cap, each normal with the corners at 3
+sigma and clipped there: +1 is the ss corner's parameter, -1 the ff corner's,
+0 tt's, and a parameter lies on the straight line between tt and the corner on
+its side. Which draw moves which parameter:
+
+- res: every transconductance G, of the cells and of the drawn pole's cells.
+  The constant-gm bias sets G as 1/R of res_high_po, so each corner's G is
+  first brought to 27 C by res_high_po's own law (post.expected_res_ratio);
+  what remains of the corner's G, supply and MOS included, follows the draw.
+- cap: the bank's shares and steps a code, and each node's fixed capacitance
+  (its MIM equalisers; a MOS equaliser would follow MOS).
+- MOS: the cells' output conductance, input and output capacitance and excess
+  delay, the CMFB's conductance and the switches' resistance, each at its
+  corner's own temperature and supply.
+- temperature: G alone, as 1/R of res_high_po from 27 C; the capacitors and
+  the rest keep their 27 C values. Supply is not drawn: the figures are at 1.8 V.
+
+Each part also takes its own mismatch draw (model.draw_mismatch, tt's
+sigmas). fo is read on all parts at once, from |H+| of the model's node
+equations (a positive-sequence input, the -3 dB points against the peak,
+forcel.response's definition, to within 0.01%). The search is forcel.trim's
+own successive approximation, run on all parts in step, then forcel.trim's
+choice of codes a part; over temperature each mode's code takes the table's
+offset (trim.with_offset) at each 15 C band centre from -40 to 125 C. It prints
+the share of parts whose trimmed fo lies within 1.5% and whose trimmed
+fo2/fo1 and fo3/fo1 lie within 1% at 27 C and 1.8 V, and the share whose fo
+lies within 2.5% at every temperature and mode, with the run of each corner's
+parameters. What it leaves out: the supply, any temperature dependence but
+res_high_po's, and a corner's MOS and res not being separable in its fit
+(each corner moves them together; a part draws them apart).
+
 ## Benches
 
 Every filter bench includes `benches/harness.sp`: the top, the trim code as
@@ -454,8 +505,8 @@ why and no figure.
 | startup | `benches/startup.sp`: mode 1 from a 1 us VDD ramp, every node at 0 V | `startup_idd_ma`, `startup_idd_over_iu`, `startup_cm_worst_mv` whatever the state; for a working state `startup_peak_over_idle`, `startup_settle_us` |
 | startup_slow | `benches/startup_slow.sp`: the same from a 1 ms ramp | the same names |
 | pole | `benches/pole.sp`: the pole alone with its bias and CMFBs; H^-1 = Y/G gives Gx/G | `pole_gx_over_g` (each cross pair), `pole_fo_mhz` a mode |
-| model | `forcel/modelbench.py`: block decks of every cell, the fit of `forcel/model.py`, the filter on transistors, three I/Q-error fixtures (`benches/model/fixtures.sp`) | `irr_error_db`, `fo_error_pct`, `fc_error_pct`, `noise_error_pct`, `fixture_drop_db`, `irr_yield_pct`, `irr_q001_db`, `irr_sigma_ratio`, THD and IM3 |
-| trim | `forcel/trimbench.py` on `benches/trim.sp` | `trim_code`, `trim_fo_err_pct`, `trim_fo2_over_fo1`, `trim_fo3_over_fo1`, `trim_irr_db`, `trim_node_match_pct`, `trim_fo_table_err_pct`, `trim_fo_plain_err_pct` |
+| model | `forcel/modelbench.py`: block decks of every cell, the fit of `forcel/model.py`, the filter on transistors, three I/Q-error fixtures (`benches/model/fixtures.sp`), the trim search on transistors | `irr_error_db`, `fo_error_pct`, `fc_error_pct`, `noise_error_pct`, `fixture_drop_db`, `irr_yield_pct`, `irr_q001_db`, `irr_sigma_ratio`, THD and IM3, `trim_code_error_steps`, `op_iterations_max` |
+| trim | `forcel/trimbench.py` on `benches/trim.sp` | `trim_code`, `trim_fo_err_pct`, `trim_fo2_over_fo1`, `trim_fo3_over_fo1`, `trim_irr_db`, `trim_node_match_pct`, `trim_fo_table_err_pct`, `trim_fo_plain_err_pct`, `op_iterations_max` |
 | blk_gm | `benches/blocks/forcel_gm.sp`: one cell on the real bias, a stand-in CMFB master | headroom of each device, `g_us`, `delay_5mhz_ns`, `delay_10mhz_ns`, `gout_us`, `a0`, `nef`, `nef_100k` |
 | blk_cmfb | `benches/blocks/forcel_cmfb.sp`: the I path's three node pairs with their real cells and banks, loop gain by two injections at VCMFB in each mode at codes 0, 29, 63; kicks at code 29 | `cm_phase_margin_deg` and each loop's margin, unity gain, lowest phase and DC gain; `kick_cm_db_2us*`, `kick_dm_db_2us*` |
 | blk_bias | `benches/blocks/forcel_bias.sp`: the bias on the filter's line loads, two real cells at the swing's corner; DC VDD sweeps and ramps of 1 us to 1 ms | `iu_ua`, `ibias_ua`, line voltages, `headroom_*_v`, `dc_*`, `settle_us_*` and peaks a ramp |
@@ -576,6 +627,18 @@ pole as its extraction):
 - `benches/model/bank.sp`: one bank in each of the four enable states at
   1.75 MHz; the increment each enable adds gives its capacitor with its
   switch's on-resistance, Y = jwC / (1 + jwCR).
+- `benches/pole.sp` (the pole bench's deck) at codes 29, 0 and 63: the drawn
+  pole's node capacitance in each mode, the bank's shares and their steps.
+- `benches/model/equaliser.sp`: one kind of the top's node equalisers alone
+  on the real bias, its node held at VCM: Im(Y)/w at 1.75 MHz. The model bench
+  puts the instance in from the top's netlist (the filter node becomes `node`).
+
+Both command benches run ngspice through `forcel/benchrun.py`: the decks with
+the run's header and netlist, batch runs, the pipe-mode sessions on
+`benches/trim.sp` and the trim search on transistors. Every whole-filter run
+counts its operating points' Newton iterations: a batch deck writes
+`rusage totiter` to opiter.txt after each operating point, a session asks it
+after each op and ac; each bench prints the largest as `op_iterations_max`.
 - `benches/model/mismatch.sp`: 8 forcel_gm, 8 forcel_gmx and 8 banks, each a
   separate instance so each draws its own mismatch (a copy made with m would
   share one draw), with the kit's mismatch on and a fixed seed a run.
