@@ -48,3 +48,4 @@
 - **The decode's gate netlist slowed every whole-filter run.** Cause: with a 2.5 ns budget from S and TRIM to the 40 outputs, the flow's resizer drove the trim lines with buf_12, buf_16 and clkbuf_16 cells: 83 cells of about 1,580 transistors, more than the filter's own, for lines that carry static levels; its device evaluation took most of each operating point. Fix: a 10 ns budget (the lines are static; a mode or trim change settles the filter in microseconds), so the slew rule alone sizes the drivers: buf_2 to buf_8, about 620 transistors; an ac run at tt_1v80_27 on the extraction went from 3.3 GB and 58 s to 1.7 GB and 53 s (signoff sim ac, 2026-12-23); the decode still settles in 0.85 / 1.45 / 0.65 ns at tt / ss / ff into the banks (blk_ctrl, 2026-12-23), setup slack 6.26 ns and hold slack 2.36 ns with the 5% derate (make ctrl).
 - **The trim bench's node match read 0.005% where the nodecap bench read 0.349% (tt_1v80_27, mode 3, the drawn pole).** Cause: to save three operating points it drove only the I path's node pairs and took the Q path's by the filter's I -> Q symmetry, which the drawn bank does not have (its Q nodes carry 20 to 36 fF a side per pole less than its I nodes). Fix: all six pairs driven, as the nodecap bench does.
 - **The temperature table overshot at the slow corner.** At ss_1v62_m40 the codes sit near 10, where a step moves fo by 1.50% against 1.16% at tt's code 27, so the table's -4 at 125 C took mode 1 to +2.81% at 1.98 V against the 2.5% row (signoff sim trim, 2026-12-23). Cause: a fixed table in steps, while the step's share of fo goes as 1/(49 + code). Fix: the table's offsets hold at code 27 and scale by (49 + code)/76 for a part at another code, rounded (forcel.trim.offset); an estimate from the same runs' steps puts the worst error at 1.84% at ss.
+- **The model's trim code missed the transistors' by two steps in mode 3 at ff_1v98_125 (model 50, transistors 48; signoff run `forcel` of 2026-12-23 05:23 UTC).** Cause: the model took each share's step a code from the lone schematic bank at codes 0 and 63, which has none of the drawn parts' bottom-plate wiring. Fix: the steps from the drawn pole, the pole bench's deck run again at codes 0 and 63 inside the model bench (dca 60.64, dcb 71.99, dcc 58.05 fF a side at tt); model_trim_code reads 0 in every mode at tt_1v80_27 and 0, 0, +1 at ff_1v98_125 (mode 3: model 49, transistors 48) (signoff sim model, 2026-12-23).
