@@ -613,7 +613,8 @@ def simulate_all(env: dict, equalisers=()) -> dict:
         "pole": (BENCHES / "pole.sp", {}, None, POLE_RAWS),
         "bank": (BENCHES / "model/bank.sp", {}, None, [f"bank_{s}.raw" for s in ("00", "10", "11", "01")]),
         "ac": (BENCHES / "ac.sp", {}, None,
-               ["op.raw", post.OPITER_FILE] + [f"ac_m{m}_{x}.raw" for m in post.MODES for x in "ab"]),
+               [f"op_m{m}.raw" for m in post.MODES] + [post.OPITER_FILE]
+               + [f"ac_m{m}_{x}.raw" for m in post.MODES for x in "ab"]),
         "nodecap": (BENCHES / "nodecap.sp", {}, None,
                     ["op.raw", post.OPITER_FILE]
                     + [f"nodecap_m{m}_{x}.raw" for m in post.MODES for x in post.NODECAP_DRIVES]),
@@ -699,8 +700,8 @@ def main(argv=None) -> int:
         dirs = simulate_all(env, loads.kinds())
         # every filter run alive first
         for k, d in dirs.items():
-            if (d / "op.raw").exists():
-                say(f"model bench: {k}: " + post.check_operating_point(raw.read_one(d / "op.raw"), label=k))
+            for op in sorted(d.glob("op*.raw")):
+                say(f"model bench: {k}: " + post.check_operating_point(raw.read_one(op), label=f"{k} {op.stem}"))
         c_cmfb = fit_cmfb(dirs["cmfb"])
         cells = fit_cells(dirs["cells"], c_cmfb)
         pole_dirs = {trim.UNTRIMMED: dirs["pole"], **{c: dirs[f"pole_c{c}"] for c in POLE_CODES}}

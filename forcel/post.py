@@ -180,7 +180,8 @@ def all_mode_figures(d: Path, stem: str) -> dict:
 
 
 def post_ac(d: Path) -> list[str]:
-    lines = [check_operating_point(raw.read_one(d / "op.raw"))]
+    ops = {m: raw.read_one(d / f"op_m{m}.raw") for m in MODES}
+    lines = [check_operating_point(ops[m], label=f"mode {m}") for m in MODES]
     lines += op_iteration_lines(d)
     lines.append(f"ngspice_peak_mb = {peak_size_mb(d):.0f}")
     figs = all_mode_figures(d, "ac")
@@ -190,6 +191,7 @@ def post_ac(d: Path) -> list[str]:
         lines.append(f"fc_mhz = {fc / 1e6:.5f}")
         lines.append(f"irr_db = {irr:.3f}")
         lines.append(f"fo_abs_err_pct = {100 * (fo / FO_NOMINAL_HZ[m] - 1):.3f}")
+        lines.append(f"op_idd_ma = {float(_idd(ops[m])[-1]) * 1e3:.5f}")
     lines.append(f"fo2_over_fo1 = {figs[2][0] / figs[1][0]:.5f}")
     lines.append(f"fo3_over_fo1 = {figs[3][0] / figs[1][0]:.5f}")
     return lines
