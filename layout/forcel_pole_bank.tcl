@@ -207,20 +207,29 @@ proc draw_forcel_pole_bank {} {
         }
     }
 
-    # ---- join lines (met1) under the bottom dummy row: a net in both columns
-    set k 0
+    # ---- join lines (met1) under the bottom dummy row: a net in both columns.
+    # The Q side's line is drawn as its I side's: it spans the x range of the
+    # I line of the same net and polarity (IP's columns 0 and 7 for QP, IN's 2
+    # and 5 for QN), its part past its own columns an open stub, so both
+    # bottom plates carry the same length of met1; and the two lie next to
+    # each other (IP QP for each net, then IN QN), so they see the same
+    # tracks crossing and the same dummy plate above.
     foreach s {IP QP IN QN} {
-        set cl -1; set cr -1
+        set cl($s) -1; set cr($s) -1
         foreach {c sd} $side {
             if {$sd ne $s} continue
-            if {[dict get $isL $c]} { set cl $c } else { set cr $c }
+            if {[dict get $isL $c]} { set cl($s) $c } else { set cr($s) $c }
         }
+    }
+    set k 0
+    foreach s {IP QP IN QN} {
+        set si I[string index $s 1]
         foreach n $split {
             set yj [expr {67.0 + $k * 1.28}]
-            set xa $trx($cl,$n)
-            set xb $trx($cr,$n)
+            set xa $trx($cl($si),$n)
+            set xb $trx($cr($si),$n)
             rect metal1 [expr {min($xa,$xb) - 0.25}] [expr {$yj - 0.17}] [expr {max($xa,$xb) + 0.25}] [expr {$yj + 0.17}]
-            foreach c [list $cl $cr] {
+            foreach c [list $cl($s) $cr($s)] {
                 set xt $trx($c,$n)
                 v1 [expr {$xt - 0.13}] [expr {$yj - 0.13}] [expr {$xt + 0.13}] [expr {$yj + 0.13}]
                 set hostc [expr {[dict get $isL $c] ? $hostL : $hostR}]
