@@ -267,6 +267,15 @@ proc draw_forcel_pole_gm {} {
             set xg [expr {$X + 14.75*[dict get $gx $n]}]
             tap G_$n $xg
             track G_$n $y
+            # a Q input's track is drawn as its I partner's: over the same x
+            # range (GI's slots 0 and 7 against GQ's 1 and 6), its part past
+            # its own taps an open stub, so the pole's I and Q inputs carry
+            # the same met2 (AIP AQP and AIN AQN)
+            if {[dict exists {AQP AIP AQN AIN} $n]} {
+                set pi [dict get {AQP AIP AQN AIN} $n]
+                set xs [dict get $taps G_$pi]
+                R metal2 [expr {[tcl::mathfunc::min {*}$xs]-0.3}] [expr {$y-0.2}] [expr {[tcl::mathfunc::max {*}$xs]+0.3}] [expr {$y+0.2}]
+            }
             V2 $xg $y; V3 $xg $y
             L4 $xg $y [expr {$yTop-0.5}]
             toport $n $xg
