@@ -42,11 +42,12 @@ XC2Q Q2P Q2N VCM CFQ2 VBN VDD VSS forcel_cmfb
 XC3I OUTIP OUTIN VCM CFI3 VBN VDD VSS forcel_cmfb
 XC3Q OUTQP OUTQN VCM CFQ3 VBN VDD VSS forcel_cmfb
 * ---- node-matching capacitors: each node's fixed part, per pole, as node 1's
-* node 2: its two poles share four cell inputs; about 530 fF a side
-XTR2IP I2P VSS sky130_fd_pr__cap_mim_m3_1 w=16.13 l=16.13
-XTR2IN I2N VSS sky130_fd_pr__cap_mim_m3_1 w=16.13 l=16.13
-XTR2QP Q2P VSS sky130_fd_pr__cap_mim_m3_1 w=16.13 l=16.13
-XTR2QN Q2N VSS sky130_fd_pr__cap_mim_m3_1 w=16.13 l=16.13
+* node 2: its two poles share four cell inputs and have no further outputs;
+* MOS gate capacitance (spice/forcel_eq.spice), about 530 fF a side at tt
+XEQ2IP I2P VSS forcel_eq
+XEQ2IN I2N VSS forcel_eq
+XEQ2QP Q2P VSS forcel_eq
+XEQ2QN Q2N VSS forcel_eq
 * node 3: the next stage's input nearly matches
 XTR3IP OUTIP VSS sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
 XTR3IN OUTIN VSS sky130_fd_pr__cap_mim_m3_1 w=2.63 l=2.63
