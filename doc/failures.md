@@ -48,3 +48,8 @@
 - **The decode's gate netlist slowed every whole-filter run.** Cause: with a 2.5 ns budget from S and TRIM to the 40 outputs, the flow's resizer drove the trim lines with buf_12, buf_16 and clkbuf_16 cells: 83 cells of about 1,580 transistors, more than the filter's own, for lines that carry static levels; its device evaluation took most of each operating point. Fix: a 10 ns budget (the lines are static; a mode or trim change settles the filter in microseconds), so the slew rule alone sizes the drivers: buf_2 to buf_8, about 620 transistors; an ac run at tt_1v80_27 on the extraction went from 3.3 GB and 58 s to 1.7 GB and 53 s (signoff sim ac, 2026-12-23); the decode still settles in 0.85 / 1.45 / 0.65 ns at tt / ss / ff into the banks (blk_ctrl, 2026-12-23), setup slack 6.26 ns and hold slack 2.36 ns with the 5% derate (make ctrl).
 - **The trim bench's node match read 0.005% where the nodecap bench read 0.349% (tt_1v80_27, mode 3, the drawn pole).** Cause: to save three operating points it drove only the I path's node pairs and took the Q path's by the filter's I -> Q symmetry, which the drawn bank does not have (its Q nodes carry 20 to 36 fF a side per pole less than its I nodes). Fix: all six pairs driven, as the nodecap bench does.
 - **The temperature table overshot at the slow corner.** At ss_1v62_m40 the codes sit near 10, where a step moves fo by 1.50% against 1.16% at tt's code 27, so the table's -4 at 125 C took mode 1 to +2.81% at 1.98 V against the 2.5% row (signoff sim trim, 2026-12-23). Cause: a fixed table in steps, while the step's share of fo goes as 1/(49 + code). Fix: the table's offsets hold at code 27 and scale by (49 + code)/76 for a part at another code, rounded (forcel.trim.offset); an estimate from the same runs' steps puts the worst error at 1.84% at ss.
+- **Drawn bank: each Q node 20 / 30 / 36 fF a side per pole under its I node in modes 1 / 2 / 3 (nodecap bench at tt_1v80_27, 2026-12-23), node_cap_match missed at ss and ff.** Cause: the join lines that tie a bottom-plate net's two columns ran from column to column, and the I sides hold the outer column pairs (IP 0 and 7, IN 2 and 5) and the Q sides the inner (QP 1 and 6, QN 3 and 4), so each I line was 54 um longer (7 to 10 fF more on each of the eight split nets a side); an open part adds most of its bottom plate's wiring to the node, so the gap grew with the open parts, mode 3 the most. Removing the split nets' wiring from the extraction in a scratch copy of the pole bench took the gap from 13.6 / 23.1 / 28.0 fF to under 0.6. Fix: each Q line drawn over its I line's x range, its part past its own columns an open stub; the pole bench reads I - Q of 0.95 / 1.88 / 2.52 fF at code 29, 1.4 to 3.1 at code 10 and -2.9 to 2.0 at code 53 (signoff sim signoff/forcel_pole.toml pole, tt_1v80_27, 2026-12-23).
+- **A first fix interleaved the join lines (IP QP for each net, then IN QN) and coupled the I and Q nodes.** The I - Q gap fell to 2.3 fF, but each I line then ran its whole length 0.94 um from its Q partner, and two floating bottom plates couple their nodes: the pole's Y between the I and Q pairs gained a symmetric part of 11 / 19 / 29 fF in modes 1 / 2 / 3 (against 0.3 / -0.1 / -1.0 before), a node-to-node capacitance the design keeps near 1 fF. Fix: the lines kept in their side blocks (IP QP IN QN), only lengthened: 0.1 / -1.1 / -3.8 fF (same bench).
+- **The filter kept a 7 to 10 fF a side I/Q gap on every node after the bank was fixed (nodecap at tt_1v80_27), which the pole bench did not show.** Cause: the pole's input tracks in the transconductors' gate channel span their cells' taps, GI in slots 0 and 7 and GQ in 1 and 6, so AIP and AIN ran 59 um longer than AQP and AQN: 52.1 against 43.4 fF a side on the node that drives the pole's input (the pole bench drives its inputs from ideal sources). Fix: the Q input tracks drawn over the I tracks' x range: 52.4 and 53.7 fF (extraction), and the filter's I - Q gap -2.8 / -1.1 / +0.4 fF in modes 1 / 2 / 3 (nodecap, tt_1v80_27, 2026-12-23).
+- **node_cap_match 0.43% at ss_1v62_m40 and 0.48% at ff_1v98_125 once I and Q matched.** Cause: node 2's matching capacitor was MIM (530 fF a side at tt, 598 at ss, 466 at ff), while the part of node 1 it stands for (cell outputs and inputs, a CMFB input, wiring) hardly moves: node 2's shortfall read 267.0 / 262.2 / 263.2 fF a pole at ss / tt / ff (nodecap, 2026-12-23). Fix: MOS gate capacitance, forcel_eq (an NMOS in inversion, S/D/B on VSS: +0.7% / -0.9% over the corners, where a gate-off drain junction moves +9% / -8%), one a node-2 side: 0.019 / 0.069 / 0.095% worst at tt / ss / ff (nodecap, 2026-12-23).
+- **fo2/fo1 sat 0.56% under 1.4286 at tt and fo_ratio_mode2_grid read 1.4103 at ff, 125 C, 1.62 V.** Cause: the trim arrays' open parts, whose wiring is not MIM, had moved the mode totals off 20 : 14. Fix: Cb's base 77 fF a side smaller (six units of 16.75 um) and Cc's 69 fF larger (four of 19.44 um), with Ca 5 fF smaller (16.57 um), drawn and in the schematic, so mode 1's total at code 29 stays and the extracted filter's mode totals are 20 : 14 and 20 : 7 within 0.15% at tt: fo2/fo1 1.4286 and fo3/fo1 2.8572 at tt_1v80_27, fo2/fo1 1.4257 to 1.4306 over its grid (signoff sim ac, 2026-12-23).
