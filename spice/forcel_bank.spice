@@ -20,11 +20,12 @@ XSN TN EN_B EN_BB EN_C EN_CB
 + TB0 TB1 TB2 TB3 TB4 TB5 TBB0 TBB1 TBB2 TBB3 TBB4 TBB5
 + TC0 TC1 TC2 TC3 TC4 TC5 TCB0 TCB1 TCB2 TCB3 TCB4 TCB5 VDD VSS
 * ---- base shares, 0.626 of the untrimmed MIM
-* Ca base 2.237 pF, always in: less the node's fixed part
-XCA T VSS sky130_fd_pr__cap_mim_m3_1 w=16.57 l=16.57 mult=4 m=4
-* Cb base 3.427 pF on EN_B, six units: three a column; with Cc, set so the
-* extracted filter's mode totals keep 20 : 14 at tt (fo2/fo1 = 1.4286)
-XCB T BB sky130_fd_pr__cap_mim_m3_1 w=16.75 l=16.75 mult=6 m=6
+* Ca base 2.223 pF, always in: less the node's fixed part
+XCA T VSS sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52 mult=4 m=4
+* Cb base 3.443 pF on EN_B, six units: three a column; with Ca and Cc, set
+* on the extracted filter at tt so code 29 keeps mode 1's total, fo2/fo1 is
+* 1.4286 and fo3/fo1 2.865 (centred between ss and ff in its 3% row)
+XCB T BB sky130_fd_pr__cap_mim_m3_1 w=16.79 l=16.79 mult=6 m=6
 * Cc base 3.070 pF on EN_C
 XCC T BC sky130_fd_pr__cap_mim_m3_1 w=19.44 l=19.44 mult=4 m=4
 * Ron*C of the old Cb switch: 5.25 um a pF
