@@ -52,4 +52,4 @@
 - **A first fix interleaved the join lines (IP QP for each net, then IN QN) and coupled the I and Q nodes.** The I - Q gap fell to 2.3 fF, but each I line then ran its whole length 0.94 um from its Q partner, and two floating bottom plates couple their nodes: the pole's Y between the I and Q pairs gained a symmetric part of 11 / 19 / 29 fF in modes 1 / 2 / 3 (against 0.3 / -0.1 / -1.0 before), a node-to-node capacitance the design keeps near 1 fF. Fix: the lines kept in their side blocks (IP QP IN QN), only lengthened: 0.1 / -1.1 / -3.8 fF (same bench).
 - **The filter kept a 7 to 10 fF a side I/Q gap on every node after the bank was fixed (nodecap at tt_1v80_27), which the pole bench did not show.** Cause: the pole's input tracks in the transconductors' gate channel span their cells' taps, GI in slots 0 and 7 and GQ in 1 and 6, so AIP and AIN ran 59 um longer than AQP and AQN: 52.1 against 43.4 fF a side on the node that drives the pole's input (the pole bench drives its inputs from ideal sources). Fix: the Q input tracks drawn over the I tracks' x range: 52.4 and 53.7 fF (extraction), and the filter's I - Q gap -2.8 / -1.1 / +0.4 fF in modes 1 / 2 / 3 (nodecap, tt_1v80_27, 2026-12-23).
 - **node_cap_match 0.43% at ss_1v62_m40 and 0.48% at ff_1v98_125 once I and Q matched.** Cause: node 2's matching capacitor was MIM (530 fF a side at tt, 598 at ss, 466 at ff), while the part of node 1 it stands for (cell outputs and inputs, a CMFB input, wiring) hardly moves: node 2's shortfall read 267.0 / 262.2 / 263.2 fF a pole at ss / tt / ff (nodecap, 2026-12-23). Fix: MOS gate capacitance, forcel_eq (an NMOS in inversion, S/D/B on VSS: +0.7% / -0.9% over the corners, where a gate-off drain junction moves +9% / -8%), one a node-2 side: 0.019 / 0.069 / 0.095% worst at tt / ss / ff (nodecap, 2026-12-23).
-- **fo2/fo1 sat 0.56% under 1.4286 at tt and fo_ratio_mode2_grid read 1.4103 at ff, 125 C, 1.62 V.** Cause: the trim arrays' open parts, whose wiring is not MIM, had moved the mode totals off 20 : 14. Fix: Cb's base 77 fF a side smaller (six units of 16.75 um) and Cc's 69 fF larger (four of 19.44 um), with Ca 5 fF smaller (16.57 um), drawn and in the schematic, so mode 1's total at code 29 stays and the extracted filter's mode totals are 20 : 14 and 20 : 7 within 0.15% at tt: fo2/fo1 1.4286 and fo3/fo1 2.8572 at tt_1v80_27, fo2/fo1 1.4257 to 1.4306 over its grid (signoff sim ac, 2026-12-23).
+- **fo2/fo1 sat 0.56% under 1.4286 at tt and fo_ratio_mode2_grid read 1.4103 at ff, 125 C, 1.62 V.** Cause: the trim arrays' open parts, whose wiring is not MIM, had moved the mode totals off 20 : 14. Fix: Cb's base 77 fF a side smaller and Cc's 69 fF larger, with Ca 5 fF smaller, so mode 1's total at code 29 stays: fo2/fo1 1.4286 and fo3/fo1 2.8572 at tt_1v80_27 (signoff sim ac, 2026-12-23). That left fo3/fo1 at ff_1v98_125 at 2.7757 against the locked row's 2.771 (2.9234 at ss against 2.943): the MIM corner spreads it +2.3% / -2.9%, so a centre at 2.857 is not the centre of the row's margins. Fix: Ca 14 fF smaller and Cb 16 fF larger than that (four units of 16.52 um, six of 16.79 um; Cc four of 19.44 um), drawn and in the schematic: fo2/fo1 1.4285 and fo3/fo1 2.8648 at tt, fo3/fo1 2.7826 at ff; fo2/fo1 over the grid 1.4256 to 1.4305 at tt and 1.4172 to 1.4221 at ff (signoff sim ac, 2026-12-23).
