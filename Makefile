@@ -7,8 +7,19 @@ CORNERS := tt_1v80_27 ss_1v62_m40 ff_1v98_125
 MODE ?= 1
 CORNER ?= tt_1v80_27
 TRIM ?= 29
-# whole-filter runs on the extracted pole take about 1.7 GB each: seven at once
-JOBS ?= 7
+# ---- parallel runs from memory and cores
+# a whole-filter run's peak: 1663 MB (the ac bench's ngspice_peak_mb, rusage)
+RUN_MB := 1700
+MEM_MB := $(shell awk '/^MemTotal/ {print int($$2 / 1024)}' /proc/meminfo)
+CORES := $(shell nproc)
+# runs that fit, 2 GB kept for the rest
+RUNS := $(shell echo $$(( ($(MEM_MB) - 2048) / $(RUN_MB) )))
+# signoff's jobs: one a core
+JOBS ?= $(shell r=$(RUNS); c=$(CORES); echo $$(( r - 1 < c ? r - 1 : c )))
+# the command benches' own ngspice runs (forcel/slots.py): a command bench holds
+# a job while its runs hold slots, so JOBS - 1 + SLOTS runs at most
+SLOTS ?= $(shell r=$(RUNS); j=$(JOBS); c=$(CORES); s=$$(( r - j + 1 )); echo $$(( s < c ? s : c )))
+export FORCEL_NGSPICE_SLOTS := $(SLOTS)
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # the drawn pole: its GDS is built here, never committed
@@ -34,6 +45,7 @@ sim: layout
 	@$(PYTHON) -m forcel.simreport "$(MODE)" "$(CORNER)" build/sim "$(TRIM)"
 
 test: pytest layout
+	@echo "make test: $(JOBS) signoff jobs and $(SLOTS) command-bench slots ($(MEM_MB) MB, $(CORES) cores, $(RUN_MB) MB a run)"
 	@rc=0; $(SIGNOFF) run signoff/forcel_pole.toml || rc=$$?; \
 	  $(SIGNOFF) run -j $(JOBS) $(CONFIG) || rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
 

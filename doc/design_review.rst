@@ -331,3 +331,60 @@ Review of the plan for the trim of absolute fo (TR1 to TR6)
        complement lines (TAB, TBB, TCB); the decode's bench checks all 256
        codes of S1 S2 TRIM (``logic_bench_failures`` 0)
      - met
+
+Review of the trim as built (TB1 to TB4)
+----------------------------------------
+
+The figures below are from single-bench ``signoff sim`` runs of 2026-12-23
+(named with each) and from ``.ci/run`` on a clean clone of this landing, whose
+figures the README's results table and the datasheet carry.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - finding
+     - answered by
+     - state
+   * - TB1 cost of a whole-filter run
+     - Why direct Newton fails, found by holding subsets of a converged
+       operating point as ``.nodeset`` (scratch decks of the ac bench at tt,
+       -40 C and 1.62 V): with every node held it converges in 16 iterations;
+       the bank's open bottom plates (no DC path but leakage, held in
+       simulation by ngspice's gmin) and, at -40 C, the decode's outputs must
+       both be among the held nodes, and a set that converges at -40 C fails
+       at 27 C in mode 1 (doc/failures.md). The decks start from design
+       values (``benches/nodeset.sp``: the bias's nodes, the filter nodes at
+       VCM, the CMFB lines and integrators under VDD); the ac deck keeps each
+       ac's own operating point (six in place of seven) and prints
+       ``op_iterations_max`` and ngspice's peak size; own rows
+       ``op_iterations`` and ``op_iterations_grid`` (at most 100); ``make
+       test`` sets its jobs and the command benches' slots from memory and
+       cores (``Makefile``, 1,700 MB a run from ``ngspice_peak_mb``)
+     - rows missed where direct Newton still fails (about 500 iterations by
+       gmin stepping): in ``signoff/pending`` with their figures, as are
+       ``make_sim_time`` and ``ci_time``
+   * - TB2 the drawn bank's I/Q asymmetry and node 2's MIM matching capacitor
+     - each Q side's bottom-plate join lines and the pole's Q input tracks
+       drawn over their I partners' span (pole bench at tt: I - Q 0.95 /
+       1.88 / 2.52 fF a side in modes 1 / 2 / 3, was 13.6 / 23.1 / 28.0);
+       node 2 matched by ``forcel_eq``, MOS gate capacitance; Cb and Cc
+       re-centred: ``node_cap_match`` 0.019 / 0.069 / 0.095% at tt / ss / ff,
+       node match at the trim codes 0.020 / 0.094 / 0.072% (nodecap bench
+       with ``--at trim=N``), ``fo_ratio_mode2_grid`` 1.4172 to 1.4375 over
+       every corner and grid point (ac bench)
+     - met; ``trim_node_match`` from the trim bench in ``.ci/run``
+   * - TB3 the model's trim steps from the lone schematic bank
+     - the model bench runs the pole bench's deck (the drawn pole) at codes 0
+       and 63 and takes each share's step from it; ``model_trim_code`` 0 / 0 /
+       +1 steps worst at tt / ff (model bench, before the bank was redrawn)
+     - row ``model_trim_code``; the trim over 1,000 parts spread between the
+       corners is a figure of the model (``make model``, the datasheet)
+   * - TB4 the CMFB bench's kick starts from ngspice's transient fallback
+     - cause found: the kick's transient runs at reltol 1e-5, where an
+       operating point with an open bottom plate (code 29) has no converged
+       solution at all (gmin and source stepping fail); at code 63 in mode 1,
+       where no part is open, it converges (scratch decks of blk_cmfb at tt,
+       2026-12-23). A DC path for an open plate (a bleed device a part) is
+       the fix; not drawn in this landing
+     - open: ``cmfb_kick_start`` in ``signoff/pending``

@@ -132,8 +132,16 @@ directly and an open switch leaves its plate floating near VSS:
   line to make a transmission gate (it does little at VSS);
 - the phase a switch adds is read at fo + fc of the mode in which it is on.
 
-MIM is 2 fF/um2 on (w + 0.15)^2. Base values a side: Ca 2.782 pF (4 of
-18.5 um), Cb 3.503 pF (5 of 18.57 um), Cc 3.002 pF (4 of 19.22 um).
+MIM is 2 fF/um2 on (w + 0.15)^2. Base units a side: Ca 4 of 16.52 um, Cb 6 of
+16.79 um, Cc 4 of 19.44 um, set on the extraction so that code 29 keeps mode 1's
+node total and the mode totals keep 20 : 14 : 7 at tt (doc/failures.md).
+
+The transmission gate's PMOS does nothing at VSS, so an open part's bottom
+plate has no DC path but the off devices' leakage: it floats, at a voltage set
+by picoamperes (in simulation by ngspice's gmin across the junctions, about
+VDD/2 at -40 C). This is harmless in silicon but it is the main reason the
+whole filter's operating point is hard for ngspice (see Benches, Operating
+points).
 
 ### forcel_pole: one complex pole, the layout core
 
@@ -238,8 +246,17 @@ gates, CMFB inputs, wiring, the next stage on node 3) must be the same per pole,
 so that the three node totals keep 1 : 2 : 1 in every mode. Without them the
 nodecap bench read 489 fF a side per pole at node 1, 251 at node 2 (its two
 poles share four cell inputs) and 473 at node 3 (tt, on the schematic,
-`doc/failures.md`). Node 2 takes a MIM of 16.13 um a side (about 530 fF, set
-from the extracted pole's nodecap at tt) and node 3 one of 2.63 um (16 fF).
+`doc/failures.md`). Node 3 takes a MIM of 2.63 um a side (16 fF). Node 2 takes
+`forcel_eq` on each side: an NMOS whose gate is the node and whose source,
+drain and body are VSS, two fingers of W=4 L=8.66, about 530 fF at tt. The part
+of node 1 it stands for (three more cell outputs, a cell input, a CMFB input,
+wiring) moves with the MOS corner, not the MIM one: node 2's shortfall read
+267.0 / 262.2 / 263.2 fF a pole at ss / tt / ff (nodecap on the drawn pole,
+2026-12-23), where a MIM moves +12.8 / -12.0% and a gate in inversion
++0.7 / -0.9%. The gate sits at VCM, 0.4 V or more over its threshold at every
+corner, so the node's swing keeps it in inversion; it has no DC path, so it
+leaks nothing into the node's common mode and adds no noise; L=8.66 keeps the
+channel's series loss under 1e-4 of the node's reactance at 5 MHz.
 
 Estimated wiring between the poles, until the top is drawn: 30 fF a side on
 nodes 1 and 2 (about 150 um of metal 2 to 4 at 0.2 fF/um) and 16 fF on node 3
@@ -514,6 +531,51 @@ why and no figure.
 | blk_bank | `benches/blocks/forcel_bank.sp` | each mode's capacitance, ratios, switch phase |
 | blk_ctrl | `benches/blocks/forcel_ctrl.sp` | `t_en_max_ns`, `decode_errors` |
 | ctrl_rtl, ctrl_flow | `rtl/run_tb.sh`, `flow/run_flow.sh` | decode failures; setup and hold slack, DRC and antenna counts, netlist freshness |
+
+### Operating points
+
+A whole-filter deck holds about 2,400 kit MOSFETs and the drawn poles' 14,000
+capacitors. ngspice's `rusage` on the ac deck at tt_1v80_27 (2026-12-23, the
+machine otherwise idle): about 6 s of subcircuit expansion, 1,663 MB at its
+peak, about 60 ms a Newton iteration when every device is evaluated and about
+10 ms during gmin stepping (bypass), 1.4 s an AC sweep of 185 points. ngspice
+gives direct Newton 100 iterations (itl1); where it fails it steps gmin,
+about 400 more.
+
+Every deck but the start-up and current benches includes
+`benches/nodeset.sp` after the harness: design values, rounded to 50 mV, for
+VCM and the bias's lines and core, the twelve filter nodes at VCM, and the six
+CMFB lines and integrator nodes a steered load's VSG under VDD. The start-up
+benches keep none, since they show that the circuit leaves its dead state by
+itself; the current bench starts from a VDD ramp (`uic`).
+
+Why direct Newton still fails at some corners and samples: holding subsets of
+a converged operating point as nodesets (scratch decks of the ac bench,
+2026-12-23) converged in 16 iterations with every node held, and failed
+whenever the bank's open bottom plates were free (they have no DC path but
+leakage, so ngspice's gmin sets them, at about VDD/2 at -40 C) and, at -40 C,
+whenever the decode's outputs were free; but the set that converged at -40 C
+failed at 27 C in mode 1. A DC path for an open plate is the fix in the circuit
+(see forcel_bank); until then the count is a row that stays open (own rows
+`op_iterations`, `op_iterations_grid`).
+
+Operating points a run, and each deck prints `op_iterations_max` from ngspice's
+`rusage totiter` after each analysis (`opiter.txt`, forcel.post.op_iterations):
+
+| deck | operating points |
+|---|---|
+| ac | 6: each `ac` computes its own, kept as the mode's operating point (`keepopinfo`), so no separate `op`; ngspice has no way to reuse one across an `alter` of an AC source in a nonlinear circuit (its `noopac` acts only on linear ones) |
+| drift | 14: an `op` and six `ac` in each of the two states |
+| thd | 2: an `op` with the sources at DC, and the transient's own |
+| noise | 4: an `op`, the `noise` and two `ac` |
+| nodecap | 19: an `op` and one single-point `ac` a drive and mode |
+| current, startup, startup_slow | none: transients from a VDD ramp (`uic`) |
+| model | as above for the filter decks it runs; 3 a fixture or sample deck |
+| trim | one a sweep of its sessions |
+
+`make test` runs signoff's jobs and the command benches' ngspice slots
+(forcel/slots.py) from the machine's memory and cores: 1,700 MB a run, 2 GB
+kept, one job a core (8 jobs and 5 slots on 24 GB and 8 cores).
 
 ### How the benches read their figures
 

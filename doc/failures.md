@@ -54,3 +54,5 @@
 - **The filter kept a 7 to 10 fF a side I/Q gap on every node after the bank was fixed (nodecap at tt_1v80_27), which the pole bench did not show.** Cause: the pole's input tracks in the transconductors' gate channel span their cells' taps, GI in slots 0 and 7 and GQ in 1 and 6, so AIP and AIN ran 59 um longer than AQP and AQN: 52.1 against 43.4 fF a side on the node that drives the pole's input (the pole bench drives its inputs from ideal sources). Fix: the Q input tracks drawn over the I tracks' x range: 52.4 and 53.7 fF (extraction), and the filter's I - Q gap -2.8 / -1.1 / +0.4 fF in modes 1 / 2 / 3 (nodecap, tt_1v80_27, 2026-12-23).
 - **node_cap_match 0.43% at ss_1v62_m40 and 0.48% at ff_1v98_125 once I and Q matched.** Cause: node 2's matching capacitor was MIM (530 fF a side at tt, 598 at ss, 466 at ff), while the part of node 1 it stands for (cell outputs and inputs, a CMFB input, wiring) hardly moves: node 2's shortfall read 267.0 / 262.2 / 263.2 fF a pole at ss / tt / ff (nodecap, 2026-12-23). Fix: MOS gate capacitance, forcel_eq (an NMOS in inversion, S/D/B on VSS: +0.7% / -0.9% over the corners, where a gate-off drain junction moves +9% / -8%), one a node-2 side: 0.019 / 0.069 / 0.095% worst at tt / ss / ff (nodecap, 2026-12-23).
 - **fo2/fo1 sat 0.56% under 1.4286 at tt and fo_ratio_mode2_grid read 1.4103 at ff, 125 C, 1.62 V.** Cause: the trim arrays' open parts, whose wiring is not MIM, had moved the mode totals off 20 : 14. Fix: Cb's base 77 fF a side smaller and Cc's 69 fF larger, with Ca 5 fF smaller, so mode 1's total at code 29 stays: fo2/fo1 1.4286 and fo3/fo1 2.8572 at tt_1v80_27 (signoff sim ac, 2026-12-23). That left fo3/fo1 at ff_1v98_125 at 2.7757 against the locked row's 2.771 (2.9234 at ss against 2.943): the MIM corner spreads it +2.3% / -2.9%, so a centre at 2.857 is not the centre of the row's margins. Fix: Ca 14 fF smaller and Cb 16 fF larger than that (four units of 16.52 um, six of 16.79 um; Cc four of 19.44 um), drawn and in the schematic: fo2/fo1 1.4285 and fo3/fo1 2.8648 at tt, fo3/fo1 2.7826 at ff; fo2/fo1 over the grid 1.4256 to 1.4305 at tt and 1.4172 to 1.4221 at ff (signoff sim ac, 2026-12-23).
+- **Direct Newton failed on the whole filter: about 490 iterations an operating point by dynamic gmin stepping, two thirds of an ac run (ngspice rusage, ac deck at tt_1v80_27, 2026-12-23).** A start from design values of the bias and the filter nodes converged in 43 at tt, but not in mismatch samples (the CMFB integrators' nodes were free; held at a load's VSG under VDD they converge in 40), nor at -40 C, nor in mode 3 at 27 C and 1.98 V. Cause, by holding subsets of a converged operating point (scratch decks, tt at -40 C and 27 C): the bank's open bottom plates have no DC path but leakage (ngspice's gmin sets them, about VDD/2 at -40 C), and at -40 C the decode's outputs must be held too; holding plates and decode outputs (41 iterations at -40 C) made 27 C fail in mode 1. Fix taken: the design-value start (benches/nodeset.sp) that converges at most corners; the count is an own row left open. Fix not taken: a DC path for an open plate (a bleed device a part, drawn in the bank).
+- **The CMFB block bench's kick started from ngspice's transient fallback at every corner.** Cause: its transient runs at reltol 1e-5, and with a trim part open (code 29) the operating point has no converged solution at that tolerance: gmin and source stepping fail too, the open plates being set by picoamperes; at code 63 in mode 1, no part open, it converges (scratch decks of blk_cmfb at tt, 2026-12-23). Not fixed: the same DC path for an open plate.
