@@ -373,11 +373,13 @@ figures the README's results table and the datasheet carry.
        node match at the trim codes 0.020 / 0.094 / 0.072% (nodecap bench
        with ``--at trim=N``), ``fo_ratio_mode2_grid`` 1.4172 to 1.4375 over
        every corner and grid point (ac bench)
-     - met; ``trim_node_match`` from the trim bench in ``.ci/run``
+     - met; ``trim_node_match`` 0.024 / 0.089 / 0.047% at tt / ss / ff (signoff
+       sim trim at the three corners, 2026-12-23; codes 27 / 10 / 52 to 53)
    * - TB3 the model's trim steps from the lone schematic bank
      - the model bench runs the pole bench's deck (the drawn pole) at codes 0
-       and 63 and takes each share's step from it; ``model_trim_code`` 0 / 0 /
-       +1 steps worst at tt / ff (model bench, before the bank was redrawn)
+       and 63 and takes each share's step from it; ``model_trim_code`` within
+       one step at tt / ss / ff (0 / 1 / 1 worst; signoff sim model at the
+       three corners on the redrawn bank, 2026-12-23)
      - row ``model_trim_code``; the trim over 1,000 parts spread between the
        corners is a figure of the model (``make model``, the datasheet)
    * - TB4 the CMFB bench's kick starts from ngspice's transient fallback

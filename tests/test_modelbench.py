@@ -7,14 +7,6 @@ import pytest
 
 from forcel import model, modelbench
 
-HEADER = """* tt_1v80_27
-.param MC_MM_SWITCH=0
-.param MC_PR_SWITCH=0
-.option seed=1 
-.temp 27
-"""
-
-
 def test_pole_kind(tmp_path):
     sch = tmp_path / "sch.spice"
     sch.write_text(".subckt forcel_pole A B\nXGI A B forcel_gm\n.ends\n")

@@ -8,7 +8,7 @@ Forcel is a complex (I/Q) gm-C channel filter IP for the low-IF receiver of a wi
  S1,S2,TRIM5..0 -> forcel_ctrl -> banks and trim arrays     forcel_bias -> VBN VBC VBP VCM     forcel_cmfb on each node pair
 ```
 
-The cells are under `spice/`, one a file: `forcel_gm` (G = 75 uS), `forcel_gmx` (Gx = 7/6 G), `forcel_bank` (grounded MIM banks switched at their bottom plates, each side with a six-bit trim array), `forcel_pole` (one complex pole, the layout core, drawn), `forcel_cmfb`, `forcel_bias` (constant-gm, with a start-up that acts at DC), `forcel_ctrl` (the mode and trim decode: `rtl/forcel_ctrl.sv` through the OpenROAD flow on sky130hd, its gate netlist written as SPICE of kit cells) and the top `forcel`. The behavioural model is `forcel/model.py`; the trim's search, choice of codes and temperature table are `forcel/trim.py`. The design itself, in the project's own words, is `doc/design.md`.
+The cells are under `spice/`, one a file: `forcel_gm` (G = 75 uS), `forcel_gmx` (Gx = 7/6 G), `forcel_bank` (grounded MIM banks switched at their bottom plates, each side with a six-bit trim array), `forcel_pole` (one complex pole, the layout core, drawn), `forcel_eq` (node 2's matching capacitance, MOS gate capacitance), `forcel_cmfb`, `forcel_bias` (constant-gm, with a start-up that acts at DC), `forcel_ctrl` (the mode and trim decode: `rtl/forcel_ctrl.sv` through the OpenROAD flow on sky130hd, its gate netlist written as SPICE of kit cells) and the top `forcel`. The behavioural model is `forcel/model.py`; the trim's search, choice of codes and temperature table are `forcel/trim.py`. The design itself, in the project's own words, is `doc/design.md`.
 
 ## Results
 
@@ -89,10 +89,10 @@ The untrimmed fo follows the res_high_po and MIM corners (both high at ss, both 
 
 ## Commands
 
-- `make sim MODE=1 CORNER=ss_1v62_m40` runs the whole I/Q filter on transistors once, nominal, at that mode and corner, on the extracted pole (after `make layout`), and prints fo, fc, image rejection, THD (mode 1) and supply current in a short table, with the netlist and the trim code it ran on. MODE is 1, 2 or 3; CORNER is one of the three above; `TRIM=0..63` sets the trim code (29, the untrimmed part, by default).
+- `make sim MODE=1 CORNER=ss_1v62_m40` runs the whole I/Q filter on transistors once, nominal, at that mode and corner, on the extracted pole (after `make layout`), and prints fo, fc, image rejection, THD (mode 1) and supply current in a short table, with the netlist, the trim code and the operating points' Newton iterations it ran on. It runs the ac bench (and the thd bench in mode 1) and takes each mode's supply current from the ac bench's operating points; the current bench's transient from a VDD ramp is `make test`'s. MODE is 1, 2 or 3; CORNER is one of the three above; `TRIM=0..63` sets the trim code (29, the untrimmed part, by default).
 - `make trim CORNER=ss_1v62_m40` runs the trim bench at that process corner (`signoff sim signoff/forcel.toml trim`): it finds each mode's code at 27 C and 1.8 V by successive approximation over the six bits, then holds the codes from -40 to 125 C at 1.62 and 1.98 V with the temperature table's offsets and without them, and prints the codes, the trimmed fo and ratios, image rejection and node match at the codes, and the worst fo error over temperature. `make trim-table` designs the table's offsets at tt (they go into `forcel/trim.py` by hand, with the run that made them).
 - `make layout` draws the pole with Magic and the kit's device generators (`layout/forcel_pole.tcl`, with its two blocks `layout/forcel_pole_gm.tcl` and `layout/forcel_pole_bank.tcl`), runs signoff's drc, lvs and pex on it, prints its area and wiring capacitance, extracts it into `build/extracted/forcel_pole.spice` and redraws `doc/forcel_pole_layout.png`. No GDS is committed: `make sim` and `make test` build the layout first (once, then reused while its sources are unchanged).
-- `make test` runs pytest and `make layout`, then `signoff run signoff/forcel_pole.toml` and `signoff run -j 5 signoff/forcel.toml` (five at once: a whole-filter run on the extracted pole takes about 2.5 GB), then prints `signoff/pending`.
+- `make test` runs pytest and `make layout`, then `signoff run signoff/forcel_pole.toml` and `signoff run -j JOBS signoff/forcel.toml`, then prints `signoff/pending`. JOBS and the command benches' ngspice slots come from the machine's memory and cores at 1,700 MB a whole-filter run (the ac bench's `ngspice_peak_mb`): 8 jobs and 5 slots on 24 GB and 8 cores.
 - `make blocks` runs the block benches (the design's own evidence) at the three corners.
 - `make model CORNER=tt_1v80_27` runs the model bench at that corner (`signoff sim signoff/forcel.toml model`, about 8 min, after `make layout`): block simulations of every cell and of the drawn pole, the fit of `forcel/model.py`, and the whole filter on transistors; it prints the model's fo, fc, image rejection, yield over 1,000 mismatch draws, THD, IM3 and noise beside the transistors' figures, each mode's trim code from the model beside a search on transistors, and writes the fitted parameters to `build/model/forcel_model_CORNER.json` (generated; its provenance names the run). `python3 -m forcel.model FILE` prints the model's figures from such a file.
 - `make ctrl` runs the mode and trim decode's RTL bench (Icarus and Verilator, all 256 codes of S1 S2 TRIM) and its OpenROAD flow on sky130hd with a 5% timing derate (about a minute), prints its slack, DRC and antenna figures, and checks that `spice/forcel_ctrl.spice` (generated from the flow's gate netlist by `flow/netlist_to_spice.py`) is current; `make ctrl CTRL_WRITE=1` writes it.
