@@ -124,7 +124,9 @@ def op_iterations(d: Path) -> list[int]:
             prev_tran = n
         else:
             raise CheckError(f"{path}: unread line {ln!r}")
-    if not counts or min(counts) <= 0:
+    # ngspice's `option temp` (the drift bench's second state) leaves the
+    # following op's count at 0; a negative count is an unread file
+    if not counts or min(counts) < 0:
         raise CheckError(f"{path}: no operating point counted ({counts})")
     return counts
 

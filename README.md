@@ -12,7 +12,9 @@ The cells are under `spice/`, one a file: `forcel_gm` (G = 75 uS), `forcel_gmx` 
 
 ## Results
 
-Every figure below comes from `make test` (`signoff run signoff/forcel_pole.toml`, then `signoff run -j 7 signoff/forcel.toml`), as `.ci/run` ran it on a clean clone of commit 060f388 on 2026-12-23 with an empty HOME (47 min; later commits change only docs, this README and the pending list's words), at the three corners `tt_1v80_27`, `ss_1v62_m40` and `ff_1v98_125`. The table between the markers is generated from that run by `make datasheet`, which also writes `doc/datasheet.md` (electrical characteristics, pins, modes, the trim, every row at every corner, the mismatch samples, the behavioural model beside the transistors, and the curves).
+Every figure below comes from `make test` (`signoff run signoff/forcel_pole.toml`, then `signoff run -j 7 signoff/forcel.toml`), as `.ci/run` ran it on a clean clone of commit 060f388 on 2026-12-23 with an empty HOME (47 min), at the three corners `tt_1v80_27`, `ss_1v62_m40` and `ff_1v98_125`. The table between the markers is generated from that run by `make datasheet`, which also writes `doc/datasheet.md` (electrical characteristics, pins, modes, the trim, every row at every corner, the mismatch samples, the behavioural model beside the transistors, and the curves).
+
+**Since that run** the bank was drawn again with its I and Q sides alike, node 2's matching capacitance became `forcel_eq` (MOS gate capacitance), the bases of Ca, Cb and Cc were set again, the decks start their operating points from design values, and the model takes its trim steps from the drawn pole. The table below is not yet regenerated from a whole run of the new tree; single-bench runs of it (2026-12-23) read node match 0.019 / 0.069 / 0.095% untrimmed and 0.024 / 0.089 / 0.047% at the trim codes (tt / ss / ff), fo2/fo1 1.4172 to 1.4375 over the grid, the model's trim code within one step at the three corners, and image rejection 21.13 dB or more over the grid (ac bench with the grid and 2 samples, trim and model benches); `signoff/pending` holds what is missed, each with its figure.
 
 **Which netlist.** The pole, `forcel_pole`, is drawn (`make layout`), and every filter bench simulates its C-only extraction through its `layout` key in `signoff/forcel.toml`; the other cells (`forcel_gm` outside the poles, `forcel_cmfb`, `forcel_bias`, and `forcel_ctrl` as the flow's gate netlist) run on their SPICE netlists, with estimated wiring between the poles. signoff's `values.csv` writes `schematic` in its `netlist` column for such a mixed run (it writes `layout` only when every cell is extracted), and the tables repeat it ("met on the schematic"); its notes name the cells simulated from their SPICE netlists. So every figure of the filter below ran on the extracted pole.
 
