@@ -12,3 +12,5 @@
 .nodeset v(xf.cfq2)={vdd-0.7} v(xf.cfi3)={vdd-0.7} v(xf.cfq3)={vdd-0.7}
 .nodeset v(xf.xc1i.y)={vdd-0.7} v(xf.xc1q.y)={vdd-0.7} v(xf.xc2i.y)={vdd-0.7}
 .nodeset v(xf.xc2q.y)={vdd-0.7} v(xf.xc3i.y)={vdd-0.7} v(xf.xc3q.y)={vdd-0.7}
+* every node 1 TOhm to ground: open plates, the decode's stacks
+.options rshunt=1e12

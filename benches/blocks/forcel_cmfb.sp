@@ -93,6 +93,8 @@ xc3 n3p n3n vcm f3 vbn vdd 0 forcel_cmfb
 vz3 f3 g3 dc 0 ac 0
 iz3 0 f3 dc 0 ac 0
 
+* every node 1 TOhm to ground: the open bottom plates
+.options rshunt=1e12
 .control
 set num_threads=1
 set numdgt=5

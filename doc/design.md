@@ -535,29 +535,42 @@ why and no figure.
 ### Operating points
 
 A whole-filter deck holds about 2,400 kit MOSFETs and the drawn poles' 14,000
-capacitors. ngspice's `rusage` on the ac deck at tt_1v80_27 (2026-12-23, the
-machine otherwise idle): about 6 s of subcircuit expansion, 1,663 MB at its
-peak, about 60 ms a Newton iteration when every device is evaluated and about
-10 ms during gmin stepping (bypass), 1.4 s an AC sweep of 185 points. ngspice
-gives direct Newton 100 iterations (itl1); where it fails it steps gmin,
-about 400 more.
+capacitors. ngspice's `rusage` on the ac deck (2026-12-23, signoff sim ac at
+the three corners): about 6 s of subcircuit expansion and 2 s of parsing,
+1,667 MB at its peak, about 30 ms a Newton iteration when every device is
+evaluated and about 10 ms during gmin stepping (bypass), about 1.6 s an AC
+sweep of 185 points. ngspice gives direct Newton 100 iterations (itl1); where
+it fails it steps gmin, about 400 to 650 more.
 
 Every deck but the start-up and current benches includes
-`benches/nodeset.sp` after the harness: design values, rounded to 50 mV, for
-VCM and the bias's lines and core, the twelve filter nodes at VCM, and the six
-CMFB lines and integrator nodes a steered load's VSG under VDD. The start-up
-benches keep none, since they show that the circuit leaves its dead state by
-itself; the current bench starts from a VDD ramp (`uic`).
+`benches/nodeset.sp` after the harness:
 
-Why direct Newton still fails at some corners and samples: holding subsets of
-a converged operating point as nodesets (scratch decks of the ac bench,
-2026-12-23) converged in 16 iterations with every node held, and failed
-whenever the bank's open bottom plates were free (they have no DC path but
-leakage, so ngspice's gmin sets them, at about VDD/2 at -40 C) and, at -40 C,
-whenever the decode's outputs were free; but the set that converged at -40 C
-failed at 27 C in mode 1. A DC path for an open plate is the fix in the circuit
-(see forcel_bank); until then the count is a row that stays open (own rows
-`op_iterations`, `op_iterations_grid`).
+- design values, rounded to 50 mV, for VCM and the bias's lines and core, the
+  twelve filter nodes at VCM, and the six CMFB lines and integrator nodes a
+  steered load's VSG under VDD;
+- 1 TOhm from every node to ground (ngspice's `rshunt`). The nodes whose only
+  DC path runs through off devices, the bank's open bottom plates and the
+  decode's series stacks, otherwise have only ngspice's junction gmin and
+  picoamperes of subthreshold current, and direct Newton stalls on them. 1 pS
+  is gmin's own value and about 1e-6 of a filter node's output conductance;
+  image rejection moves by 0.001 dB or less, fo by up to 0.14% in mode 3, whose
+  open plates' level (and their junctions) it sets (doc/failures.md).
+
+The start-up benches keep neither, since they show that the circuit leaves its
+dead state by itself; the current bench starts from a VDD ramp (`uic`). The
+CMFB block bench has the same `rshunt`, so its kick's transient starts from a
+converged operating point.
+
+With both, direct Newton converges in 35 to 89 iterations at every 27 C and
+125 C point of the grid, in every mode (one ff mismatch sample in two took
+282), and fails at every -40 C point (500 to 750 by gmin stepping; signoff sim
+ac at the three corners with the grid and 2 samples, 2026-12-23). At -40 C the
+start converges (36 iterations at tt, -40 C, 1.62 V) only with the bias core,
+the CMFB lines, the decode's outputs and the bottom plates near their converged
+values, and the core's diodes sit 0.05 to 0.15 V from their 27 C values (NG
+0.607 against 0.558 V at tt), while a deck's nodesets are read before its
+temperature is known: ngspice's parameters have no temperature. The count
+stays an open row (own rows `op_iterations`, `op_iterations_grid`).
 
 Operating points a run, and each deck prints `op_iterations_max` from ngspice's
 `rusage totiter` after each analysis (`opiter.txt`, forcel.post.op_iterations):

@@ -55,4 +55,6 @@
 - **node_cap_match 0.43% at ss_1v62_m40 and 0.48% at ff_1v98_125 once I and Q matched.** Cause: node 2's matching capacitor was MIM (530 fF a side at tt, 598 at ss, 466 at ff), while the part of node 1 it stands for (cell outputs and inputs, a CMFB input, wiring) hardly moves: node 2's shortfall read 267.0 / 262.2 / 263.2 fF a pole at ss / tt / ff (nodecap, 2026-12-23). Fix: MOS gate capacitance, forcel_eq (an NMOS in inversion, S/D/B on VSS: +0.7% / -0.9% over the corners, where a gate-off drain junction moves +9% / -8%), one a node-2 side: 0.019 / 0.069 / 0.095% worst at tt / ss / ff (nodecap, 2026-12-23).
 - **fo2/fo1 sat 0.56% under 1.4286 at tt and fo_ratio_mode2_grid read 1.4103 at ff, 125 C, 1.62 V.** Cause: the trim arrays' open parts, whose wiring is not MIM, had moved the mode totals off 20 : 14. Fix: Cb's base 77 fF a side smaller and Cc's 69 fF larger, with Ca 5 fF smaller, so mode 1's total at code 29 stays: fo2/fo1 1.4286 and fo3/fo1 2.8572 at tt_1v80_27 (signoff sim ac, 2026-12-23). That left fo3/fo1 at ff_1v98_125 at 2.7757 against the locked row's 2.771 (2.9234 at ss against 2.943): the MIM corner spreads it +2.3% / -2.9%, so a centre at 2.857 is not the centre of the row's margins. Fix: Ca 14 fF smaller and Cb 16 fF larger than that (four units of 16.52 um, six of 16.79 um; Cc four of 19.44 um), drawn and in the schematic: fo2/fo1 1.4285 and fo3/fo1 2.8648 at tt, fo3/fo1 2.7826 at ff; fo2/fo1 over the grid 1.4256 to 1.4305 at tt and 1.4172 to 1.4221 at ff (signoff sim ac, 2026-12-23).
 - **Direct Newton failed on the whole filter: about 490 iterations an operating point by dynamic gmin stepping, two thirds of an ac run (ngspice rusage, ac deck at tt_1v80_27, 2026-12-23).** A start from design values of the bias and the filter nodes converged in 43 at tt, but not in mismatch samples (the CMFB integrators' nodes were free; held at a load's VSG under VDD they converge in 40), nor at -40 C, nor in mode 3 at 27 C and 1.98 V. Cause, by holding subsets of a converged operating point (scratch decks, tt at -40 C and 27 C): the bank's open bottom plates have no DC path but leakage (ngspice's gmin sets them, about VDD/2 at -40 C), and at -40 C the decode's outputs must be held too; holding plates and decode outputs (41 iterations at -40 C) made 27 C fail in mode 1. Fix taken: the design-value start (benches/nodeset.sp) that converges at most corners; the count is an own row left open. Fix not taken: a DC path for an open plate (a bleed device a part, drawn in the bank).
-- **The CMFB block bench's kick started from ngspice's transient fallback at every corner.** Cause: its transient runs at reltol 1e-5, and with a trim part open (code 29) the operating point has no converged solution at that tolerance: gmin and source stepping fail too, the open plates being set by picoamperes; at code 63 in mode 1, no part open, it converges (scratch decks of blk_cmfb at tt, 2026-12-23). Not fixed: the same DC path for an open plate.
+- **The CMFB block bench's kick started from ngspice's transient fallback at every corner.** Cause: its transient runs at reltol 1e-5, and with a trim part open (code 29) the operating point has no converged solution at that tolerance: gmin and source stepping fail too, the open plates being set by picoamperes; at code 63 in mode 1, no part open, it converges (scratch decks of blk_cmfb at tt, 2026-12-23). Fix: `rshunt`, 1 TOhm from every node to ground, in the bench as in the filter decks: the kick starts from a converged operating point (gmin stepping, no transient fallback) in every mode, and the kicks read within 0.03 dB of before (-84.32 against -84.32 dB at node 1 in mode 1; blk_cmfb at tt_1v80_27, 2026-12-23).
+- **With the design-value start, direct Newton still failed at some 27 C and 125 C points and modes (ss, 27 C, 1.98 V in mode 2; tt at 1.62 and 1.98 V in mode 1; ff, 27 C, 1.98 V), and at every -40 C point.** Cause at 27 and 125 C: nodes whose only DC path runs through off devices, the bank's open bottom plates and the decode's series stacks (the standard cells' nodes between two off transistors), where ngspice has only its junction gmin and subthreshold currents of picoamperes to solve; a 1 GOhm bleed on every open plate (a scratch copy of the extraction) cured mode 2 at ss, 27 C, 1.98 V but left tt at 1.62 and 1.98 V failing, and a further 1 TOhm on every node inside the standard cells cured two of three failing points. Fix: 1 TOhm from every node to ground (ngspice's `rshunt`, in benches/nodeset.sp), the same 1 pS that gmin puts on every junction and about 1e-6 of a filter node's output conductance: every 27 C and 125 C point of the grid converges in every mode in 35 to 89 iterations (scratch three-mode decks of the ac netlist, 2026-12-23), image rejection moves by 0.001 dB or less and fo by 0.02% in mode 1 and up to 0.14% in mode 3, whose open parts' junctions move with their plates (signoff sim ac at the three corners and the grid, against the same runs without it). At -40 C it is not enough: there the start converges (36 to 37 iterations at tt, -40 C, 1.62 V) only with the bias core, the CMFB lines, the decode's outputs and the bottom plates at their converged values, and the bias core's diodes sit 0.05 to 0.15 V from their 27 C values (NG 0.607 V against 0.558 V at tt; forcel_bias alone, a DC sweep of temperature at the three corners), while a deck cannot know its temperature when its nodesets are read (ngspice's parameters have no temperature; signoff sets `.temp`). Nodesets of the decode's outputs and of the plates at VSS made mode 1 fail at 27 C even with `rshunt`: not taken.
+- **The open bottom plates' DC level, and with it fo3/fo1, was set by ngspice's gmin.** At -40 C an open plate sits between two gmins (its NMOS drain to VSS, its PMOS drain's well to VDD), near VDD/2; with `rshunt` it moves to about VDD/3, and the open parts' junction capacitance with it: fo3/fo1 at ss_1v62_m40 read 2.9313 before and 2.9277 after, 2.8648 and 2.8621 at tt_1v80_27 (signoff sim ac, 2026-12-23). In silicon the plate sits where its NMOS's leakage holds it, near VSS above about 0 C. Not fixed in the circuit: a bleed device a part would set it at VSS at every temperature (not drawn).
