@@ -31,7 +31,7 @@ POLE_SCH := spice/forcel_pole.spice spice/forcel_gm.spice spice/forcel_gmx.spice
 .PHONY: help sim test pytest signoff pending blocks layout model trim trim-table datasheet ctrl clean
 
 help:
-	@echo "make sim MODE=1|2|3 CORNER=$(subst $() ,|,$(CORNERS)) [TRIM=0..63]  the whole I/Q filter on transistors: fo, fc, image rejection, THD, current"
+	@echo "make sim MODE=1|2|3 CORNER=$(subst $() ,|,$(CORNERS)) [TRIM=0..63]  the whole I/Q filter on transistors: fo, fc, image rejection, THD (mode 1), supply current"
 	@echo "make test     pytest, then signoff run of signoff/forcel_pole.toml and $(CONFIG), then signoff/pending"
 	@echo "make layout   draw the pole (Magic), its drawn checks (drc, lvs, pex) and its extraction"
 	@echo "make blocks   the block benches at the three corners (the design's own evidence)"

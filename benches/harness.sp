@@ -18,8 +18,9 @@ et5 trim5 0 vdd 0 {bit5}
 bcm cmsrc 0 v=v(vcm)
 vip sip cmsrc dc 0 ac 0.5 sin(0 {sig_pk} 1.75meg 0 0 0)
 vin cmsrc sin dc 0 ac 0.5 sin(0 {sig_pk} 1.75meg 0 0 0)
-vqp sqp cmsrc dc 0 ac 0 sin(0 {sig_pk} 1.75meg 0 0 -90)
-vqn cmsrc sqn dc 0 ac 0 sin(0 {sig_pk} 1.75meg 0 0 -90)
+* Q a quarter period late: every source at DC at t = 0
+vqp sqp cmsrc dc 0 ac 0 sin(0 {sig_pk} 1.75meg {0.25/1.75meg} 0 0)
+vqn cmsrc sqn dc 0 ac 0 sin(0 {sig_pk} 1.75meg {0.25/1.75meg} 0 0)
 * mixer output: 1 kOhm a side, noiseless
 rip sip inip 1k noisy=0
 rin sin inin 1k noisy=0

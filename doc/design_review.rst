@@ -348,22 +348,30 @@ figures the README's results table and the datasheet carry.
      - state
    * - TB1 cost of a whole-filter run
      - Why direct Newton fails, found by holding subsets of a converged
-       operating point as ``.nodeset`` (scratch decks of the ac bench at tt,
-       -40 C and 1.62 V): with every node held it converges in 16 iterations;
-       the bank's open bottom plates (no DC path but leakage, held in
-       simulation by ngspice's gmin) and, at -40 C, the decode's outputs must
-       both be among the held nodes, and a set that converges at -40 C fails
-       at 27 C in mode 1 (doc/failures.md). The decks start from design
-       values (``benches/nodeset.sp``: the bias's nodes, the filter nodes at
-       VCM, the CMFB lines and integrators under VDD); the ac deck keeps each
-       ac's own operating point (six in place of seven) and prints
-       ``op_iterations_max`` and ngspice's peak size; own rows
-       ``op_iterations`` and ``op_iterations_grid`` (at most 100); ``make
-       test`` sets its jobs and the command benches' slots from memory and
-       cores (``Makefile``, 1,700 MB a run from ``ngspice_peak_mb``)
-     - rows missed where direct Newton still fails (about 500 iterations by
-       gmin stepping): in ``signoff/pending`` with their figures, as are
-       ``make_sim_time`` and ``ci_time``
+       operating point as ``.nodeset`` (scratch decks of the ac netlist in
+       three modes over the grid, 2026-12-23): at 27 C and 125 C, nodes whose
+       only DC path runs through off devices (the bank's open bottom plates,
+       the decode's series stacks); at -40 C also the bias core's NMOS diode,
+       whose start value must be near its -40 C value. The decks start from
+       design values (``benches/nodeset.sp``: the bias's nodes, the filter
+       nodes at VCM, the CMFB lines and integrators under VDD) with 1 TOhm from
+       every node to ground (ngspice's ``rshunt``, 1 pS, gmin's own value):
+       direct Newton in 35 to 89 iterations at every 27 C and 125 C point in
+       every mode (signoff sim ac at the three corners with the grid and 2
+       samples); image rejection moves by 0.001 dB or less, fo by up to 0.14%
+       in mode 3. The ac deck keeps each ac's own operating point (six in
+       place of seven) and prints ``op_iterations_max`` and ngspice's peak
+       size; own rows ``op_iterations`` and ``op_iterations_grid`` (at most
+       100); ``make test`` sets its jobs and the command benches' slots from
+       memory and cores (``Makefile``, 1,700 MB a run from
+       ``ngspice_peak_mb``). ``make sim`` runs the acmode bench (one mode's two
+       runs) and a THD transient of 2 periods on the FFT's grid that starts
+       from its own operating point: 36 / 40 / 33 s at tt / ss / ff, was 79 s
+       at ss
+     - rows missed at -40 C, where direct Newton still fails (about 500 to
+       750 iterations by gmin stepping): in ``signoff/pending`` with their
+       figures and six recorded attempts, as are ``make_sim_time`` and
+       ``ci_time``
    * - TB2 the drawn bank's I/Q asymmetry and node 2's MIM matching capacitor
      - each Q side's bottom-plate join lines and the pole's Q input tracks
        drawn over their I partners' span (pole bench at tt: I - Q 0.95 /
@@ -383,10 +391,11 @@ figures the README's results table and the datasheet carry.
      - row ``model_trim_code``; the trim over 1,000 parts spread between the
        corners is a figure of the model (``make model``, the datasheet)
    * - TB4 the CMFB bench's kick starts from ngspice's transient fallback
-     - cause found: the kick's transient runs at reltol 1e-5, where an
-       operating point with an open bottom plate (code 29) has no converged
-       solution at all (gmin and source stepping fail); at code 63 in mode 1,
-       where no part is open, it converges (scratch decks of blk_cmfb at tt,
-       2026-12-23). A DC path for an open plate (a bleed device a part) is
-       the fix; not drawn in this landing
-     - open: ``cmfb_kick_start`` in ``signoff/pending``
+     - cause: the kick's transient runs at reltol 1e-5, where an operating
+       point with an open bottom plate (code 29) had no converged solution
+       (gmin and source stepping failed). The bench now has the filter decks'
+       1 TOhm from every node to ground: its operating point converges (gmin
+       stepping, no transient fallback) in every mode at tt, ss and ff, and
+       the kicks read as before (-84.32 dB at node 1 in mode 1 at tt; blk_cmfb
+       at the three corners, 2026-12-23)
+     - met: no run of blk_cmfb notes the transient fallback

@@ -620,7 +620,7 @@ def simulate_all(env: dict, equalisers=()) -> dict:
                     + [f"nodecap_m{m}_{x}.raw" for m in post.MODES for x in post.NODECAP_DRIVES]),
         "noise": (BENCHES / "noise.sp", {}, None,
                   ["op.raw", post.OPITER_FILE, "noise.raw", "noise_h_a.raw", "noise_h_b.raw"]),
-        "thd": (BENCHES / "thd.sp", {}, None, ["op.raw", post.OPITER_FILE, "thd.raw"]),
+        "thd": (BENCHES / "thd.sp", {}, None, [post.OPITER_FILE, "thd.raw"]),
     }
     for c in POLE_CODES:
         jobs[f"pole_c{c}"] = (BENCHES / "pole.sp", {"trim": c}, None, POLE_RAWS)

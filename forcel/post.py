@@ -4,7 +4,7 @@ its figures as `name = value` lines.
 Every step first checks the operating point (see doc/design.md, Benches): on
 a dead or shifted circuit it prints why, no figure, and exits non-zero.
 
-    python3 -m forcel.post ac|drift|current|startup|startup_slow|thd|noise|nodecap|pole [DIR]
+    python3 -m forcel.post ac|acmode|drift|current|startup|startup_slow|thd|noise|nodecap|pole [DIR]
 """
 from __future__ import annotations
 
@@ -28,7 +28,7 @@ NODE_PAIRS = (("xf.i1p", "xf.i1n"), ("xf.q1p", "xf.q1n"), ("xf.i2p", "xf.i2n"),
 MODES = (1, 2, 3)
 FO_NOMINAL_HZ = {1: 1.75e6, 2: 2.5e6, 3: 5.0e6}
 NOISE_BAND_HZ = (0.25e6, 3.25e6)
-THD_PERIODS = 4
+THD_PERIODS = 2
 THD_HARMONICS = (2, 3, 4, 5)
 
 # res_high_po's temperature coefficients (the kit's models_resistors.spice)
@@ -199,6 +199,28 @@ def post_ac(d: Path) -> list[str]:
     return lines
 
 
+def deck_mode(op: raw.Plot) -> int:
+    """The mode a one-mode deck ran in, from its S1 and S2 levels (11, 10, 00)."""
+    s1, s2 = (float(_vec(op, n)[-1]) for n in ("s1", "s2"))
+    # a level at VDD (1.62 V or more) or at VSS
+    hi = tuple(v > 0.8 for v in (s1, s2))
+    modes = {(True, True): 1, (True, False): 2, (False, False): 3}
+    if hi not in modes:
+        raise CheckError(f"S1 {s1:.3f} V and S2 {s2:.3f} V name no mode")
+    return modes[hi]
+
+
+def post_acmode(d: Path) -> list[str]:
+    """make sim's one-mode ac deck: the mode's operating point and figures."""
+    op = raw.read_one(d / "op.raw")
+    m = deck_mode(op)
+    fo, fc, irr = mode_figures(d, "ac")
+    return [check_operating_point(op, label=f"mode {m}"), *op_iteration_lines(d),
+            f"mode {m}:", f"fo_mhz = {fo / 1e6:.5f}", f"fc_mhz = {fc / 1e6:.5f}",
+            f"irr_db = {irr:.3f}", f"fo_abs_err_pct = {100 * (fo / FO_NOMINAL_HZ[m] - 1):.3f}",
+            f"op_idd_ma = {float(_idd(op)[-1]) * 1e3:.5f}"]
+
+
 def expected_res_ratio(t: float, t_ref: float) -> float:
     def body(x):
         return 1 + RES_TC1 * (x - RES_TNOM) + RES_TC2 * (x - RES_TNOM) ** 2
@@ -360,7 +382,9 @@ def thd_output(d: Path, side: str) -> tuple[np.ndarray, np.ndarray]:
 
 
 def post_thd(d: Path) -> list[str]:
-    lines = [check_operating_point(raw.read_one(d / "op.raw"), label="idle, before the tone")]
+    rec = raw.read_one(d / "thd.raw")
+    # t = 0: the transient's operating point, every source at DC
+    lines = [check_operating_point(rec, index=0, label="idle, t = 0")]
     lines += op_iteration_lines(d)
     for side in OUTPUTS:
         lines.append(f"output {side}:")
@@ -505,6 +529,8 @@ def main(argv: list[str]) -> int:
     try:
         if bench == "ac":
             lines = post_ac(d)
+        elif bench == "acmode":
+            lines = post_acmode(d)
         elif bench == "drift":
             lines = post_drift(d, float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
         elif bench == "current":

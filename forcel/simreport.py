@@ -1,5 +1,5 @@
-"""`make sim`: one nominal run a bench (ac, and thd in mode 1) of the whole filter
-at one corner, and its figures for one mode in a short table.
+"""`make sim`: one nominal run a bench (acmode, the ac bench in one mode, and thd in
+mode 1) of the whole filter at one corner, and its figures in a short table.
 
     python3 -m forcel.simreport MODE CORNER [OUT [TRIM]]
 
@@ -21,8 +21,8 @@ from .post import FO_NOMINAL_HZ
 
 CONFIG = "signoff/forcel.toml"
 LIMITS = "signoff/forcel.limits.toml"
-# the supply current of each mode: the ac bench's operating points
-BENCHES = ("ac", "thd")
+# the mode's supply current: acmode's operating point
+BENCHES = ("acmode", "thd")
 # the untrimmed code (benches/harness.sp)
 UNTRIMMED = 29
 # nominal fc a mode
@@ -94,13 +94,13 @@ def main(argv: list[str]) -> int:
     benches = BENCHES if mode == "1" else BENCHES[:1]
     cmd = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--samples", "0",
            "--at", f"vdd={vdd}", "--at", f"temp={temp}",
-           "--at", f"trim={int(trim)}", "-j", str(len(benches)), "--out", str(out)]
+           "--at", f"trim={int(trim)}", "--at", f"mode={mode}", "-j", str(len(benches)), "--out", str(out)]
     env = dict(os.environ, FORCEL_FIGURES=str(fig.resolve()))
     run = subprocess.run(cmd, env=env, capture_output=True, text=True)
     (out / "sim.log").write_text(run.stdout + run.stderr)
     m = int(mode)
     try:
-        ac = _figures(fig / "ac.txt")
+        ac = _figures(fig / "acmode.txt")
         thd = _figures(fig / "thd.txt") if "thd" in benches else []
     except SystemExit as e:
         print(run.stdout + run.stderr)
@@ -108,8 +108,7 @@ def main(argv: list[str]) -> int:
         return 1
     i = ac.index(f"mode {m}:")
     fo, fc, irr = (_value(x) for x in ac[i + 1:i + 4])
-    idd = [_value(x) for x in ac if x.startswith("op_idd_ma")]
-    delta = f"{100 * (max(map(float, idd)) - min(map(float, idd))) / (sum(map(float, idd)) / len(idd)):.4f}"
+    idd = next(_value(x) for x in ac if x.startswith("op_idd_ma"))
     thd_iq = [_value(x) for x in thd if x.startswith("thd_dbc")]
     print(f"Forcel, mode {m}, corner {corner}: {c.get('process', '?')} process, "
           f"VDD {vdd} V, {temp} C; trim code {int(trim)}"
@@ -123,8 +122,7 @@ def main(argv: list[str]) -> int:
         ("THD, 100 mV peak at 1.75 MHz, I/Q" if m == 1 else "THD (mode 1 only)",
          f"{thd_iq[0]} / {thd_iq[1]} dBc" if m == 1 else "see MODE=1",
          "<= -34 dBc" if m == 1 else ""),
-        ("supply current (operating point)", f"{idd[m - 1]} mA", "<= 2 mA (tt, 1.8 V)"),
-        ("current, mode 1 to 3 spread", f"{delta} %", "<= 2 %"),
+        ("supply current (operating point)", f"{idd} mA", "<= 2 mA (tt, 1.8 V)"),
     ]
     for name, val, spec in rows:
         print(f"  {name:34s} {val:>18s}   {spec}")

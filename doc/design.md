@@ -579,7 +579,8 @@ Operating points a run, and each deck prints `op_iterations_max` from ngspice's
 |---|---|
 | ac | 6: each `ac` computes its own, kept as the mode's operating point (`keepopinfo`), so no separate `op`; ngspice has no way to reuse one across an `alter` of an AC source in a nonlinear circuit (its `noopac` acts only on linear ones) |
 | drift | 14: an `op` and six `ac` in each of the two states |
-| thd | 2: an `op` with the sources at DC, and the transient's own |
+| thd | 1: the transient's own |
+| acmode | 2: one mode's two `ac` |
 | noise | 4: an `op`, the `noise` and two `ac` |
 | nodecap | 19: an `op` and one single-point `ac` a drive and mode |
 | current, startup, startup_slow | none: transients from a VDD ramp (`uic`) |
@@ -602,9 +603,16 @@ kept, one job a core (8 jobs and 5 slots on 24 GB and 8 cores).
   switch); each mode's current is its mean over the mode's last 10 us, after
   the operating-point check at the end of the mode.
 - thd: 50 mV peak a side on I and on Q in quadrature, 2.5 us of settling (the
-  prototype's slowest pole decays with 0.21 us in mode 1) at 4 ns steps, then 4
-  whole periods on a uniform grid. The check reads an `op` with the sources at
-  DC, since the transient starts with the Q tone at -50 mV a side.
+  prototype's slowest pole decays with 0.21 us in mode 1), then 2 whole
+  periods, at steps of a 64th of a period, so the transient's points are the
+  FFT's grid (no interpolation). The Q tone starts a quarter period late, so
+  every source is at DC at t = 0 and the check reads the transient's own
+  operating point, its first point. Against 4 ns steps and 4 periods: THD
+  within 0.12 dB at tt_1v80_27 (-68.04 against -67.92 dBc) and 0.35 dB at
+  ss_1v62_m40, where it sits near -76 dBc (scratch runs of the bench's deck,
+  2026-12-23); the row's limit is -34 dBc.
+- acmode (`make sim`): the ac bench's two runs in one mode (`--at mode=N`),
+  S1 and S2 from the mode; its post reads the mode back from their levels.
 - noise: the 1 kOhm source resistors are noiseless, so the bench reads Forcel's
   own noise; H+ and H- come from AC runs of the same run on the same grid.
 - nodecap: each drive goes into P and out of N, so the CMFB sees no common
