@@ -12,9 +12,7 @@ The cells are under `spice/`, one a file: `forcel_gm` (G = 75 uS), `forcel_gmx` 
 
 ## Results
 
-Every figure below comes from `make test` (`signoff run signoff/forcel_pole.toml`, then `signoff run -j 7 signoff/forcel.toml`), as `.ci/run` ran it on a clean clone of commit 060f388 on 2026-12-23 with an empty HOME (47 min), at the three corners `tt_1v80_27`, `ss_1v62_m40` and `ff_1v98_125`. The table between the markers is generated from that run by `make datasheet`, which also writes `doc/datasheet.md` (electrical characteristics, pins, modes, the trim, every row at every corner, the mismatch samples, the behavioural model beside the transistors, and the curves).
-
-**Since that run** the bank was drawn again with its I and Q sides alike, node 2's matching capacitance became `forcel_eq` (MOS gate capacitance), the bases of Ca, Cb and Cc were set again, the decks start their operating points from design values, and the model takes its trim steps from the drawn pole. The table below is not yet regenerated from a whole run of the new tree; single-bench runs of it (2026-12-23) read node match 0.019 / 0.069 / 0.095% untrimmed and 0.024 / 0.089 / 0.047% at the trim codes (tt / ss / ff), fo2/fo1 1.4172 to 1.4375 over the grid, the model's trim code within one step at the three corners, and image rejection 21.13 dB or more over the grid (ac bench with the grid and 2 samples, trim and model benches); `signoff/pending` holds what is missed, each with its figure.
+Every figure below comes from `make test` (`signoff run signoff/forcel_pole.toml`, then `signoff run -j 8 signoff/forcel.toml`), as `.ci/run` ran it on a clean clone of commit c8dd0ad on 2026-12-23 with an empty HOME (36 min 54 s, 8 signoff jobs and 5 command-bench slots), at the three corners `tt_1v80_27`, `ss_1v62_m40` and `ff_1v98_125`. The table between the markers is generated from that run by `make datasheet`, which also writes `doc/datasheet.md` (electrical characteristics, pins, modes, the trim, every row at every corner, the mismatch samples, the behavioural model beside the transistors, and the curves).
 
 **Which netlist.** The pole, `forcel_pole`, is drawn (`make layout`), and every filter bench simulates its C-only extraction through its `layout` key in `signoff/forcel.toml`; the other cells (`forcel_gm` outside the poles, `forcel_cmfb`, `forcel_bias`, and `forcel_ctrl` as the flow's gate netlist) run on their SPICE netlists, with estimated wiring between the poles. signoff's `values.csv` writes `schematic` in its `netlist` column for such a mixed run (it writes `layout` only when every cell is extracted), and the tables repeat it ("met on the schematic"); its notes name the cells simulated from their SPICE netlists. So every figure of the filter below ran on the extracted pole.
 
@@ -22,45 +20,47 @@ The drawn pole, now with its six-bit trim arrays: SIGNOFF PASS. drc (the kit's K
 
 ![the drawn pole](doc/forcel_pole_layout.png)
 
-The filter: SIGNOFF OPEN. Every locked row is met: image rejection 21.46 dB worst over 30 samples a corner, `model_agreement` within 0.042 dB (with two bench fixtures that take the transistors 2.7 to 5.8 dB lower), the CM loops' phase margin, start-up, and the decode's bench and flow with its 5% derate. The trim rows are met at the three process corners: codes 10 (ss), 27 (tt) and 52 to 53 (ff) at 27 C and 1.8 V, trimmed fo within 0.47% of nominal, trimmed fo2/fo1 and fo3/fo1 within 0.53%, fo within 1.98% of nominal from -40 to 125 C at 1.62 and 1.98 V with the temperature table (5.73% without it), image rejection 21.61 dB or more at the codes. Four planted faults are caught (the start-up removed, a decode slip, the Q input unit's pins swapped, a trim unit drawn short). Missed and listed in `signoff/pending`, each with its cause: the untrimmed fo2/fo1 and fo3/fo1 within 1% over the grid, node match within 0.5% untrimmed and at the trim codes at ss and ff (0.729% and 0.759% worst: the drawn bank's I/Q asymmetry), and the model's trim code at ff (2 steps in mode 3).
+The filter: SIGNOFF OPEN. Every locked row is met: image rejection 21.45 dB worst over 30 samples a corner, `model_agreement` within 0.042 dB (with two bench fixtures that take the transistors 2.7 to 5.8 dB lower), the CM loops' phase margin, start-up, and the decode's bench and flow with its 5% derate. Node match is within 0.095% untrimmed and 0.089% at the trim codes, and fo2/fo1 within 1% over every corner and grid point (the bank drawn with its I and Q sides alike). The trim rows are met at the three process corners: codes 10 (ss), 27 (tt) and 52 to 53 (ff) at 27 C and 1.8 V, trimmed fo within 0.70% of nominal, trimmed fo2/fo1 and fo3/fo1 within 0.29%, fo within 2.30% of nominal from -40 to 125 C at 1.62 and 1.98 V with the temperature table (5.43% without it), image rejection 21.62 dB or more at the codes; the model's trim code is within one step of the transistors' at every corner. Four planted faults are caught (the start-up removed, a decode slip, the Q input unit's pins swapped, a trim unit drawn short). Missed and listed in `signoff/pending`, each with its cause and attempts: the untrimmed fo3/fo1 within 1% over the grid, the noise stretch at ss_1v62_m40, and the operating points' Newton count (direct Newton converges at 27 C and 125 C at nominal, but not at -40 C nor in about half the ff mismatch samples, which fall back to gmin stepping), `make sim`'s 30 s (36 to 40 s a corner in mode 1) and CI's 30 min (this run, 37 min).
 
 <!-- results: generated by make datasheet (forcel/datasheet.py); edit the generator -->
-From signoff run `forcel` of 2026-12-23 05:23 UTC, inputs of commit c59b06b, as at HEAD, verdict OPEN (the drawn forcel_pole from its extraction, the other cells from their schematics); and signoff run `forcel_pole` of 2026-12-23 04:38 UTC, inputs of commit 0333379, as at HEAD, verdict PASS (the drawn pole: area_um2 204,432, wiring_fF 13,166). Each corner's cell is its worst value (the count of values in brackets). The datasheet (doc/datasheet.md) has each row's words, the typical figures and the curves.
+From signoff run `forcel` of 2026-12-24 00:04 UTC, inputs of commit c8dd0ad, as at HEAD, verdict OPEN (the drawn forcel_pole from its extraction, the other cells from their schematics); and signoff run `forcel_pole` of 2026-12-23 23:29 UTC, inputs of commit 33982bc, as at HEAD, verdict PASS (the drawn pole: area_um2 204,432, wiring_fF 13,266). Each corner's cell is its worst value (the count of values in brackets). The datasheet (doc/datasheet.md) has each row's words, the typical figures and the curves.
 
 | row | limit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_125 | worst (where) | status |
 |---|---|---|---|---|---|---|
-| `image_rejection` (specification) | at least 18 dB | 21.552 (89) | 21.523 (89) | 21.457 (90) | 21.457 dB (ff_1v98_125 sample 17) | met on the schematic |
-| `fo_ratio_mode2` (specification) | at least 1.386, at most 1.472 | 1.42061 | 1.42775 | 1.41105 | 1.411 (ff_1v98_125) | met on the schematic |
-| `fo_ratio_mode3` (specification) | at least 2.771, at most 2.943 | 2.86535 | 2.92422 | 2.79041 | 2.9242 (ss_1v62_m40) | met on the schematic |
-| `fo_drift` (specification) | at least -12, at most 12 % | -5.617 (18) | -5.635 (18) | -5.593 (18) | -5.635 % (ss_1v62_m40 temp=125 vdd=1.62) | met on the schematic |
+| `image_rejection` (specification) | at least 18 dB | 21.563 (88) | 21.542 (90) | 21.445 (90) | 21.445 dB (ff_1v98_125 sample 28) | met on the schematic |
+| `fo_ratio_mode2` (specification) | at least 1.386, at most 1.472 | 1.42825 | 1.43685 | 1.41853 | 1.4185 (ff_1v98_125) | met on the schematic |
+| `fo_ratio_mode3` (specification) | at least 2.771, at most 2.943 | 2.86207 | 2.92769 | 2.78257 | 2.7826 (ff_1v98_125) | met on the schematic |
+| `fo_drift` (specification) | at least -12, at most 12 % | -5.473 (18) | -5.501 (18) | -5.442 (18) | -5.501 % (ss_1v62_m40 temp=125 vdd=1.62) | met on the schematic |
 | `current_mode_match` (specification) | at most 2 % | 0.0 | 0.0 | 0.0005 | 0.0005 % (ff_1v98_125) | met on the schematic |
-| `thd` (specification) | at most -34 dBc | -67.889 (2) | -75.982 (2) | -68.144 (2) | -67.889 dBc (tt_1v80_27) | met on the schematic |
-| `thd_stretch` (stretch) | at most -40 dBc | -67.889 (2) | -75.982 (2) | -68.144 (2) | -67.889 dBc (tt_1v80_27) | met on the schematic (stretch) |
-| `noise` (specification) | at most 200 uVrms | 136.429 | 155.285 | 144.397 | 155.28 uVrms (ss_1v62_m40) | met on the schematic |
-| `noise_stretch` (stretch) | at most 150 uVrms | 136.429 | 155.285 | 144.397 | 155.28 uVrms (ss_1v62_m40) | missed on the schematic (stretch) |
+| `thd` (specification) | at most -34 dBc | -67.995 (2) | -76.161 (2) | -68.246 (2) | -67.995 dBc (tt_1v80_27) | met on the schematic |
+| `thd_stretch` (stretch) | at most -40 dBc | -67.995 (2) | -76.161 (2) | -68.246 (2) | -67.995 dBc (tt_1v80_27) | met on the schematic (stretch) |
+| `noise` (specification) | at most 200 uVrms | 136.462 | 155.129 | 144.405 | 155.13 uVrms (ss_1v62_m40) | met on the schematic |
+| `noise_stretch` (stretch) | at most 150 uVrms | 136.462 | 155.129 | 144.405 | 155.13 uVrms (ss_1v62_m40) | missed on the schematic (stretch) |
 | `supply_current` (specification) | at most 2 mA | 1.42169 | not judged here | not judged here | 1.4217 mA (tt_1v80_27) | met on the schematic |
-| `model_agreement` (specification) | at least -2, at most 2 dB | 0.032 (4) | 0.042 (4) | 0.034 (4) | 0.042 dB (ss_1v62_m40) | met on the schematic |
-| `main_function_typical` (specification) | at least 18 dB | 21.64 (3) | not judged here | not judged here | 21.64 dB (tt_1v80_27) | met on the schematic |
-| `cm_loop_phase_margin` (specification) | at least 45 deg | 50.9465 (27) | 59.4098 (27) | 46.1586 (27) | 46.159 deg (ff_1v98_125) | met on the schematic |
-| `startup_alive` (specification) | at least 250, at most 450 | 341.156 | 338.535 | 342.547 | 338.54 (ss_1v62_m40) | met on the schematic |
+| `model_agreement` (specification) | at least -2, at most 2 dB | 0.032 (4) | 0.042 (3) | 0.034 (3) | 0.042 dB (ss_1v62_m40) | met on the schematic |
+| `main_function_typical` (specification) | at least 18 dB | 21.643 (3) | not judged here | not judged here | 21.643 dB (tt_1v80_27) | met on the schematic |
+| `cm_loop_phase_margin` (specification) | at least 45 deg | 50.8683 (27) | 59.345 (27) | 46.0259 (27) | 46.026 deg (ff_1v98_125) | met on the schematic |
+| `startup_alive` (specification) | at least 250, at most 450 | 341.134 | 338.535 | 342.547 | 338.54 (ss_1v62_m40) | met on the schematic |
 | `startup_alive_slow` (specification) | at least 250, at most 450 | 341.145 | 338.535 | 342.55 | 338.54 (ss_1v62_m40) | met on the schematic |
 | `logic_bench_failures` (specification) | at most 0 | 0.0 | not judged here | not judged here | 0 (tt_1v80_27) | met on the schematic |
 | `logic_setup_slack` (specification) | at least 0 ns | 6.2584 | not judged here | not judged here | 6.2584 ns (tt_1v80_27) | met on the schematic |
 | `logic_hold_slack` (specification) | at least 0 ns | 2.3591 | not judged here | not judged here | 2.3591 ns (tt_1v80_27) | met on the schematic |
 | `logic_route_violations` (specification) | at most 0 | 0.0 | not judged here | not judged here | 0 (tt_1v80_27) | met on the schematic |
-| `fo_absolute` (own) | at least -30, at most 30 % | -2.826 (3) | -21.86 (3) | 22.432 (3) | 22.432 % (ff_1v98_125) | met on the schematic |
-| `image_rejection_supply_temp` (own) | at least 18 dB | 21.268 (18) | 21.32 (18) | 21.15 (18) | 21.15 dB (ff_1v98_125 temp=125 vdd=1.62) | met on the schematic |
-| `fo_ratio_mode2_grid` (own) | at least 1.4143, at most 1.4429 | 1.41752 (6) | 1.42367 (6) | 1.41033 (6) | 1.4103 (ff_1v98_125 temp=125 vdd=1.62) | missed on the schematic |
-| `fo_ratio_mode3_grid` (own) | at least 2.8286, at most 2.8857 | 2.87599 (6) | 2.92821 (6) | 2.78576 (6) | 2.7858 (ff_1v98_125 temp=125 vdd=1.62) | missed on the schematic |
-| `node_cap_match` (own) | at most 0.5 % | 0.349 (3) | 0.64 (3) | 0.729 (3) | 0.729 % (ff_1v98_125) | missed on the schematic |
-| `startup` (own) | at least 317.2, at most 362 | 341.156 | 338.535 | 342.547 | 342.55 (ff_1v98_125) | met on the schematic |
-| `startup_common_mode` (own) | at most 20 mV | 0.044 | 0.045 | 0.136 | 0.136 mV (ff_1v98_125) | met on the schematic |
-| `startup_peak` (own) | at most 2 | 1.1263 | 1.1825 | 1.1011 | 1.1825 (ss_1v62_m40) | met on the schematic |
-| `startup_settle` (own) | at most 20 us | 11.749 | 14.108 | 9.589 | 14.108 us (ss_1v62_m40) | met on the schematic |
+| `fo_absolute` (own) | at least -30, at most 30 % | -2.316 (3) | -21.734 (3) | 22.253 (3) | 22.253 % (ff_1v98_125) | met on the schematic |
+| `op_iterations` (own) | at most 100 | 521.0 (30) | 2120.0 (30) | 288.0 (30) | 2120 (ss_1v62_m40 sample 10) | missed on the schematic |
+| `op_iterations_grid` (own) | at most 100 | 747.0 (6) | 538.0 (6) | 633.0 (6) | 747 (tt_1v80_27 temp=-40 vdd=1.62) | missed on the schematic |
+| `image_rejection_supply_temp` (own) | at least 18 dB | 21.272 (18) | 21.34 (18) | 21.131 (18) | 21.131 dB (ff_1v98_125 temp=125 vdd=1.62) | met on the schematic |
+| `fo_ratio_mode2_grid` (own) | at least 1.4143, at most 1.4429 | 1.42558 (6) | 1.43716 (6) | 1.4172 (6) | 1.4172 (ff_1v98_125 temp=125 vdd=1.62) | met on the schematic |
+| `fo_ratio_mode3_grid` (own) | at least 2.8286, at most 2.8857 | 2.84255 (6) | 2.93125 (6) | 2.77698 (6) | 2.777 (ff_1v98_125 temp=125 vdd=1.62) | missed on the schematic |
+| `node_cap_match` (own) | at most 0.5 % | 0.019 (3) | 0.069 (3) | 0.095 (3) | 0.095 % (ff_1v98_125) | met on the schematic |
+| `startup` (own) | at least 317.2, at most 362 | 341.134 | 338.535 | 342.547 | 342.55 (ff_1v98_125) | met on the schematic |
+| `startup_common_mode` (own) | at most 20 mV | 0.045 | 0.045 | 0.136 | 0.136 mV (ff_1v98_125) | met on the schematic |
+| `startup_peak` (own) | at most 2 | 1.1263 | 1.1827 | 1.101 | 1.1827 (ss_1v62_m40) | met on the schematic |
+| `startup_settle` (own) | at most 20 us | 11.751 | 14.106 | 9.589 | 14.106 us (ss_1v62_m40) | met on the schematic |
 | `startup_slow` (own) | at least 317.2, at most 362 | 341.145 | 338.535 | 342.55 | 342.55 (ff_1v98_125) | met on the schematic |
 | `startup_slow_common_mode` (own) | at most 20 mV | 0.044 | 0.045 | 0.136 | 0.136 mV (ff_1v98_125) | met on the schematic |
-| `startup_slow_peak` (own) | at most 2 | 1.0 | 1.0 | 1.0 | 1 (tt_1v80_27) | met on the schematic |
-| `startup_slow_settle` (own) | at most 1020 us | 946.872 | 958.691 | 930.625 | 958.69 us (ss_1v62_m40) | met on the schematic |
+| `startup_slow_peak` (own) | at most 2 | 1.0001 | 1.0 | 1.0 | 1.0001 (tt_1v80_27) | met on the schematic |
+| `startup_slow_settle` (own) | at most 1020 us | 946.845 | 958.859 | 930.625 | 958.86 us (ss_1v62_m40) | met on the schematic |
 | `bias_vcm_loop_phase_margin` (own) | at least 45 deg | 74.891 | 75.6172 | 74.9404 | 74.891 deg (tt_1v80_27) | met on the schematic |
 | `bias_vbc_loop_phase_margin` (own) | at least 45 deg | 91.8331 | 97.3971 | 91.548 | 91.548 deg (ff_1v98_125) | met on the schematic |
 | `bias_core_loop_phase_margin` (own) | at least 45 deg | 98.6374 | 101.914 | 97.0966 | 97.097 deg (ff_1v98_125) | met on the schematic |
@@ -68,23 +68,23 @@ From signoff run `forcel` of 2026-12-23 05:23 UTC, inputs of commit c59b06b, as 
 | `ctrl_antenna` (own) | at most 0 | 0.0 | not judged here | not judged here | 0 (tt_1v80_27) | met on the schematic |
 | `ctrl_netlist_current` (own) | at most 0 | 0.0 | not judged here | not judged here | 0 (tt_1v80_27) | met on the schematic |
 | `ctrl_netlist_simulated` (own) | at most 0 | 0.0 | not judged here | not judged here | 0 (tt_1v80_27) | met on the schematic |
-| `model_fo` (own) | at least -1, at most 1 % | 0.2582 (3) | 0.24 (3) | 0.3258 (3) | 0.3258 % (ff_1v98_125) | met on the schematic |
-| `model_noise` (own) | at least -10, at most 10 % | 0.859 | 1.789 | 0.803 | 1.789 % (ss_1v62_m40) | met on the schematic |
-| `model_irr_spread` (own) | at least 0.5, at most 2 | 0.694 | 0.68 | 0.674 | 0.674 (ff_1v98_125) | met on the schematic |
-| `model_node_cap_residual` (own) | at most 1 % | 0.254 | 0.278 | 0.3222 | 0.3222 % (ff_1v98_125) | met on the schematic |
-| `model_fixture_drop` (own) | at least 2.5 dB | 3.216 (2) | 2.748 (2) | 3.681 (2) | 2.748 dB (ss_1v62_m40) | met on the schematic |
-| `trim_fo` (own) | at least -1.5, at most 1.5 % | -0.474 (3) | 0.304 (3) | 0.197 (3) | -0.474 % (tt_1v80_27) | met on the schematic |
-| `trim_ratio_mode2` (own) | at least 1.4143, at most 1.4429 | 1.42125 | 1.42098 | 1.42679 | 1.421 (ss_1v62_m40) | met on the schematic |
-| `trim_ratio_mode3` (own) | at least 2.8286, at most 2.8857 | 2.86154 | 2.85538 | 2.8605 | 2.8615 (tt_1v80_27) | met on the schematic |
-| `trim_fo_temperature_table` (own) | at least -2.5, at most 2.5 % | -1.589 (6) | 1.84 (6) | 1.975 (6) | 1.975 % (ff_1v98_125) | met on the schematic |
-| `trim_fo_temperature_plain` (own) | at least -8, at most 8 % | -5.509 (6) | -5.732 (6) | -5.096 (6) | -5.732 % (ss_1v62_m40) | met on the schematic |
+| `model_fo` (own) | at least -1, at most 1 % | 0.3744 (3) | 0.3872 (3) | 0.3199 (3) | 0.3872 % (ss_1v62_m40) | met on the schematic |
+| `model_noise` (own) | at least -10, at most 10 % | 0.842 | 1.731 | 0.797 | 1.731 % (ss_1v62_m40) | met on the schematic |
+| `model_irr_spread` (own) | at least 0.5, at most 2 | 0.66 | 0.615 | 0.664 | 0.615 (ss_1v62_m40) | met on the schematic |
+| `model_node_cap_residual` (own) | at most 1 % | 0.1373 | 0.1628 | 0.0806 | 0.1628 % (ss_1v62_m40) | met on the schematic |
+| `model_fixture_drop` (own) | at least 2.5 dB | 3.198 (2) | 2.738 (2) | 3.653 (2) | 2.738 dB (ss_1v62_m40) | met on the schematic |
+| `trim_fo` (own) | at least -1.5, at most 1.5 % | 0.079 (3) | 0.701 (3) | -0.253 (3) | 0.701 % (ss_1v62_m40) | met on the schematic |
+| `trim_ratio_mode2` (own) | at least 1.4143, at most 1.4429 | 1.42936 | 1.43273 | 1.43185 | 1.4327 (ss_1v62_m40) | met on the schematic |
+| `trim_ratio_mode3` (own) | at least 2.8286, at most 2.8857 | 2.85817 | 2.862 | 2.85007 | 2.8501 (ff_1v98_125) | met on the schematic |
+| `trim_fo_temperature_table` (own) | at least -2.5, at most 2.5 % | 1.307 (6) | 2.304 (6) | 1.807 (6) | 2.304 % (ss_1v62_m40) | met on the schematic |
+| `trim_fo_temperature_plain` (own) | at least -8, at most 8 % | -5.428 (6) | -5.208 (6) | -5.426 (6) | -5.428 % (tt_1v80_27) | met on the schematic |
 | `trim_codes` (own) | at least 2, at most 61 | 27.0 | 10.0 | 53.0 (2) | 10 (ss_1v62_m40) | met on the schematic |
-| `trim_node_match` (own) | at most 0.5 % | 0.359 (3) | 0.759 (3) | 0.522 (3) | 0.759 % (ss_1v62_m40) | missed on the schematic |
-| `trim_image_rejection` (own) | at least 18 dB | 21.639 (3) | 21.609 (3) | 21.657 (3) | 21.609 dB (ss_1v62_m40) | met on the schematic |
+| `trim_node_match` (own) | at most 0.5 % | 0.024 (3) | 0.089 (3) | 0.047 (3) | 0.089 % (ss_1v62_m40) | met on the schematic |
+| `trim_image_rejection` (own) | at least 18 dB | 21.641 (3) | 21.622 (3) | 21.641 (3) | 21.622 dB (ss_1v62_m40) | met on the schematic |
 | `trim_bank_step_min` (own) | at least 0.5 | 0.99520221 (3) | 0.93617456 (3) | 0.97381808 (3) | 0.93617 (ss_1v62_m40) | met on the schematic |
 | `trim_bank_step_max` (own) | at most 1.5 | 1.0159074 (3) | 1.0170998 (3) | 1.0951686 (3) | 1.0952 (ff_1v98_125) | met on the schematic |
-| `model_trim_code` (own) | at least -1, at most 1 | -1.0 (2) | -1.0 (2) | 2.0 (3) | 2 (ff_1v98_125) | missed on the schematic |
-| `pole_gx_over_g` (the pole's own) | at least 1.155, at most 1.1783 | 1.1672 (6) | 1.16759 (5) | 1.16696 (4) | 1.1676 (ss_1v62_m40) | met |
+| `model_trim_code` (own) | at least -1, at most 1 | 0.0 | 1.0 (2) | 1.0 (2) | 1 (ss_1v62_m40) | met on the schematic |
+| `pole_gx_over_g` (the pole's own) | at least 1.155, at most 1.1783 | 1.16717 (5) | 1.16759 (5) | 1.16694 (4) | 1.1676 (ss_1v62_m40) | met |
 <!-- end of the generated results -->
 
 The untrimmed fo follows the res_high_po and MIM corners (both high at ss, both low at ff): -22% at ss_1v62_m40 and +22% at ff_1v98_125 in mode 1; the trim brings it within 0.5% at 27 C and 1.8 V. The trims (the bank's Ca base and the top's node-matching capacitors) are set on the extracted pole, so the schematic alone, without the drawn wiring, runs fo3/fo1 high. What is not met is listed in `signoff/pending` (printed by `make test`), each with its best figure: the rows above, the noise stretch at ss_1v62_m40, the transconductor budgets at 1.62 V and 125 C, the bias current at ff, the pole's area against its estimate and `make sim`'s time.

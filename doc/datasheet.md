@@ -8,25 +8,25 @@ Min and max over the corners (tt_1v80_27: tt devices, 1.8 V, 27 C; ss_1v62_m40: 
 
 | parameter | conditions | min | typical | max | unit |
 |---|---|---|---|---|---|
-| image rejection at -fo | every mode, untrimmed, small signal; 30 mismatch samples a corner; each corner's supply and temperature; typical: the mean at tt_1v80_27 | 21.46 | 21.66 | 21.76 | dB |
-| fo, mode 1 (nominal 1.75 MHz) | mode 1 (S1 S2 = 1 1), code 29 (untrimmed), small signal; each corner's supply and temperature | 1.3682 | 1.7101 | 2.1426 | MHz |
-| fc, mode 1 (nominal 1.5 MHz) | mode 1 (S1 S2 = 1 1), code 29 (untrimmed), small signal; each corner's supply and temperature | 1.1598 | 1.4535 | 1.8219 | MHz |
-| fo, mode 2 (nominal 2.5 MHz) | mode 2 (S1 S2 = 1 0), code 29 (untrimmed), small signal; each corner's supply and temperature | 1.9535 | 2.4293 | 3.0233 | MHz |
-| fc, mode 2 (nominal 2.14 MHz) | mode 2 (S1 S2 = 1 0), code 29 (untrimmed), small signal; each corner's supply and temperature | 1.6561 | 2.0654 | 2.5720 | MHz |
-| fo, mode 3 (nominal 5 MHz) | mode 3 (S1 S2 = 0 0), code 29 (untrimmed), small signal; each corner's supply and temperature | 4.0010 | 4.9000 | 5.9786 | MHz |
-| fc, mode 3 (nominal 4.28 MHz) | mode 3 (S1 S2 = 0 0), code 29 (untrimmed), small signal; each corner's supply and temperature | 3.3901 | 4.1659 | 5.0889 | MHz |
-| fo2/fo1 (nominal 1.4286) | untrimmed; each corner's supply and temperature | 1.4110 | 1.4206 | 1.4278 |  |
-| fo2/fo1 over supply and temperature | untrimmed; -40, 27 and 125 C at 1.62 and 1.98 V, each process corner; typical: the furthest from nominal at tt_1v80_27 | 1.4103 | 1.4175 | 1.4288 |  |
-| fo3/fo1 (nominal 2.8571) | untrimmed; each corner's supply and temperature | 2.7904 | 2.8653 | 2.9242 |  |
-| fo3/fo1 over supply and temperature | untrimmed; -40, 27 and 125 C at 1.62 and 1.98 V, each process corner; typical: the furthest from nominal at tt_1v80_27 | 2.7858 | 2.8760 | 2.9282 |  |
-| fo drift | every mode, untrimmed; -40, 27 and 125 C at 1.62 and 1.98 V, against 27 C and 1.8 V at the same process corner; typical: the largest at tt_1v80_27 | -5.63 | -5.62 | +2.80 | % |
-| THD | mode 1, 100 mV peak differential I/Q in quadrature at 1.75 MHz; each corner's supply and temperature; the worse of I and Q | -76.3 | -67.9 | -67.9 | dBc |
-| input-referred noise | mode 1, 0.25 to 3.25 MHz, equal independent sources on I and Q; each corner's supply and temperature | 136.4 | 136.4 | 155.3 | uVrms |
+| image rejection at -fo | every mode, untrimmed, small signal; 30 mismatch samples a corner; each corner's supply and temperature; typical: the mean at tt_1v80_27 | 21.45 | 21.64 | 21.76 | dB |
+| fo, mode 1 (nominal 1.75 MHz) | mode 1 (S1 S2 = 1 1), code 29 (untrimmed), small signal; each corner's supply and temperature | 1.3697 | 1.7098 | 2.1394 | MHz |
+| fc, mode 1 (nominal 1.5 MHz) | mode 1 (S1 S2 = 1 1), code 29 (untrimmed), small signal; each corner's supply and temperature | 1.1611 | 1.4533 | 1.8192 | MHz |
+| fo, mode 2 (nominal 2.5 MHz) | mode 2 (S1 S2 = 1 0), code 29 (untrimmed), small signal; each corner's supply and temperature | 1.9680 | 2.4421 | 3.0348 | MHz |
+| fc, mode 2 (nominal 2.14 MHz) | mode 2 (S1 S2 = 1 0), code 29 (untrimmed), small signal; each corner's supply and temperature | 1.6685 | 2.0761 | 2.5818 | MHz |
+| fo, mode 3 (nominal 5 MHz) | mode 3 (S1 S2 = 0 0), code 29 (untrimmed), small signal; each corner's supply and temperature | 4.0099 | 4.8937 | 5.9531 | MHz |
+| fc, mode 3 (nominal 4.28 MHz) | mode 3 (S1 S2 = 0 0), code 29 (untrimmed), small signal; each corner's supply and temperature | 3.3976 | 4.1605 | 5.0667 | MHz |
+| fo2/fo1 (nominal 1.4286) | untrimmed; each corner's supply and temperature | 1.4185 | 1.4283 | 1.4368 |  |
+| fo2/fo1 over supply and temperature | untrimmed; -40, 27 and 125 C at 1.62 and 1.98 V, each process corner; typical: the furthest from nominal at tt_1v80_27 | 1.4172 | 1.4256 | 1.4372 |  |
+| fo3/fo1 (nominal 2.8571) | untrimmed; each corner's supply and temperature | 2.7826 | 2.8621 | 2.9277 |  |
+| fo3/fo1 over supply and temperature | untrimmed; -40, 27 and 125 C at 1.62 and 1.98 V, each process corner; typical: the furthest from nominal at tt_1v80_27 | 2.7770 | 2.8426 | 2.9312 |  |
+| fo drift | every mode, untrimmed; -40, 27 and 125 C at 1.62 and 1.98 V, against 27 C and 1.8 V at the same process corner; typical: the largest at tt_1v80_27 | -5.50 | -5.47 | +2.74 | % |
+| THD | mode 1, 100 mV peak differential I/Q in quadrature at 1.75 MHz; each corner's supply and temperature; the worse of I and Q | -76.4 | -68.0 | -68.0 | dBc |
+| input-referred noise | mode 1, 0.25 to 3.25 MHz, equal independent sources on I and Q; each corner's supply and temperature | 136.5 | 136.5 | 155.1 | uVrms |
 | supply current | idle, no signal, every mode; at tt_1v80_27, where the row is judged | 1.422 | 1.422 | 1.422 | mA |
 | supply current between modes | idle, no signal; the spread of the three modes over their mean; each corner's supply and temperature | 0.000 | 0.000 | 0.001 | % |
-| trimmed fo error | every mode at its code, found and measured at 27 C and 1.8 V, each process corner; typical: the largest at tt_1v80_27 | -0.47 | -0.47 | +0.30 | % |
-| trimmed fo error over temperature, with the temperature table's offsets | every mode, codes found at 27 C and 1.8 V; -40, -25, -10, 5, 20, 35, 50, 65, 80, 95, 110 and 125 C at 1.62 and 1.98 V, each process corner; typical: the largest at tt_1v80_27 | -1.66 | -1.59 | +1.97 | % |
-| trimmed fo error over temperature, without offsets | every mode, codes found at 27 C and 1.8 V; -40, 27 and 125 C at 1.62 and 1.98 V, each process corner; typical: the largest at tt_1v80_27 | -5.73 | -5.51 | +3.03 | % |
+| trimmed fo error | every mode at its code, found and measured at 27 C and 1.8 V, each process corner; typical: the largest at tt_1v80_27 | -0.25 | +0.08 | +0.70 | % |
+| trimmed fo error over temperature, with the temperature table's offsets | every mode, codes found at 27 C and 1.8 V; -40, -25, -10, 5, 20, 35, 50, 65, 80, 95, 110 and 125 C at 1.62 and 1.98 V, each process corner; typical: the largest at tt_1v80_27 | -1.68 | +1.31 | +2.30 | % |
+| trimmed fo error over temperature, without offsets | every mode, codes found at 27 C and 1.8 V; -40, 27 and 125 C at 1.62 and 1.98 V, each process corner; typical: the largest at tt_1v80_27 | -5.43 | -5.43 | +3.32 | % |
 | trim code, mode 1 | found at 27 C and 1.8 V, each process corner (of 0 to 63; 29 untrimmed) | 10 | 27 | 53 |  |
 | trim code, mode 2 | found at 27 C and 1.8 V, each process corner (of 0 to 63; 29 untrimmed) | 10 | 27 | 52 |  |
 | trim code, mode 3 | found at 27 C and 1.8 V, each process corner (of 0 to 63; 29 untrimmed) | 10 | 27 | 53 |  |
@@ -63,9 +63,9 @@ fo and fc from |H+| at each corner, untrimmed (code 29); nominal values from the
 
 | S1 S2 | mode | fo nominal (MHz) | fc nominal (MHz) | fo, fc at tt_1v80_27 (MHz) | fo, fc at ss_1v62_m40 (MHz) | fo, fc at ff_1v98_125 (MHz) |
 |---|---|---|---|---|---|---|
-| 1 1 | 1 | 1.75 | 1.5 | 1.7101, 1.4535 | 1.3682, 1.1598 | 2.1426, 1.8219 |
-| 1 0 | 2 | 2.5 | 2.14 | 2.4293, 2.0654 | 1.9535, 1.6561 | 3.0233, 2.5720 |
-| 0 0 | 3 | 5 | 4.28 | 4.9000, 4.1659 | 4.0010, 3.3901 | 5.9786, 5.0889 |
+| 1 1 | 1 | 1.75 | 1.5 | 1.7098, 1.4533 | 1.3697, 1.1611 | 2.1394, 1.8192 |
+| 1 0 | 2 | 2.5 | 2.14 | 2.4421, 2.0761 | 1.9680, 1.6685 | 3.0348, 2.5818 |
+| 0 0 | 3 | 5 | 4.28 | 4.8937, 4.1605 | 4.0099, 3.3976 | 5.9531, 5.0667 |
 
 S1 S2 = 0 1 is not a specified mode; the mode decode maps it to mode 1.
 
@@ -80,22 +80,22 @@ At 27 C and 1.8 V, each process corner; image rejection and node match (the larg
 |  | tt_1v80_27 | ss_1v62_m40 | ff_1v98_125 |
 |---|---|---|---|
 | mode 1: code | 27 | 10 | 53 |
-| mode 1: fo at the code (MHz), error against 1.75 MHz | 1.7507 (+0.04%) | 1.7553 (+0.30%) | 1.7514 (+0.08%) |
+| mode 1: fo at the code (MHz), error against 1.75 MHz | 1.7504 (+0.02%) | 1.7571 (+0.41%) | 1.7499 (-0.01%) |
 | mode 1: fo at code 29, untrimmed (MHz) | not run | not run | not run |
 | mode 2: code | 27 | 10 | 52 |
-| mode 2: fo at the code (MHz), error against 2.5 MHz | 2.4882 (-0.47%) | 2.4943 (-0.23%) | 2.4989 (-0.05%) |
+| mode 2: fo at the code (MHz), error against 2.5 MHz | 2.5020 (+0.08%) | 2.5175 (+0.70%) | 2.5056 (+0.22%) |
 | mode 2: fo at code 29, untrimmed (MHz) | not run | not run | not run |
 | mode 3: code | 27 | 10 | 53 |
-| mode 3: fo at the code (MHz), error against 5 MHz | 5.0096 (+0.19%) | 5.0121 (+0.24%) | 5.0099 (+0.20%) |
+| mode 3: fo at the code (MHz), error against 5 MHz | 5.0030 (+0.06%) | 5.0290 (+0.58%) | 4.9873 (-0.25%) |
 | mode 3: fo at code 29, untrimmed (MHz) | not run | not run | not run |
-| trimmed fo2/fo1 (1.42857) | 1.42125 | 1.42098 | 1.42679 |
-| trimmed fo3/fo1 (2.85714) | 2.86154 | 2.85538 | 2.86050 |
-| mode 1: image rejection at the code (dB) | 21.67 | 21.64 | 21.69 |
-| mode 2: image rejection at the code (dB) | 21.64 | 21.61 | 21.67 |
-| mode 3: image rejection at the code (dB) | 21.64 | 21.61 | 21.66 |
-| mode 1: node match at the code (%) | 0.080 | 0.247 | 0.098 |
-| mode 2: node match at the code (%) | 0.156 | 0.369 | 0.221 |
-| mode 3: node match at the code (%) | 0.359 | 0.759 | 0.522 |
+| trimmed fo2/fo1 (1.42857) | 1.42936 | 1.43273 | 1.43185 |
+| trimmed fo3/fo1 (2.85714) | 2.85817 | 2.86200 | 2.85007 |
+| mode 1: image rejection at the code (dB) | 21.67 | 21.65 | 21.68 |
+| mode 2: image rejection at the code (dB) | 21.64 | 21.62 | 21.66 |
+| mode 3: image rejection at the code (dB) | 21.64 | 21.64 | 21.64 |
+| mode 1: node match at the code (%) | 0.006 | 0.026 | 0.023 |
+| mode 2: node match at the code (%) | 0.009 | 0.044 | 0.022 |
+| mode 3: node match at the code (%) | 0.024 | 0.089 | 0.047 |
 
 ### Temperature table
 
@@ -120,32 +120,32 @@ Each mode's code held over supply and temperature at each process corner, with t
 
 |  | tt_1v80_27 | ss_1v62_m40 | ff_1v98_125 |
 |---|---|---|---|
-| worst fo error with the table: -40, -25, -10, 5, 20, 35, 50, 65, 80, 95, 110 and 125 C; 1.62 and 1.98 V | -1.59% (mode 2, 1.62 V, 5 C, code 28) | +1.84% (mode 1, 1.98 V, 80 C, code 8) | +1.97% (mode 3, 1.98 V, 125 C, code 46) |
-| worst fo error without it (the codes held): -40, 27 and 125 C; 1.62 and 1.98 V | -5.51% (mode 2, 1.62 V, 125 C, code 27) | -5.73% (mode 3, 1.62 V, 125 C, code 10) | -5.10% (mode 3, 1.62 V, 125 C, code 53) |
+| worst fo error with the table: -40, -25, -10, 5, 20, 35, 50, 65, 80, 95, 110 and 125 C; 1.62 and 1.98 V | +1.31% (mode 2, 1.98 V, -40 C, code 28) | +2.30% (mode 3, 1.98 V, 65 C, code 8) | +1.81% (mode 2, 1.98 V, -40 C, code 53) |
+| worst fo error without it (the codes held): -40, 27 and 125 C; 1.62 and 1.98 V | -5.43% (mode 3, 1.62 V, 125 C, code 27) | -5.21% (mode 3, 1.62 V, 125 C, code 10) | -5.43% (mode 3, 1.62 V, 125 C, code 53) |
 
-Over -40 to 125 C at 1.62 and 1.98 V the worst trimmed fo error is +1.97% with the table (mode 3, 1.98 V, 125 C at ff_1v98_125) and -5.73% without it (mode 3, 1.62 V, 125 C at ss_1v62_m40).
+Over -40 to 125 C at 1.62 and 1.98 V the worst trimmed fo error is +2.30% with the table (mode 3, 1.98 V, 65 C at ss_1v62_m40) and -5.43% without it (mode 3, 1.62 V, 125 C at tt_1v80_27).
 
 ![fo against trim code](datasheet_trim.png)
 
-fo against code in each mode at 27 C and 1.8 V, a line per process corner; dotted: nominal fo; dashed: code 29; circle: the code found. *Trim bench, signoff run `forcel` of 2026-12-23 05:23 UTC.*
+fo against code in each mode at 27 C and 1.8 V, a line per process corner; dotted: nominal fo; dashed: code 29; circle: the code found. *Trim bench, signoff run `forcel` of 2026-12-24 00:04 UTC.*
 
 ## Curves
 
 ![|H+| and |H-| in each mode at the three corners](datasheet_response.png)
 
-|H+| (solid) and |H-| (dashed; the image's response at -f) of each mode at tt_1v80_27, ss_1v62_m40, ff_1v98_125, untrimmed. *ac bench; signoff run `forcel` of 2026-12-23 05:23 UTC.*
+|H+| (solid) and |H-| (dashed; the image's response at -f) of each mode at tt_1v80_27, ss_1v62_m40, ff_1v98_125, untrimmed. *ac bench; signoff run `forcel` of 2026-12-24 00:04 UTC.*
 
 ![input-referred noise density](datasheet_noise.png)
 
-The input-referred noise density of mode 1, sqrt(2 S_out,I / (|H+|^2 + |H-|^2)) for equal, independent sources on I and Q; integrated over the shaded band it gives 136.429 uVrms at tt_1v80_27, 155.285 uVrms at ss_1v62_m40, 144.397 uVrms at ff_1v98_125 (the `noise` row: 136.429 at tt_1v80_27, 155.285 at ss_1v62_m40, 144.397 at ff_1v98_125). *noise bench; signoff run `forcel` of 2026-12-23 05:23 UTC.*
+The input-referred noise density of mode 1, sqrt(2 S_out,I / (|H+|^2 + |H-|^2)) for equal, independent sources on I and Q; integrated over the shaded band it gives 136.462 uVrms at tt_1v80_27, 155.129 uVrms at ss_1v62_m40, 144.405 uVrms at ff_1v98_125 (the `noise` row: 136.462 at tt_1v80_27, 155.129 at ss_1v62_m40, 144.405 at ff_1v98_125). *noise bench; signoff run `forcel` of 2026-12-24 00:04 UTC.*
 
 ![THD spectrum](datasheet_thd.png)
 
-The output spectrum at tt_1v80_27: mode 1, 100 mV peak differential on I and Q in quadrature at 1.75 MHz; THD (harmonics 2 to 5) -67.889 dBc on I and -67.902 dBc on Q. *thd bench; signoff run `forcel` of 2026-12-23 05:23 UTC.*
+The output spectrum at tt_1v80_27: mode 1, 100 mV peak differential on I and Q in quadrature at 1.75 MHz; THD (harmonics 2 to 5) -68.041 dBc on I and -67.995 dBc on Q. *thd bench; signoff run `forcel` of 2026-12-24 00:04 UTC.*
 
 ![fo over supply and temperature](datasheet_fo_grid.png)
 
-fo of each mode over supply and temperature at each process corner, untrimmed; the `fo_drift` row judges the drift bench's fo against 27 C and 1.8 V at the same process corner. *ac bench, 18 grid runs; signoff run `forcel` of 2026-12-23 05:23 UTC.*
+fo of each mode over supply and temperature at each process corner, untrimmed; the `fo_drift` row judges the drift bench's fo against 27 C and 1.8 V at the same process corner. *ac bench, 18 grid runs; signoff run `forcel` of 2026-12-24 00:04 UTC.*
 
 ## Results against the specification
 
@@ -153,18 +153,18 @@ Verdict of the run: **OPEN**. For each row, its limit and, from values.csv, its 
 
 | row | limit | unit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_125 | typical (tt_1v80_27) | worst (where) | netlist | status |
 |---|---|---|---|---|---|---|---|---|---|
-| `image_rejection` | at least 18 | dB | 21.552 (89) | 21.523 (89) | 21.457 (90) | mean 21.66 (89) | 21.457 (ff_1v98_125 sample 17) | schematic | met on the schematic |
-| `fo_ratio_mode2` | at least 1.386, at most 1.472 |  | 1.42061 | 1.42775 | 1.41105 | 1.42061 | 1.411 (ff_1v98_125) | schematic | met on the schematic |
-| `fo_ratio_mode3` | at least 2.771, at most 2.943 |  | 2.86535 | 2.92422 | 2.79041 | 2.86535 | 2.9242 (ss_1v62_m40) | schematic | met on the schematic |
-| `fo_drift` | at least -12, at most 12 | % | -5.617 (18) | -5.635 (18) | -5.593 (18) | -5.617 to 2.73 (grid) | -5.635 (ss_1v62_m40 temp=125 vdd=1.62) | schematic | met on the schematic |
+| `image_rejection` | at least 18 | dB | 21.563 (88) | 21.542 (90) | 21.445 (90) | mean 21.64 (88) | 21.445 (ff_1v98_125 sample 28) | schematic | met on the schematic |
+| `fo_ratio_mode2` | at least 1.386, at most 1.472 |  | 1.42825 | 1.43685 | 1.41853 | 1.42825 | 1.4185 (ff_1v98_125) | schematic | met on the schematic |
+| `fo_ratio_mode3` | at least 2.771, at most 2.943 |  | 2.86207 | 2.92769 | 2.78257 | 2.86207 | 2.7826 (ff_1v98_125) | schematic | met on the schematic |
+| `fo_drift` | at least -12, at most 12 | % | -5.473 (18) | -5.501 (18) | -5.442 (18) | -5.473 to 2.679 (grid) | -5.501 (ss_1v62_m40 temp=125 vdd=1.62) | schematic | met on the schematic |
 | `current_mode_match` | at most 2 | % | 0.0 | 0.0 | 0.0005 | 0.0 | 0.0005 (ff_1v98_125) | schematic | met on the schematic |
-| `thd` | at most -34 | dBc | -67.889 (2) | -75.982 (2) | -68.144 (2) | -67.902 to -67.889 | -67.889 (tt_1v80_27) | schematic | met on the schematic |
-| `noise` | at most 200 | uVrms | 136.429 | 155.285 | 144.397 | 136.429 | 155.28 (ss_1v62_m40) | schematic | met on the schematic |
+| `thd` | at most -34 | dBc | -67.995 (2) | -76.161 (2) | -68.246 (2) | -68.041 to -67.995 | -67.995 (tt_1v80_27) | schematic | met on the schematic |
+| `noise` | at most 200 | uVrms | 136.462 | 155.129 | 144.405 | 136.462 | 155.13 (ss_1v62_m40) | schematic | met on the schematic |
 | `supply_current` | at most 2 | mA | 1.42169 | not judged here | not judged here | 1.42169 | 1.4217 (tt_1v80_27) | schematic | met on the schematic |
-| `model_agreement` | at least -2, at most 2 | dB | 0.032 (4) | 0.042 (4) | 0.034 (4) | 0.006 to 0.032 | 0.042 (ss_1v62_m40) | schematic | met on the schematic |
-| `main_function_typical` | at least 18 | dB | 21.64 (3) | not judged here | not judged here | 21.64 to 21.674 | 21.64 (tt_1v80_27) | schematic | met on the schematic |
-| `cm_loop_phase_margin` | at least 45 | deg | 50.9465 (27) | 59.4098 (27) | 46.1586 (27) | 50.9465 to 80.1624 | 46.159 (ff_1v98_125) | schematic | met on the schematic |
-| `startup_alive` | at least 250, at most 450 |  | 341.156 | 338.535 | 342.547 | 341.156 | 338.54 (ss_1v62_m40) | schematic | met on the schematic |
+| `model_agreement` | at least -2, at most 2 | dB | 0.032 (4) | 0.042 (3) | 0.034 (3) | 0.007 to 0.032 | 0.042 (ss_1v62_m40) | schematic | met on the schematic |
+| `main_function_typical` | at least 18 | dB | 21.643 (3) | not judged here | not judged here | 21.643 to 21.675 | 21.643 (tt_1v80_27) | schematic | met on the schematic |
+| `cm_loop_phase_margin` | at least 45 | deg | 50.8683 (27) | 59.345 (27) | 46.0259 (27) | 50.8683 to 80.1635 | 46.026 (ff_1v98_125) | schematic | met on the schematic |
+| `startup_alive` | at least 250, at most 450 |  | 341.134 | 338.535 | 342.547 | 341.134 | 338.54 (ss_1v62_m40) | schematic | met on the schematic |
 | `startup_alive_slow` | at least 250, at most 450 |  | 341.145 | 338.535 | 342.55 | 341.145 | 338.54 (ss_1v62_m40) | schematic | met on the schematic |
 | `logic_bench_failures` | at most 0 |  | 0.0 | not judged here | not judged here | 0.0 | 0 (tt_1v80_27) | schematic | met on the schematic |
 | `logic_setup_slack` | at least 0 | ns | 6.2584 | not judged here | not judged here | 6.2584 | 6.2584 (tt_1v80_27) | schematic | met on the schematic |
@@ -195,13 +195,27 @@ Per corner: the samples (runs), the values values.csv holds for them (one a mode
 
 | corner | samples | values | worst | mean | least | greatest |
 |---|---|---|---|---|---|---|
-| tt_1v80_27 | 30 | 89 | 21.552 | 21.66 | 21.552 | 21.756 |
-| ss_1v62_m40 | 30 | 89 | 21.523 | 21.62 | 21.523 | 21.72 |
-| ff_1v98_125 | 30 | 90 | 21.457 | 21.59 | 21.457 | 21.723 |
+| tt_1v80_27 | 30 | 88 | 21.563 | 21.64 | 21.563 | 21.761 |
+| ss_1v62_m40 | 30 | 90 | 21.542 | 21.62 | 21.542 | 21.757 |
+| ff_1v98_125 | 30 | 90 | 21.445 | 21.57 | 21.445 | 21.714 |
 
 ![image_rejection over the mismatch samples](datasheet_image_rejection.png)
 
-image_rejection at every sample and mode. *values.csv; signoff run `forcel` of 2026-12-23 05:23 UTC.*
+image_rejection at every sample and mode. *values.csv; signoff run `forcel` of 2026-12-24 00:04 UTC.*
+
+### `op_iterations` over the mismatch samples
+
+Per corner: the samples (runs), the values values.csv holds for them (one a mode; values.csv holds a value once where a run prints the same value twice), the worst, the mean, the least and the greatest.
+
+| corner | samples | values | worst | mean | least | greatest |
+|---|---|---|---|---|---|---|
+| tt_1v80_27 | 30 | 30 | 521.0 | 128.3 | 36.0 | 521.0 |
+| ss_1v62_m40 | 30 | 30 | 2120.0 | 1118 | 589.0 | 2120.0 |
+| ff_1v98_125 | 30 | 30 | 288.0 | 171.3 | 48.0 | 288.0 |
+
+![op_iterations over the mismatch samples](datasheet_op_iterations.png)
+
+op_iterations at every sample and mode. *values.csv; signoff run `forcel` of 2026-12-24 00:04 UTC.*
 
 ### Stretch rows
 
@@ -209,8 +223,8 @@ Printed, gating nothing.
 
 | row | limit | unit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_125 | typical (tt_1v80_27) | worst (where) | netlist | status |
 |---|---|---|---|---|---|---|---|---|---|
-| `thd_stretch` | at most -40 | dBc | -67.889 (2) | -75.982 (2) | -68.144 (2) | -67.902 to -67.889 | -67.889 (tt_1v80_27) | schematic | met on the schematic (stretch) |
-| `noise_stretch` | at most 150 | uVrms | 136.429 | 155.285 | 144.397 | 136.429 | 155.28 (ss_1v62_m40) | schematic | missed on the schematic (stretch) |
+| `thd_stretch` | at most -40 | dBc | -67.995 (2) | -76.161 (2) | -68.246 (2) | -68.041 to -67.995 | -67.995 (tt_1v80_27) | schematic | met on the schematic (stretch) |
+| `noise_stretch` | at most 150 | uVrms | 136.462 | 155.129 | 144.405 | 136.462 | 155.13 (ss_1v62_m40) | schematic | missed on the schematic (stretch) |
 
 ### The project's own rows
 
@@ -218,19 +232,21 @@ Rows of signoff/forcel.toml beyond the specification's limits file: the design's
 
 | row | limit | unit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_125 | typical (tt_1v80_27) | worst (where) | netlist | status |
 |---|---|---|---|---|---|---|---|---|---|
-| `fo_absolute` | at least -30, at most 30 | % | -2.826 (3) | -21.86 (3) | 22.432 (3) | -2.826 to -2.001 | 22.432 (ff_1v98_125) | schematic | met on the schematic |
-| `image_rejection_supply_temp` | at least 18 | dB | 21.268 (18) | 21.32 (18) | 21.15 (18) | 21.268 to 21.736 (grid) | 21.15 (ff_1v98_125 temp=125 vdd=1.62) | schematic | met on the schematic |
-| `fo_ratio_mode2_grid` | at least 1.4143, at most 1.4429 |  | 1.41752 (6) | 1.42367 (6) | 1.41033 (6) | 1.41752 to 1.42275 (grid) | 1.4103 (ff_1v98_125 temp=125 vdd=1.62) | schematic | missed on the schematic |
-| `fo_ratio_mode3_grid` | at least 2.8286, at most 2.8857 |  | 2.87599 (6) | 2.92821 (6) | 2.78576 (6) | 2.84234 to 2.87599 (grid) | 2.7858 (ff_1v98_125 temp=125 vdd=1.62) | schematic | missed on the schematic |
-| `node_cap_match` | at most 0.5 | % | 0.349 (3) | 0.64 (3) | 0.729 (3) | 0.075 to 0.349 | 0.729 (ff_1v98_125) | schematic | missed on the schematic |
-| `startup` | at least 317.2, at most 362 |  | 341.156 | 338.535 | 342.547 | 341.156 | 342.55 (ff_1v98_125) | schematic | met on the schematic |
-| `startup_common_mode` | at most 20 | mV | 0.044 | 0.045 | 0.136 | 0.044 | 0.136 (ff_1v98_125) | schematic | met on the schematic |
-| `startup_peak` | at most 2 |  | 1.1263 | 1.1825 | 1.1011 | 1.1263 | 1.1825 (ss_1v62_m40) | schematic | met on the schematic |
-| `startup_settle` | at most 20 | us | 11.749 | 14.108 | 9.589 | 11.749 | 14.108 (ss_1v62_m40) | schematic | met on the schematic |
+| `fo_absolute` | at least -30, at most 30 | % | -2.316 (3) | -21.734 (3) | 22.253 (3) | -2.316 to -2.126 | 22.253 (ff_1v98_125) | schematic | met on the schematic |
+| `op_iterations` | at most 100 |  | 521.0 (30) | 2120.0 (30) | 288.0 (30) | mean 128.3 (30) | 2120 (ss_1v62_m40 sample 10) | schematic | missed on the schematic |
+| `op_iterations_grid` | at most 100 |  | 747.0 (6) | 538.0 (6) | 633.0 (6) | 42.0 to 747.0 (grid) | 747 (tt_1v80_27 temp=-40 vdd=1.62) | schematic | missed on the schematic |
+| `image_rejection_supply_temp` | at least 18 | dB | 21.272 (18) | 21.34 (18) | 21.131 (18) | 21.272 to 21.737 (grid) | 21.131 (ff_1v98_125 temp=125 vdd=1.62) | schematic | met on the schematic |
+| `fo_ratio_mode2_grid` | at least 1.4143, at most 1.4429 |  | 1.42558 (6) | 1.43716 (6) | 1.4172 (6) | 1.42558 to 1.43017 (grid) | 1.4172 (ff_1v98_125 temp=125 vdd=1.62) | schematic | met on the schematic |
+| `fo_ratio_mode3_grid` | at least 2.8286, at most 2.8857 |  | 2.84255 (6) | 2.93125 (6) | 2.77698 (6) | 2.84255 to 2.87166 (grid) | 2.777 (ff_1v98_125 temp=125 vdd=1.62) | schematic | missed on the schematic |
+| `node_cap_match` | at most 0.5 | % | 0.019 (3) | 0.069 (3) | 0.095 (3) | 0.007 to 0.019 | 0.095 (ff_1v98_125) | schematic | met on the schematic |
+| `startup` | at least 317.2, at most 362 |  | 341.134 | 338.535 | 342.547 | 341.134 | 342.55 (ff_1v98_125) | schematic | met on the schematic |
+| `startup_common_mode` | at most 20 | mV | 0.045 | 0.045 | 0.136 | 0.045 | 0.136 (ff_1v98_125) | schematic | met on the schematic |
+| `startup_peak` | at most 2 |  | 1.1263 | 1.1827 | 1.101 | 1.1263 | 1.1827 (ss_1v62_m40) | schematic | met on the schematic |
+| `startup_settle` | at most 20 | us | 11.751 | 14.106 | 9.589 | 11.751 | 14.106 (ss_1v62_m40) | schematic | met on the schematic |
 | `startup_slow` | at least 317.2, at most 362 |  | 341.145 | 338.535 | 342.55 | 341.145 | 342.55 (ff_1v98_125) | schematic | met on the schematic |
 | `startup_slow_common_mode` | at most 20 | mV | 0.044 | 0.045 | 0.136 | 0.044 | 0.136 (ff_1v98_125) | schematic | met on the schematic |
-| `startup_slow_peak` | at most 2 |  | 1.0 | 1.0 | 1.0 | 1.0 | 1 (tt_1v80_27) | schematic | met on the schematic |
-| `startup_slow_settle` | at most 1020 | us | 946.872 | 958.691 | 930.625 | 946.872 | 958.69 (ss_1v62_m40) | schematic | met on the schematic |
+| `startup_slow_peak` | at most 2 |  | 1.0001 | 1.0 | 1.0 | 1.0001 | 1.0001 (tt_1v80_27) | schematic | met on the schematic |
+| `startup_slow_settle` | at most 1020 | us | 946.845 | 958.859 | 930.625 | 946.845 | 958.86 (ss_1v62_m40) | schematic | met on the schematic |
 | `bias_vcm_loop_phase_margin` | at least 45 | deg | 74.891 | 75.6172 | 74.9404 | 74.891 | 74.891 (tt_1v80_27) | schematic | met on the schematic |
 | `bias_vbc_loop_phase_margin` | at least 45 | deg | 91.8331 | 97.3971 | 91.548 | 91.8331 | 91.548 (ff_1v98_125) | schematic | met on the schematic |
 | `bias_core_loop_phase_margin` | at least 45 | deg | 98.6374 | 101.914 | 97.0966 | 98.6374 | 97.097 (ff_1v98_125) | schematic | met on the schematic |
@@ -238,24 +254,26 @@ Rows of signoff/forcel.toml beyond the specification's limits file: the design's
 | `ctrl_antenna` | at most 0 |  | 0.0 | not judged here | not judged here | 0.0 | 0 (tt_1v80_27) | schematic | met on the schematic |
 | `ctrl_netlist_current` | at most 0 |  | 0.0 | not judged here | not judged here | 0.0 | 0 (tt_1v80_27) | schematic | met on the schematic |
 | `ctrl_netlist_simulated` | at most 0 |  | 0.0 | not judged here | not judged here | 0.0 | 0 (tt_1v80_27) | schematic | met on the schematic |
-| `model_fo` | at least -1, at most 1 | % | 0.2582 (3) | 0.24 (3) | 0.3258 (3) | 0.0622 to 0.2582 | 0.3258 (ff_1v98_125) | schematic | met on the schematic |
-| `model_noise` | at least -10, at most 10 | % | 0.859 | 1.789 | 0.803 | 0.859 | 1.789 (ss_1v62_m40) | schematic | met on the schematic |
-| `model_irr_spread` | at least 0.5, at most 2 |  | 0.694 | 0.68 | 0.674 | 0.694 | 0.674 (ff_1v98_125) | schematic | met on the schematic |
-| `model_node_cap_residual` | at most 1 | % | 0.254 | 0.278 | 0.3222 | 0.254 | 0.3222 (ff_1v98_125) | schematic | met on the schematic |
-| `model_fixture_drop` | at least 2.5 | dB | 3.216 (2) | 2.748 (2) | 3.681 (2) | 3.216 to 5.042 | 2.748 (ss_1v62_m40) | schematic | met on the schematic |
-| `trim_fo` | at least -1.5, at most 1.5 | % | -0.474 (3) | 0.304 (3) | 0.197 (3) | -0.474 to 0.193 | -0.474 (tt_1v80_27) | schematic | met on the schematic |
-| `trim_ratio_mode2` | at least 1.4143, at most 1.4429 |  | 1.42125 | 1.42098 | 1.42679 | 1.42125 | 1.421 (ss_1v62_m40) | schematic | met on the schematic |
-| `trim_ratio_mode3` | at least 2.8286, at most 2.8857 |  | 2.86154 | 2.85538 | 2.8605 | 2.86154 | 2.8615 (tt_1v80_27) | schematic | met on the schematic |
-| `trim_fo_temperature_table` | at least -2.5, at most 2.5 | % | -1.589 (6) | 1.84 (6) | 1.975 (6) | -1.589 to 1.226 | 1.975 (ff_1v98_125) | schematic | met on the schematic |
-| `trim_fo_temperature_plain` | at least -8, at most 8 | % | -5.509 (6) | -5.732 (6) | -5.096 (6) | -5.509 to -3.813 | -5.732 (ss_1v62_m40) | schematic | met on the schematic |
+| `model_fo` | at least -1, at most 1 | % | 0.3744 (3) | 0.3872 (3) | 0.3199 (3) | 0.0809 to 0.3744 | 0.3872 (ss_1v62_m40) | schematic | met on the schematic |
+| `model_noise` | at least -10, at most 10 | % | 0.842 | 1.731 | 0.797 | 0.842 | 1.731 (ss_1v62_m40) | schematic | met on the schematic |
+| `model_irr_spread` | at least 0.5, at most 2 |  | 0.66 | 0.615 | 0.664 | 0.66 | 0.615 (ss_1v62_m40) | schematic | met on the schematic |
+| `model_node_cap_residual` | at most 1 | % | 0.1373 | 0.1628 | 0.0806 | 0.1373 | 0.1628 (ss_1v62_m40) | schematic | met on the schematic |
+| `model_fixture_drop` | at least 2.5 | dB | 3.198 (2) | 2.738 (2) | 3.653 (2) | 3.198 to 5.06 | 2.738 (ss_1v62_m40) | schematic | met on the schematic |
+| `trim_fo` | at least -1.5, at most 1.5 | % | 0.079 (3) | 0.701 (3) | -0.253 (3) | 0.024 to 0.079 | 0.701 (ss_1v62_m40) | schematic | met on the schematic |
+| `trim_ratio_mode2` | at least 1.4143, at most 1.4429 |  | 1.42936 | 1.43273 | 1.43185 | 1.42936 | 1.4327 (ss_1v62_m40) | schematic | met on the schematic |
+| `trim_ratio_mode3` | at least 2.8286, at most 2.8857 |  | 2.85817 | 2.862 | 2.85007 | 2.85817 | 2.8501 (ff_1v98_125) | schematic | met on the schematic |
+| `trim_fo_temperature_table` | at least -2.5, at most 2.5 | % | 1.307 (6) | 2.304 (6) | 1.807 (6) | -1.214 to 1.307 | 2.304 (ss_1v62_m40) | schematic | met on the schematic |
+| `trim_fo_temperature_plain` | at least -8, at most 8 | % | -5.428 (6) | -5.208 (6) | -5.426 (6) | -5.428 to -3.796 | -5.428 (tt_1v80_27) | schematic | met on the schematic |
 | `trim_codes` | at least 2, at most 61 |  | 27.0 | 10.0 | 53.0 (2) | 27.0 | 10 (ss_1v62_m40) | schematic | met on the schematic |
-| `trim_node_match` | at most 0.5 | % | 0.359 (3) | 0.759 (3) | 0.522 (3) | 0.08 to 0.359 | 0.759 (ss_1v62_m40) | schematic | missed on the schematic |
-| `trim_image_rejection` | at least 18 | dB | 21.639 (3) | 21.609 (3) | 21.657 (3) | 21.639 to 21.668 | 21.609 (ss_1v62_m40) | schematic | met on the schematic |
+| `trim_node_match` | at most 0.5 | % | 0.024 (3) | 0.089 (3) | 0.047 (3) | 0.006 to 0.024 | 0.089 (ss_1v62_m40) | schematic | met on the schematic |
+| `trim_image_rejection` | at least 18 | dB | 21.641 (3) | 21.622 (3) | 21.641 (3) | 21.641 to 21.668 | 21.622 (ss_1v62_m40) | schematic | met on the schematic |
 | `trim_bank_step_min` | at least 0.5 |  | 0.99520221 (3) | 0.93617456 (3) | 0.97381808 (3) | 0.99520221 to 0.99645244 | 0.93617 (ss_1v62_m40) | schematic | met on the schematic |
 | `trim_bank_step_max` | at most 1.5 |  | 1.0159074 (3) | 1.0170998 (3) | 1.0951686 (3) | 1.0114686 to 1.0159074 | 1.0952 (ff_1v98_125) | schematic | met on the schematic |
-| `model_trim_code` | at least -1, at most 1 |  | -1.0 (2) | -1.0 (2) | 2.0 (3) | -1.0 to 0.0 | 2 (ff_1v98_125) | schematic | missed on the schematic |
+| `model_trim_code` | at least -1, at most 1 |  | 0.0 | 1.0 (2) | 1.0 (2) | 0.0 | 1 (ss_1v62_m40) | schematic | met on the schematic |
 
 - `fo_absolute`: absolute fo within 30% of 1.75, 2.5 and 5 MHz in each mode, untrimmed: a dead or half-started bias fails it
+- `op_iterations`: Newton iterations of each of the ac bench's six operating points (ngspice's rusage totiter before and after each), the largest, in every mismatch sample: direct Newton from the design values of benches/nodeset.sp, no gmin stepping (ngspice gives up direct Newton after 100)
+- `op_iterations_grid`: the same over the fo_drift grid of supply and temperature at each process corner
 - `image_rejection_supply_temp`: image rejection in every mode over the fo_drift grid of supply and temperature at each process corner
 - `fo_ratio_mode2_grid`: fo2/fo1 within 1% of 1.4286 at every process corner and over the supply and temperature grid, untrimmed (the specification allows 3%)
 - `fo_ratio_mode3_grid`: fo3/fo1 within 1% of 2.8571 at every process corner and over the supply and temperature grid, untrimmed (the specification allows 3%)
@@ -298,22 +316,31 @@ forcel/model.py, fitted at each corner by the `model` bench (forcel.modelbench: 
 
 |  | tt_1v80_27 | ss_1v62_m40 | ff_1v98_125 |
 |---|---|---|---|
-| mode 1: fo (MHz) | 1.7111 / 1.7101 | 1.3693 / 1.3682 | 2.1461 / 2.1426 |
-| mode 1: image rejection (dB) | 21.71 / 21.67 | 21.66 / 21.62 | 21.67 / 21.64 |
-| mode 2: fo (MHz) | 2.4320 / 2.4293 | 1.9559 / 1.9535 | 3.0296 / 3.0233 |
-| mode 2: image rejection (dB) | 21.69 / 21.65 | 21.66 / 21.61 | 21.63 / 21.59 |
-| mode 3: fo (MHz) | 4.9126 / 4.9000 | 4.0106 / 4.0010 | 5.9981 / 5.9786 |
-| mode 3: image rejection (dB) | 21.70 / 21.64 | 21.71 / 21.64 | 21.61 / 21.55 |
-| mode 1 image rejection with no fixture: the filter as built (dB) | 21.71 / 21.67 | 21.66 / 21.62 | 21.67 / 21.64 |
-| mode 1 image rejection with 6.4 pF (40% of a mode-1 pole node) on each side of I node 1 (dB) | 18.48 / 18.46 | 18.90 / 18.88 | 17.97 / 17.95 |
-| mode 1 image rejection with 35 uS from Q node 1 into I node 1, cancelling 40% of pole P1's cross pair (dB) | 16.64 / 16.63 | 15.88 / 15.87 | 17.31 / 17.30 |
-| mode 1 image rejection with 0.445 pF (3% of a mode-1 bank side) on I node 1's P side alone (dB) | 21.71 / 21.68 | 21.67 / 21.63 | 21.67 / 21.64 |
-| mode 1 image rejection under mismatch: sigma (dB), model's draws / transistors' samples | 0.0323 / 0.0466 | 0.0323 / 0.0475 | 0.0318 / 0.0472 |
-| noise, 0.25 to 3.25 MHz, mode 1 (uVrms) | 137.6 / 136.4 | 158.1 / 155.3 | 145.6 / 144.4 |
-| THD, mode 1, 100 mV peak (dBc) | -67.83 / -67.89 | -75.07 / -75.98 | -68.15 / -68.14 |
-| IM3, two tones of 50 mV peak inside the band (dBc) | -46.88 / not run | -39.58 / not run | -53.82 / not run |
+| mode 1: fo (MHz) | 1.7112 / 1.7098 | 1.3710 / 1.3697 | 2.1431 / 2.1394 |
+| mode 1: image rejection (dB) | 21.71 / 21.67 | 21.67 / 21.63 | 21.66 / 21.63 |
+| mode 2: fo (MHz) | 2.4462 / 2.4421 | 1.9710 / 1.9680 | 3.0407 / 3.0348 |
+| mode 2: image rejection (dB) | 21.69 / 21.65 | 21.67 / 21.62 | 21.62 / 21.58 |
+| mode 3: fo (MHz) | 4.9120 / 4.8937 | 4.0255 / 4.0099 | 5.9722 / 5.9531 |
+| mode 3: image rejection (dB) | 21.71 / 21.64 | 21.73 / 21.65 | 21.59 / 21.53 |
+| mode 1 image rejection with no fixture: the filter as built (dB) | 21.71 / 21.67 | 21.67 / 21.63 | 21.66 / 21.63 |
+| mode 1 image rejection with 6.4 pF (40% of a mode-1 pole node) on each side of I node 1 (dB) | 18.48 / 18.48 | 18.91 / 18.89 | 17.98 / 17.98 |
+| mode 1 image rejection with 35 uS from Q node 1 into I node 1, cancelling 40% of pole P1's cross pair (dB) | 16.63 / 16.62 | 15.87 / 15.86 | 17.30 / 17.28 |
+| mode 1 image rejection with 0.445 pF (3% of a mode-1 bank side) on I node 1's P side alone (dB) | 21.71 / 21.68 | 21.68 / 21.64 | 21.67 / 21.63 |
+| mode 1 image rejection under mismatch: sigma (dB), model's draws / transistors' samples | 0.0323 / 0.0490 | 0.0323 / 0.0525 | 0.0318 / 0.0479 |
+| noise, 0.25 to 3.25 MHz, mode 1 (uVrms) | 137.6 / 136.5 | 157.8 / 155.1 | 145.6 / 144.4 |
+| THD, mode 1, 100 mV peak (dBc) | -67.84 / -68.04 | -75.05 / -76.36 | -68.14 / -68.26 |
+| IM3, two tones of 50 mV peak inside the band (dBc) | -46.88 / not run | -39.59 / not run | -53.82 / not run |
 
-The model's image-rejection yield in mode 1 over its mismatch draws (fixed seed): tt_1v80_27: 100.00% of 1000 draws at or above 18 dB, 0.1% quantile 21.60 dB; ss_1v62_m40: 100.00% of 1000 draws at or above 18 dB, 0.1% quantile 21.56 dB; ff_1v98_125: 100.00% of 1000 draws at or above 18 dB, 0.1% quantile 21.56 dB.
+The model's image-rejection yield in mode 1 over its mismatch draws (fixed seed): tt_1v80_27: 100.00% of 1000 draws at or above 18 dB, 0.1% quantile 21.60 dB; ss_1v62_m40: 100.00% of 1000 draws at or above 18 dB, 0.1% quantile 21.57 dB; ff_1v98_125: 100.00% of 1000 draws at or above 18 dB, 0.1% quantile 21.56 dB.
+
+### The trim over a spread of parts (the behavioural model)
+
+A figure of the behavioural model, not of transistors: 1000 parts drawn between the three corners' fitted parameters of signoff run `forcel` of 2026-12-24 00:04 UTC, inputs of commit c8dd0ad, as at HEAD (forcel.spread, seed 20261223; the MOS, res and cap draws each normal with the corners at 3 sigma, clipped there, and each part with its own mismatch), each trimmed by forcel.trim's search and choice of codes at 27 C and 1.8 V, then held from -40 to 125 C at 1.8 V with the temperature table (see the design note, The behavioural model).
+
+|  | share of parts | worst part |
+|---|---|---|
+| trimmed fo within 1.5% and trimmed fo2/fo1, fo3/fo1 within 1%, 27 C and 1.8 V | 100.0% | fo 1.08%, ratio 0.60% |
+| fo within 2.5%, -40 to 125 C, 1.8 V, with the table | 98.1% | 2.64% |
 
 ## The pole, forcel_pole
 
@@ -322,15 +349,15 @@ The layout core: one complex pole (the I and Q integrating transconductors, thei
 | figure | value |
 |---|---|
 | `forcel_pole.area_um2` | 204,432.4 |
-| `forcel_pole.wiring_fF` | 13,165.8 |
+| `forcel_pole.wiring_fF` | 13,266.3 |
 
 - drc pass: forcel_pole: no violation; note: density rules run only on cells with density = true; note: antenna rules are not run
 - lvs pass: forcel_pole: 310 devices and 55 ports match
-- pex pass: forcel_pole: 1.317e+04 fF and 0 resistors of wiring in build/signoff/forcel_pole/netlists/forcel_pole.spice; note: wire resistance is extracted only where parasitics = "rc"
+- pex pass: forcel_pole: 1.327e+04 fF and 0 resistors of wiring in build/signoff/forcel_pole/netlists/forcel_pole.spice; note: wire resistance is extracted only where parasitics = "rc"
 
 | row | limit | unit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_125 | typical (tt_1v80_27) | worst (where) | netlist | status |
 |---|---|---|---|---|---|---|---|---|---|
-| `pole_gx_over_g` | at least 1.155, at most 1.1783 |  | 1.1672 (6) | 1.16759 (5) | 1.16696 (4) | 1.16712 to 1.1672 | 1.1676 (ss_1v62_m40) | layout | met |
+| `pole_gx_over_g` | at least 1.155, at most 1.1783 |  | 1.16717 (5) | 1.16759 (5) | 1.16694 (4) | 1.16712 to 1.16717 | 1.1676 (ss_1v62_m40) | layout | met |
 
 - `pole_gx_over_g`: the drawn pole's cross-coupling over its integrating transconductance, 7/6 within 1% at every corner, in each mode and for each of the two cross pairs
 
@@ -338,20 +365,20 @@ signoff's notes on these rows: decks with kit devices that are in no layout: pol
 
 ![the drawn pole](forcel_pole_layout.png)
 
-The drawn pole, made by `make layout`. *drc, lvs and pex; signoff run `forcel_pole` of 2026-12-23 04:38 UTC.*
+The drawn pole, made by `make layout`. *drc, lvs and pex; signoff run `forcel_pole` of 2026-12-23 23:29 UTC.*
 
 ## Where the figures come from
 
-Generated by `make datasheet` (forcel/datasheet.py) from `signoff run` of signoff/forcel.toml (2026-12-23 05:23 UTC) and signoff/forcel_pole.toml (2026-12-23 04:38 UTC), read from `build/signoff/forcel` and `build/signoff/forcel_pole`; HEAD was 060f388 when it was generated. Every figure is read from those runs, none typed in.
+Generated by `make datasheet` (forcel/datasheet.py) from `signoff run` of signoff/forcel.toml (2026-12-24 00:04 UTC) and signoff/forcel_pole.toml (2026-12-23 23:29 UTC), read from `build/signoff/forcel` and `build/signoff/forcel_pole`; HEAD was c8dd0ad when it was generated. Every figure is read from those runs, none typed in.
 
 | run | verdict | date (report.json, UTC) | folder | commit |
 |---|---|---|---|---|
-| `forcel` | OPEN | 2026-12-23 05:23 UTC | `build/signoff/forcel` | inputs as at commit c59b06b (unchanged through 060f388): its files match the recorded hashes of all 24 inputs that the repository holds; HEAD (060f388) holds the same files; `build/layout/forcel_pole.gds` (not in HEAD's tree) matches the file on disk |
-| `forcel_pole` | PASS | 2026-12-23 04:38 UTC | `build/signoff/forcel_pole` | inputs as at commit 0333379 (unchanged through 060f388): its files match the recorded hashes of all 8 inputs that the repository holds; HEAD (060f388) holds the same files; `build/layout/forcel_pole.gds` (not in HEAD's tree) matches the file on disk |
+| `forcel` | OPEN | 2026-12-24 00:04 UTC | `build/signoff/forcel` | inputs as at commit c8dd0ad: its files match the recorded hashes of all 26 inputs that the repository holds; HEAD (c8dd0ad) holds the same files; `build/layout/forcel_pole.gds` (not in HEAD's tree) matches the file on disk |
+| `forcel_pole` | PASS | 2026-12-23 23:29 UTC | `build/signoff/forcel_pole` | inputs as at commit 33982bc (unchanged through c8dd0ad): its files match the recorded hashes of all 9 inputs that the repository holds; HEAD (c8dd0ad) holds the same files; `build/layout/forcel_pole.gds` (not in HEAD's tree) matches the file on disk |
 
 A run's commit is the one whose files match the sha256 hashes that the run recorded in its report.json for its inputs (the decks, the cells' netlists, the drawn GDS): of the newest stretch of such commits on the main line, the first, where the inputs took that state. The GDS is a build product, in no commit. The configuration and the product's Python (the benches' post steps) are not among the recorded inputs.
 
-**Netlist.** values.csv's netlist column reads schematic. The drawn cells simulated from their extraction: `forcel_pole` (a layout key in signoff/forcel.toml, and not among the cells that signoff's notes name as simulated from their netlists). signoff's notes: "forcel_bank: simulated from the SPICE netlist, with no layout extracted"; "forcel_bias, forcel_gm, forcel_gmx, forcel_bank, forcel_cmfb: simulated from the SPICE netlist, with no layout extracted"; "forcel_bias: simulated from the SPICE netlist, with no layout extracted"; "forcel_ctrl: simulated from the SPICE netlist, with no layout extracted"; "forcel_gm, forcel_bank, forcel_bias, forcel_ctrl, forcel_cmfb: simulated from the SPICE netlist, with no layout extracted"; "forcel_gm, forcel_bias, forcel_ctrl, forcel_cmfb: simulated from the SPICE netlist, with no layout extracted"; "forcel_gm, forcel_gmx, forcel_bank, forcel_cmfb, forcel_bias and 1 more: simulated from the SPICE netlist, with no layout extracted". A mixed run reads `schematic` in the netlist column; `layout` only when every cell is extracted.
+**Netlist.** values.csv's netlist column reads schematic. The drawn cells simulated from their extraction: `forcel_pole` (a layout key in signoff/forcel.toml, and not among the cells that signoff's notes name as simulated from their netlists). signoff's notes: "forcel_bank: simulated from the SPICE netlist, with no layout extracted"; "forcel_bias, forcel_gm, forcel_gmx, forcel_bank, forcel_cmfb: simulated from the SPICE netlist, with no layout extracted"; "forcel_bias: simulated from the SPICE netlist, with no layout extracted"; "forcel_ctrl: simulated from the SPICE netlist, with no layout extracted"; "forcel_gm, forcel_bank, forcel_bias, forcel_ctrl, forcel_cmfb and 1 more: simulated from the SPICE netlist, with no layout extracted"; "forcel_gm, forcel_bias, forcel_ctrl, forcel_cmfb, forcel_eq: simulated from the SPICE netlist, with no layout extracted"; "forcel_gm, forcel_gmx, forcel_bank, forcel_cmfb, forcel_bias and 2 more: simulated from the SPICE netlist, with no layout extracted". A mixed run reads `schematic` in the netlist column; `layout` only when every cell is extracted.
 
 **Sources.**
 
@@ -360,7 +387,7 @@ A run's commit is the one whose files match the sha256 hashes that the run recor
 - Trim: spec/trim/CORNER/trim_figures.json in `build/signoff/forcel`, written by forcel.trimbench at each of tt_1v80_27, ss_1v62_m40, ff_1v98_125: codes, fo at the codes, the ratios, image rejection, node match, the sweeps over supply and temperature and the curve of fo against code (curve_mhz). The temperature table is forcel.trim.TABLE, the product's constant (make trim-table (the trim bench's table design) at tt_1v80_27 on the extracted pole, 2026-12-23).
 - The response curves: the ac bench's nominal run at each corner (ac_m1..3_a.raw and _b.raw: a unit differential source on the I input, then on the Q input; H+ and H- by forcel.response.sequences_from_unit_runs, as the ac post).
 - The noise density: the noise bench at each corner (noise.raw, noise_h_a.raw, noise_h_b.raw), as forcel.post's input_noise integrates it.
-- The THD spectrum: thd.raw at tt_1v80_27, the last 4 periods on a uniform grid, as forcel.post's thd_dbc takes it.
+- The THD spectrum: thd.raw at tt_1v80_27, the last 2 periods on a uniform grid, as forcel.post's thd_dbc takes it.
 - fo over supply and temperature: the raw files of the ac bench's 18 grid runs (ac/CORNER_temp_T_vdd_V/ac_m*_{a,b}.raw, fo by forcel.response.fo_fc), not values.csv.
 - The mismatch samples: values.csv.
 - The behavioural model: the model bench's summary in each corner's folder (spec/model/CORNER/model_figures.json, written by forcel.modelbench).

@@ -570,7 +570,11 @@ the CMFB lines, the decode's outputs and the bottom plates near their converged
 values, and the core's diodes sit 0.05 to 0.15 V from their 27 C values (NG
 0.607 against 0.558 V at tt), while a deck's nodesets are read before its
 temperature is known: ngspice's parameters have no temperature. The count
-stays an open row (own rows `op_iterations`, `op_iterations_grid`).
+stays an open row (own rows `op_iterations`, `op_iterations_grid`). At
+ff_1v98_125 about half the mismatch draws still fail in some mode; the decode's
+inner nets are among the nodes that must be held there, and the decode alone,
+as the flow writes it, fails direct Newton in 12 of 20 draws at ff, 125 C
+(doc/failures.md).
 
 Operating points a run, and each deck prints `op_iterations_max` from ngspice's
 `rusage totiter` after each analysis (`opiter.txt`, forcel.post.op_iterations):

@@ -58,3 +58,5 @@
 - **The CMFB block bench's kick started from ngspice's transient fallback at every corner.** Cause: its transient runs at reltol 1e-5, and with a trim part open (code 29) the operating point has no converged solution at that tolerance: gmin and source stepping fail too, the open plates being set by picoamperes; at code 63 in mode 1, no part open, it converges (scratch decks of blk_cmfb at tt, 2026-12-23). Fix: `rshunt`, 1 TOhm from every node to ground, in the bench as in the filter decks: the kick starts from a converged operating point (gmin stepping, no transient fallback) in every mode, and the kicks read within 0.03 dB of before (-84.32 against -84.32 dB at node 1 in mode 1; blk_cmfb at tt_1v80_27, 2026-12-23).
 - **With the design-value start, direct Newton still failed at some 27 C and 125 C points and modes (ss, 27 C, 1.98 V in mode 2; tt at 1.62 and 1.98 V in mode 1; ff, 27 C, 1.98 V), and at every -40 C point.** Cause at 27 and 125 C: nodes whose only DC path runs through off devices, the bank's open bottom plates and the decode's series stacks (the standard cells' nodes between two off transistors), where ngspice has only its junction gmin and subthreshold currents of picoamperes to solve; a 1 GOhm bleed on every open plate (a scratch copy of the extraction) cured mode 2 at ss, 27 C, 1.98 V but left tt at 1.62 and 1.98 V failing, and a further 1 TOhm on every node inside the standard cells cured two of three failing points. Fix: 1 TOhm from every node to ground (ngspice's `rshunt`, in benches/nodeset.sp), the same 1 pS that gmin puts on every junction and about 1e-6 of a filter node's output conductance: every 27 C and 125 C point of the grid converges in every mode in 35 to 89 iterations (scratch three-mode decks of the ac netlist, 2026-12-23), image rejection moves by 0.001 dB or less and fo by 0.02% in mode 1 and up to 0.14% in mode 3, whose open parts' junctions move with their plates (signoff sim ac at the three corners and the grid, against the same runs without it). At -40 C it is not enough: there the start converges (36 to 37 iterations at tt, -40 C, 1.62 V) only with the bias core, the CMFB lines, the decode's outputs and the bottom plates at their converged values, and the bias core's diodes sit 0.05 to 0.15 V from their 27 C values (NG 0.607 V against 0.558 V at tt; forcel_bias alone, a DC sweep of temperature at the three corners), while a deck cannot know its temperature when its nodesets are read (ngspice's parameters have no temperature; signoff sets `.temp`). Nodesets of the decode's outputs and of the plates at VSS made mode 1 fail at 27 C even with `rshunt`: not taken.
 - **The open bottom plates' DC level, and with it fo3/fo1, was set by ngspice's gmin.** At -40 C an open plate sits between two gmins (its NMOS drain to VSS, its PMOS drain's well to VDD), near VDD/2; with `rshunt` it moves to about VDD/3, and the open parts' junction capacitance with it: fo3/fo1 at ss_1v62_m40 read 2.9313 before and 2.9277 after, 2.8648 and 2.8621 at tt_1v80_27 (signoff sim ac, 2026-12-23). In silicon the plate sits where its NMOS's leakage holds it, near VSS above about 0 C. Not fixed in the circuit: a bleed device a part would set it at VSS at every temperature (not drawn).
+- **The decode alone, as the flow writes it, had no direct-Newton operating point at ff_1v98_125 in 12 of 20 mismatch draws (161 iterations by gmin stepping; 25 to 35 at -40 C).** Found by holding the ff, 125 C operating point's nodes in groups (a mismatch sample of the ac netlist): the filter's own nodes held exactly still failed, the decode's inner nets with the top's nodes converged in 37; in the decode alone, holding one net (S2's input buffer or the buf_4 after it, which fans out to 26 gates) was enough. A flow run with the input pins unbuffered (`BUFFER_PORTS_ARGS = -outputs`) gave a decode that converges in 14 to 24 iterations in all 20 draws at -40, 27 and 125 C, but the whole filter's three-mode grid was no better with it (ff, 125 C failed in mode 1 where it had converged; scratch decks, 2026-12-23), and its feed-through outputs kept three buffers in a row. Not taken: recorded as an attempt on `op_iterations`.
+- **A clean-clone `.ci/run` lost ngspice runs to the out-of-memory killer (2026-12-23).** Cause: seven scratch whole-filter runs (1.7 GB each) ran beside `make test`, whose jobs and slots already take the machine's memory (12 runs of 1.7 GB in 24 GB). Fix: that CI run was stopped and started again with nothing beside it; no scratch run beside `make test`.
