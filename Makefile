@@ -82,7 +82,7 @@ pending:
 	@cat signoff/pending
 
 blocks:
-	@for c in $(CORNERS); do for b in blk_gm blk_cmfb blk_bias blk_bias_loops blk_bank blk_ctrl; do \
+	@for c in $(CORNERS); do for b in blk_gm blk_gms blk_cmfb blk_bias blk_bias_loops blk_bank blk_ctrl; do \
 	  out=$$($(SIGNOFF) sim $(CONFIG) $$b --corner $$c --schematic --out build/blocks/$$b.$$c 2>&1) || { echo "$$out"; exit 1; }; \
 	  echo "$$out" | head -1; done; done
 

@@ -399,3 +399,37 @@ figures the README's results table and the datasheet carry.
        the kicks read as before (-84.32 dB at node 1 in mode 1 at tt; blk_cmfb
        at the three corners, 2026-12-23)
      - met: no run of blk_cmfb notes the transient fallback
+
+Review of the plan for the fifth-order ladder (FO1 to FO5)
+-----------------------------------------------------------
+
+The ladder's top, ``forcel5``, is not built yet; only its scaled cells are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - finding
+     - answered by
+     - state
+   * - FO1 node 1's CM loop with 91/12 G of cells on one pole
+     - not built: the CMFB block bench on every ``forcel5`` node comes before
+       the top
+     - open (``signoff/pending``, ``forcel5``)
+   * - FO2 CI time with ``forcel5``
+     - not built; this landing's ``.ci/run`` took 36 min 54 s for ``forcel``
+       alone (clean clone of c8dd0ad)
+     - open (``ci_time``, ``forcel5``)
+   * - FO3 the bias's line references for twice the gates
+     - not built
+     - open (``forcel5``)
+   * - FO4 finite A0 in the image-rejection budget
+     - not built; the scaled cells' A0 is 78 to 124 (blk_gms)
+     - open (``forcel5``)
+   * - FO5 remainder cells whose segment counts are not whole
+     - ``forcel_gm2``, ``forcel_gm3``, ``forcel_gm4``: n/12 G with n dividing
+       84, 42, 28 and 21 segments; own row ``gm_scaled_ratio`` (within 0.5% of
+       n/12 G): -0.29 to +0.16% at tt, ss and ff (blk_gms, 2026-12-24). Their
+       tails at a half slice's size read 1.0 to 1.9% low for n=2 (narrow
+       width); at 1.5 times its W and L they lead by 0.18 to 0.38 ns at 5 MHz
+     - row met; the lead is in ``signoff/pending`` (``gm_scaled_excess_phase``)

@@ -119,6 +119,25 @@ input W=56, tails W=37.333, cascodes W=14, loads W=98, steered W=3.5) and a
 degeneration of 6 segments in place of 7 (R = 6.9 kOhm). Each side carries
 7 I_U = 29.17 uA. Gx/G = 7/6 follows from the counts, not from a tuned value.
 
+### forcel_gm2, forcel_gm3, forcel_gm4: n/12 G for the fifth-order ladder
+
+The fifth-order ladder's couplings are sums of G and of cells of n/12 G with n
+dividing 84 (2/12, 3/12 and 4/12), so that each is made as forcel_gmx is: n
+half slices of forcel_gm's devices and currents (input W=4n, cascodes W=n,
+fixed loads W=7n, steered loads W=n/4) and 84/n degeneration segments (42, 28
+and 21), so G_n/G = n/12 by count. No top uses them yet.
+
+- The tails are a half slice's W/L (W=8n/3 at L=8 would be 5.333 um for n=2)
+  at 1.5 times its W and L (W=4n, L=12): at the slice's size the kit's
+  narrow-width effect held G 1.0 / 1.9 / 0.5% low at tt / ss / ff for n=2,
+  0.27 / 0.58 / 0.08% for n=3 (scratch runs of blk_gms); at twice W and L the
+  ratio was within 0.39%, but the tails' larger channel charge on the
+  degenerated sources led by 0.4 to 0.7 ns at 5 MHz.
+- Measured (blk_gms at the three corners, 2026-12-24): G_n against n/12 of
+  forcel_gm's G within -0.29 to +0.16% (own row `gm_scaled_ratio`, 0.5%);
+  phase lead 0.18 to 0.38 ns at 5 MHz, where forcel_gm is within 0.06 ns of
+  zero; A0 78 to 124, against 106 to 141 for forcel_gm.
+
 ### forcel_bank: one node pair's capacitors
 
 Grounded MIM banks, top plates on the node, two sides as separate devices (they
@@ -525,6 +544,7 @@ why and no figure.
 | model | `forcel/modelbench.py`: block decks of every cell, the fit of `forcel/model.py`, the filter on transistors, three I/Q-error fixtures (`benches/model/fixtures.sp`), the trim search on transistors | `irr_error_db`, `fo_error_pct`, `fc_error_pct`, `noise_error_pct`, `fixture_drop_db`, `irr_yield_pct`, `irr_q001_db`, `irr_sigma_ratio`, THD and IM3, `trim_code_error_steps`, `op_iterations_max` |
 | trim | `forcel/trimbench.py` on `benches/trim.sp` | `trim_code`, `trim_fo_err_pct`, `trim_fo2_over_fo1`, `trim_fo3_over_fo1`, `trim_irr_db`, `trim_node_match_pct`, `trim_fo_table_err_pct`, `trim_fo_plain_err_pct`, `op_iterations_max` |
 | blk_gm | `benches/blocks/forcel_gm.sp`: one cell on the real bias, a stand-in CMFB master | headroom of each device, `g_us`, `delay_5mhz_ns`, `delay_10mhz_ns`, `gout_us`, `a0`, `nef`, `nef_100k` |
+| blk_gms | `benches/blocks/forcel_gms.sp`: forcel_gm and the three scaled cells on one input pair and the real bias, each with its own outputs at VCM | `g_unit_us`, `g_ratio_err_pct` (one a scaled cell), `delay_5mhz_ns_gmN`, `a0_gmN` |
 | blk_cmfb | `benches/blocks/forcel_cmfb.sp`: the I path's three node pairs with their real cells and banks, loop gain by two injections at VCMFB in each mode at codes 0, 29, 63; kicks at code 29 | `cm_phase_margin_deg` and each loop's margin, unity gain, lowest phase and DC gain; `kick_cm_db_2us*`, `kick_dm_db_2us*` |
 | blk_bias | `benches/blocks/forcel_bias.sp`: the bias on the filter's line loads, two real cells at the swing's corner; DC VDD sweeps and ramps of 1 us to 1 ms | `iu_ua`, `ibias_ua`, line voltages, `headroom_*_v`, `dc_*`, `settle_us_*` and peaks a ramp |
 | blk_bias_loops | `benches/blocks/forcel_bias_loops.sp`: a checked copy of the bias with its VCM, VBC and core loops opened | `{vcm,vbc,core}_loop_phase_margin_deg`, unity gain, DC and peak loop gain |
