@@ -417,8 +417,8 @@ The ladder's top, ``forcel5``, is not built yet; only its scaled cells are.
        the top
      - open (``signoff/pending``, ``forcel5``)
    * - FO2 CI time with ``forcel5``
-     - not built; this landing's ``.ci/run`` took 36 min 54 s for ``forcel``
-       alone (clean clone of c8dd0ad)
+     - not built; this landing's ``.ci/run`` took 35 min 44 s for ``forcel``
+       alone (clean clone of 901b6a8)
      - open (``ci_time``, ``forcel5``)
    * - FO3 the bias's line references for twice the gates
      - not built

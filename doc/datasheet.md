@@ -127,25 +127,25 @@ Over -40 to 125 C at 1.62 and 1.98 V the worst trimmed fo error is +2.30% with t
 
 ![fo against trim code](datasheet_trim.png)
 
-fo against code in each mode at 27 C and 1.8 V, a line per process corner; dotted: nominal fo; dashed: code 29; circle: the code found. *Trim bench, signoff run `forcel` of 2026-12-24 00:04 UTC.*
+fo against code in each mode at 27 C and 1.8 V, a line per process corner; dotted: nominal fo; dashed: code 29; circle: the code found. *Trim bench, signoff run `forcel` of 2026-12-24 00:46 UTC.*
 
 ## Curves
 
 ![|H+| and |H-| in each mode at the three corners](datasheet_response.png)
 
-|H+| (solid) and |H-| (dashed; the image's response at -f) of each mode at tt_1v80_27, ss_1v62_m40, ff_1v98_125, untrimmed. *ac bench; signoff run `forcel` of 2026-12-24 00:04 UTC.*
+|H+| (solid) and |H-| (dashed; the image's response at -f) of each mode at tt_1v80_27, ss_1v62_m40, ff_1v98_125, untrimmed. *ac bench; signoff run `forcel` of 2026-12-24 00:46 UTC.*
 
 ![input-referred noise density](datasheet_noise.png)
 
-The input-referred noise density of mode 1, sqrt(2 S_out,I / (|H+|^2 + |H-|^2)) for equal, independent sources on I and Q; integrated over the shaded band it gives 136.462 uVrms at tt_1v80_27, 155.129 uVrms at ss_1v62_m40, 144.405 uVrms at ff_1v98_125 (the `noise` row: 136.462 at tt_1v80_27, 155.129 at ss_1v62_m40, 144.405 at ff_1v98_125). *noise bench; signoff run `forcel` of 2026-12-24 00:04 UTC.*
+The input-referred noise density of mode 1, sqrt(2 S_out,I / (|H+|^2 + |H-|^2)) for equal, independent sources on I and Q; integrated over the shaded band it gives 136.462 uVrms at tt_1v80_27, 155.129 uVrms at ss_1v62_m40, 144.405 uVrms at ff_1v98_125 (the `noise` row: 136.462 at tt_1v80_27, 155.129 at ss_1v62_m40, 144.405 at ff_1v98_125). *noise bench; signoff run `forcel` of 2026-12-24 00:46 UTC.*
 
 ![THD spectrum](datasheet_thd.png)
 
-The output spectrum at tt_1v80_27: mode 1, 100 mV peak differential on I and Q in quadrature at 1.75 MHz; THD (harmonics 2 to 5) -68.041 dBc on I and -67.995 dBc on Q. *thd bench; signoff run `forcel` of 2026-12-24 00:04 UTC.*
+The output spectrum at tt_1v80_27: mode 1, 100 mV peak differential on I and Q in quadrature at 1.75 MHz; THD (harmonics 2 to 5) -68.041 dBc on I and -67.995 dBc on Q. *thd bench; signoff run `forcel` of 2026-12-24 00:46 UTC.*
 
 ![fo over supply and temperature](datasheet_fo_grid.png)
 
-fo of each mode over supply and temperature at each process corner, untrimmed; the `fo_drift` row judges the drift bench's fo against 27 C and 1.8 V at the same process corner. *ac bench, 18 grid runs; signoff run `forcel` of 2026-12-24 00:04 UTC.*
+fo of each mode over supply and temperature at each process corner, untrimmed; the `fo_drift` row judges the drift bench's fo against 27 C and 1.8 V at the same process corner. *ac bench, 18 grid runs; signoff run `forcel` of 2026-12-24 00:46 UTC.*
 
 ## Results against the specification
 
@@ -201,7 +201,7 @@ Per corner: the samples (runs), the values values.csv holds for them (one a mode
 
 ![image_rejection over the mismatch samples](datasheet_image_rejection.png)
 
-image_rejection at every sample and mode. *values.csv; signoff run `forcel` of 2026-12-24 00:04 UTC.*
+image_rejection at every sample and mode. *values.csv; signoff run `forcel` of 2026-12-24 00:46 UTC.*
 
 ### `op_iterations` over the mismatch samples
 
@@ -215,7 +215,7 @@ Per corner: the samples (runs), the values values.csv holds for them (one a mode
 
 ![op_iterations over the mismatch samples](datasheet_op_iterations.png)
 
-op_iterations at every sample and mode. *values.csv; signoff run `forcel` of 2026-12-24 00:04 UTC.*
+op_iterations at every sample and mode. *values.csv; signoff run `forcel` of 2026-12-24 00:46 UTC.*
 
 ### Stretch rows
 
@@ -247,6 +247,7 @@ Rows of signoff/forcel.toml beyond the specification's limits file: the design's
 | `startup_slow_common_mode` | at most 20 | mV | 0.044 | 0.045 | 0.136 | 0.044 | 0.136 (ff_1v98_125) | schematic | met on the schematic |
 | `startup_slow_peak` | at most 2 |  | 1.0001 | 1.0 | 1.0 | 1.0001 | 1.0001 (tt_1v80_27) | schematic | met on the schematic |
 | `startup_slow_settle` | at most 1020 | us | 946.845 | 958.859 | 930.625 | 946.845 | 958.86 (ss_1v62_m40) | schematic | met on the schematic |
+| `gm_scaled_ratio` | at least -0.5, at most 0.5 | % | 0.129507 (3) | -0.294037 (3) | 0.160149 (3) | -0.078195 to 0.129507 | -0.29404 (ss_1v62_m40) | schematic | met on the schematic |
 | `bias_vcm_loop_phase_margin` | at least 45 | deg | 74.891 | 75.6172 | 74.9404 | 74.891 | 74.891 (tt_1v80_27) | schematic | met on the schematic |
 | `bias_vbc_loop_phase_margin` | at least 45 | deg | 91.8331 | 97.3971 | 91.548 | 91.8331 | 91.548 (ff_1v98_125) | schematic | met on the schematic |
 | `bias_core_loop_phase_margin` | at least 45 | deg | 98.6374 | 101.914 | 97.0966 | 98.6374 | 97.097 (ff_1v98_125) | schematic | met on the schematic |
@@ -286,6 +287,7 @@ Rows of signoff/forcel.toml beyond the specification's limits file: the design's
 - `startup_slow_common_mode`: after the 1 ms VDD ramp every node pair's common mode is within 20 mV of VCM, the bound of every bench's operating-point check
 - `startup_slow_peak`: inrush from a 1 ms VDD ramp: the peak supply current at most twice the settled current, the bound of the 1 us ramp
 - `startup_slow_settle`: from the start of a 1 ms VDD ramp the supply current stays within 1% of its settled value after at most 1020 us: at most 20 us after VDD reaches its final value, the bound of the 1 us ramp. The bias starts at 0.59 to 0.98 V of VDD over the corners; what remains is the current's own supply dependence, within 1% 40 to 70 us before the ramp ends
+- `gm_scaled_ratio`: each scaled transconductor (forcel_gm2, forcel_gm3, forcel_gm4) within 0.5% of n/12 of forcel_gm's G at 100 kHz, on the real bias: a coupling's ratio to G sets the ladder's response
 - `bias_vcm_loop_phase_margin`: phase margin of forcel_bias's VCM shunt regulator on the filter's VCM load, by loop gain at the break between its divider tap and its device's gate
 - `bias_vbc_loop_phase_margin`: phase margin of forcel_bias's VBC regulator on the filter's 48 cascode gates, by loop gain at the break between its divider tap and its device's gate
 - `bias_core_loop_phase_margin`: phase margin of forcel_bias's core (the beta multiplier round its NMOS diode), by loop gain at the break between the diode's drain and the gates on NG
@@ -335,7 +337,7 @@ The model's image-rejection yield in mode 1 over its mismatch draws (fixed seed)
 
 ### The trim over a spread of parts (the behavioural model)
 
-A figure of the behavioural model, not of transistors: 1000 parts drawn between the three corners' fitted parameters of signoff run `forcel` of 2026-12-24 00:04 UTC, inputs of commit c8dd0ad, as at HEAD (forcel.spread, seed 20261223; the MOS, res and cap draws each normal with the corners at 3 sigma, clipped there, and each part with its own mismatch), each trimmed by forcel.trim's search and choice of codes at 27 C and 1.8 V, then held from -40 to 125 C at 1.8 V with the temperature table (see the design note, The behavioural model).
+A figure of the behavioural model, not of transistors: 1000 parts drawn between the three corners' fitted parameters of signoff run `forcel` of 2026-12-24 00:46 UTC, inputs of commit a13e7dd, as at HEAD (forcel.spread, seed 20261223; the MOS, res and cap draws each normal with the corners at 3 sigma, clipped there, and each part with its own mismatch), each trimmed by forcel.trim's search and choice of codes at 27 C and 1.8 V, then held from -40 to 125 C at 1.8 V with the temperature table (see the design note, The behavioural model).
 
 |  | share of parts | worst part |
 |---|---|---|
@@ -365,20 +367,20 @@ signoff's notes on these rows: decks with kit devices that are in no layout: pol
 
 ![the drawn pole](forcel_pole_layout.png)
 
-The drawn pole, made by `make layout`. *drc, lvs and pex; signoff run `forcel_pole` of 2026-12-23 23:29 UTC.*
+The drawn pole, made by `make layout`. *drc, lvs and pex; signoff run `forcel_pole` of 2026-12-24 00:12 UTC.*
 
 ## Where the figures come from
 
-Generated by `make datasheet` (forcel/datasheet.py) from `signoff run` of signoff/forcel.toml (2026-12-24 00:04 UTC) and signoff/forcel_pole.toml (2026-12-23 23:29 UTC), read from `build/signoff/forcel` and `build/signoff/forcel_pole`; HEAD was c8dd0ad when it was generated. Every figure is read from those runs, none typed in.
+Generated by `make datasheet` (forcel/datasheet.py) from `signoff run` of signoff/forcel.toml (2026-12-24 00:46 UTC) and signoff/forcel_pole.toml (2026-12-24 00:12 UTC), read from `build/signoff/forcel` and `build/signoff/forcel_pole`; HEAD was 901b6a8 when it was generated. Every figure is read from those runs, none typed in.
 
 | run | verdict | date (report.json, UTC) | folder | commit |
 |---|---|---|---|---|
-| `forcel` | OPEN | 2026-12-24 00:04 UTC | `build/signoff/forcel` | inputs as at commit c8dd0ad: its files match the recorded hashes of all 26 inputs that the repository holds; HEAD (c8dd0ad) holds the same files; `build/layout/forcel_pole.gds` (not in HEAD's tree) matches the file on disk |
-| `forcel_pole` | PASS | 2026-12-23 23:29 UTC | `build/signoff/forcel_pole` | inputs as at commit 33982bc (unchanged through c8dd0ad): its files match the recorded hashes of all 9 inputs that the repository holds; HEAD (c8dd0ad) holds the same files; `build/layout/forcel_pole.gds` (not in HEAD's tree) matches the file on disk |
+| `forcel` | OPEN | 2026-12-24 00:46 UTC | `build/signoff/forcel` | inputs as at commit a13e7dd (unchanged through 901b6a8): its files match the recorded hashes of all 30 inputs that the repository holds; HEAD (901b6a8) holds the same files; `build/layout/forcel_pole.gds` (not in HEAD's tree) matches the file on disk |
+| `forcel_pole` | PASS | 2026-12-24 00:12 UTC | `build/signoff/forcel_pole` | inputs as at commit 33982bc (unchanged through 901b6a8): its files match the recorded hashes of all 9 inputs that the repository holds; HEAD (901b6a8) holds the same files; `build/layout/forcel_pole.gds` (not in HEAD's tree) matches the file on disk |
 
 A run's commit is the one whose files match the sha256 hashes that the run recorded in its report.json for its inputs (the decks, the cells' netlists, the drawn GDS): of the newest stretch of such commits on the main line, the first, where the inputs took that state. The GDS is a build product, in no commit. The configuration and the product's Python (the benches' post steps) are not among the recorded inputs.
 
-**Netlist.** values.csv's netlist column reads schematic. The drawn cells simulated from their extraction: `forcel_pole` (a layout key in signoff/forcel.toml, and not among the cells that signoff's notes name as simulated from their netlists). signoff's notes: "forcel_bank: simulated from the SPICE netlist, with no layout extracted"; "forcel_bias, forcel_gm, forcel_gmx, forcel_bank, forcel_cmfb: simulated from the SPICE netlist, with no layout extracted"; "forcel_bias: simulated from the SPICE netlist, with no layout extracted"; "forcel_ctrl: simulated from the SPICE netlist, with no layout extracted"; "forcel_gm, forcel_bank, forcel_bias, forcel_ctrl, forcel_cmfb and 1 more: simulated from the SPICE netlist, with no layout extracted"; "forcel_gm, forcel_bias, forcel_ctrl, forcel_cmfb, forcel_eq: simulated from the SPICE netlist, with no layout extracted"; "forcel_gm, forcel_gmx, forcel_bank, forcel_cmfb, forcel_bias and 2 more: simulated from the SPICE netlist, with no layout extracted". A mixed run reads `schematic` in the netlist column; `layout` only when every cell is extracted.
+**Netlist.** values.csv's netlist column reads schematic. The drawn cells simulated from their extraction: `forcel_pole` (a layout key in signoff/forcel.toml, and not among the cells that signoff's notes name as simulated from their netlists). signoff's notes: "forcel_bank: simulated from the SPICE netlist, with no layout extracted"; "forcel_bias, forcel_gm, forcel_gm2, forcel_gm3, forcel_gm4: simulated from the SPICE netlist, with no layout extracted"; "forcel_bias, forcel_gm, forcel_gmx, forcel_bank, forcel_cmfb: simulated from the SPICE netlist, with no layout extracted"; "forcel_bias: simulated from the SPICE netlist, with no layout extracted"; "forcel_ctrl: simulated from the SPICE netlist, with no layout extracted"; "forcel_gm, forcel_bank, forcel_bias, forcel_ctrl, forcel_cmfb and 1 more: simulated from the SPICE netlist, with no layout extracted"; "forcel_gm, forcel_bias, forcel_ctrl, forcel_cmfb, forcel_eq: simulated from the SPICE netlist, with no layout extracted"; "forcel_gm, forcel_gmx, forcel_bank, forcel_cmfb, forcel_bias and 2 more: simulated from the SPICE netlist, with no layout extracted". A mixed run reads `schematic` in the netlist column; `layout` only when every cell is extracted.
 
 **Sources.**
 
