@@ -60,3 +60,4 @@
 - **The open bottom plates' DC level, and with it fo3/fo1, was set by ngspice's gmin.** At -40 C an open plate sits between two gmins (its NMOS drain to VSS, its PMOS drain's well to VDD), near VDD/2; with `rshunt` it moves to about VDD/3, and the open parts' junction capacitance with it: fo3/fo1 at ss_1v62_m40 read 2.9313 before and 2.9277 after, 2.8648 and 2.8621 at tt_1v80_27 (signoff sim ac, 2026-12-23). In silicon the plate sits where its NMOS's leakage holds it, near VSS above about 0 C. Not fixed in the circuit: a bleed device a part would set it at VSS at every temperature (not drawn).
 - **The decode alone, as the flow writes it, had no direct-Newton operating point at ff_1v98_125 in 12 of 20 mismatch draws (161 iterations by gmin stepping; 25 to 35 at -40 C).** Found by holding the ff, 125 C operating point's nodes in groups (a mismatch sample of the ac netlist): the filter's own nodes held exactly still failed, the decode's inner nets with the top's nodes converged in 37; in the decode alone, holding one net (S2's input buffer or the buf_4 after it, which fans out to 26 gates) was enough. A flow run with the input pins unbuffered (`BUFFER_PORTS_ARGS = -outputs`) gave a decode that converges in 14 to 24 iterations in all 20 draws at -40, 27 and 125 C, but the whole filter's three-mode grid was no better with it (ff, 125 C failed in mode 1 where it had converged; scratch decks, 2026-12-23), and its feed-through outputs kept three buffers in a row. Not taken: recorded as an attempt on `op_iterations`.
 - **A clean-clone `.ci/run` lost ngspice runs to the out-of-memory killer (2026-12-23).** Cause: seven scratch whole-filter runs (1.7 GB each) ran beside `make test`, whose jobs and slots already take the machine's memory (12 runs of 1.7 GB in 24 GB). Fix: that CI run was stopped and started again with nothing beside it; no scratch run beside `make test`.
+- **A cold start chosen by the deck itself did not run.** The ac deck read its temperature in `.control` and, below 0 C, set a parameter that switches `benches/nodeset.sp` to the -40 C start (the core's NMOS diode at 0.60 V, the decode's outputs, the plates at VSS) and called ngspice's `reset`; the reset re-read the deck without the kit's corner parameters (undefined parameter rrdl, cp1f and others) and ngspice stopped (signoff sim ac at ss_1v62_m40, 2026-12-24). Not taken: the deck is as before, the -40 C start stays open (`op_iterations`).
