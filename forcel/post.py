@@ -181,19 +181,23 @@ def all_mode_figures(d: Path, stem: str) -> dict:
     return {m: mode_figures(d, f"{stem}_m{m}") for m in MODES}
 
 
+def mode_lines(m: int, fig: tuple[float, float, float], op: raw.Plot) -> list[str]:
+    """One mode's figures: fo, fc, image rejection, fo's error and the supply
+    current of the mode's operating point."""
+    fo, fc, irr = fig
+    return [f"mode {m}:", f"fo_mhz = {fo / 1e6:.5f}", f"fc_mhz = {fc / 1e6:.5f}",
+            f"irr_db = {irr:.3f}", f"fo_abs_err_pct = {100 * (fo / FO_NOMINAL_HZ[m] - 1):.3f}",
+            f"op_idd_ma = {float(_idd(op)[-1]) * 1e3:.5f}"]
+
+
 def post_ac(d: Path) -> list[str]:
     ops = {m: raw.read_one(d / f"op_m{m}.raw") for m in MODES}
     lines = [check_operating_point(ops[m], label=f"mode {m}") for m in MODES]
     lines += op_iteration_lines(d)
     lines.append(f"ngspice_peak_mb = {peak_size_mb(d):.0f}")
     figs = all_mode_figures(d, "ac")
-    for m, (fo, fc, irr) in figs.items():
-        lines.append(f"mode {m}:")
-        lines.append(f"fo_mhz = {fo / 1e6:.5f}")
-        lines.append(f"fc_mhz = {fc / 1e6:.5f}")
-        lines.append(f"irr_db = {irr:.3f}")
-        lines.append(f"fo_abs_err_pct = {100 * (fo / FO_NOMINAL_HZ[m] - 1):.3f}")
-        lines.append(f"op_idd_ma = {float(_idd(ops[m])[-1]) * 1e3:.5f}")
+    for m, fig in figs.items():
+        lines += mode_lines(m, fig, ops[m])
     lines.append(f"fo2_over_fo1 = {figs[2][0] / figs[1][0]:.5f}")
     lines.append(f"fo3_over_fo1 = {figs[3][0] / figs[1][0]:.5f}")
     return lines
@@ -214,11 +218,8 @@ def post_acmode(d: Path) -> list[str]:
     """make sim's one-mode ac deck: the mode's operating point and figures."""
     op = raw.read_one(d / "op.raw")
     m = deck_mode(op)
-    fo, fc, irr = mode_figures(d, "ac")
     return [check_operating_point(op, label=f"mode {m}"), *op_iteration_lines(d),
-            f"mode {m}:", f"fo_mhz = {fo / 1e6:.5f}", f"fc_mhz = {fc / 1e6:.5f}",
-            f"irr_db = {irr:.3f}", f"fo_abs_err_pct = {100 * (fo / FO_NOMINAL_HZ[m] - 1):.3f}",
-            f"op_idd_ma = {float(_idd(op)[-1]) * 1e3:.5f}"]
+            *mode_lines(m, mode_figures(d, "ac"), op)]
 
 
 def expected_res_ratio(t: float, t_ref: float) -> float:
