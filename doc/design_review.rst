@@ -367,7 +367,7 @@ figures the README's results table and the datasheet carry.
        ``ngspice_peak_mb``). ``make sim`` runs the acmode bench (one mode's two
        runs) and a THD transient of 2 periods on the FFT's grid that starts
        from its own operating point: 36 / 40 / 33 s at tt / ss / ff, was 79 s
-       at ss
+       at ss (make sim MODE=1 alone on the machine, 2026-12-23)
      - rows missed at -40 C, where direct Newton still fails (about 500 to
        750 iterations by gmin stepping): in ``signoff/pending`` with their
        figures and six recorded attempts, as are ``make_sim_time`` and
@@ -417,8 +417,8 @@ The ladder's top, ``forcel5``, is not built yet; only its scaled cells are.
        the top
      - open (``signoff/pending``, ``forcel5``)
    * - FO2 CI time with ``forcel5``
-     - not built; this landing's ``.ci/run`` took 35 min 44 s for ``forcel``
-       alone (clean clone of 901b6a8)
+     - not built; this landing's ``.ci/run`` took 32 min 59 s for ``forcel``
+       alone (clean clone of 18cdada)
      - open (``ci_time``, ``forcel5``)
    * - FO3 the bias's line references for twice the gates
      - not built

@@ -127,25 +127,25 @@ Over -40 to 125 C at 1.62 and 1.98 V the worst trimmed fo error is +2.30% with t
 
 ![fo against trim code](datasheet_trim.png)
 
-fo against code in each mode at 27 C and 1.8 V, a line per process corner; dotted: nominal fo; dashed: code 29; circle: the code found. *Trim bench, signoff run `forcel` of 2026-12-24 00:46 UTC.*
+fo against code in each mode at 27 C and 1.8 V, a line per process corner; dotted: nominal fo; dashed: code 29; circle: the code found. *Trim bench, signoff run `forcel` of 2026-12-24 01:23 UTC.*
 
 ## Curves
 
 ![|H+| and |H-| in each mode at the three corners](datasheet_response.png)
 
-|H+| (solid) and |H-| (dashed; the image's response at -f) of each mode at tt_1v80_27, ss_1v62_m40, ff_1v98_125, untrimmed. *ac bench; signoff run `forcel` of 2026-12-24 00:46 UTC.*
+|H+| (solid) and |H-| (dashed; the image's response at -f) of each mode at tt_1v80_27, ss_1v62_m40, ff_1v98_125, untrimmed. *ac bench; signoff run `forcel` of 2026-12-24 01:23 UTC.*
 
 ![input-referred noise density](datasheet_noise.png)
 
-The input-referred noise density of mode 1, sqrt(2 S_out,I / (|H+|^2 + |H-|^2)) for equal, independent sources on I and Q; integrated over the shaded band it gives 136.462 uVrms at tt_1v80_27, 155.129 uVrms at ss_1v62_m40, 144.405 uVrms at ff_1v98_125 (the `noise` row: 136.462 at tt_1v80_27, 155.129 at ss_1v62_m40, 144.405 at ff_1v98_125). *noise bench; signoff run `forcel` of 2026-12-24 00:46 UTC.*
+The input-referred noise density of mode 1, sqrt(2 S_out,I / (|H+|^2 + |H-|^2)) for equal, independent sources on I and Q; integrated over the shaded band it gives 136.462 uVrms at tt_1v80_27, 155.129 uVrms at ss_1v62_m40, 144.405 uVrms at ff_1v98_125 (the `noise` row: 136.462 at tt_1v80_27, 155.129 at ss_1v62_m40, 144.405 at ff_1v98_125). *noise bench; signoff run `forcel` of 2026-12-24 01:23 UTC.*
 
 ![THD spectrum](datasheet_thd.png)
 
-The output spectrum at tt_1v80_27: mode 1, 100 mV peak differential on I and Q in quadrature at 1.75 MHz; THD (harmonics 2 to 5) -68.041 dBc on I and -67.995 dBc on Q. *thd bench; signoff run `forcel` of 2026-12-24 00:46 UTC.*
+The output spectrum at tt_1v80_27: mode 1, 100 mV peak differential on I and Q in quadrature at 1.75 MHz; THD (harmonics 2 to 5) -68.041 dBc on I and -67.995 dBc on Q. *thd bench; signoff run `forcel` of 2026-12-24 01:23 UTC.*
 
 ![fo over supply and temperature](datasheet_fo_grid.png)
 
-fo of each mode over supply and temperature at each process corner, untrimmed; the `fo_drift` row judges the drift bench's fo against 27 C and 1.8 V at the same process corner. *ac bench, 18 grid runs; signoff run `forcel` of 2026-12-24 00:46 UTC.*
+fo of each mode over supply and temperature at each process corner, untrimmed; the `fo_drift` row judges the drift bench's fo against 27 C and 1.8 V at the same process corner. *ac bench, 18 grid runs; signoff run `forcel` of 2026-12-24 01:23 UTC.*
 
 ## Results against the specification
 
@@ -201,7 +201,7 @@ Per corner: the samples (runs), the values values.csv holds for them (one a mode
 
 ![image_rejection over the mismatch samples](datasheet_image_rejection.png)
 
-image_rejection at every sample and mode. *values.csv; signoff run `forcel` of 2026-12-24 00:46 UTC.*
+image_rejection at every sample and mode. *values.csv; signoff run `forcel` of 2026-12-24 01:23 UTC.*
 
 ### `op_iterations` over the mismatch samples
 
@@ -215,7 +215,7 @@ Per corner: the samples (runs), the values values.csv holds for them (one a mode
 
 ![op_iterations over the mismatch samples](datasheet_op_iterations.png)
 
-op_iterations at every sample and mode. *values.csv; signoff run `forcel` of 2026-12-24 00:46 UTC.*
+op_iterations at every sample and mode. *values.csv; signoff run `forcel` of 2026-12-24 01:23 UTC.*
 
 ### Stretch rows
 
@@ -337,7 +337,7 @@ The model's image-rejection yield in mode 1 over its mismatch draws (fixed seed)
 
 ### The trim over a spread of parts (the behavioural model)
 
-A figure of the behavioural model, not of transistors: 1000 parts drawn between the three corners' fitted parameters of signoff run `forcel` of 2026-12-24 00:46 UTC, inputs of commit a13e7dd, as at HEAD (forcel.spread, seed 20261223; the MOS, res and cap draws each normal with the corners at 3 sigma, clipped there, and each part with its own mismatch), each trimmed by forcel.trim's search and choice of codes at 27 C and 1.8 V, then held from -40 to 125 C at 1.8 V with the temperature table (see the design note, The behavioural model).
+A figure of the behavioural model, not of transistors: 1000 parts drawn between the three corners' fitted parameters of signoff run `forcel` of 2026-12-24 01:23 UTC, inputs of commit a13e7dd, as at HEAD (forcel.spread, seed 20261223; the MOS, res and cap draws each normal with the corners at 3 sigma, clipped there, and each part with its own mismatch), each trimmed by forcel.trim's search and choice of codes at 27 C and 1.8 V, then held from -40 to 125 C at 1.8 V with the temperature table (see the design note, The behavioural model).
 
 |  | share of parts | worst part |
 |---|---|---|
@@ -367,16 +367,16 @@ signoff's notes on these rows: decks with kit devices that are in no layout: pol
 
 ![the drawn pole](forcel_pole_layout.png)
 
-The drawn pole, made by `make layout`. *drc, lvs and pex; signoff run `forcel_pole` of 2026-12-24 00:12 UTC.*
+The drawn pole, made by `make layout`. *drc, lvs and pex; signoff run `forcel_pole` of 2026-12-24 00:52 UTC.*
 
 ## Where the figures come from
 
-Generated by `make datasheet` (forcel/datasheet.py) from `signoff run` of signoff/forcel.toml (2026-12-24 00:46 UTC) and signoff/forcel_pole.toml (2026-12-24 00:12 UTC), read from `build/signoff/forcel` and `build/signoff/forcel_pole`; HEAD was 901b6a8 when it was generated. Every figure is read from those runs, none typed in.
+Generated by `make datasheet` (forcel/datasheet.py) from `signoff run` of signoff/forcel.toml (2026-12-24 01:23 UTC) and signoff/forcel_pole.toml (2026-12-24 00:52 UTC), read from `build/signoff/forcel` and `build/signoff/forcel_pole`; HEAD was 18cdada when it was generated. Every figure is read from those runs, none typed in.
 
 | run | verdict | date (report.json, UTC) | folder | commit |
 |---|---|---|---|---|
-| `forcel` | OPEN | 2026-12-24 00:46 UTC | `build/signoff/forcel` | inputs as at commit a13e7dd (unchanged through 901b6a8): its files match the recorded hashes of all 30 inputs that the repository holds; HEAD (901b6a8) holds the same files; `build/layout/forcel_pole.gds` (not in HEAD's tree) matches the file on disk |
-| `forcel_pole` | PASS | 2026-12-24 00:12 UTC | `build/signoff/forcel_pole` | inputs as at commit 33982bc (unchanged through 901b6a8): its files match the recorded hashes of all 9 inputs that the repository holds; HEAD (901b6a8) holds the same files; `build/layout/forcel_pole.gds` (not in HEAD's tree) matches the file on disk |
+| `forcel` | OPEN | 2026-12-24 01:23 UTC | `build/signoff/forcel` | inputs as at commit a13e7dd (unchanged through 18cdada): its files match the recorded hashes of all 30 inputs that the repository holds; HEAD (18cdada) holds the same files; `build/layout/forcel_pole.gds` (not in HEAD's tree) matches the file on disk |
+| `forcel_pole` | PASS | 2026-12-24 00:52 UTC | `build/signoff/forcel_pole` | inputs as at commit 33982bc (unchanged through 18cdada): its files match the recorded hashes of all 9 inputs that the repository holds; HEAD (18cdada) holds the same files; `build/layout/forcel_pole.gds` (not in HEAD's tree) matches the file on disk |
 
 A run's commit is the one whose files match the sha256 hashes that the run recorded in its report.json for its inputs (the decks, the cells' netlists, the drawn GDS): of the newest stretch of such commits on the main line, the first, where the inputs took that state. The GDS is a build product, in no commit. The configuration and the product's Python (the benches' post steps) are not among the recorded inputs.
 
