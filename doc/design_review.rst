@@ -433,3 +433,19 @@ The ladder's top, ``forcel5``, is not built yet; only its scaled cells are.
        tails at a half slice's size read 1.0 to 1.9% low for n=2 (narrow
        width); at 1.5 times its W and L they lead by 0.18 to 0.38 ns at 5 MHz
      - row met; the lead is in ``signoff/pending`` (``gm_scaled_excess_phase``)
+
+Faults found in the built filter
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - finding
+     - answered by
+     - state
+   * - the datasheet's noise maximum read as the range's worst case
+     - the row's conditions narrow it to the three corners' supply and
+       temperature, and say slow transistors at 125 C give more (within
+       200 uVrms on the schematic, above it with the extracted pole)
+     - mended in the datasheet's generator

@@ -995,6 +995,7 @@ def electrical_lines(run: Run, measured: dict, trims: dict[str, Trim]) -> list[L
                               f"untrimmed; {_grid(run, grid)}, each process corner; typical: the "
                               f"furthest from nominal at {tt}", row_values(run, grid), "", "absmax",
                               "{:.4f}", post.FO_NOMINAL_HZ[m] / post.FO_NOMINAL_HZ[1]))
+    noise = row_values(run, "noise")
     lines += [
         Line("fo drift", f"every mode, untrimmed; {_grid(run, 'fo_drift')}, against 27 C and 1.8 V at the "
                          f"same process corner; typical: the largest at {tt}",
@@ -1003,8 +1004,12 @@ def electrical_lines(run: Run, measured: dict, trims: dict[str, Trim]) -> list[L
                     f"{post.FO_NOMINAL_HZ[1] / 1e6:g} MHz; {every}; the worse of I and Q",
              row_values(run, "thd"), "dBc", "max", "{:.1f}"),
         Line("input-referred noise", f"mode 1, {_span(x / 1e6 for x in post.NOISE_BAND_HZ)} MHz, equal "
-                                     f"independent sources on I and Q; {every}",
-             row_values(run, "noise"), "uVrms", "one", "{:.1f}"),
+                                     f"independent sources on I and Q; at the three corners' own supply and "
+                                     f"temperature only: slow transistors at 125 C, at either supply, give more, "
+                                     f"as the untrimmed passband ends below {post.NOISE_BAND_HZ[1] / 1e6:g} MHz "
+                                     f"(within the specification's {run.config.specs['noise']['max']:g} uVrms with every cell from its "
+                                     f"schematic, above it with the extracted pole)",
+             noise, "uVrms", "one", "{:.1f}"),
         Line("supply current", "idle, no signal, every mode; at "
              + ", ".join(run.config.specs["supply_current"].get("corners", run.corners)) + ", where the row is judged",
              row_values(run, "supply_current"), "mA", "max", "{:.3f}"),

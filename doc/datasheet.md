@@ -21,7 +21,7 @@ Min and max over the corners (tt_1v80_27: tt devices, 1.8 V, 27 C; ss_1v62_m40: 
 | fo3/fo1 over supply and temperature | untrimmed; -40, 27 and 125 C at 1.62 and 1.98 V, each process corner; typical: the furthest from nominal at tt_1v80_27 | 2.7770 | 2.8426 | 2.9312 |  |
 | fo drift | every mode, untrimmed; -40, 27 and 125 C at 1.62 and 1.98 V, against 27 C and 1.8 V at the same process corner; typical: the largest at tt_1v80_27 | -5.50 | -5.47 | +2.74 | % |
 | THD | mode 1, 100 mV peak differential I/Q in quadrature at 1.75 MHz; each corner's supply and temperature; the worse of I and Q | -76.4 | -68.0 | -68.0 | dBc |
-| input-referred noise | mode 1, 0.25 to 3.25 MHz, equal independent sources on I and Q; each corner's supply and temperature | 136.5 | 136.5 | 155.1 | uVrms |
+| input-referred noise | mode 1, 0.25 to 3.25 MHz, equal independent sources on I and Q; at the three corners' own supply and temperature only: slow transistors at 125 C, at either supply, give more, as the untrimmed passband ends below 3.25 MHz (within the specification's 200 uVrms with every cell from its schematic, above it with the extracted pole) | 136.5 | 136.5 | 155.1 | uVrms |
 | supply current | idle, no signal, every mode; at tt_1v80_27, where the row is judged | 1.422 | 1.422 | 1.422 | mA |
 | supply current between modes | idle, no signal; the spread of the three modes over their mean; each corner's supply and temperature | 0.000 | 0.000 | 0.001 | % |
 | trimmed fo error | every mode at its code, found and measured at 27 C and 1.8 V, each process corner; typical: the largest at tt_1v80_27 | -0.25 | +0.08 | +0.70 | % |
