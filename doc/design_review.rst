@@ -245,8 +245,9 @@ Review of the specification as built (BB1 to BB7)
        three node pairs (the Q loops are the same circuits), every mode, at
        codes 0, 29 and 63, on the real banks: worst 50.9 / 59.4 / 46.2
        degrees at tt / ss / ff (node 1, mode 3, code 0); the bias's three
-       loops in ``blk_bias_loops`` (VCM 74.9 to 75.6, VBC 91.5 to 97.4, core
-       above 97 degrees), own rows ``bias_*_loop_phase_margin`` (signoff sim
+       loops in ``blk_bias_loops`` (VBC 91.5 to 97.4, core above 97 degrees;
+       the VCM loop now on the whole filter, see the faults found in the built
+       filter), own rows ``bias_*_loop_phase_margin`` (signoff sim
        blk_cmfb blk_bias_loops, three corners, 2026-12-23, after the Ca base
        change). Own rows the lock now holds were dropped
        (``image_rejection_typical``, ``ctrl_rtl_failures``,
@@ -449,3 +450,8 @@ Faults found in the built filter
        temperature, and say slow transistors at 125 C give more (within
        200 uVrms on the schematic, above it with the extracted pole)
      - mended in the datasheet's generator
+   * - the VCM regulator's margin on the top's own load: 17 to 21 degrees
+     - XCFA across RA1; row ``bias_vcm_loop_phase_margin`` on the whole
+       filter (``vcm_loop``): 75.8 to 78.9 degrees, 92.8 to 94.5 with 20 pF
+       on the pin, three corners
+     - met

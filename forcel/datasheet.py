@@ -42,7 +42,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model, post, raw, response, spread, trim
+from . import model, post, raw, response, spread, trim, vcmloop
 from .simreport import FC_NOMINAL_MHZ
 
 FILTER, POLE = "forcel", "forcel_pole"
@@ -68,7 +68,8 @@ PINS = {
     "OUTQN": ("out", "Q output, -"),
     "S1": ("in", "mode select, static CMOS on VDD"),
     "S2": ("in", "mode select, static CMOS on VDD"),
-    "VCM": ("out", "the common mode at which the preceding stage drives the inputs; gates only"),
+    "VCM": ("out", "the common mode at which the preceding stage drives the inputs; gates only, "
+                   f"0 to {vcmloop.CPIN_MAX * 1e12:g} pF on the pin"),
     "VDD": ("supply", "1.62 to 1.98 V"),
     "VSS": ("supply", "ground"),
 }

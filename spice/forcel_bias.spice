@@ -43,6 +43,8 @@ XXA  VCM GA VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=
 * RA1/RA2 = 0.56, about 1 uA
 XRA1 VCM GA VSS sky130_fd_pr__res_high_po w=0.35 l=420
 XRA2 GA VSS VSS sky130_fd_pr__res_high_po w=0.35 l=750
+* phase lead across RA1, as XCF: GA's pole cancelled
+XCFA GA VCM sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * ---- VBC feeder, mirrored from a tail slice
 XMNE PW VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5.333 l=8 ad=1.547 as=1.547 pd=11.246 ps=11.246
 * LVT, weak inversion: Vdsat about 0.09 V, 0.16 V under VDD

@@ -28,16 +28,9 @@ xl2 ldrn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=98 l=6 m=14 ad=28.42 as=28.42
 * ---- VBC: the other cascode gates
 xc1 0 vbc 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 m=30 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xc2 0 vbc 0 0 sky130_fd_pr__nfet_01v8 w=14 l=0.15 m=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
-* ---- VCM: input and CMFB gates
-rg1 vcm g1 1k
-rg2 vcm g2 1k
-rg3 vcm g3 1k
-rg4 vcm g4 1k
-xi1 0 g1 0 0 sky130_fd_pr__nfet_01v8 w=48 l=0.25 m=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xi2 0 g2 0 0 sky130_fd_pr__nfet_01v8 w=48 l=0.25 m=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xi3 0 g3 0 0 sky130_fd_pr__nfet_01v8 w=56 l=0.25 m=8 ad=16.24 as=16.24 pd=112.58 ps=112.58
-xi4 0 g4 0 0 sky130_fd_pr__nfet_01v8 w=56 l=0.25 m=8 ad=16.24 as=16.24 pd=112.58 ps=112.58
-xr1 0 vcm 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 m=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* ---- VCM: the six CMFB's reference gates only
+xr1 0 vcm 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xr2 0 vcm 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .control
 set num_threads=1
 * ================= working state =================

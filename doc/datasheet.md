@@ -51,7 +51,7 @@ Min and max over the corners (tt_1v80_27: tt devices, 1.8 V, 27 C; ss_1v62_m40: 
 | TRIM2 | in | trim code, bit 2 |
 | TRIM1 | in | trim code, bit 1 |
 | TRIM0 | in | trim code, bit 0 (LSB) |
-| VCM | out | the common mode at which the preceding stage drives the inputs; gates only |
+| VCM | out | the common mode at which the preceding stage drives the inputs; gates only, 0 to 20 pF on the pin |
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground |
 

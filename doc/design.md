@@ -223,9 +223,14 @@ their 80 pF (VBN) and 150 pF (VBP) of gates in about 10 us:
 - VBP: an NMOS of four tail slices on VBN pulls 4 I_U out of a diode of four load
   slices, so the loads come on with the tails and never ahead of them;
 - VCM = (1 + RA1/RA2) VGS(XA), a shunt regulator of low impedance (39 kOhm) for
-  the 7 pF of input and CMFB gates; XA (W=8 L=8 at about 3 uA) sits where its VGS
-  hardly moves with temperature at a PTAT current: VCM 1.06 to 1.10 V over
-  process, supply and temperature;
+  the six CMFB's reference gates (under 1 pF; the preceding stage drives the
+  inputs from its own copy of VCM) and up to 20 pF on the pin; XA (W=8 L=8 at
+  about 3 uA) sits where its VGS hardly moves with temperature at a PTAT current:
+  VCM 1.06 to 1.10 V over process, supply and temperature. The divider tap GA
+  (RA1 parallel RA2, megohms, on XA's gate) is a second pole close to VCM's own;
+  0.8 pF across RA1 (XCFA, the same as XCF) cancels it: phase margin 75.8 to
+  78.9 degrees on the top's own load and 92.8 to 94.5 with 20 pF on the pin
+  (vcm_loop, three corners, 2026-12-24);
 - VBC = (1 + RC1/RC2) VGS(XB), XB the same device as XA, so VBC - VCM = 0.39 to
   0.43 V follows VGS and centres the cascode's drain between the input device's
   and its own saturation limits. It is fed by an LVT PMOS in weak inversion
@@ -548,6 +553,7 @@ why and no figure.
 | blk_cmfb | `benches/blocks/forcel_cmfb.sp`: the I path's three node pairs with their real cells and banks, loop gain by two injections at VCMFB in each mode at codes 0, 29, 63; kicks at code 29 | `cm_phase_margin_deg` and each loop's margin, unity gain, lowest phase and DC gain; `kick_cm_db_2us*`, `kick_dm_db_2us*` |
 | blk_bias | `benches/blocks/forcel_bias.sp`: the bias on the filter's line loads, two real cells at the swing's corner; DC VDD sweeps and ramps of 1 us to 1 ms | `iu_ua`, `ibias_ua`, line voltages, `headroom_*_v`, `dc_*`, `settle_us_*` and peaks a ramp |
 | blk_bias_loops | `benches/blocks/forcel_bias_loops.sp`: a checked copy of the bias with its VCM, VBC and core loops opened | `{vcm,vbc,core}_loop_phase_margin_deg`, unity gain, DC and peak loop gain |
+| vcm_loop | `forcel/vcmloop.py` on `benches/vcm_loop.sp`: the whole filter with the bias's VCM loop opened at XA's gate, on the top's own VCM load and with 20 pF on the pin | `own_phase_margin_deg`, `pin_phase_margin_deg`, each with unity gain, DC and peak loop gain |
 | blk_bank | `benches/blocks/forcel_bank.sp` | each mode's capacitance, ratios, switch phase |
 | blk_ctrl | `benches/blocks/forcel_ctrl.sp` | `t_en_max_ns`, `decode_errors` |
 | ctrl_rtl, ctrl_flow | `rtl/run_tb.sh`, `flow/run_flow.sh` | decode failures; setup and hold slack, DRC and antenna counts, netlist freshness |
@@ -663,8 +669,8 @@ kept, one job a core (8 jobs and 5 slots on 24 GB and 8 cores).
   `--schematic`: its headroom table probes devices by name.
 - blk_bias: the filter's own devices load each line: the tails of 16 forcel_gm,
   8 forcel_gmx and 6 forcel_cmfb on VBN (about 80 pF), the fixed loads of the 24
-  cells on VBP (about 150 pF), the 48 cascode gates on VBC, the 48 input gates
-  through four 1 kOhm sources and the 12 CMFB reference gates on VCM. One
+  cells on VBP (about 150 pF), the 48 cascode gates on VBC, and the six CMFB's
+  reference gates on VCM, which drives no input (the preceding stage does). One
   forcel_gm and one forcel_gmx are real cells held at the swing's corner (inputs
   and outputs at VCM +/- 0.1 V). The tails' and loads' drains sit on probes that
   ramp with VDD, so the probes' currents are what the bias gives the filter. The
@@ -680,7 +686,16 @@ kept, one job a core (8 jobs and 5 slots on 24 GB and 8 cores).
   other loops are single diodes. The cell cannot be opened from outside, so the
   deck holds a copy with the three wires brought out, checked against the cell
   in the same run (operating point within 10 uV, response of every node to the
-  supply within 0.01%); a copy that no longer matches prints no figure.
+  supply within 0.01%); a copy that no longer matches prints no figure. Its
+  lines carry the filter's gates alone, so VCM's load there is not the top's:
+  the VCM loop's rows read the vcm_loop bench.
+- vcm_loop (`forcel/vcmloop.py`, `benches/vcm_loop.sp`): the VCM loop in the
+  whole filter, mode 1, code 29. The run's netlist is copied with XA's gate
+  moved from GA to a new node GAX, and a 0 V source GA to GAX and a 0 A source
+  into GA close the wire, so the operating point is the filter's own; a voltage
+  and a current injection give the loop gain (Tian). Twice: with the top's own
+  load on VCM, nothing on the pin, and with 20 pF on the pin, the ends of the
+  datasheet's VCM row.
 - blk_cmfb: the three node pairs of the I path, each with its own CMFB: node 1
   with four forcel_gm, one wired as the termination so a differential kick has
   its restoring conductance, and one forcel_gmx on one bank; node 2 with two

@@ -61,3 +61,4 @@
 - **The decode alone, as the flow writes it, had no direct-Newton operating point at ff_1v98_125 in 12 of 20 mismatch draws (161 iterations by gmin stepping; 25 to 35 at -40 C).** Found by holding the ff, 125 C operating point's nodes in groups (a mismatch sample of the ac netlist): the filter's own nodes held exactly still failed, the decode's inner nets with the top's nodes converged in 37; in the decode alone, holding one net (S2's input buffer or the buf_4 after it, which fans out to 26 gates) was enough. A flow run with the input pins unbuffered (`BUFFER_PORTS_ARGS = -outputs`) gave a decode that converges in 14 to 24 iterations in all 20 draws at -40, 27 and 125 C, but the whole filter's three-mode grid was no better with it (ff, 125 C failed in mode 1 where it had converged; scratch decks, 2026-12-23), and its feed-through outputs kept three buffers in a row. Not taken: recorded as an attempt on `op_iterations`.
 - **A clean-clone `.ci/run` lost ngspice runs to the out-of-memory killer (2026-12-23).** Cause: seven scratch whole-filter runs (1.7 GB each) ran beside `make test`, whose jobs and slots already take the machine's memory (12 runs of 1.7 GB in 24 GB). Fix: that CI run was stopped and started again with nothing beside it; no scratch run beside `make test`.
 - **A cold start chosen by the deck itself did not run.** The ac deck read its temperature in `.control` and, below 0 C, set a parameter that switches `benches/nodeset.sp` to the -40 C start (the core's NMOS diode at 0.60 V, the decode's outputs, the plates at VSS) and called ngspice's `reset`; the reset re-read the deck without the kit's corner parameters (undefined parameter rrdl, cp1f and others) and ngspice stopped (signoff sim ac at ss_1v62_m40, 2026-12-24). Not taken: the deck is as before, the -40 C start stays open (`op_iterations`).
+- **The bias's VCM regulator had 17 to 21 degrees of phase margin in the whole filter (17.97 at tt_1v80_27, vcm_loop bench, 2026-12-24).** Cause: two poles close together, at VCM (XMPA against XA, with only the CMFB's reference gates on it) and at the divider tap GA (RA1 parallel RA2, megohms, on XA's gate), with no lead across RA1 as XCF gives the VBC regulator. The block bench that had read 74.9 to 75.6 degrees loaded VCM with the 48 input gates through four 1 kOhm resistors (about 7 pF), as if VCM drove the inputs; in the top the preceding stage does, and a bias-alone bench with only capacitance on VCM still read the loop better than the top (49 degrees against 18 at tt). Fix: XCFA, 0.8 pF (MIM 20 x 20 um) across RA1; a 10 x 10 um one gave 65.9 degrees and 15 x 15 um 75.2 at tt (scratch decks). Now 75.8 to 78.9 degrees on the top's own load and 92.8 to 94.5 with 20 pF on the pin (vcm_loop, three corners), 76.6 at ff, 1.62 V; the row reads the whole filter, and the block benches' VCM load is the CMFB's reference gates.
