@@ -3,6 +3,8 @@ SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/forcel.toml
+# the crossings of passives against transistors
+CROSS := signoff/forcel_cross.toml
 CORNERS := tt_1v80_27 ss_1v62_m40 ff_1v98_125
 MODE ?= 1
 CORNER ?= tt_1v80_27
@@ -25,14 +27,14 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # the drawn pole: its GDS is built here, never committed
 POLE_GDS := build/layout/forcel_pole.gds
 POLE_NET := build/extracted/forcel_pole.spice
-LAYOUT_SRC := layout/forcel_pole.tcl layout/forcel_pole_gm.tcl layout/forcel_pole_bank.tcl
+LAYOUT_SRC := layout/forcel_pole.tcl layout/forcel_pole_gm.tcl layout/forcel_pole_bank.tcl layout/forcel_pole_cx.tcl
 POLE_SCH := spice/forcel_pole.spice spice/forcel_gm.spice spice/forcel_gmx.spice spice/forcel_bank.spice
 
 .PHONY: help sim test pytest signoff pending blocks layout model trim trim-table datasheet ctrl clean
 
 help:
 	@echo "make sim MODE=1|2|3 CORNER=$(subst $() ,|,$(CORNERS)) [TRIM=0..63]  the whole I/Q filter on transistors: fo, fc, image rejection, THD (mode 1), supply current"
-	@echo "make test     pytest, then signoff run of signoff/forcel_pole.toml and $(CONFIG), then signoff/pending"
+	@echo "make test     pytest, then signoff run of signoff/forcel_pole.toml, $(CONFIG) and $(CROSS), then signoff/pending"
 	@echo "make layout   draw the pole (Magic), its drawn checks (drc, lvs, pex) and its extraction"
 	@echo "make blocks   the block benches at the three corners (the design's own evidence)"
 	@echo "make model CORNER=...   the behavioural model's fit at one corner, beside the transistors"
@@ -47,7 +49,8 @@ sim: layout
 test: pytest layout
 	@echo "make test: $(JOBS) signoff jobs and $(SLOTS) command-bench slots ($(MEM_MB) MB, $(CORES) cores, $(RUN_MB) MB a run)"
 	@rc=0; $(SIGNOFF) run signoff/forcel_pole.toml || rc=$$?; \
-	  $(SIGNOFF) run -j $(JOBS) $(CONFIG) || rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
+	  $(SIGNOFF) run -j $(JOBS) $(CONFIG) || rc=$$?; \
+	  $(SIGNOFF) run -j $(JOBS) $(CROSS) || rc=$$?; $(MAKE) --no-print-directory pending; exit $$rc
 
 # ---- the drawn pole (built once, then reused while its sources are unchanged)
 layout: $(POLE_NET)

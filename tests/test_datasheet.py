@@ -448,6 +448,51 @@ def test_the_electrical_characteristics_come_from_the_run(tmp_path):
     assert plain[1] == "-4.22" and plain[3] == "+2.58"
 
 
+def _cross_run(root):
+    """A run of the crossings' configuration beside the filter's: two corners,
+    the two ratio rows."""
+    corners = (("ss_lowrc_1v62_125", "ss", 1.62, 125, "low"), ("ff_highrc_1v98_m40", "ff", 1.98, -40, "high"))
+    rows = (("fo_ratio_mode2_cross", 1.386, 1.472, (1.4304, 1.4209)),
+            ("fo_ratio_mode3_cross", 2.771, 2.943, (2.7962, 2.9029)))
+    cfg = ['kind = "models"\n']
+    cfg += [f'[[corner]]\nname = "{n}"\nprocess = "{p}"\nvdd = {v}\ntemp = {t}\nres = "{rc}"\ncap = "{rc}"\n'
+            for n, p, v, t, rc in corners]
+    table = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|"]
+    values = ["row,where,value,unit,netlist"]
+    for name, lo, hi, vals in rows:
+        cfg.append(f'[[spec]]\nname = "{name}"\nfigure = "ac.x"\nmin = {lo}\nmax = {hi}\nabout = "about {name}"\n')
+        table.append(f"| about {name} | {_limit(lo, hi)} | {vals[0]:g} |  | {corners[0][0]} | "
+                     f"{min(vals):g} | {max(vals):g} | met |")
+        values += [f"{name},{c[0]},{x!r},,schematic" for c, x in zip(corners, vals)]
+    (root / "signoff" / "forcel_cross.toml").write_text("\n".join(cfg))
+    run = root / "build" / "signoff" / "forcel_cross"
+    (run / "spec").mkdir(parents=True)
+    (run / "spec" / "table.md").write_text("\n".join(table) + "\n")
+    (run / "spec" / "values.csv").write_text("\n".join(values) + "\n")
+    (run / "report.json").write_text(json.dumps({"name": "forcel_cross", "verdict": "PASS", "figures": {},
+                                                 "checks": {}, "inputs": {}}))
+    return run
+
+
+def test_the_ratios_at_the_crossings_come_from_their_own_run(tmp_path):
+    root, run_dir = _ec_project(tmp_path)
+    run = ds.read_run(run_dir, root)
+    cross = ds.read_run(_cross_run(root), root)
+    rows = {}
+    for ln in ds.electrical_table(run, _measured(), ds.read_trims(run), cross):
+        if ln.startswith("| ") and not ln.startswith("| parameter"):
+            c = [x.strip() for x in ln.strip("|").split("|")]
+            rows[c[0]] = c[1:]
+    # min and max over the two crossings; no typical, as neither is the typical corner
+    assert rows["fo3/fo1 at the crossings"][1:4] == ["2.7962", "-", "2.9029"]
+    assert rows["fo2/fo1 at the crossings"][1:4] == ["1.4209", "-", "1.4304"]
+    assert "ss transistors with res_high_po and MIM low, 1.62 V, 125 C" in rows["fo3/fo1 at the crossings"][0]
+    # the README's table names the crossings' rows and the run's verdict
+    table = ds.readme_table(run, run, cross)
+    assert "`fo_ratio_mode3_cross` (own, at the crossings)" in table
+    assert "verdict PASS (the crossings of passives against transistors" in table
+
+
 def test_a_row_the_electrical_characteristics_read_must_be_configured(tmp_path):
     root, run_dir = _ec_project(tmp_path)
     run = ds.read_run(run_dir, root)

@@ -95,7 +95,7 @@ The untrimmed fo follows the res_high_po and MIM corners (both high at ss, both 
 - `make sim MODE=1 CORNER=ss_1v62_m40` runs the whole I/Q filter on transistors once, nominal, at that mode and corner, on the extracted pole (after `make layout`), and prints fo, fc, image rejection, THD (mode 1) and supply current in a short table, with the netlist, the trim code and the operating points' Newton iterations it ran on. It runs the acmode bench (the ac bench's two runs in that mode alone) and, in mode 1, the thd bench, and takes the supply current from acmode's operating point; the current bench's transient from a VDD ramp and the spread of the current between modes are `make test`'s. MODE is 1, 2 or 3; CORNER is one of the three above; `TRIM=0..63` sets the trim code (29, the untrimmed part, by default).
 - `make trim CORNER=ss_1v62_m40` runs the trim bench at that process corner (`signoff sim signoff/forcel.toml trim`): it finds each mode's code at 27 C and 1.8 V by successive approximation over the six bits, then holds the codes from -40 to 125 C at 1.62 and 1.98 V with the temperature table's offsets and without them, and prints the codes, the trimmed fo and ratios, image rejection and node match at the codes, and the worst fo error over temperature. `make trim-table` designs the table's offsets at tt (they go into `forcel/trim.py` by hand, with the run that made them).
 - `make layout` draws the pole with Magic and the kit's device generators (`layout/forcel_pole.tcl`, with its two blocks `layout/forcel_pole_gm.tcl` and `layout/forcel_pole_bank.tcl`), runs signoff's drc, lvs and pex on it, prints its area and wiring capacitance, extracts it into `build/extracted/forcel_pole.spice` and redraws `doc/forcel_pole_layout.png`. No GDS is committed: `make sim` and `make test` build the layout first (once, then reused while its sources are unchanged).
-- `make test` runs pytest and `make layout`, then `signoff run signoff/forcel_pole.toml` and `signoff run -j JOBS signoff/forcel.toml`, then prints `signoff/pending`. JOBS and the command benches' ngspice slots come from the machine's memory and cores at 1,700 MB a whole-filter run (the ac bench's `ngspice_peak_mb`): 8 jobs and 5 slots on 24 GB and 8 cores.
+- `make test` runs pytest and `make layout`, then `signoff run signoff/forcel_pole.toml`, `signoff run -j JOBS signoff/forcel.toml` and `signoff run -j JOBS signoff/forcel_cross.toml` (the ratios at the crossings of passives against transistors: slow transistors with res_high_po and MIM low at 1.62 V and 125 C, fast with them high at 1.98 V and -40 C), then prints `signoff/pending`. JOBS and the command benches' ngspice slots come from the machine's memory and cores at 1,700 MB a whole-filter run (the ac bench's `ngspice_peak_mb`): 8 jobs and 5 slots on 24 GB and 8 cores.
 - `make blocks` runs the block benches (the design's own evidence) at the three corners.
 - `make model CORNER=tt_1v80_27` runs the model bench at that corner (`signoff sim signoff/forcel.toml model`, about 8 min, after `make layout`): block simulations of every cell and of the drawn pole, the fit of `forcel/model.py`, and the whole filter on transistors; it prints the model's fo, fc, image rejection, yield over 1,000 mismatch draws, THD, IM3 and noise beside the transistors' figures, each mode's trim code from the model beside a search on transistors, and writes the fitted parameters to `build/model/forcel_model_CORNER.json` (generated; its provenance names the run). `python3 -m forcel.model FILE` prints the model's figures from such a file.
 - `make ctrl` runs the mode and trim decode's RTL bench (Icarus and Verilator, all 256 codes of S1 S2 TRIM) and its OpenROAD flow on sky130hd with a 5% timing derate (about a minute), prints its slack, DRC and antenna figures, and checks that `spice/forcel_ctrl.spice` (generated from the flow's gate netlist by `flow/netlist_to_spice.py`) is current; `make ctrl CTRL_WRITE=1` writes it.
