@@ -2,7 +2,6 @@
 
 namespace eval fpx {
     variable H 28.5            ;# strip height
-    variable cuts {}           ;# deferred cuts, painted last
     # each node's drop (x of its edge facing the cell) and the cell's side:
     # -1 left of the drop, +1 right; I and Q mirror about the banks' centre
     variable cells {OIP {77.005 -1} OQP {107.005 1} OQN {158.005 -1} OIN {188.005 1}}
@@ -25,33 +24,10 @@ namespace eval fpx {
     variable uc {12.1 18.8}
 }
 
-proc fpx::f {v} { return [format %.3f $v] }
+# painting and contacts: forcel_pole_gm.tcl's (fpg::R, fpg::V1 to V3, cuts
+# deferred to fpg::vias), sourced before this file
+foreach p {R V1 V2 V3 f} { interp alias {} ::fpx::$p {} ::fpg::$p }
 
-proc fpx::R {layer x1 y1 x2 y2} {
-    set xa [expr {min($x1,$x2)}]; set xb [expr {max($x1,$x2)}]
-    set ya [expr {min($y1,$y2)}]; set yb [expr {max($y1,$y2)}]
-    box [f $xa]um [f $ya]um [f $xb]um [f $yb]um
-    paint $layer
-}
-
-proc fpx::V1 {x y} {
-    variable cuts
-    R metal1 [expr {$x-0.15}] [expr {$y-0.18}] [expr {$x+0.15}] [expr {$y+0.18}]
-    R metal2 [expr {$x-0.23}] [expr {$y-0.23}] [expr {$x+0.23}] [expr {$y+0.23}]
-    lappend cuts [list via1 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]]
-}
-proc fpx::V2 {x y} {
-    variable cuts
-    R metal2 [expr {$x-0.23}] [expr {$y-0.23}] [expr {$x+0.23}] [expr {$y+0.23}]
-    R metal3 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
-    lappend cuts [list via2 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]]
-}
-proc fpx::V3 {x y} {
-    variable cuts
-    R metal3 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
-    R metal4 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
-    lappend cuts [list via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]]
-}
 # a stack from met1 to met4 at (x, y)
 proc fpx::stack {x y} { V1 $x $y; V2 $x $y; V3 $x $y }
 
@@ -82,7 +58,7 @@ proc draw_forcel_pole_cx {} {
     namespace eval fpx {
     load forcel_pole_cx -silent
     select top cell
-    set cuts {}
+    set ::fpg::vias {}
     set xmax 0
     set xtp {}
     foreach {n c} $cells {
@@ -148,7 +124,8 @@ proc draw_forcel_pole_cx {} {
     stack $xvss [expr {$ytt + 0.25}]
     V2 $xvdd $yvdd
     V3 $xvdd $yvdd
-    foreach c $cuts { R {*}$c }
+    foreach c $::fpg::vias { R {*}$c }
+    set ::fpg::vias {}
     select clear
     }
 }
