@@ -8,7 +8,7 @@ Forcel is a complex (I/Q) gm-C channel filter IP for the low-IF receiver of a wi
  S1,S2,TRIM5..0 -> forcel_ctrl -> banks and trim arrays     forcel_bias -> VBN VBC VBP VCM     forcel_cmfb on each node pair
 ```
 
-The cells are under `spice/`, one a file: `forcel_gm` (G = 75 uS), `forcel_gmx` (Gx = 7/6 G), `forcel_gm2`, `forcel_gm3` and `forcel_gm4` (2/12, 3/12 and 4/12 G, the fifth-order ladder's scaled cells; no top uses them yet), `forcel_bank` (grounded MIM banks switched at their bottom plates, each side with a six-bit trim array), `forcel_pole` (one complex pole, the layout core, drawn), `forcel_eq` (node 2's matching capacitance, MOS gate capacitance), `forcel_cmfb`, `forcel_bias` (constant-gm, with a start-up that acts at DC), `forcel_ctrl` (the mode and trim decode: `rtl/forcel_ctrl.sv` through the OpenROAD flow on sky130hd, its gate netlist written as SPICE of kit cells) and the top `forcel`, whose xschem symbol `xschem/forcel.sym` places it in a system schematic with its pins in the subcircuit's order (a test netlists a schematic that places it). The behavioural model is `forcel/model.py`; the trim's search, choice of codes and temperature table are `forcel/trim.py`. The design itself, in the project's own words, is `doc/design.md`.
+The cells are under `spice/`, one a file: `forcel_gm` (G = 75 uS), `forcel_gmx` (Gx = 7/6 G), `forcel_gm2`, `forcel_gm3` and `forcel_gm4` (2/12, 3/12 and 4/12 G, the fifth-order ladder's scaled cells; no top uses them yet), `forcel_bank` (grounded MIM banks switched at their bottom plates, each side with a six-bit trim array and mode 1's MOS share Cx, switched at its top plate), `forcel_pole` (one complex pole, the layout core, drawn), `forcel_eq` (node 2's matching capacitance, MOS gate capacitance), `forcel_cmfb`, `forcel_bias` (constant-gm, with a start-up that acts at DC), `forcel_ctrl` (the mode and trim decode: `rtl/forcel_ctrl.sv` through the OpenROAD flow on sky130hd, its gate netlist written as SPICE of kit cells) and the top `forcel`, whose xschem symbol `xschem/forcel.sym` places it in a system schematic with its pins in the subcircuit's order (a test netlists a schematic that places it). The behavioural model is `forcel/model.py`; the trim's search, choice of codes and temperature table are `forcel/trim.py`. The design itself, in the project's own words, is `doc/design.md`.
 
 ## Results
 
