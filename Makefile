@@ -27,7 +27,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # the drawn pole: its GDS is built here, never committed
 POLE_GDS := build/layout/forcel_pole.gds
 POLE_NET := build/extracted/forcel_pole.spice
-LAYOUT_SRC := layout/forcel_pole.tcl layout/forcel_pole_gm.tcl layout/forcel_pole_bank.tcl layout/forcel_pole_cx.tcl
+LAYOUT_SRC := layout/forcel_pole.tcl layout/forcel_pole_gm.tcl layout/forcel_pole_bank.tcl
 POLE_SCH := spice/forcel_pole.spice spice/forcel_gm.spice spice/forcel_gmx.spice spice/forcel_bank.spice
 
 .PHONY: help sim test pytest signoff pending blocks layout model trim trim-table datasheet ctrl clean

@@ -244,8 +244,7 @@ Review of the specification as built (BB1 to BB7)
      - the lock copied; ``blk_cmfb`` prints ``cm_phase_margin_deg`` for the
        three node pairs (the Q loops are the same circuits), every mode, at
        codes 0, 29 and 63, on the real banks: worst 50.9 / 59.4 / 46.2
-       degrees at tt / ss / ff (node 1, mode 3, code 0; 45.2 at ff with Cx,
-       blk_cmfb, 2026-12-24); the bias's three
+       degrees at tt / ss / ff (node 1, mode 3, code 0); the bias's three
        loops in ``blk_bias_loops`` (VBC 91.5 to 97.4, core above 97 degrees;
        the VCM loop now on the whole filter, see the faults found in the built
        filter), own rows ``bias_*_loop_phase_margin`` (signoff sim
@@ -457,7 +456,7 @@ Faults found in the built filter
        on the pin, three corners
      - met
    * - fo3/fo1 at passives against transistors: 2.7676 (at least 2.771)
-     - Cx, a MOS share of mode 1 switched at its top plate, drawn over the
-       banks; rows ``fo_ratio_mode{2,3}_cross`` (``forcel_cross``): fo3/fo1
-       2.8003 and 2.9130
-     - met
+     - rows ``fo_ratio_mode{2,3}_cross`` (``forcel_cross``); four attempts,
+       the last (a drawn MOS share of mode 1) failing two met rows at
+       ss_1v62_m40
+     - missed, in ``signoff/pending``

@@ -1044,9 +1044,32 @@ def cross_lines(cross: Run) -> list[Line]:
                  row_values(cross, f"fo_ratio_mode{m}_cross"), "", "one", "{:.4f}") for m in (2, 3)]
 
 
+def cross_misses(cross: Run, m: int) -> list[str]:
+    """The crossings where fo{m}/fo1 leaves its row's window, in words."""
+    name = f"fo_ratio_mode{m}_cross"
+    spec = cross.config.specs[name]
+    lo, hi = spec.get("min", -np.inf), spec.get("max", np.inf)
+    by = {c["name"]: c for c in cross.config.corners}
+    out = []
+    for k, vals in row_values(cross, name).items():
+        if any(not lo <= v <= hi for v in vals):
+            c = by.get(k, {})
+            out.append(f"{c.get('process', '?')} transistors with res_high_po and MIM {c.get('res', '?')}, "
+                       f"{c.get('vdd', 0):g} V, {c.get('temp', 0):g} C")
+    return out
+
+
 def electrical_table(run: Run, measured: dict, trims: dict[str, Trim], cross: Run | None = None) -> list[str]:
     body = [["parameter", "conditions", "min", "typical", "max", "unit"]]
-    for ln in electrical_lines(run, measured, trims) + (cross_lines(cross) if cross else []):
+    lines = electrical_lines(run, measured, trims)
+    if cross:
+        for m in (2, 3):
+            miss = cross_misses(cross, m)
+            for ln in lines:
+                if miss and ln.parameter.startswith(f"fo{m}/fo1 (nominal"):
+                    ln.conditions += (f"; fails its 3% window at the crossing of {' and '.join(miss)} "
+                                      f"(`fo_ratio_mode{m}_cross`, below)")
+    for ln in lines + (cross_lines(cross) if cross else []):
         body.append([ln.parameter, ln.conditions, *ln.cells(run.typical), ln.unit])
     return ["## Electrical characteristics", "",
             f"Min and max over the corners ({corner_words(run)}) and, where a line has them, the "

@@ -2,10 +2,8 @@
 
 source layout/forcel_pole_gm.tcl
 source layout/forcel_pole_bank.tcl
-source layout/forcel_pole_cx.tcl
 draw_forcel_pole_bank
 draw_forcel_pole_gm
-draw_forcel_pole_cx
 
 # ---- the blocks' ports (um, each block's own coordinates; from its script)
 # facing edges, met4: net {x1 x2}
@@ -38,9 +36,7 @@ set chan_h [expr {2*$margin - $gap}]
 foreach {n w} $tracks { set chan_h [expr {$chan_h + $w + $gap}] }
 # the transconductors centred over the banks
 set gx [expr {round(($bank_w - $gm_w) / 2 / 0.005) * 0.005}]
-# mode 1's MOS share in a strip over the banks, under the channel
-set cx_h $fpx::H
-set gy [expr {$bank_h + $cx_h + $chan_h}]
+set gy [expr {$bank_h + $chan_h}]
 
 proc um {v} { return [format %.3fum $v] }
 proc rect {layer x1 y1 x2 y2} {
@@ -70,17 +66,6 @@ foreach {gn gr} $gm_down {
 load forcel_pole -silent
 getcell forcel_pole_bank child 0 0 parent 0um 0um
 getcell forcel_pole_gm child 0 0 parent [um $gx] [um $gy]
-getcell forcel_pole_cx child 0 0 parent 0um [um $bank_h]
-
-# EN_C and EN_CB up the left edge to the strip's gate lines (met2), from the
-# banks' gate-line ports (met1)
-foreach {n xv} {EN_C -2.0 EN_CB -3.5} {
-    set yp [expr {1.0 + [lsearch $bank_left $n] * 0.8}]
-    set ys [expr {$bank_h + ($n eq "EN_C" ? $fpx::yenc : $fpx::yencb)}]
-    rect metal1 [expr {$xv - 0.3}] [expr {$yp - 0.2}] 0.0 [expr {$yp + 0.2}]
-    rect metal2 [expr {$xv - 0.23}] [expr {$yp - 0.23}] [expr {$xv + 0.23}] [expr {$ys + 0.2}]
-    rect via1 [expr {$xv - 0.15}] [expr {$yp - 0.15}] [expr {$xv + 0.15}] [expr {$yp + 0.15}]
-}
 
 foreach {n w} $tracks {
     set g [dict get $gm_down $n]

@@ -10,7 +10,7 @@ namespace eval forcel_bank_lay {
     variable nrow 22
     # unit sizes (um, square) and their net class
     variable wu
-    array set wu {CA 16.52 BB 16.94 BC 13.56 A 14.99 B 16.84 C 15.58
+    array set wu {CA 16.52 BB 16.79 BC 19.44 A 14.99 B 16.84 C 15.58
                   A0 5.2 A1 7.42 A2 10.56 B0 5.86 B1 8.35 B2 11.87
                   C0 5.41 C1 7.72 C2 10.97 D 19.81}
     # rows of the L and R columns (bottom up); CA's plate is VSS

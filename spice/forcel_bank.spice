@@ -19,15 +19,15 @@ XSN TN EN_B EN_BB EN_C EN_CB
 + TA0 TA1 TA2 TA3 TA4 TA5 TAB0 TAB1 TAB2 TAB3 TAB4 TAB5
 + TB0 TB1 TB2 TB3 TB4 TB5 TBB0 TBB1 TBB2 TBB3 TBB4 TBB5
 + TC0 TC1 TC2 TC3 TC4 TC5 TCB0 TCB1 TCB2 TCB3 TCB4 TCB5 VDD VSS
-* ---- base shares, 0.626 of each untrimmed share (Cc's with Cx)
+* ---- base shares, 0.626 of the untrimmed MIM
 * Ca base 2.223 pF, always in: less the node's fixed part
 XCA T VSS sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52 mult=4 m=4
-* Cb base 3.505 pF on EN_B, six units: three a column; with Ca, Cc and Cx,
-* set on the extracted filter so fo2/fo1 holds 1% over the grid and fo3/fo1
-* is centred at the crossings (1.4291 and 2.8686 at tt)
-XCB T BB sky130_fd_pr__cap_mim_m3_1 w=16.94 l=16.94 mult=6 m=6
-* Cc base 1.504 pF MIM on EN_C, with Cx beside it
-XCC T BC sky130_fd_pr__cap_mim_m3_1 w=13.56 l=13.56 mult=4 m=4
+* Cb base 3.443 pF on EN_B, six units: three a column; with Ca and Cc, set
+* on the extracted filter at tt so code 29 keeps mode 1's total, fo2/fo1 is
+* 1.4286 and fo3/fo1 2.865 (centred between ss and ff in its 3% row)
+XCB T BB sky130_fd_pr__cap_mim_m3_1 w=16.79 l=16.79 mult=6 m=6
+* Cc base 3.070 pF on EN_C
+XCC T BC sky130_fd_pr__cap_mim_m3_1 w=19.44 l=19.44 mult=4 m=4
 * Ron*C of the old Cb switch: 5.25 um a pF
 * every NMOS one finger, drain and source 0.29 um
 XMNB BB EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=18.4 l=0.15 nf=1
@@ -39,18 +39,6 @@ XMNC BC EN_C VSS VSS sky130_fd_pr__nfet_01v8 w=15.76 l=0.15 nf=1
 + ad=4.57 pd=32.1 as=4.57 ps=32.1
 XMPC BC EN_CB VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.1218 pd=1.42 as=0.1218 ps=1.42
-* ---- Cx: mode 1's MOS share, 200 um2 of gate
-* fixed parts do not follow the MIM corner; this share, in mode 1 only,
-* offsets them in fo3/fo1 (a gate in inversion moves under 1% with corner)
-* transmission gate on the node; the PMOS carries it at 1.62 V and -40 C,
-* where W=16 alone lost enough in Ron*Cx to pull fo1 down 0.9%
-XMNX T EN_C GX VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1
-+ ad=4.64 pd=32.58 as=4.64 ps=32.58
-XMPX T EN_CB GX VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 m=3
-+ ad=4.64 pd=32.58 as=4.64 ps=32.58
-* gate at VCM, source, drain and body on VSS; L=5 keeps its series loss small
-XCX VSS GX VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 nf=1 m=2
-+ ad=5.8 pd=40.58 as=5.8 ps=40.58
 * ---- trim: bit k is 2^k least parts, 1.29% of each share's untrimmed MIM
 * A 57.3 fF, B 72.2 fF, C 61.9 fF least parts; bits 3 to 5 in unit copies
 * A switches twice the Ron*C width: first to switch in mode 3

@@ -448,12 +448,12 @@ def test_the_electrical_characteristics_come_from_the_run(tmp_path):
     assert plain[1] == "-4.22" and plain[3] == "+2.58"
 
 
-def _cross_run(root):
+def _cross_run(root, fo3_low=2.7962):
     """A run of the crossings' configuration beside the filter's: two corners,
     the two ratio rows."""
     corners = (("ss_lowrc_1v62_125", "ss", 1.62, 125, "low"), ("ff_highrc_1v98_m40", "ff", 1.98, -40, "high"))
     rows = (("fo_ratio_mode2_cross", 1.386, 1.472, (1.4304, 1.4209)),
-            ("fo_ratio_mode3_cross", 2.771, 2.943, (2.7962, 2.9029)))
+            ("fo_ratio_mode3_cross", 2.771, 2.943, (fo3_low, 2.9029)))
     cfg = ['kind = "models"\n']
     cfg += [f'[[corner]]\nname = "{n}"\nprocess = "{p}"\nvdd = {v}\ntemp = {t}\nres = "{rc}"\ncap = "{rc}"\n'
             for n, p, v, t, rc in corners]
@@ -491,6 +491,17 @@ def test_the_ratios_at_the_crossings_come_from_their_own_run(tmp_path):
     table = ds.readme_table(run, run, cross)
     assert "`fo_ratio_mode3_cross` (own, at the crossings)" in table
     assert "verdict PASS (the crossings of passives against transistors" in table
+
+
+def test_a_ratio_missed_at_a_crossing_is_said_in_its_row(tmp_path):
+    root, run_dir = _ec_project(tmp_path)
+    run = ds.read_run(run_dir, root)
+    cross = ds.read_run(_cross_run(root, fo3_low=2.7676), root)
+    text = "\n".join(ds.electrical_table(run, _measured(), ds.read_trims(run), cross))
+    row3 = next(ln for ln in text.splitlines() if ln.startswith("| fo3/fo1 (nominal"))
+    row2 = next(ln for ln in text.splitlines() if ln.startswith("| fo2/fo1 (nominal"))
+    assert "fails its 3% window at the crossing of ss transistors with res_high_po and MIM low, 1.62 V, 125 C" in row3
+    assert "fails" not in row2
 
 
 def test_a_row_the_electrical_characteristics_read_must_be_configured(tmp_path):

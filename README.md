@@ -8,7 +8,7 @@ Forcel is a complex (I/Q) gm-C channel filter IP for the low-IF receiver of a wi
  S1,S2,TRIM5..0 -> forcel_ctrl -> banks and trim arrays     forcel_bias -> VBN VBC VBP VCM     forcel_cmfb on each node pair
 ```
 
-The cells are under `spice/`, one a file: `forcel_gm` (G = 75 uS), `forcel_gmx` (Gx = 7/6 G), `forcel_gm2`, `forcel_gm3` and `forcel_gm4` (2/12, 3/12 and 4/12 G, the fifth-order ladder's scaled cells; no top uses them yet), `forcel_bank` (grounded MIM banks switched at their bottom plates, each side with a six-bit trim array and mode 1's MOS share Cx, switched at its top plate), `forcel_pole` (one complex pole, the layout core, drawn), `forcel_eq` (node 2's matching capacitance, MOS gate capacitance), `forcel_cmfb`, `forcel_bias` (constant-gm, with a start-up that acts at DC), `forcel_ctrl` (the mode and trim decode: `rtl/forcel_ctrl.sv` through the OpenROAD flow on sky130hd, its gate netlist written as SPICE of kit cells) and the top `forcel`, whose xschem symbol `xschem/forcel.sym` places it in a system schematic with its pins in the subcircuit's order (a test netlists a schematic that places it). The behavioural model is `forcel/model.py`; the trim's search, choice of codes and temperature table are `forcel/trim.py`. The design itself, in the project's own words, is `doc/design.md`.
+The cells are under `spice/`, one a file: `forcel_gm` (G = 75 uS), `forcel_gmx` (Gx = 7/6 G), `forcel_gm2`, `forcel_gm3` and `forcel_gm4` (2/12, 3/12 and 4/12 G, the fifth-order ladder's scaled cells; no top uses them yet), `forcel_bank` (grounded MIM banks switched at their bottom plates, each side with a six-bit trim array), `forcel_pole` (one complex pole, the layout core, drawn), `forcel_eq` (node 2's matching capacitance, MOS gate capacitance), `forcel_cmfb`, `forcel_bias` (constant-gm, with a start-up that acts at DC), `forcel_ctrl` (the mode and trim decode: `rtl/forcel_ctrl.sv` through the OpenROAD flow on sky130hd, its gate netlist written as SPICE of kit cells) and the top `forcel`, whose xschem symbol `xschem/forcel.sym` places it in a system schematic with its pins in the subcircuit's order (a test netlists a schematic that places it). The behavioural model is `forcel/model.py`; the trim's search, choice of codes and temperature table are `forcel/trim.py`. The design itself, in the project's own words, is `doc/design.md`.
 
 ## Results
 
@@ -88,7 +88,7 @@ From signoff run `forcel` of 2026-12-24 01:23 UTC, inputs of commit a13e7dd, as 
 | `pole_gx_over_g` (the pole's own) | at least 1.155, at most 1.1783 | 1.16717 (5) | 1.16759 (5) | 1.16694 (4) | 1.1676 (ss_1v62_m40) | met |
 <!-- end of the generated results -->
 
-The untrimmed fo follows the res_high_po and MIM corners (both high at ss, both low at ff): -22% at ss_1v62_m40 and +22% at ff_1v98_125 in mode 1; the trim brings it within 0.5% at 27 C and 1.8 V. The trims (the bank's Ca base and the top's node-matching capacitors) are set on the extracted pole, so the schematic alone, without the drawn wiring, runs fo3/fo1 high. What is not met is listed in `signoff/pending` (printed by `make test`), each with its best figure: the rows above, the noise stretch at ss_1v62_m40, the transconductor budgets at 1.62 V and 125 C, the bias current at ff, the pole's area against its estimate and `make sim`'s time.
+The untrimmed fo follows the res_high_po and MIM corners (both high at ss, both low at ff): -22% at ss_1v62_m40 and +22% at ff_1v98_125 in mode 1; the trim brings it within 0.5% at 27 C and 1.8 V. The trims (the bank's Ca base and the top's node-matching capacitors) are set on the extracted pole, so the schematic alone, without the drawn wiring, runs fo3/fo1 high. What is not met is listed in `signoff/pending` (printed by `make test`), each with its best figure: the rows above, fo3/fo1 at slow transistors with res_high_po and MIM low, 1.62 V and 125 C (2.7676 against at least 2.771; `signoff/forcel_cross.toml`, which no run in the table above includes), the noise stretch at ss_1v62_m40, the transconductor budgets at 1.62 V and 125 C, the bias current at ff, the pole's area against its estimate and `make sim`'s time.
 
 ## Commands
 

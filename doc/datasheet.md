@@ -17,7 +17,7 @@ Min and max over the corners (tt_1v80_27: tt devices, 1.8 V, 27 C; ss_1v62_m40: 
 | fc, mode 3 (nominal 4.28 MHz) | mode 3 (S1 S2 = 0 0), code 29 (untrimmed), small signal; each corner's supply and temperature | 3.3976 | 4.1605 | 5.0667 | MHz |
 | fo2/fo1 (nominal 1.4286) | untrimmed; each corner's supply and temperature | 1.4185 | 1.4283 | 1.4368 |  |
 | fo2/fo1 over supply and temperature | untrimmed; -40, 27 and 125 C at 1.62 and 1.98 V, each process corner; typical: the furthest from nominal at tt_1v80_27 | 1.4172 | 1.4256 | 1.4372 |  |
-| fo3/fo1 (nominal 2.8571) | untrimmed; each corner's supply and temperature | 2.7826 | 2.8621 | 2.9277 |  |
+| fo3/fo1 (nominal 2.8571) | untrimmed; each corner's supply and temperature; fails its 3% window at the crossing of ss transistors with res_high_po and MIM low, 1.62 V, 125 C (`fo_ratio_mode3_cross`, signoff/forcel_cross.toml) | 2.7826 | 2.8621 | 2.9277 |  |
 | fo3/fo1 over supply and temperature | untrimmed; -40, 27 and 125 C at 1.62 and 1.98 V, each process corner; typical: the furthest from nominal at tt_1v80_27 | 2.7770 | 2.8426 | 2.9312 |  |
 | fo drift | every mode, untrimmed; -40, 27 and 125 C at 1.62 and 1.98 V, against 27 C and 1.8 V at the same process corner; typical: the largest at tt_1v80_27 | -5.50 | -5.47 | +2.74 | % |
 | THD | mode 1, 100 mV peak differential I/Q in quadrature at 1.75 MHz; each corner's supply and temperature; the worse of I and Q | -76.4 | -68.0 | -68.0 | dBc |

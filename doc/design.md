@@ -142,7 +142,7 @@ and 21), so G_n/G = n/12 by count. No top uses them yet.
 
 Grounded MIM banks, top plates on the node, two sides as separate devices (they
 mismatch alone). Each side holds a base Ca (always in), Cb (in on EN_B) and Cc
-(in on EN_C) with its MOS share Cx, and a six-bit trim array (see Trim). The switched parts are
+(in on EN_C), and a six-bit trim array (see Trim). The switched parts are
 switched at their bottom plates to VSS, so the node sees no switch junction
 directly and an open switch leaves its plate floating near VSS:
 
@@ -152,37 +152,8 @@ directly and an open switch leaves its plate floating near VSS:
 - the phase a switch adds is read at fo + fc of the mode in which it is on.
 
 MIM is 2 fF/um2 on (w + 0.15)^2. Base units a side: Ca 4 of 16.52 um, Cb 6 of
-16.94 um, Cc 4 of 13.56 um, with Cx beside Cc, set on the extraction so that
-fo2/fo1 holds 1% over the supply and temperature grid at the three corners
-(1.4152 to 1.4421) and fo3/fo1 is centred between the crossings below; at tt
-fo2/fo1 is 1.4291 and fo3/fo1 2.8686 (signoff sim ac, 2026-12-24).
-
-Cx, mode 1's MOS share. Each node carries about 1.8 pF a side a pole that is
-not MIM (cell junctions and gates, node 2's gate equaliser, wiring and
-shields, the open parts' bottom plates); it does not follow the MIM corner
-(+12%/-11% between cap high and low), and its share of mode 3's total is
-larger than of mode 1's, so fo3/fo1 followed the MIM corner: 2.7676 with slow
-transistors and the passives low at 1.62 V and 125 C, 2.9381 with fast
-transistors and the passives high at 1.98 V and -40 C, a span as wide as its
-3% window. A capacitance in mode 1 alone that does not follow the MIM corner
-either cancels that: about 1.86 times the fixed part would cancel it wholly.
-Cx is two NMOS gates of 20 x 5 um a side (gate in inversion at VCM, source,
-drain and body on VSS; it moves under 1% with corner, about 1.5 pF), and Cc's
-MIM is smaller by about as much. It is switched at its top plate by a
-transmission gate on the node (an NMOS of W=16 on EN_C, three PMOS of W=16 on
-EN_CB), so that in modes 2 and 3 the node sees only the gate's junctions: a
-MOS capacitor switched at its channel would leave its channel's depletion
-capacitance on the open plate. At 1.62 V and -40 C the NMOS is nearly off and
-the PMOS carries the gate; Ron in series with Cx is a loss that grows as f^2,
-which pulls the upper band edge and so fo1 down: with one PMOS, fo2/fo1 at ff,
--40 C, 1.62 V read 1.2% above its value at 125 C and 1.98 V (0.9% above what
-the node capacitances give); with three, 0.6%. fo3/fo1 at the crossings is
-now 2.8003 and 2.9130, a third narrower, and fo2/fo1 1.4233 to 1.4312
-(`forcel_cross`, signoff sim ac, 2026-12-24); image rejection at tt moved
-under 0.01 dB. The CM loops' worst margin (node 1, mode 3, code 0, at ff)
-moved from 46.0 to 45.2 degrees (blk_cmfb at the three corners), the same
-with one PMOS or three; in mode 3 the node sees the off gate and, through
-it, Cx (the mechanism is not isolated).
+16.79 um, Cc 4 of 19.44 um, set on the extraction so that code 29 keeps mode 1's
+node total and the mode totals keep 20 : 14 : 7 at tt (doc/failures.md).
 
 The transmission gate's PMOS does nothing at VSS, so an open part's bottom
 plate has no DC path but the off devices' leakage: it floats, at a voltage set
@@ -195,10 +166,10 @@ points).
 
 Two forcel_gm (XGI, XGQ: the I and Q integrating cells), the cross pair of two
 forcel_gmx (XXI: -Gx*VQ into the I node; XXQ: +Gx*VI into the Q node) and two
-forcel_bank (XBI, XBQ). It is the drawn cell: 268.5 x 800.9 um (215,019 um2)
-and 13,223 fF of wiring, with a ring of dummy MIM units, unit pitches of 27 x
-22 um for the bottom-plate tracks and shields, a switch row, and the strip of
-the four Cx over the banks (make layout, 2026-12-24). A VSS shield runs each side of every node
+forcel_bank (XBI, XBQ). It is the drawn cell: 264.7 x 451.1 um (119,395 um2)
+and 7,104 fF of wiring, with a ring of 40 dummy MIM units, unit pitches of 27 x
+22 um for the bottom-plate tracks and shields, and a switch row (signoff run
+`forcel_pole`, 2026-12-22 23:13 UTC). A VSS shield runs each side of every node
 bus and node gate track, so node-to-node coupling is 1.3 fF or less.
 
 ### forcel_cmfb: one loop a node pair
@@ -560,7 +531,8 @@ high and fast with them low. `signoff/forcel_cross.toml` runs the ac bench at
 the two crossings, slow transistors with the passives low at 1.62 V and 125 C
 and fast with them high at 1.98 V and -40 C, for its rows
 `fo_ratio_mode2_cross` and `fo_ratio_mode3_cross` (the 3% windows of fo2/fo1
-and fo3/fo1).
+and fo3/fo1). fo3/fo1 misses at the first (2.7676; listed in
+`signoff/pending` with its attempts).
 
 Each post step (`forcel/post.py`) first checks the operating point: the supply
 current over I_U of the same run within 339.6 +/-6.6% (5 sigma of its spread
@@ -825,33 +797,13 @@ interleaved about the block's centre (ABBA slots)
 forcel_pole_bank (layout/forcel_pole_bank.tcl) XBI XBQ, one unit-MIM array
 in common centroid inside a ring of dummies, switches below,
 its gate lines out to the left edge
-forcel_pole_cx   (layout/forcel_pole_cx.tcl)   the four bank sides' Cx with
-their transmission gates, a strip between the banks and the channel
 
 Channel: six met3 tracks between the blocks, one a net; each block's met4
 port drops straight onto its net's track through via3. A transconductor drop
 spans from its block down to its own track and a bank drop from its block up
 to its own, so where two drops of different nets share an x range the bank
 net's track must lie below the transconductor net's: OQP under OIP and OQN
-under OIN (checked below before anything is drawn). The bank drops pass over
-the Cx strip, which taps each node's drop and the VSS and VDD drops; EN_C and
-EN_CB rise in met2 along the left edge from the banks' gate-line ports.
-```
-
-### The Cx strip (layout/forcel_pole_cx.tcl)
-
-```
-forcel_pole_cx: 28.5 um tall, the width of the banks. For each node a cell
-beside its bank drop, I and Q mirrored about the banks' centre (OIP and OQN
-left of their drops, OQP and OIN right): the transmission gate's three PMOS
-in their own n-well (tapped above and down its side, VDD), its NMOS, then two
-NMOS gates of 20 x 5 um. Rows, bottom up: a p-tap strip; the EN_C and EN_CB lines
-(met2) under the gates' contacts; the GX line (met2) joining the gate's far
-stripes to the capacitor's gate contacts; the node line (met2) on the gate's
-near stripes, up through via2 and via3 to the drop; the VDD line (met2); the
-top p-tap strip, the VSS rail, which the capacitor's source and drain stripes
-reach. Both tap strips and the VDD line reach the supplies' drops through via
-stacks.
+under OIN (checked below before anything is drawn).
 ```
 
 ### The banks' floor plan (layout/forcel_pole_bank.tcl)

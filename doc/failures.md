@@ -62,5 +62,5 @@
 - **A clean-clone `.ci/run` lost ngspice runs to the out-of-memory killer (2026-12-23).** Cause: seven scratch whole-filter runs (1.7 GB each) ran beside `make test`, whose jobs and slots already take the machine's memory (12 runs of 1.7 GB in 24 GB). Fix: that CI run was stopped and started again with nothing beside it; no scratch run beside `make test`.
 - **A cold start chosen by the deck itself did not run.** The ac deck read its temperature in `.control` and, below 0 C, set a parameter that switches `benches/nodeset.sp` to the -40 C start (the core's NMOS diode at 0.60 V, the decode's outputs, the plates at VSS) and called ngspice's `reset`; the reset re-read the deck without the kit's corner parameters (undefined parameter rrdl, cp1f and others) and ngspice stopped (signoff sim ac at ss_1v62_m40, 2026-12-24). Not taken: the deck is as before, the -40 C start stays open (`op_iterations`).
 - **The bias's VCM regulator had 17 to 21 degrees of phase margin in the whole filter (17.97 at tt_1v80_27, vcm_loop bench, 2026-12-24).** Cause: two poles close together, at VCM (XMPA against XA, with only the CMFB's reference gates on it) and at the divider tap GA (RA1 parallel RA2, megohms, on XA's gate), with no lead across RA1 as XCF gives the VBC regulator. The block bench that had read 74.9 to 75.6 degrees loaded VCM with the 48 input gates through four 1 kOhm resistors (about 7 pF), as if VCM drove the inputs; in the top the preceding stage does, and a bias-alone bench with only capacitance on VCM still read the loop better than the top (49 degrees against 18 at tt). Fix: XCFA, 0.8 pF (MIM 20 x 20 um) across RA1; a 10 x 10 um one gave 65.9 degrees and 15 x 15 um 75.2 at tt (scratch decks). Now 75.8 to 78.9 degrees on the top's own load and 92.8 to 94.5 with 20 pF on the pin (vcm_loop, three corners), 76.6 at ff, 1.62 V; the row reads the whole filter, and the block benches' VCM load is the CMFB's reference gates.
-- **fo3/fo1 missed its 3% row at slow transistors with res_high_po and MIM low, 1.62 V, 125 C: 2.7676 against at least 2.771 (2.9381 at fast transistors with them high, 1.98 V, -40 C; signoff sim ac on `forcel_cross`, 2026-12-24).** Cause: each node's part that is not MIM (about 1.8 pF a side a pole) does not follow the MIM corner, and is a larger share of mode 3's total than of mode 1's; the locked corners never cross MOS and passives, and the crossing had not been run. Tried on copies of the extraction (scratch decks, tt and both crossings): Cc alone re-centred (units 19.51 um) held both ends by 0.0002 and 0.0009, not at the cause; node 2's gate equaliser as a MIM of the same value narrowed the span 8.6% but takes node 2's fixed part off the MOS corner (node match had read 0.43 to 0.48% that way); an NMOS gate of 1.5 pF beside Cc on its bottom plate narrowed it only 8%, as the channel's depletion capacitance sat on the open plate in modes 2 and 3 (fo3 -3.7% at tt); the same gate switched at its top plate by a transmission gate narrowed it 37%. Fix: that last, drawn (Cx, two 20 x 5 um gates a side, in a strip over the banks) with Cc's MIM smaller and Cb re-set: fo3/fo1 2.8003 and 2.9130, fo2/fo1 1.4233 to 1.4312 (`forcel_cross`). Two re-centring steps first went the wrong way (a smaller Cc lowers both ratios; a smaller Cb raises fo2/fo1).
-- **With Cx, fo2/fo1 missed its own 1% row over the grid: 1.4477 at ff, -40 C, 1.62 V (signoff sim ac at the three corners with the grid, 2026-12-24); it had read 1.4172 to 1.4372.** Cause: at 1.62 V and -40 C the transmission gate's NMOS is nearly off and one PMOS of W=16 left a series resistance with Cx whose loss, growing as f^2, pulled fo1 down 0.9% more than the node capacitances give (nodecap: their ratio moved 0.27% where fo2/fo1 moved 1.15%); a copy with the gate four times wider cut that shift by 72%. Fix: three PMOS of W=16 (the gate's loss at ff, -40 C, 1.62 V down from 7.2e-7 to 2.6e-7 S a side in a lone deck), and Cb and Cc re-set: 1.4152 to 1.4421 over the grid, within its window by 0.0009 and 0.0008.
+- **fo3/fo1 misses its 3% row at slow transistors with res_high_po and MIM low, 1.62 V, 125 C: 2.7676 against at least 2.771 (2.9381 at fast transistors with them high, 1.98 V, -40 C; signoff sim ac on `forcel_cross`, 2026-12-24).** Cause: each node's part that is not MIM (about 1.8 pF a side a pole) does not follow the MIM corner and is a larger share of mode 3's total than of mode 1's; the locked corners never cross MOS and passives. Attempts on copies of the extraction (scratch decks, tt and both crossings): (1) Cc alone re-centred (units 19.51 um): both ends held by 0.0002 and 0.0009 only, not at the cause; (2) node 2's gate equaliser as a MIM of the same value: span 8.6% narrower, but node 2's fixed part leaves the MOS corner (node match had read 0.43 to 0.48% that way); (3) an NMOS gate of 1.5 pF beside Cc on its bottom plate: span only 8% narrower, the channel's depletion capacitance sat on the open plate in modes 2 and 3. (4) Drawn: Cx, two 20 x 5 um NMOS gates a side in mode 1 only, switched at the top plate by a transmission gate (one NMOS, three PMOS of W=16) in a strip over the banks, Cc's MIM smaller, Cb re-set: fo3/fo1 2.8003 and 2.9130 at the crossings, fo2/fo1 1.4152 to 1.4421 over the grid (with one PMOS it had missed at 1.4477, the gate's Ron*Cx loss pulling fo1 down at -40 C and 1.62 V); but the clean-clone `.ci/run` of 4351df4 failed two met rows at ss_1v62_m40: model_fo -1.81% (limit 1%) and trim_fo_temperature_table 2.707% (limit 2.5%). At ss, -40 C, 1.62 V the gate's NMOS is off and its PMOS near threshold, so Cx's share there follows the gate, not the MIM; the lone-deck check of the gate's loss had been made at ff only. Not taken: the bank and pole are as before, and the row is listed in `signoff/pending`.
+- **A clean-clone `.ci/run` of a5d00e5 (2026-12-24) would have failed: the drawn pole's planted fault `bank_unit_size` no longer applied (patch: 1 of 1 hunk failed), so signoff gave forcel_pole SIGNOFF FAIL.** Cause: the patch's context held the bank's size table, whose Cb and Cc units had changed with Cx. Fix: the context followed the table (reverted with Cx); that run was stopped and started again.
