@@ -1036,10 +1036,14 @@ def electrical_lines(run: Run, measured: dict, trims: dict[str, Trim]) -> list[L
     return lines
 
 
+def _crossing(c: dict) -> str:
+    return (f"{c.get('process', '?')} transistors with res_high_po and MIM {c.get('res', '?')}, "
+            f"{c['vdd']:g} V, {c['temp']:g} C")
+
+
 def cross_lines(cross: Run) -> list[Line]:
     """The ratios at the crossings of passives against transistors."""
-    where = "; ".join(f"{c.get('process', '?')} transistors with res_high_po and MIM {c.get('res', '?')}, "
-                      f"{c['vdd']:g} V, {c['temp']:g} C" for c in cross.config.corners)
+    where = "; ".join(_crossing(c) for c in cross.config.corners)
     return [Line(f"fo{m}/fo1 at the crossings", f"untrimmed; {where}",
                  row_values(cross, f"fo_ratio_mode{m}_cross"), "", "one", "{:.4f}") for m in (2, 3)]
 
@@ -1047,16 +1051,11 @@ def cross_lines(cross: Run) -> list[Line]:
 def cross_misses(cross: Run, m: int) -> list[str]:
     """The crossings where fo{m}/fo1 leaves its row's window, in words."""
     name = f"fo_ratio_mode{m}_cross"
-    spec = cross.config.specs[name]
-    lo, hi = spec.get("min", -np.inf), spec.get("max", np.inf)
+    lo, hi = cross.row(name).limits
+    lo, hi = -np.inf if lo is None else lo, np.inf if hi is None else hi
     by = {c["name"]: c for c in cross.config.corners}
-    out = []
-    for k, vals in row_values(cross, name).items():
-        if any(not lo <= v <= hi for v in vals):
-            c = by.get(k, {})
-            out.append(f"{c.get('process', '?')} transistors with res_high_po and MIM {c.get('res', '?')}, "
-                       f"{c.get('vdd', 0):g} V, {c.get('temp', 0):g} C")
-    return out
+    return [_crossing(by[k]) for k, vals in row_values(cross, name).items()
+            if any(not lo <= v <= hi for v in vals)]
 
 
 def electrical_table(run: Run, measured: dict, trims: dict[str, Trim], cross: Run | None = None) -> list[str]:
