@@ -460,3 +460,9 @@ Faults found in the built filter
        the last (a drawn MOS share of mode 1) failing two met rows at
        ss_1v62_m40
      - missed, in ``signoff/pending``
+   * - the CM loop at node 1, mode 3, code 0 leaning on VCM's impedance:
+       44.94 degrees at ff once VCM was stiffer (43.3 with an ideal VCM)
+     - the fast pairs degenerated and XC1 larger; row
+       ``cm_loop_phase_margin`` (``blk_cmfb``): 53.1 degrees or more,
+       three corners
+     - met

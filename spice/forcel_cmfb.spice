@@ -2,13 +2,18 @@
 .subckt forcel_cmfb INP INN VCM VCMFB VBN VDD VSS
 * ---- fast path
 * DDA pairs: weak inversion at 4.2 uA; 5 um2, about 22 fF on the node
-XM1  DS INP SA VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM1  DS INP SA1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM2  VCMFB VCM SA VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM3  DS INN SB VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM3  DS INN SB1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM4  VCMFB VCM SB VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* tails, 2 VBN slices each: long L, the pair sums both sides
-XM5  SA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10.667 l=8 ad=3.09 as=3.09 pd=21.91 ps=21.91
-XM6  SB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10.667 l=8 ad=3.09 as=3.09 pd=21.91 ps=21.91
+* split tails, 1 VBN slice a side: long L
+XM5  SA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5.333 l=8 ad=1.547 as=1.547 pd=11.246 ps=11.246
+XM5B SA1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5.333 l=8 ad=1.547 as=1.547 pd=11.246 ps=11.246
+XM6  SB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5.333 l=8 ad=1.547 as=1.547 pd=11.246 ps=11.246
+XM6B SB1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5.333 l=8 ad=1.547 as=1.547 pd=11.246 ps=11.246
+* degeneration: fastest loop under the line pole
+XRDA SA1 SA VSS sky130_fd_pr__res_high_po w=0.35 l=8
+XRDB SB1 SB VSS sky130_fd_pr__res_high_po w=0.35 l=8
 * master diode, the steered loads' W/L: line pole near 24 MHz
 XM7  VCMFB VCMFB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=1.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 1.5x the master for 1.5x its current: equal drain voltages
@@ -27,6 +32,6 @@ XM17 DY DY VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 
 XM18 Y DY VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Y to current: Gt about 24 uS; covers the steered current's spread
 XM19 VCMFB Y VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.70 as=0.70 pd=5.38 ps=5.38
-* integrating capacitor, 0.81 pF to VDD: crossover near 0.4 MHz
-XC1  Y VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* integrating capacitor, 1.47 pF to VDD: crossover near 0.3 MHz
+XC1  Y VDD sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 .ends forcel_cmfb
