@@ -462,7 +462,7 @@ Faults found in the built filter
      - missed, in ``signoff/pending``
    * - the CM loop at node 1, mode 3, code 0 leaning on VCM's impedance:
        44.94 degrees at ff once VCM was stiffer (43.3 with an ideal VCM)
-     - the fast pairs degenerated and XC1 larger; row
-       ``cm_loop_phase_margin`` (``blk_cmfb``): 53.1 degrees or more,
+     - the fast pairs degenerated and XM19 narrower; row
+       ``cm_loop_phase_margin`` (``blk_cmfb``): 51.7 degrees or more,
        three corners
      - met

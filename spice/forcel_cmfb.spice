@@ -12,8 +12,8 @@ XM5B SA1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5.333 l=8 ad=1.547 as=1.547 pd=11
 XM6  SB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5.333 l=8 ad=1.547 as=1.547 pd=11.246 ps=11.246
 XM6B SB1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5.333 l=8 ad=1.547 as=1.547 pd=11.246 ps=11.246
 * degeneration: fastest loop under the line pole
-XRDA SA1 SA VSS sky130_fd_pr__res_high_po w=0.35 l=8
-XRDB SB1 SB VSS sky130_fd_pr__res_high_po w=0.35 l=8
+XRDA SA1 SA VSS sky130_fd_pr__res_high_po w=0.35 l=6
+XRDB SB1 SB VSS sky130_fd_pr__res_high_po w=0.35 l=6
 * master diode, the steered loads' W/L: line pole near 24 MHz
 XM7  VCMFB VCMFB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=1.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 1.5x the master for 1.5x its current: equal drain voltages
@@ -27,11 +27,11 @@ XM14 DY VCM TB VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.
 * tails, 1/8 of a VBN slice: low Gy keeps C1 small
 XM15 TA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.667 l=8 ad=0.19 as=0.19 pd=1.91 ps=1.91
 XM16 TB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.667 l=8 ad=0.19 as=0.19 pd=1.91 ps=1.91
-* mirror load at XM19's density: equal drains, 48 um2 against offset
+* mirror load: Y near DY, 48 um2 against offset
 XM17 DY DY VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM18 Y DY VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Y to current: Gt about 24 uS; covers the steered current's spread
-XM19 VCMFB Y VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.70 as=0.70 pd=5.38 ps=5.38
-* integrating capacitor, 1.47 pF to VDD: crossover near 0.3 MHz
-XC1  Y VDD sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* Y to current: Gt about 20 uS, fc under the slowest loop
+XM19 VCMFB Y VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
+* integrating capacitor, 0.81 pF to VDD: Y's slew kept
+XC1  Y VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends forcel_cmfb

@@ -64,4 +64,5 @@
 - **The bias's VCM regulator had 17 to 21 degrees of phase margin in the whole filter (17.97 at tt_1v80_27, vcm_loop bench, 2026-12-24).** Cause: two poles close together, at VCM (XMPA against XA, with only the CMFB's reference gates on it) and at the divider tap GA (RA1 parallel RA2, megohms, on XA's gate), with no lead across RA1 as XCF gives the VBC regulator. The block bench that had read 74.9 to 75.6 degrees loaded VCM with the 48 input gates through four 1 kOhm resistors (about 7 pF), as if VCM drove the inputs; in the top the preceding stage does, and a bias-alone bench with only capacitance on VCM still read the loop better than the top (49 degrees against 18 at tt). Fix: XCFA, 0.8 pF (MIM 20 x 20 um) across RA1; a 10 x 10 um one gave 65.9 degrees and 15 x 15 um 75.2 at tt (scratch decks). Now 75.8 to 78.9 degrees on the top's own load and 92.8 to 94.5 with 20 pF on the pin (vcm_loop, three corners), 76.6 at ff, 1.62 V; the row reads the whole filter, and the block benches' VCM load is the CMFB's reference gates.
 - **fo3/fo1 misses its 3% row at slow transistors with res_high_po and MIM low, 1.62 V, 125 C: 2.7676 against at least 2.771 (2.9381 at fast transistors with them high, 1.98 V, -40 C; signoff sim ac on `forcel_cross`, 2026-12-24).** Cause: each node's part that is not MIM (about 1.8 pF a side a pole) does not follow the MIM corner and is a larger share of mode 3's total than of mode 1's; the locked corners never cross MOS and passives. Attempts on copies of the extraction (scratch decks, tt and both crossings): (1) Cc alone re-centred (units 19.51 um): both ends held by 0.0002 and 0.0009 only, not at the cause; (2) node 2's gate equaliser as a MIM of the same value: span 8.6% narrower, but node 2's fixed part leaves the MOS corner (node match had read 0.43 to 0.48% that way); (3) an NMOS gate of 1.5 pF beside Cc on its bottom plate: span only 8% narrower, the channel's depletion capacitance sat on the open plate in modes 2 and 3. (4) Drawn: Cx, two 20 x 5 um NMOS gates a side in mode 1 only, switched at the top plate by a transmission gate (one NMOS, three PMOS of W=16) in a strip over the banks, Cc's MIM smaller, Cb re-set: fo3/fo1 2.8003 and 2.9130 at the crossings, fo2/fo1 1.4152 to 1.4421 over the grid (with one PMOS it had missed at 1.4477, the gate's Ron*Cx loss pulling fo1 down at -40 C and 1.62 V); but the clean-clone `.ci/run` of 4351df4 failed two met rows at ss_1v62_m40: model_fo -1.81% (limit 1%) and trim_fo_temperature_table 2.707% (limit 2.5%). At ss, -40 C, 1.62 V the gate's NMOS is off and its PMOS near threshold, so Cx's share there follows the gate, not the MIM; the lone-deck check of the gate's loss had been made at ff only. Not taken: the bank and pole are as before, and the row is listed in `signoff/pending`.
 - **A clean-clone `.ci/run` of a5d00e5 (2026-12-24) would have failed: the drawn pole's planted fault `bank_unit_size` no longer applied (patch: 1 of 1 hunk failed), so signoff gave forcel_pole SIGNOFF FAIL.** Cause: the patch's context held the bank's size table, whose Cb and Cc units had changed with Cx. Fix: the context followed the table (reverted with Cx); that run was stopped and started again.
-- **The CM loop of node 1 in mode 3 at trim code 0 read 44.94 degrees at ff_1v98_125 once the VCM regulator had its lead (cm_loop_phase_margin, at least 45; 46.03 before; the project's CI on f28ee1c, 2026-12-24).** Cause: the loop crossed at 21.8 MHz, close to the VCMFB line's pole, and its margin rested on VCM's own impedance there: the block bench's cells with inputs on VCM couple the node's common mode into VCM through their gates, and VCM following it lowers the loop's gain; XCFA made VCM stiffer at 20 MHz. With VCM from an ideal source the loop read 43.3 degrees (scratch deck of blk_cmfb, ff_1v98_125, mode 3, code 0), so a stiff VCM pin would have failed it too. Fix: the fast pairs degenerated (each side its own tail slice, 8.9 kOhm of res_high_po between the sources): Gf about three quarters of gm, the fastest loop at 16.2 MHz; XC1 from 20 x 20 to 27 x 27 um so the integrating path's crossover keeps its ratio to the slowest loop (with the degeneration alone node 2, mode 1, code 63 fell to 46.07 degrees at ff). 53.1 degrees or more at the three corners, kicks -48.0 dB or better after 2 us (blk_cmfb, 2026-12-24); 51.4 degrees at ff with VCM from an ideal source (degeneration alone, scratch deck).
+- **The CM loop of node 1 in mode 3 at trim code 0 read 44.94 degrees at ff_1v98_125 once the VCM regulator had its lead (cm_loop_phase_margin, at least 45; 46.03 before; the project's CI on f28ee1c, 2026-12-24).** Cause: the loop crossed at 21.8 MHz, close to the VCMFB line's pole, and its margin rested on VCM's own impedance there: the block bench's cells with inputs on VCM couple the node's common mode into VCM through their gates, and VCM following it lowers the loop's gain; XCFA made VCM stiffer at 20 MHz. With VCM from an ideal source the loop read 43.3 degrees (scratch deck of blk_cmfb, ff_1v98_125, mode 3, code 0), so a stiff VCM pin would have failed it too. Fix: the fast pairs degenerated (each side its own tail slice, 6.9 kOhm of res_high_po between the sources), the fastest loop at 17.1 MHz, and XM19 narrower (W=2.4 to 1.6) so the integrating path's crossover stays under the slowest loop: 51.7 degrees or more at the three corners, kicks -43.6 dB or better after 2 us (blk_cmfb, 2026-12-24).
+- **A first mend, the degeneration at 8.9 kOhm with XC1 enlarged to 27 x 27 um, left the filter's common mode in a limit cycle after the start-up ramp at ff_1v98_125** (nodes 2 and 3 swinging several hundred mV at about 0.3 MHz at 50 us, so the current bench gave no figure and current_mode_match errored; the clean-clone .ci/run of aa86de9, 2026-12-24), while blk_cmfb read 53.1 degrees or more. Cause: the larger XC1 slowed Y's slew, and the integrators, wound to VDD during the ramp, recovered too slowly (XC1 at 23 x 23 um did the same; the degeneration alone or XC1 alone settled; scratch runs of the current bench at ff). The degeneration alone left node 2, mode 1, code 63 at 46.07 degrees. Fix: XC1 kept at 20 x 20 um and the integrating path's gain lowered at XM19 instead (entry above): every node within 0.3 mV of VCM by 20 us at tt and ff and by 50 us at ss, after the 10 us ramp (signoff sim current, three corners, 2026-12-24).
