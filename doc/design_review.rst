@@ -452,8 +452,8 @@ Faults found in the built filter
      - mended in the datasheet's generator
    * - the VCM regulator's margin on the top's own load: 17 to 21 degrees
      - XCFA across RA1; row ``bias_vcm_loop_phase_margin`` on the whole
-       filter (``vcm_loop``): 75.8 to 78.9 degrees, 92.8 to 94.5 with 20 pF
-       on the pin, three corners
+       filter (``vcm_loop``): 79.5 to 81.6 degrees, 92.8 to 94.5 with 20 pF
+       on the pin, three corners (.ci/run of 1fe56d9)
      - met
    * - fo3/fo1 at passives against transistors: 2.7676 (at least 2.771)
      - rows ``fo_ratio_mode{2,3}_cross`` (``forcel_cross``); four attempts,

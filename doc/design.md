@@ -239,9 +239,9 @@ their 80 pF (VBN) and 150 pF (VBP) of gates in about 10 us:
   about 3 uA) sits where its VGS hardly moves with temperature at a PTAT current:
   VCM 1.06 to 1.10 V over process, supply and temperature. The divider tap GA
   (RA1 parallel RA2, megohms, on XA's gate) is a second pole close to VCM's own;
-  0.8 pF across RA1 (XCFA, the same as XCF) cancels it: phase margin 75.8 to
-  78.9 degrees on the top's own load and 92.8 to 94.5 with 20 pF on the pin
-  (vcm_loop, three corners, 2026-12-24);
+  0.8 pF across RA1 (XCFA, the same as XCF) cancels it: phase margin 79.5 to
+  81.6 degrees on the top's own load and 92.8 to 94.5 with 20 pF on the pin
+  (vcm_loop, three corners, the clean-clone .ci/run of 1fe56d9);
 - VBC = (1 + RC1/RC2) VGS(XB), XB the same device as XA, so VBC - VCM = 0.39 to
   0.43 V follows VGS and centres the cascode's drain between the input device's
   and its own saturation limits. It is fed by an LVT PMOS in weak inversion
@@ -541,7 +541,7 @@ high and fast with them low. `signoff/forcel_cross.toml` runs the ac bench at
 the two crossings, slow transistors with the passives low at 1.62 V and 125 C
 and fast with them high at 1.98 V and -40 C, for its rows
 `fo_ratio_mode2_cross` and `fo_ratio_mode3_cross` (the 3% windows of fo2/fo1
-and fo3/fo1). fo3/fo1 misses at the first (2.7676; listed in
+and fo3/fo1). fo3/fo1 misses at the first (2.7682 in the clean-clone .ci/run of 1fe56d9; listed in
 `signoff/pending` with its attempts).
 
 Each post step (`forcel/post.py`) first checks the operating point: the supply
