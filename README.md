@@ -12,15 +12,15 @@ The cells are under `spice/`, one a file: `forcel_gm` (G = 75 uS), `forcel_gmx` 
 
 ## Results
 
-Every figure below comes from `make test` (`signoff run signoff/forcel_pole.toml`, then `signoff run -j 8 signoff/forcel.toml`), as `.ci/run` ran it on a clean clone of commit 18cdada on 2026-12-24 with an empty HOME (32 min 59 s, 8 signoff jobs and 5 command-bench slots), at the three corners `tt_1v80_27`, `ss_1v62_m40` and `ff_1v98_125`. The table between the markers is generated from that run by `make datasheet`, which also writes `doc/datasheet.md` (electrical characteristics, pins, modes, the trim, every row at every corner, the mismatch samples, the behavioural model beside the transistors, and the curves).
+Every figure below comes from `make test` (`signoff run signoff/forcel_pole.toml`, then `signoff run -j 8 signoff/forcel.toml` and `signoff run -j 8 signoff/forcel_cross.toml`), as `.ci/run` ran it on a clean clone of commit 1fe56d9 on 2026-12-25 with an empty HOME (95 min 51 s, 8 signoff jobs and 5 command-bench slots), at the three corners `tt_1v80_27`, `ss_1v62_m40` and `ff_1v98_125`. The table between the markers is generated from that run by `make datasheet`, which also writes `doc/datasheet.md` (electrical characteristics, pins, modes, the trim, every row at every corner, the mismatch samples, the behavioural model beside the transistors, and the curves).
 
 **Which netlist.** The pole, `forcel_pole`, is drawn (`make layout`), and every filter bench simulates its C-only extraction through its `layout` key in `signoff/forcel.toml`; the other cells (`forcel_gm` outside the poles, `forcel_cmfb`, `forcel_bias`, and `forcel_ctrl` as the flow's gate netlist) run on their SPICE netlists, with estimated wiring between the poles. signoff's `values.csv` writes `schematic` in its `netlist` column for such a mixed run (it writes `layout` only when every cell is extracted), and the tables repeat it ("met on the schematic"); its notes name the cells simulated from their SPICE netlists. So every figure of the filter below ran on the extracted pole.
 
-The drawn pole, now with its six-bit trim arrays: SIGNOFF PASS. drc (the kit's KLayout deck and Magic's full rules), lvs and pex pass; 264.7 x 772.4 um (204,432 um2), 13,166 fF of wiring (make layout, 2026-12-23); its own row, Gx/G of the drawn pole, is in the table below.
+The drawn pole, now with its six-bit trim arrays: SIGNOFF PASS. drc (the kit's KLayout deck and Magic's full rules), lvs and pex pass; 264.7 x 772.4 um (204,432 um2), 13,266 fF of wiring (make layout in the clean-clone .ci/run of 1fe56d9); its own row, Gx/G of the drawn pole, is in the table below.
 
 ![the drawn pole](doc/forcel_pole_layout.png)
 
-The filter: SIGNOFF OPEN. Every locked row is met: image rejection 21.45 dB worst over 30 samples a corner, `model_agreement` within 0.042 dB (with two bench fixtures that take the transistors 2.7 to 5.8 dB lower), the CM loops' phase margin, start-up, and the decode's bench and flow with its 5% derate. Node match is within 0.095% untrimmed and 0.089% at the trim codes, and fo2/fo1 within 1% over every corner and grid point (the bank drawn with its I and Q sides alike). The trim rows are met at the three process corners: codes 10 (ss), 27 (tt) and 52 to 53 (ff) at 27 C and 1.8 V, trimmed fo within 0.70% of nominal, trimmed fo2/fo1 and fo3/fo1 within 0.29%, fo within 2.30% of nominal from -40 to 125 C at 1.62 and 1.98 V with the temperature table (5.43% without it), image rejection 21.62 dB or more at the codes; the model's trim code is within one step of the transistors' at every corner. Four planted faults are caught (the start-up removed, a decode slip, the Q input unit's pins swapped, a trim unit drawn short). Missed and listed in `signoff/pending`, each with its cause and attempts: the untrimmed fo3/fo1 within 1% over the grid, the noise stretch at ss_1v62_m40, and the operating points' Newton count (direct Newton converges at 27 C and 125 C at nominal, but not at -40 C nor in about half the ff mismatch samples, which fall back to gmin stepping), `make sim`'s 30 s (36 to 40 s a corner in mode 1, make sim alone on the machine, 2026-12-23) and CI's 30 min (this run, 33 min).
+The filter: SIGNOFF OPEN. Every locked row is met: image rejection 21.47 dB worst over 30 samples a corner, `model_agreement` within 0.031 dB (with two bench fixtures that take the transistors 2.7 dB or more lower), the CM loops' phase margin, start-up, and the decode's bench and flow with its 5% derate. Node match is within 0.081% untrimmed and 0.081% at the trim codes, and fo2/fo1 within 1% over every corner and grid point (the bank drawn with its I and Q sides alike). The trim rows are met at the three process corners: codes 10 (ss), 27 (tt) and 52 to 53 (ff) at 27 C and 1.8 V, trimmed fo within 0.72% of nominal, trimmed fo2/fo1 and fo3/fo1 within 0.30%, fo within 2.34% of nominal from -40 to 125 C at 1.62 and 1.98 V with the temperature table (5.40% without it), image rejection 21.62 dB or more at the codes; the model's trim code is within one step of the transistors' at every corner. Four planted faults are caught (the start-up removed, a decode slip, the Q input unit's pins swapped, a trim unit drawn short). Missed and listed in `signoff/pending`, each with its cause and attempts: the untrimmed fo3/fo1 within 1% over the grid, the noise stretch at ss_1v62_m40, and the operating points' Newton count (direct Newton converges at 27 C and 125 C at nominal, but not at -40 C nor in about half the ff mismatch samples, which fall back to gmin stepping), `make sim`'s 30 s (63 s at ss_1v62_m40 in mode 1 on this run's clone) and CI's 30 min (this run, 96 min).
 
 <!-- results: generated by make datasheet (forcel/datasheet.py); edit the generator -->
 From signoff run `forcel` of 2026-12-25 01:36 UTC, inputs of commit 1fe56d9, as at HEAD, verdict OPEN (the drawn forcel_pole from its extraction, the other cells from their schematics); and signoff run `forcel_pole` of 2026-12-25 00:08 UTC, inputs of commit 1fe56d9, as at HEAD, verdict PASS (the drawn pole: area_um2 204,432, wiring_fF 13,266); and signoff run `forcel_cross` of 2026-12-25 01:38 UTC, inputs of commit 1fe56d9, as at HEAD, verdict OPEN (the crossings of passives against transistors, in the worst column). Each corner's cell is its worst value (the count of values in brackets). The datasheet (doc/datasheet.md) has each row's words, the typical figures and the curves.
@@ -91,7 +91,7 @@ From signoff run `forcel` of 2026-12-25 01:36 UTC, inputs of commit 1fe56d9, as 
 | `fo_ratio_mode3_cross` (own, at the crossings) | at least 2.771, at most 2.943 | - | - | - | 2.7682 (ss_lowrc_1v62_125) | missed on the schematic |
 <!-- end of the generated results -->
 
-The untrimmed fo follows the res_high_po and MIM corners (both high at ss, both low at ff): -22% at ss_1v62_m40 and +22% at ff_1v98_125 in mode 1; the trim brings it within 0.5% at 27 C and 1.8 V. The trims (the bank's Ca base and the top's node-matching capacitors) are set on the extracted pole, so the schematic alone, without the drawn wiring, runs fo3/fo1 high. What is not met is listed in `signoff/pending` (printed by `make test`), each with its best figure: the rows above, fo3/fo1 at slow transistors with res_high_po and MIM low, 1.62 V and 125 C (2.7682 against at least 2.771; `signoff/forcel_cross.toml`, which no run in the table above includes), the noise stretch at ss_1v62_m40, the transconductor budgets at 1.62 V and 125 C, the bias current at ff, the pole's area against its estimate and `make sim`'s time.
+The untrimmed fo follows the res_high_po and MIM corners (both high at ss, both low at ff): -22% at ss_1v62_m40 and +22% at ff_1v98_125 in mode 1; the trim brings it within 0.5% at 27 C and 1.8 V. The trims (the bank's Ca base and the top's node-matching capacitors) are set on the extracted pole, so the schematic alone, without the drawn wiring, runs fo3/fo1 high. What is not met is listed in `signoff/pending` (printed by `make test`), each with its best figure: the rows above, fo3/fo1 at slow transistors with res_high_po and MIM low, 1.62 V and 125 C (2.7682 against at least 2.771; row `fo_ratio_mode3_cross` above, from `signoff/forcel_cross.toml`), the noise stretch at ss_1v62_m40, the transconductor budgets at 1.62 V and 125 C, the bias current at ff, the pole's area against its estimate and `make sim`'s time.
 
 ## Commands
 

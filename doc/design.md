@@ -184,15 +184,17 @@ Two paths meet at the master diode XM7, whose voltage is VCMFB:
   dominant pole, the VCMFB line (XM7's gm over about 0.25 pF of steered gates)
   the second, near 24 MHz at tt. Each side of a pair has its own tail of one
   VBN slice (4.2 uA, long L) and the two sources meet through XRDA or XRDB
-  (res_high_po, 6.9 kOhm at tt), which lowers the pair's transconductance Gf to
+  (res_high_po, 6.9 kOhm at tt, a lone kit deck), which lowers the pair's transconductance Gf to
   about four fifths of its gm; gm*R is held by the constant-gm bias, so the
   fraction holds over corners. The fastest loop (node 1, mode 3, code 0)
-  crosses at 14.6 MHz at tt and 17.1 MHz at ff (21.8 MHz at ff undegenerated),
+  crosses at 14.6 MHz at tt and 17.1 MHz at ff (blk_cmfb in the clean-clone
+  .ci/run of 1fe56d9; 21.8 MHz at ff undegenerated, blk_cmfb on f28ee1c),
   further below the line pole. XM8, 1.5 times the master's W for 1.5 times its
   current, gives XM1/XM3 the drain voltage of XM2/XM4.
 - integrating path: a small DDA XM11 to XM14 (W=2 L=4: 8 um2 for a 1.2 mV
   threshold sigma, the offset left at DC; 0.2 uA each) with a mirror load
-  XM17/XM18 (W=4 L=12 LVT; Y sits within 25 mV of DY at tt, so both pairs see
+  XM17/XM18 (W=4 L=12 LVT; Y sits within 25 mV of DY at tt in a scratch
+  operating point of blk_cmfb, so both pairs see
   about the same drain voltage) charges XC1 (0.81 pF, 20 x 20 um, to VDD) at
   node Y; XM19 (W=1.6 L=1, Gt about 20 uS at 2.9 uA) turns Y into a current
   taken from XM7. Its tails are 1/8 of a VBN slice (0.4 uA), so Gy is low and
@@ -206,12 +208,13 @@ and Ry the resistance at Y, the integrating path overtakes the fast one below
 and adds Gt*Gy*Ry/Gf to the DC loop gain, so the node's common mode settles at
 VCM within this DDA's own offset. The slowest loop (node 2, mode 1, code 63)
 crosses at 0.95 MHz at tt and 0.72 MHz at ss; XM19 is narrow so that fc stays
-under it with the degenerated Gf (margin 56.5 degrees or more there). Y's slew
+under it with the degenerated Gf (margin 56.5 degrees or more there; blk_cmfb
+in the clean-clone .ci/run of 1fe56d9). Y's slew
 rate (the DDA's tail current over C1) is kept: with C1 at 23 x 23 um or larger
 the common mode of nodes 2 and 3 went into a limit cycle of several hundred mV
 after the start-up ramp at ff_1v98_125 (current bench: the clean-clone .ci/run
-of aa86de9 at 27 x 27 um, a scratch run at 23 x 23 um). A loop
-draws 4.27 I_U by design (17.8 uA at tt; the bench reads 3.89 to 4.18 I_U over
+of aa86de9 at 27 x 27 um, a scratch run at 23 x 23 um). A loop draws
+4.27 I_U by design (17.8 uA at tt; the bench reads 3.89 to 4.18 I_U over
 the three corners). Sign: a rise of the node common mode lowers the master's
 current and raises XM19's, so VCMFB rises and the steered loads give less.
 
@@ -379,7 +382,7 @@ name their bench, corner and date.
 | forcel_gm DC gain A0 | >= 100 | 106 at ss_1v62_m40; 82 / 77 / 66 at 1.62 V and 125 C at ss / tt / ff process (listed in `signoff/pending`) | forcel_gm block bench on the real bias, 2026-12-22 |
 | forcel_gm NEF | <= 5 | 4.6 to 5.2 at 1 MHz, 11 to 12 at 100 kHz (1.62 V, 125 C) (listed in `signoff/pending`) | forcel_gm block bench, stand-in bias, 2026-12-22 |
 | headroom Vds - Vdsat with the swing | >= 0.1 V | at ss_1v62_m40: input 0.182, cascode 0.316, tail 0.150, load 0.282 V; at 1.62 V and 125 C the tail reads 0.054 to 0.074 V (listed in `signoff/pending`) | forcel_bias block bench, real cells, 2026-12-22 |
-| CM loops, every mode at trim codes 0, 29 and 63 | phase margin >= 45 degrees | 51.7 degrees or more, DC loop gain 68.4 dB or more, CM kicks -43.6 dB after 2 us | blk_cmfb, three corners, 2026-12-24 |
+| CM loops, every mode at trim codes 0, 29 and 63 | phase margin >= 45 degrees | 51.7 degrees or more, DC loop gain 68.4 dB or more, CM kicks -43.6 dB after 2 us | blk_cmfb, three corners, the clean-clone .ci/run of 1fe56d9 |
 | CM error | within 20 mV | 3.6 / 3.7 / 3.7 mV worst over 30 samples at tt / ss / ff | ac bench with 30 samples, 2026-12-22 |
 | bias regulators and core | phase margin >= 45 degrees | rows `bias_*_loop_phase_margin*` of the README's results table | their run |
 | bias current | <= 60 uA at tt | listed in `signoff/pending` | |
@@ -541,8 +544,8 @@ high and fast with them low. `signoff/forcel_cross.toml` runs the ac bench at
 the two crossings, slow transistors with the passives low at 1.62 V and 125 C
 and fast with them high at 1.98 V and -40 C, for its rows
 `fo_ratio_mode2_cross` and `fo_ratio_mode3_cross` (the 3% windows of fo2/fo1
-and fo3/fo1). fo3/fo1 misses at the first (2.7682 in the clean-clone .ci/run of 1fe56d9; listed in
-`signoff/pending` with its attempts).
+and fo3/fo1). fo3/fo1 misses at the first (2.7682 in the clean-clone .ci/run
+of 1fe56d9; listed in `signoff/pending` with its attempts).
 
 Each post step (`forcel/post.py`) first checks the operating point: the supply
 current over I_U of the same run within 339.6 +/-6.6% (5 sigma of its spread
